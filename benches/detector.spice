@@ -1,0 +1,126 @@
+Detector two-tone trial and tank load
+* Two trials of the calibration sequence, tones 1 dB apart, the larger first at 2.40 GHz and then at 2.48 GHz
+
+.param tcyc=50n
+.param edge=1n
+.param tbit=110n
+.param ttrial=350n
+.param amp_hi=0.275
+.param amp_lo=0.245
+.param fa=2.40G
+.param fb=2.48G
+
+* supplies
+VSUP vsup 0 {vdd}
+VDET vdet 0 {vdd}
+VCMP vcmp 0 {vdd}
+
+* control lines through kit buffers
+VEN en_in 0 PWL(0 0 10n 0 11n {vdd} 820n {vdd} 821n 0)
+VRST rst_in 0 PWL(0 0 110n 0 111n {vdd} 160n {vdd} 161n 0 260n 0 261n {vdd} 310n {vdd} 311n 0
++ 460n 0 461n {vdd} 510n {vdd} 511n 0 610n 0 611n {vdd} 660n {vdd} 661n 0)
+VSA sa_in 0 PWL(0 0 110n 0 111n {vdd} 260n {vdd} 261n 0 460n 0 461n {vdd} 610n {vdd} 611n 0)
+VSB sb_in 0 PWL(0 0 260n 0 261n {vdd} 410n {vdd} 411n 0 610n 0 611n {vdd} 760n {vdd} 761n 0)
+VCK ck_in 0 PWL(0 0 410n 0 411n {vdd} 460n {vdd} 461n 0 760n 0 761n {vdd} 810n {vdd} 811n 0)
+XBEN det_en en_in vsup 0 sg13g2_buf_1
+XBRST det_rst rst_in vsup 0 sg13g2_buf_1
+XBSA smp_a sa_in vsup 0 sg13g2_buf_1
+XBSB smp_b sb_in vsup 0 sg13g2_buf_1
+XBCK clk ck_in vsup 0 sg13g2_buf_1
+
+* tone envelopes: trial one has the larger tone at 2.40 GHz, trial two at 2.48 GHz
+VENVA enva 0 PWL(0 0 110n 0 112n {amp_hi} 258n {amp_hi} 260n 0 460n 0 462n {amp_lo} 608n {amp_lo} 610n 0)
+VENVB envb 0 PWL(0 0 260n 0 262n {amp_lo} 458n {amp_lo} 460n 0 610n 0 612n {amp_hi} 808n {amp_hi} 810n 0)
+BTONE src 0 V = {vdd} + v(enva)*sin(2*pi*{fa}*time) + v(envb)*sin(2*pi*{fb}*time)
+RSRC src tank 600
+
+XDUT tank det_en det_rst smp_a smp_b va vb vdet 0 detector
+XCMP va vb clk out vcmp 0 comparator
+
+* tank load, enabled and disabled
+VACON tank_on 0 DC {vdd} AC 1
+VACOFF tank_off 0 DC {vdd} AC 1
+VHI hi 0 {vdd}
+XBON en_on hi vsup 0 sg13g2_buf_1
+XBOFF en_off 0 vsup 0 sg13g2_buf_1
+XBLO lo 0 vsup 0 sg13g2_buf_1
+XLON tank_on en_on lo lo lo va_on vb_on vsup 0 detector
+XLOFF tank_off en_off lo lo lo va_off vb_off vsup 0 detector
+
+.options method=gear
+.save v(tank) v(xdut.din) v(va) v(vb) v(out) v(clk) i(vdet) i(vacon) i(vacoff)
+
+.control
+tran 10p 1000n 0 10p
+
+* held samples
+meas tran va_one avg v(va) from=440n to=455n
+meas tran vb_one avg v(vb) from=440n to=455n
+meas tran va_two avg v(va) from=790n to=805n
+meas tran vb_two avg v(vb) from=790n to=805n
+
+* amplitudes at the tank and at the follower gate
+meas tran tank_max_a max v(tank) from=230n to=255n
+meas tran tank_min_a min v(tank) from=230n to=255n
+meas tran din_max_a max v(xdut.din) from=230n to=255n
+meas tran din_min_a min v(xdut.din) from=230n to=255n
+meas tran din_max_b max v(xdut.din) from=380n to=405n
+meas tran din_min_b min v(xdut.din) from=380n to=405n
+
+* decisions read as the controller would, just before its next edge
+meas tran out_one find v(out) at=459n
+meas tran out_two find v(out) at=809n
+
+* supply current, tracking and disabled
+meas tran idd_on avg i(vdet) from=330n to=400n
+meas tran idd_off avg i(vdet) from=950n to=1000n
+
+let din_a = 500*(din_max_a - din_min_a)
+let din_b = 500*(din_max_b - din_min_b)
+let tank_a = 500*(tank_max_a - tank_min_a)
+let db_step = 20*log10(din_a/din_b)
+let diff_one = 1000*(va_one - vb_one)
+let diff_two = 1000*(va_two - vb_two)
+let slope = (diff_one - diff_two)/(2*db_step)
+let offset = (diff_one + diff_two)/2
+let dec_one = out_one/{vdd} > 0.5
+let dec_two = out_two/{vdd} > 0.5
+let idd_on_ua = -1e6*idd_on
+let idd_off_ua = -1e6*idd_off
+let tap_ratio = din_a/tank_a
+let va_v = va_one
+let vb_v = vb_one
+let vmin = min(va_one, vb_one, va_two, vb_two)
+let vmax = max(va_one, vb_one, va_two, vb_two)
+
+* tank load at 2.44 GHz
+ac lin 1 2.44G 2.44G
+let w = 2*pi*2.44e9
+let yon = -i(vacon)
+let yoff = -i(vacoff)
+let c_on = 1e15*imag(yon)/w
+let c_off = 1e15*imag(yoff)/w
+let r_on = 1e-3/real(yon)
+let r_off = 1e-3/real(yoff)
+
+echo "va_v = $&va_v"
+echo "vb_v = $&vb_v"
+echo "diff_mv = $&diff_one"
+echo "diff_swap_mv = $&diff_two"
+echo "slope_mv_per_db = $&slope"
+echo "offset_mv = $&offset"
+echo "vab_min_v = $&vmin"
+echo "vab_max_v = $&vmax"
+echo "din_a_mv = $&din_a"
+echo "din_b_mv = $&din_b"
+echo "tap_ratio = $&tap_ratio"
+echo "decision_one = $&dec_one"
+echo "decision_two = $&dec_two"
+echo "idd_on_ua = $&idd_on_ua"
+echo "idd_off_ua = $&idd_off_ua"
+echo "tank_c_on_ff = $&c_on"
+echo "tank_c_off_ff = $&c_off"
+echo "tank_r_on_kohm = $&r_on"
+echo "tank_r_off_kohm = $&r_off"
+.endc
+.end

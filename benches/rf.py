@@ -1,0 +1,168 @@
+"""rf bench: trim search on AC band-edge gains, then NF, S11 and K at the trim code and its neighbours."""
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+
+from bronc import measure, sar  # noqa: E402
+PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
+OSDI = ["psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi"]
+
+# noise sources whose share of the NF is reported
+CONTRIBUTORS = {
+    "rb": "onoise_n.xlna.xbias.xrb.nr1",
+    "lg": "onoise_r.xlna.rlg",
+    "m1": "onoise_n.xlna.xcore.xm1.nsg13_lv_nmos",
+}
+
+
+def circuit(header, netlist, code, half, port2=False):
+    bits = [(code >> k) & 1 for k in range(4)] + [half]
+    lines = [
+        f".include {header}",
+        f".include {netlist}",
+        f".include {ROOT / 'spice' / 'bronc.spice'}",
+        f".include {ROOT / 'benches' / 'mixer_quad.spice'}",
+        "VDD vdd 0 {vdd}",
+        "VDDD vddd 0 {vdd}",
+        "IREF iref 0 20u",
+        "XLNA rfin tank iref b0 b1 b2 b3 bh off off off off off comp_out vdd vddd 0 bronc",
+        "XMIX tank vdd 0 ifp ifn 0 mixer_quad",
+        "VOFF off 0 0",
+    ]
+    for name, bit in zip(["b0", "b1", "b2", "b3", "bh"], bits):
+        lines.append(f"V{name.upper()} {name} 0 {{vdd*{bit}}}")
+    if port2:
+        lines += [
+            "VP1 rfin 0 dc 0 ac 1 portnum 1 z0 50",
+            "VP2 p2 0 dc 0 ac 0 portnum 2 z0 50",
+            "CP2 p2 tank 100p",
+        ]
+    else:
+        # source resistor held at 290 K, so NF follows the standard definition at every corner
+        lines += ["VS src 0 dc 0 ac 1", "RS src rfin 50 temp=16.85"]
+    return "\n".join(lines)
+
+
+def run_deck(run_dir, name, title, body, control):
+    deck = run_dir / f"{name}.sp"
+    deck.write_text(f"{title}\n{body}\n.control\n{control}\n.endc\n.end\n")
+    result = subprocess.run(["ngspice", "-b", deck.name], cwd=run_dir, capture_output=True, text=True, timeout=900)
+    (run_dir / f"{name}.log").write_text(result.stdout + result.stderr)
+    errors = [line for line in (result.stdout + result.stderr).splitlines() if "error" in line.lower()]
+    if result.returncode != 0 or errors:
+        raise RuntimeError(f"ngspice failed on {deck}: {errors[:5]}")
+    return result.stdout
+
+
+def printed(text, names):
+    values = {}
+    for line in text.splitlines():
+        if "=" in line:
+            key, _, rest = line.partition("=")
+            values[key.strip()] = rest.split()[0] if rest.split() else ""
+    missing = [n for n in names if n not in values]
+    if missing:
+        raise RuntimeError(f"ngspice did not print {missing}")
+    return {n: float(values[n]) for n in names}
+
+
+def band_edge_gains(run_dir, header, netlist):
+    """Gain in dB at 2.40 and 2.48 GHz for codes 0 to 15 with BH open."""
+    gains = []
+    for code in range(16):
+        body = circuit(header, netlist, code, 0)
+        control = f"ac lin 3 2.40e9 2.48e9\nwrdata search{code}.txt vdb(tank)"
+        run_deck(run_dir, f"search{code}", f"rf trim search, code {code}", body, control)
+        data = measure.read_wrdata(run_dir / f"search{code}.txt", 2)
+        gains.append((data[0, 1], data[2, 1]))
+    return np.array(gains)
+
+
+def small_signal(run_dir, header, netlist, code):
+    """NF at 2.44 GHz, worst S11 in the band, gain at 2.44 GHz and noise shares, BH closed."""
+    body = circuit(header, netlist, code, 1)
+    names = ["inoise_spectrum", "onoise_rs"] + list(CONTRIBUTORS.values())
+    control = "\n".join([
+        "ac lin 17 2.40e9 2.48e9",
+        "let zin = v(rfin)/(-i(VS))",
+        f"wrdata band{code}.txt zin v(tank)",
+        "noise v(tank) VS lin 1 2.44e9 2.44e9 1",
+        "setplot noise1",
+        "print " + " ".join(names),
+    ])
+    out = run_deck(run_dir, f"band{code}", f"rf band and noise, code {code}", body, control)
+    noise = printed(out, names)
+
+    data = measure.read_wrdata(run_dir / f"band{code}.txt", 6)
+    freqs = data[:, 0]
+    zin = data[:, 1] + 1j * data[:, 2]
+    tank = data[:, 4] + 1j * data[:, 5]
+    s11 = (zin - 50) / (zin + 50)
+    gain_244 = 20 * np.log10(np.abs(tank[np.argmin(np.abs(freqs - 2.44e9))]))
+
+    source = noise["onoise_rs"] ** 2
+    shares = {key: 10 * np.log10(1 + noise[vector] ** 2 / source) for key, vector in CONTRIBUTORS.items()}
+    return {
+        "nf": measure.nf_db_from_inoise(noise["inoise_spectrum"], 50.0),
+        "s11": measure.worst_s11_db(freqs, s11),
+        "gain": gain_244,
+        "shares": shares,
+    }
+
+
+def two_port(run_dir, header, netlist, code):
+    body = circuit(header, netlist, code, 1, port2=True)
+    control = f"sp lin 191 0.5e9 10e9\nwrdata sp{code}.txt s_1_1 s_2_1 s_1_2 s_2_2"
+    run_deck(run_dir, f"sp{code}", f"rf two-port, code {code}", body, control)
+    data = measure.read_wrdata(run_dir / f"sp{code}.txt", 12)
+    freqs = data[:, 0]
+    s = np.empty((len(freqs), 2, 2), complex)
+    for index, (row, col) in enumerate([(0, 0), (1, 0), (0, 1), (1, 1)]):
+        s[:, row, col] = data[:, 3 * index + 1] + 1j * data[:, 3 * index + 2]
+    return freqs, s
+
+
+def main():
+    run_dir = Path(os.environ["SIGNOFF_DIR"])
+    header = os.environ["SIGNOFF_HEADER"]
+    netlist = os.environ["SIGNOFF_NETLIST"]
+    run_dir.mkdir(parents=True, exist_ok=True)
+    osdi = PDK_ROOT / "ihp-sg13g2" / "libs.tech" / "ngspice" / "osdi"
+    (run_dir / ".spiceinit").write_text(
+        "set num_threads=1\nset ng_nomodcheck\n" + "".join(f"osdi {osdi / name}\n" for name in OSDI))
+
+    gains = band_edge_gains(run_dir, header, netlist)
+    code = sar.trim_code_from_tables(gains[:, 0], gains[:, 1])
+    for trial in range(16):
+        print(f"search_{trial}_diff_db = {gains[trial, 0] - gains[trial, 1]:.4f}")
+
+    worst = {"nf": -np.inf, "s11": -np.inf, "k": np.inf}
+    for trial in [c for c in (code - 1, code, code + 1) if 0 <= c <= 15]:
+        figures = small_signal(run_dir, header, netlist, trial)
+        freqs, s = two_port(run_dir, header, netlist, trial)
+        k = measure.k_min(freqs, s, 0.5e9, 10e9)
+        worst["nf"] = max(worst["nf"], figures["nf"])
+        worst["s11"] = max(worst["s11"], figures["s11"])
+        worst["k"] = min(worst["k"], k)
+        if trial == code:
+            chosen = figures
+            measure.write_s2p(run_dir / "bronc.s2p", freqs, s)
+
+    print(f"code = {code}")
+    print(f"gain_db = {chosen['gain']:.3f}")
+    print(f"nf_db = {worst['nf']:.3f}")
+    print(f"s11_db = {worst['s11']:.3f}")
+    print(f"k_min = {worst['k']:.4f}")
+    for key, value in chosen["shares"].items():
+        print(f"nf_{key}_db = {value:.3f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

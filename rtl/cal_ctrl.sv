@@ -1,0 +1,100 @@
+// Successive-approximation controller for the tank's capacitor bank.
+// After the synchronised reset release it enables the detector for two cycles, then
+// tries each bank bit from B3 to B0 in seven cycles: hold the 2.40 GHz level on CA,
+// hold the 2.48 GHz level on CB, and clock the comparator. A comparator output of 1
+// (VA > VB) clears the trial bit. The last cycle closes the half-LSB unit, raises
+// cal_done and powers the detector down, and no output moves again until reset.
+
+`timescale 1ns / 1ps
+
+module cal_ctrl (
+    input  logic       clk,
+    input  logic       rst_n,
+    input  logic       comp_out,
+    output logic [3:0] bank,
+    output logic       bank_half,
+    output logic       det_en,
+    output logic       det_rst,
+    output logic       smp_a,
+    output logic       smp_b,
+    output logic       comp_clk,
+    output logic       tone_req,
+    output logic       tone_hi,
+    output logic       cal_done
+);
+
+    // reset release synchroniser
+    logic [1:0] sync;
+    logic       ready;
+
+    always_ff @(posedge clk or negedge rst_n)
+        if (!rst_n)
+            sync <= 2'b00;
+        else
+            sync <= {sync[0], 1'b1};
+
+    assign ready = sync[1];
+
+    // sequence counters
+    logic [1:0] settle;     // detector settling cycles done
+    logic [2:0] step;       // cycle within a bit, 1 to 7, or 0 outside the search
+    logic [1:0] bit_index;
+
+    logic       last;
+    logic [2:0] next_step;
+    logic [1:0] next_bit;
+
+    assign last = (step == 3'd7) && (bit_index == 2'd0);
+
+    always_comb begin
+        if (step == 3'd7)
+            next_step = last ? 3'd0 : 3'd1;
+        else if (step == 3'd0)
+            next_step = (settle == 2'd2) ? 3'd1 : 3'd0;
+        else
+            next_step = step + 3'd1;
+    end
+
+    assign next_bit = (step == 3'd7) ? bit_index - 2'd1 : bit_index;
+
+    // registered outputs
+    always_ff @(posedge clk or negedge ready)
+        if (!ready) begin
+            settle    <= 2'd0;
+            step      <= 3'd0;
+            bit_index <= 2'd3;
+            bank      <= 4'b0000;
+            bank_half <= 1'b0;
+            det_en    <= 1'b0;
+            det_rst   <= 1'b0;
+            smp_a     <= 1'b0;
+            smp_b     <= 1'b0;
+            comp_clk  <= 1'b0;
+            tone_req  <= 1'b0;
+            tone_hi   <= 1'b0;
+            cal_done  <= 1'b0;
+        end else if (!cal_done) begin
+            if (settle != 2'd2)
+                settle <= settle + 2'd1;
+            step      <= next_step;
+            bit_index <= next_bit;
+
+            // decide the bit under trial, then set the next one
+            if (step == 3'd7)
+                bank[bit_index] <= ~comp_out;
+            if (next_step == 3'd1)
+                bank[next_bit] <= 1'b1;
+
+            det_en    <= !last;
+            det_rst   <= (next_step == 3'd1) || (next_step == 3'd4);
+            smp_a     <= (next_step >= 3'd1) && (next_step <= 3'd3);
+            smp_b     <= (next_step >= 3'd4) && (next_step <= 3'd6);
+            tone_req  <= (next_step == 3'd2) || (next_step == 3'd3) ||
+                         (next_step == 3'd5) || (next_step == 3'd6);
+            tone_hi   <= (next_step == 3'd5) || (next_step == 3'd6);
+            comp_clk  <= (next_step == 3'd7);
+            bank_half <= last;
+            cal_done  <= last;
+        end
+
+endmodule

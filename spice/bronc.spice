@@ -1,0 +1,46 @@
+* Bronc top level: lumped inductors, control buffers and the four leaf blocks
+.subckt bronc RFIN TANK IREF B0 B1 B2 B3 BH DET_EN DET_RST SMP_A SMP_B COMP_CLK COMP_OUT VDD VDD_DET VSS
+.param lg=6.5n ls=1.2n ld=6n
+* w0 = 2 pi 2.44 GHz = 15.331e9 rad/s
+* inductors, series R for Q 15 (Lg) and 10 (Ls, Ld) at 2.44 GHz
+LG RFIN LGR {lg}
+RLG LGR IN {15.331e9*lg/15}
+LS S LSR {ls}
+RLS LSR VSS {15.331e9*ls/10}
+LD VDD LDR {ld}
+RLD LDR TANK {15.331e9*ld/10}
+
+* leaf blocks
+XBIAS IREF IN G VG2 VDD VSS bias
+XCORE G S TANK VG2 B0I B1I B2I B3I BHI B0N B1N B2N B3N BHN VDD VSS lna_core
+XDET TANK DET_ENI DET_RSTI SMP_AI SMP_BI VA VB VDD_DET VSS detector
+XCMP VA VB COMP_CLKI CMP_OUT VDD VSS comparator
+
+* bank drivers, slow kit cells so their edges carry little at 2.44 GHz
+XBB0 B0I B0 VDD VSS sg13g2_buf_1
+XBB1 B1I B1 VDD VSS sg13g2_buf_1
+XBB2 B2I B2 VDD VSS sg13g2_buf_1
+XBB3 B3I B3 VDD VSS sg13g2_buf_1
+XBBH BHI BH VDD VSS sg13g2_buf_1
+XIB0 B0N B0I VDD VSS sg13g2_inv_1
+XIB1 B1N B1I VDD VSS sg13g2_inv_1
+XIB2 B2N B2I VDD VSS sg13g2_inv_1
+XIB3 B3N B3I VDD VSS sg13g2_inv_1
+XIBH BHN BHI VDD VSS sg13g2_inv_1
+
+* detector and comparator controls
+XBEN DET_ENI DET_EN VDD VSS sg13g2_buf_1
+XBRS DET_RSTI DET_RST VDD VSS sg13g2_buf_1
+XBSA SMP_AI SMP_A VDD VSS sg13g2_buf_1
+XBSB SMP_BI SMP_B VDD VSS sg13g2_buf_1
+XBCK COMP_CLKI COMP_CLK VDD VSS sg13g2_buf_2
+XBCO COMP_OUT CMP_OUT VDD VSS sg13g2_buf_1
+
+* estimated wire loads
+XWT TANK VSS cparasitic c=20f  ; tank bus past the bank, detector tap and mixer
+XWG G VSS cparasitic c=8f
+XWI IN VSS cparasitic c=10f  ; pad side of the DC block
+XWS S VSS cparasitic c=5f
+XWA VA VSS cparasitic c=5f
+XWB VB VSS cparasitic c=5f
+.ends bronc

@@ -1,0 +1,53 @@
+* Peak detector with two held samples for the calibration loop
+.subckt detector TANK DET_EN DET_RST SMP_A SMP_B VA VB VDD VSS
+
+* enable
+XIEN_N ENB DET_EN VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+XIEN_P ENB DET_EN VDD VDD sg13_lv_pmos w=1u l=0.13u
+
+* replica bias, VG = VREF + VGS so that the quiescent H equals VREF
+XPEN NP ENB VDD VDD sg13_lv_pmos w=2u l=0.13u          ; switch, under 50 mV drop at 5 uA
+XR1 NP VG VSS rppd w=0.5u l=260u                       ; about 135 kOhm, 5 uA through the replica
+XMR VG VG VREF VSS sg13_lv_nmos w=2u l=0.26u           ; replica of XMF
+XRREF VREF VSS VSS rppd w=0.5u l=38u                   ; 20 kOhm, equal to XRPD, VREF near 0.1 V
+XTVG VG ENB VSS VSS sg13_lv_nmos w=0.5u l=0.13u        ; holds the follower off when disabled
+XCVG VG VSS cap_cmim w=14u l=14u                       ; about 300 fF, takes the RF left at the end of XRB
+
+* tap and follower
+XCTAP DIN TANK cap_cmim w=10u l=10u                    ; 150 fF, 25 times the input node's own load
+XRB VG DIN VSS rppd w=0.5u l=190u                      ; 100 kOhm, 15 ns with the tap, long enough to look like its line impedance
+XMF VDD DIN H VSS sg13_lv_nmos w=2u l=0.26u            ; small gate load, still fills 1 pF within one cycle
+XRPD H VSS VSS rppd w=0.5u l=38u                       ; 20 kOhm, also empties H when disabled
+
+* reset and sample switches
+XSR H GR VSS VSS sg13_lv_nmos w=2u l=0.13u             ; under 0.5 kOhm, 1.2 pF emptied in a few ns
+XSA H GA VA VSS sg13_lv_nmos w=4u l=0.13u ng=2         ; about 1 kOhm at H = 0.4 V and 1.08 V
+XSB H GB VB VSS sg13_lv_nmos w=4u l=0.13u ng=2         ; equal to XSA
+XCA VA VSS cap_cmim w=25.82u l=25.82u                  ; 1 pF
+XCB VB VSS cap_cmim w=25.82u l=25.82u                  ; 1 pF
+XTVA VA ENB VSS VSS sg13_lv_nmos w=0.5u l=0.13u        ; ties VA off when disabled
+XTVB VB ENB VSS VSS sg13_lv_nmos w=0.5u l=0.13u        ; ties VB off when disabled
+
+* switch drivers
+* Each switch gate rises slowly and falls fast. The controller moves SMP_A down and DET_RST
+* and SMP_B up on the same edge, so we open the old switch before the new ones close.
+XIRS_N NR DET_RST VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+XIRS_P NR DET_RST VDD VDD sg13_lv_pmos w=1u l=0.13u
+XDRS_N GR NR VSS VSS sg13_lv_nmos w=1u l=0.13u          ; fast fall
+XDRS_P GR NR VDD VDD sg13_lv_pmos w=0.15u l=1.5u        ; slow rise, about 1 ns
+XISA_N NA SMP_A VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+XISA_P NA SMP_A VDD VDD sg13_lv_pmos w=1u l=0.13u
+XDSA_N GA NA VSS VSS sg13_lv_nmos w=1u l=0.13u          ; fast fall
+XDSA_P GA NA VDD VDD sg13_lv_pmos w=0.15u l=1.5u        ; slow rise, about 1 ns
+XISB_N NB SMP_B VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+XISB_P NB SMP_B VDD VDD sg13_lv_pmos w=1u l=0.13u
+XDSB_N GB NB VSS VSS sg13_lv_nmos w=1u l=0.13u          ; fast fall
+XDSB_P GB NB VDD VDD sg13_lv_pmos w=0.15u l=1.5u        ; slow rise, about 1 ns
+
+* wire loads
+XWTANK TANK VSS cparasitic c=2f
+XWDIN DIN VSS cparasitic c=1f
+XWH H VSS cparasitic c=3f
+XWVA VA VSS cparasitic c=5f
+XWVB VB VSS cparasitic c=5f
+.ends

@@ -1,0 +1,78 @@
+* Bronc core: cascode pair, Cex and the tank's capacitor bank
+.subckt lna_core G S TANK VG2 B0 B1 B2 B3 BH B0N B1N B2N B3N BHN VDD VSS
+* cascode pair
+XM1 D1 G S VSS sg13_lv_nmos w=90u l=0.13u ng=30  ; 30 fingers of 3 um, 3 mA at 33 uA/um, one finger is the bias replica
+XM2 TANK VG2 D1 VSS sg13_lv_nmos w=90u l=0.13u ng=30  ; same fingers as M1, so the replica cascode matches
+XCEX G S cap_cmim w=19u l=19u  ; 0.55 pF, sets Qs near 0.95 for 26 mS effective transconductance
+
+* fixed tank capacitance
+XCF TANK VSS cap_cmim w=16.5u l=16.5u  ; 0.41 pF, rest of the 0.71 pF tank with the bank near code 7
+
+* bank bit 0
+XC0 TANK D0 cap_cmim w=3.35u l=3.35u  ; unit cap, about 11.5 fF switched step at tt
+XS0 D0 B0 VSS VSS sg13_lv_nmos w=5u l=0.13u ng=1  ; 124 Ohm on, unit Q near 38
+XI0 D0 M0 VSS rppd w=0.5u l=40u  ; 26 kOhm isolates the divider's 18 fF, so every unit sees the same off load
+XRA0 B0N M0 VSS rppd w=0.5u l=190u  ; 122 kOhm pair holds off drains near VDD/2, 5 uA while the bit is off
+XRB0 M0 VSS VSS rppd w=0.5u l=190u
+
+* bank bit 1
+XC1A TANK D1A cap_cmim w=3.35u l=3.35u
+XS1A D1A B1 VSS VSS sg13_lv_nmos w=5u l=0.13u ng=1
+XI1A D1A M1 VSS rppd w=0.5u l=40u
+XC1B TANK D1B cap_cmim w=3.35u l=3.35u
+XS1B D1B B1 VSS VSS sg13_lv_nmos w=5u l=0.13u ng=1
+XI1B D1B M1 VSS rppd w=0.5u l=40u
+XRA1 B1N M1 VSS rppd w=0.5u l=190u
+XRB1 M1 VSS VSS rppd w=0.5u l=190u
+
+* bank bit 2
+XC2A TANK D2A cap_cmim w=3.35u l=3.35u
+XS2A D2A B2 VSS VSS sg13_lv_nmos w=5u l=0.13u ng=1
+XI2A D2A M2 VSS rppd w=0.5u l=40u
+XC2B TANK D2B cap_cmim w=3.35u l=3.35u
+XS2B D2B B2 VSS VSS sg13_lv_nmos w=5u l=0.13u ng=1
+XI2B D2B M2 VSS rppd w=0.5u l=40u
+XC2C TANK D2C cap_cmim w=3.35u l=3.35u
+XS2C D2C B2 VSS VSS sg13_lv_nmos w=5u l=0.13u ng=1
+XI2C D2C M2 VSS rppd w=0.5u l=40u
+XC2D TANK D2D cap_cmim w=3.35u l=3.35u
+XS2D D2D B2 VSS VSS sg13_lv_nmos w=5u l=0.13u ng=1
+XI2D D2D M2 VSS rppd w=0.5u l=40u
+XRA2 B2N M2 VSS rppd w=0.5u l=190u
+XRB2 M2 VSS VSS rppd w=0.5u l=190u
+
+* bank bit 3
+XC3A TANK D3A cap_cmim w=3.35u l=3.35u
+XS3A D3A B3 VSS VSS sg13_lv_nmos w=5u l=0.13u ng=1
+XI3A D3A M3 VSS rppd w=0.5u l=40u
+XC3B TANK D3B cap_cmim w=3.35u l=3.35u
+XS3B D3B B3 VSS VSS sg13_lv_nmos w=5u l=0.13u ng=1
+XI3B D3B M3 VSS rppd w=0.5u l=40u
+XC3C TANK D3C cap_cmim w=3.35u l=3.35u
+XS3C D3C B3 VSS VSS sg13_lv_nmos w=5u l=0.13u ng=1
+XI3C D3C M3 VSS rppd w=0.5u l=40u
+XC3D TANK D3D cap_cmim w=3.35u l=3.35u
+XS3D D3D B3 VSS VSS sg13_lv_nmos w=5u l=0.13u ng=1
+XI3D D3D M3 VSS rppd w=0.5u l=40u
+XC3E TANK D3E cap_cmim w=3.35u l=3.35u
+XS3E D3E B3 VSS VSS sg13_lv_nmos w=5u l=0.13u ng=1
+XI3E D3E M3 VSS rppd w=0.5u l=40u
+XC3F TANK D3F cap_cmim w=3.35u l=3.35u
+XS3F D3F B3 VSS VSS sg13_lv_nmos w=5u l=0.13u ng=1
+XI3F D3F M3 VSS rppd w=0.5u l=40u
+XC3G TANK D3G cap_cmim w=3.35u l=3.35u
+XS3G D3G B3 VSS VSS sg13_lv_nmos w=5u l=0.13u ng=1
+XI3G D3G M3 VSS rppd w=0.5u l=40u
+XC3H TANK D3H cap_cmim w=3.35u l=3.35u
+XS3H D3H B3 VSS VSS sg13_lv_nmos w=5u l=0.13u ng=1
+XI3H D3H M3 VSS rppd w=0.5u l=40u
+XRA3 B3N M3 VSS rppd w=0.5u l=190u
+XRB3 M3 VSS VSS rppd w=0.5u l=190u
+
+* half-LSB rounding unit
+XCH TANK DH cap_cmim w=2.37u l=2.37u  ; half-area unit with a half-width switch, half the step
+XSH DH BH VSS VSS sg13_lv_nmos w=2.5u l=0.13u ng=1
+XIH DH MH VSS rppd w=0.5u l=80u  ; twice the unit's isolation, half its capacitance
+XRAH BHN MH VSS rppd w=0.5u l=190u
+XRBH MH VSS VSS rppd w=0.5u l=190u
+.ends lna_core

@@ -1,0 +1,92 @@
+// Icarus testbench of cal_ctrl with an ideal comparator, one run for each balance code.
+
+`timescale 1ns / 1ps
+
+module cal_ctrl_tb;
+
+    logic       clk = 1'b0;
+    logic       rst_n = 1'b0;
+    logic [4:0] balance;        // comparator reads 1 while the bank code is above it
+    logic [3:0] bank;
+    logic       bank_half, det_en, det_rst, smp_a, smp_b, comp_clk, tone_req, tone_hi, cal_done;
+    logic       comp_out;
+
+    integer failures = 0;
+    integer edges;
+
+    cal_ctrl dut (.*);
+
+    always #25 clk = ~clk;
+
+    assign comp_out = {1'b0, bank} > balance;
+
+    // expected {det_rst, smp_a, smp_b, tone_req, tone_hi, comp_clk} for steps 1 to 7 of a bit
+    function automatic logic [5:0] pattern(input integer step);
+        case (step)
+            1:       return 6'b110000;
+            2, 3:    return 6'b010100;
+            4:       return 6'b101000;
+            5, 6:    return 6'b001110;
+            default: return 6'b000001;
+        endcase
+    endfunction
+
+    task automatic fail(input string what);
+        failures = failures + 1;
+        $display("FAIL balance %0d edge %0d: %s", balance, edges, what);
+    endtask
+
+    task automatic check_cycle(input integer cycle);
+        logic [12:0] outputs;
+        outputs = {bank, bank_half, det_en, det_rst, smp_a, smp_b, comp_clk, tone_req, tone_hi, cal_done};
+        if ($isunknown(outputs))
+            fail("unknown output");
+        else if (cycle <= 2) begin
+            if (outputs !== 13'b0000_0100_0000_0)
+                fail($sformatf("settling outputs %b", outputs));
+        end else if (cycle <= 30) begin
+            if (!det_en || cal_done || bank_half)
+                fail("det_en, cal_done or bank_half wrong during the search");
+            if ({det_rst, smp_a, smp_b, tone_req, tone_hi, comp_clk} !== pattern((cycle - 3) % 7 + 1))
+                fail($sformatf("cycle %0d strobes %b", cycle, {det_rst, smp_a, smp_b, tone_req, tone_hi, comp_clk}));
+        end else begin
+            if (bank !== balance[3:0] && !(balance > 15 && bank === 4'hf))
+                fail($sformatf("final code %0d", bank));
+            if (outputs[8:0] !== 9'b1_0000_0001)
+                fail($sformatf("final outputs %b", outputs[8:0]));
+        end
+    endtask
+
+    initial begin
+        for (integer b = 0; b <= 16; b = b + 1) begin
+            balance = b[4:0];
+            rst_n = 1'b0;
+            repeat (3) @(posedge clk);
+            #1;
+            if ({bank, bank_half, det_en, det_rst, smp_a, smp_b, comp_clk, tone_req, tone_hi, cal_done} !== 13'b0)
+                fail("outputs not 0 in reset");
+
+            // release between edges, then two synchroniser edges
+            #9 rst_n = 1'b1;
+            edges = 0;
+            repeat (2) begin
+                @(posedge clk);
+                edges = edges + 1;
+                #1 if (det_en !== 1'b0) fail("started before the synchroniser");
+            end
+
+            for (integer cycle = 1; cycle <= 31 + 20; cycle = cycle + 1) begin
+                @(posedge clk);
+                edges = edges + 1;
+                #1 check_cycle(cycle > 31 ? 31 : cycle);
+            end
+        end
+
+        if (failures == 0)
+            $display("PASS");
+        else
+            $display("FAILURES %0d", failures);
+        $finish;
+    end
+
+endmodule
