@@ -9,10 +9,14 @@ include $(sort $(wildcard mk/*.mk))
 test:
 	$(PYTHON) -m pytest -q tests
 
+# every configuration in signoff/, whole
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 signoff:
-	signoff run signoff/bronc.toml
+	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
-check: all test signoff
+check: all
+	$(MAKE) test
+	$(MAKE) signoff
 
 clean:
 	rm -rf build

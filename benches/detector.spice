@@ -16,7 +16,8 @@ VDET vdet 0 {vdd}
 VCMP vcmp 0 {vdd}
 
 * control lines through kit buffers
-VEN en_in 0 PWL(0 0 10n 0 11n {vdd} 820n {vdd} 821n 0)
+VEN en_pwl 0 PWL(0 0 10n 0 11n {vdd} 820n {vdd} 821n 0)
+VENX en_in en_pwl DC 0
 VRST rst_in 0 PWL(0 0 110n 0 111n {vdd} 160n {vdd} 161n 0 260n 0 261n {vdd} 310n {vdd} 311n 0
 + 460n 0 461n {vdd} 510n {vdd} 511n 0 610n 0 611n {vdd} 660n {vdd} 661n 0)
 VSA sa_in 0 PWL(0 0 110n 0 111n {vdd} 260n {vdd} 261n 0 460n 0 461n {vdd} 610n {vdd} 611n 0)
@@ -29,26 +30,18 @@ XBSB smp_b sb_in vsup 0 sg13g2_buf_1
 XBCK clk ck_in vsup 0 sg13g2_buf_1
 
 * tone envelopes: trial one has the larger tone at 2.40 GHz, trial two at 2.48 GHz
-VENVA enva 0 PWL(0 0 110n 0 112n {amp_hi} 258n {amp_hi} 260n 0 460n 0 462n {amp_lo} 608n {amp_lo} 610n 0)
-VENVB envb 0 PWL(0 0 260n 0 262n {amp_lo} 458n {amp_lo} 460n 0 610n 0 612n {amp_hi} 808n {amp_hi} 810n 0)
-BTONE src 0 V = {vdd} + v(enva)*sin(2*pi*{fa}*time) + v(envb)*sin(2*pi*{fb}*time)
+* The generator follows the controller's edge by 1 ns, so the tone outlasts the sample switch.
+VENVA enva 0 PWL(0 0 111n 0 112n {amp_hi} 261n {amp_hi} 262n 0 461n 0 462n {amp_lo} 611n {amp_lo} 612n 0)
+VENVB envb 0 PWL(0 0 261n 0 262n {amp_lo} 461n {amp_lo} 462n 0 611n 0 612n {amp_hi} 811n {amp_hi} 812n 0)
+BTONE gen 0 V = {vdd} + v(enva)*sin(2*pi*{fa}*time) + v(envb)*sin(2*pi*{fb}*time)
+VACS src gen DC 0 AC 1
 RSRC src tank 600
 
 XDUT tank det_en det_rst smp_a smp_b va vb vdet 0 detector
 XCMP va vb clk out vcmp 0 comparator
 
-* tank load, enabled and disabled
-VACON tank_on 0 DC {vdd} AC 1
-VACOFF tank_off 0 DC {vdd} AC 1
-VHI hi 0 {vdd}
-XBON en_on hi vsup 0 sg13g2_buf_1
-XBOFF en_off 0 vsup 0 sg13g2_buf_1
-XBLO lo 0 vsup 0 sg13g2_buf_1
-XLON tank_on en_on lo lo lo va_on vb_on vsup 0 detector
-XLOFF tank_off en_off lo lo lo va_off vb_off vsup 0 detector
-
 .options method=gear
-.save v(tank) v(xdut.din) v(va) v(vb) v(out) v(clk) i(vdet) i(vacon) i(vacoff)
+.save v(tank) v(src) v(xdut.din) v(va) v(vb) v(out) i(vdet) v(vsup)
 
 .control
 tran 10p 1000n 0 10p
@@ -83,8 +76,9 @@ let diff_one = 1000*(va_one - vb_one)
 let diff_two = 1000*(va_two - vb_two)
 let slope = (diff_one - diff_two)/(2*db_step)
 let offset = (diff_one + diff_two)/2
-let dec_one = out_one/{vdd} > 0.5
-let dec_two = out_two/{vdd} > 0.5
+let vdd_now = v(vsup)[0]
+let dec_one = out_one > vdd_now/2
+let dec_two = out_two > vdd_now/2
 let idd_on_ua = -1e6*idd_on
 let idd_off_ua = -1e6*idd_off
 let tap_ratio = din_a/tank_a
@@ -92,16 +86,6 @@ let va_v = va_one
 let vb_v = vb_one
 let vmin = min(va_one, vb_one, va_two, vb_two)
 let vmax = max(va_one, vb_one, va_two, vb_two)
-
-* tank load at 2.44 GHz
-ac lin 1 2.44G 2.44G
-let w = 2*pi*2.44e9
-let yon = -i(vacon)
-let yoff = -i(vacoff)
-let c_on = 1e15*imag(yon)/w
-let c_off = 1e15*imag(yoff)/w
-let r_on = 1e-3/real(yon)
-let r_off = 1e-3/real(yoff)
 
 echo "va_v = $&va_v"
 echo "vb_v = $&vb_v"
@@ -118,9 +102,23 @@ echo "decision_one = $&dec_one"
 echo "decision_two = $&dec_two"
 echo "idd_on_ua = $&idd_on_ua"
 echo "idd_off_ua = $&idd_off_ua"
-echo "tank_c_on_ff = $&c_on"
+
+* tank load at 2.44 GHz, from the small-signal current through the source resistor
+set vdd_value = "$&vdd_now"
+ac lin 1 2.44G 2.44G
+let w = 2*pi*2.44e9
+let y = (v(src) - v(tank))/(600*v(tank))
+let c_off = 1e15*imag(y)/w
+let r_off = 1e-3/real(y)
 echo "tank_c_off_ff = $&c_off"
-echo "tank_r_on_kohm = $&r_on"
 echo "tank_r_off_kohm = $&r_off"
+alter venx dc = $vdd_value
+ac lin 1 2.44G 2.44G
+let w = 2*pi*2.44e9
+let y = (v(src) - v(tank))/(600*v(tank))
+let c_on = 1e15*imag(y)/w
+let r_on = 1e-3/real(y)
+echo "tank_c_on_ff = $&c_on"
+echo "tank_r_on_kohm = $&r_on"
 .endc
 .end

@@ -38,7 +38,12 @@ FIELDS = CONDUCTANCES + TERMINAL_CAPS + JUNCTION_CAPS + OVERLAP_CAPS + NOISE
 # Every field except these is proportional to W
 SPICE_NAMES = {"id": "ids", "gmbs": "gmb"}
 
-W_REF = 10e-6
+# The kit's model narrows the per-um current and changes the overlaps with the
+# finger width, so the reference is cut into the 5 um fingers that the core uses.
+# Sixteen of them keep the per-device edge terms of the overlaps and the source
+# junction to a few percent of what a long finger array shows.
+W_REF = 80e-6
+NG_REF = 16
 L_REF = 0.13e-6
 V_MAX = 1.35
 
@@ -155,7 +160,7 @@ def table_path(corner, root=ROOT):
     return Path(root) / "build" / "lut" / f"{corner}.npz"
 
 
-def write_deck(folder, corner, step, width=W_REF, length=L_REF):
+def write_deck(folder, corner, step, width=W_REF, length=L_REF, fingers=NG_REF):
     setting = CORNERS[corner]
     pdk = os.environ.get("PDK_ROOT", "/opt/pdk")
     models = f"{pdk}/ihp-sg13g2/libs.tech/ngspice"
@@ -179,7 +184,7 @@ def write_deck(folder, corner, step, width=W_REF, length=L_REF):
 * as and ad are left at 0, so the kit subcircuit computes the junction areas
 vg g 0 0
 vd d 0 0
-x1 d g 0 0 sg13_lv_nmos w={width * 1e6:.4f}u l={length * 1e6:.4f}u ng=1
+x1 d g 0 0 sg13_lv_nmos w={width * 1e6:.4f}u l={length * 1e6:.4f}u ng={fingers}
 
 .control
 save v(g) v(d) {probes}
@@ -241,7 +246,7 @@ def build(corner, step=0.05, root=ROOT, output=None):
         "temp": setting["temp"],
         "w": W_REF,
         "l": L_REF,
-        "ng": 1,
+        "ng": NG_REF,
         "vgs_step": step,
         "vds_step": step,
         "source": "ngspice DC sweep, PSP103 operating point, source and bulk at ground",

@@ -5,19 +5,33 @@
 XIEN_N ENB DET_EN VSS VSS sg13_lv_nmos w=0.5u l=0.13u
 XIEN_P ENB DET_EN VDD VDD sg13_lv_pmos w=1u l=0.13u
 
+* reference current, about 5 uA
+XPD PG PG VDD VDD sg13_lv_pmos w=2u l=1u                ; long, for mirror accuracy
+XR1 PG NREF VSS rppd w=0.5u l=230u                       ; about 120 kOhm
+XNEN NREF DET_EN VSS VSS sg13_lv_nmos w=1u l=0.13u       ; opens the reference when disabled
+XPTIE PG DET_EN VDD VDD sg13_lv_pmos w=0.5u l=0.13u     ; turns every mirror off when disabled
+
 * replica bias, VG = VREF + VGS so that the quiescent H equals VREF
-XPEN NP ENB VDD VDD sg13_lv_pmos w=2u l=0.13u          ; switch, under 50 mV drop at 5 uA
-XR1 NP VG VSS rppd w=0.5u l=260u                       ; about 135 kOhm, 5 uA through the replica
-XMR VG VG VREF VSS sg13_lv_nmos w=2u l=0.26u           ; replica of XMF
-XRREF VREF VSS VSS rppd w=0.5u l=38u                   ; 20 kOhm, equal to XRPD, VREF near 0.1 V
+XPMR VG PG VDD VDD sg13_lv_pmos w=2u l=1u               ; copy of the reference into the replica
+XMR VG VG VREF VSS sg13_lv_nmos w=2u l=0.26u ng=2     ; two copies of XMF, at its quiescent current density
+XRREF VREF VSS VSS rppd w=0.5u l=38u                   ; 20 kOhm, VREF near 0.1 V
 XTVG VG ENB VSS VSS sg13_lv_nmos w=0.5u l=0.13u        ; holds the follower off when disabled
-XCVG VG VSS cap_cmim w=14u l=14u                       ; about 300 fF, takes the RF left at the end of XRB
+XCVG VG VSS cap_cmim w=8.2u l=8.2u                     ; 100 fF, takes the RF left at the end of XRB
+
+* follower sink, half the reference
+XPMS NSINK PG VDD VDD sg13_lv_pmos w=2u l=1u
+XNB NSINK NSINK VSS VSS sg13_lv_nmos w=2u l=1u
+XMS H NSINK VSS VSS sg13_lv_nmos w=1u l=1u                ; 2.5 uA, droops the held level by 2 mV/ns at most
+XTNB NSINK ENB VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+XTH H ENB VSS VSS sg13_lv_nmos w=0.5u l=0.13u
 
 * tap and follower
-XCTAP DIN TANK cap_cmim w=10u l=10u                    ; 150 fF, 25 times the input node's own load
-XRB VG DIN VSS rppd w=0.5u l=190u                      ; 100 kOhm, 15 ns with the tap, long enough to look like its line impedance
-XMF VDD DIN H VSS sg13_lv_nmos w=2u l=0.26u            ; small gate load, still fills 1 pF within one cycle
-XRPD H VSS VSS rppd w=0.5u l=38u                       ; 20 kOhm, also empties H when disabled
+XCTAP DIN TANK cap_cmim w=11.55u l=11.55u              ; 200 fF, 25 times the input node's own load
+XRB1 VG RB1 VSS rppd w=0.5u l=48u                      ; 100 kOhm in four pieces, 20 ns with the tap
+XRB2 RB1 RB2 VSS rppd w=0.5u l=48u
+XRB3 RB2 RB3 VSS rppd w=0.5u l=48u
+XRB4 RB3 DIN VSS rppd w=0.5u l=48u
+XMF VDD DIN H VSS sg13_lv_nmos w=1u l=0.26u            ; small gate load, still fills 1 pF within a cycle
 
 * reset and sample switches
 XSR H GR VSS VSS sg13_lv_nmos w=2u l=0.13u             ; under 0.5 kOhm, 1.2 pF emptied in a few ns
