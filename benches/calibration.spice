@@ -35,7 +35,8 @@ let done_times = time*(v(cal_done) gt half) + 1*(v(cal_done) le half)
 let t_done = vecmin(done_times)
 
 * detector supply current once calibration is over
-let t_idle = min(t_done, 1.70e-6) + 20e-9
+* 20 ns after cal_done, or at 1.72 us where it never rose (then cal_done prints 0)
+let t_idle = t_done*(t_done lt 1) + 1.70e-6*(t_done ge 1) + 20e-9
 let t_idle_end = t_idle + 50e-9
 meas tran idet avg i(VDDD) from=$&t_idle to=$&t_idle_end
 let done = (t_done lt 1)*(abs(idet) lt 1e-6)

@@ -77,15 +77,20 @@ let diff_two = 1000*(va_two - vb_two)
 let slope = (diff_one - diff_two)/(2*db_step)
 let offset = (diff_one + diff_two)/2
 let vdd_now = v(vsup)[0]
-let dec_one = out_one > vdd_now/2
-let dec_two = out_two > vdd_now/2
+let dec_one = out_one gt vdd_now/2
+let dec_two = out_two gt vdd_now/2
 let idd_on_ua = -1e6*idd_on
 let idd_off_ua = -1e6*idd_off
 let tap_ratio = din_a/tank_a
 let va_v = va_one
 let vb_v = vb_one
-let vmin = min(va_one, vb_one, va_two, vb_two)
-let vmax = max(va_one, vb_one, va_two, vb_two)
+let held = vector(4)
+let held[0] = va_one
+let held[1] = vb_one
+let held[2] = va_two
+let held[3] = vb_two
+let vmin = vecmin(held)
+let vmax = vecmax(held)
 
 echo "va_v = $&va_v"
 echo "vb_v = $&vb_v"

@@ -35,7 +35,9 @@ class Settings:
     vdd: float = 1.2
     rs: float = 50.0
     cl: float = 0.60e-12
-    r_mix: float = 2e3
+    # rest of the tank's loss at code 7: mixer quad, bank switches, detector tap and the off
+    # dividers. The whole circuit's tank reads 1.82 mS at 2.44 GHz, of which Ld's Q of 10 is 0.95 mS.
+    r_mix: float = 1.15e3
     r_bias: float = 20e3
     q_lg: float = 15.0
     q_ls: float = 10.0

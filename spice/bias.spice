@@ -9,8 +9,8 @@ XP4 REP IREF VDD VDD sg13_lv_pmos w=4u l=1u ng=1
 XP5 REP IREF VDD VDD sg13_lv_pmos w=4u l=1u ng=1
 
 * replica of one M1 finger with its cascode
-XM2R REP VG2 DR VSS sg13_lv_nmos w=3u l=0.13u ng=1  ; one M2 finger, holds the replica drain near M1's
-XM1R DR REP VSS VSS sg13_lv_nmos w=3u l=0.13u ng=1  ; one of M1's 30 fingers, 100 uA sets 3 mA in the core
+XM2R REP VG2 DR VSS sg13_lv_nmos w=1.25u l=0.13u ng=1  ; M2 scaled by 1/16 with the current, holds the replica drain near M1's
+XM1R DR REP VSS VSS sg13_lv_nmos w=15u l=0.13u ng=5  ; five of M1's 80 fingers, 100 uA sets 1.6 mA in the core
 XCR REP VSS cap_cmim w=36u l=36u  ; 2 pF, grounds the replica gate so only the feed resistor's noise reaches G
 
 * feed to the gate of M1
@@ -18,7 +18,6 @@ XRB REP G VSS rppd w=0.5u l=48u  ; about 25 kOhm, its noise adds near 0.02 dB
 XCB IN G cap_cmim w=45u l=45u  ; 3 pF DC block, 22 Ohm at 2.44 GHz taken into Lg
 
 * cascode gate
-XRG1 VDD VG2 VSS rppd w=0.5u l=19u  ; 10 kOhm over 100 kOhm sets VG2 near 1.09 V
-XRG2 VG2 VSS VSS rppd w=0.5u l=190u
-XCG VG2 VSS cap_cmim w=36u l=36u  ; 2 pF decoupling
+XRG1 VDD VG2 VSS rppd w=1u l=7.7u  ; 2 kOhm, no DC current: VG2 is VDD, as the explorer assumes, filtered
+XCG VG2 VSS cap_cmim w=36u l=36u  ; 2 pF, 33 Ohm at 2.44 GHz holds the cascode gate at AC ground
 .ends bias

@@ -22,21 +22,29 @@ XRX2 X2 CKB VSS VSS sg13_lv_nmos w=0.5u l=0.13u
 XRP1 P1 CKB VSS VSS sg13_lv_nmos w=0.5u l=0.13u
 XRP2 P2 CKB VSS VSS sg13_lv_nmos w=0.5u l=0.13u
 
-* SR latch, holds while X1 and X2 are both low
-XNQB_N1 QB X2 VSS VSS sg13_lv_nmos w=0.5u l=0.13u
-XNQB_N2 QB Q VSS VSS sg13_lv_nmos w=0.5u l=0.13u
-XNQB_P1 NQB X2 VDD VDD sg13_lv_pmos w=2u l=0.13u
-XNQB_P2 QB Q NQB VDD sg13_lv_pmos w=2u l=0.13u
-XNQ_N1 Q X1 VSS VSS sg13_lv_nmos w=0.5u l=0.13u
-XNQ_N2 Q QB VSS VSS sg13_lv_nmos w=0.5u l=0.13u
-XNQ_P1 NQ X1 VDD VDD sg13_lv_pmos w=2u l=0.13u
-XNQ_P2 Q QB NQ VDD sg13_lv_pmos w=2u l=0.13u
+* buffers: X1 and X2 see the same load whatever the SR latch holds, since both inverters sit
+* with their outputs high while CLK is low. Without them the latch's state-dependent gate load
+* made a toggling offset above 1 mV (doc/failures.rst).
+XBX1_N Y1 X1 VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+XBX1_P Y1 X1 VDD VDD sg13_lv_pmos w=1u l=0.13u
+XBX2_N Y2 X2 VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+XBX2_P Y2 X2 VDD VDD sg13_lv_pmos w=1u l=0.13u
 
-* output
-XOUT_N OUT QB VSS VSS sg13_lv_nmos w=1u l=0.13u
-XOUT_P OUT QB VDD VDD sg13_lv_pmos w=2u l=0.13u
-XDUM_N QD Q VSS VSS sg13_lv_nmos w=1u l=0.13u          ; loads Q as OUT's inverter loads QB
-XDUM_P QD Q VDD VDD sg13_lv_pmos w=2u l=0.13u
+* NAND SR latch, holds while Y1 and Y2 are both high; Y2 falls when INP > INN and sets QB
+XQ_P1 Q Y1 VDD VDD sg13_lv_pmos w=1u l=0.13u
+XQ_P2 Q QB VDD VDD sg13_lv_pmos w=1u l=0.13u
+XQ_N1 Q Y1 NQ VSS sg13_lv_nmos w=1u l=0.13u
+XQ_N2 NQ QB VSS VSS sg13_lv_nmos w=1u l=0.13u
+XQB_P1 QB Y2 VDD VDD sg13_lv_pmos w=1u l=0.13u
+XQB_P2 QB Q VDD VDD sg13_lv_pmos w=1u l=0.13u
+XQB_N1 QB Y2 NQB VSS sg13_lv_nmos w=1u l=0.13u
+XQB_N2 NQB Q VSS VSS sg13_lv_nmos w=1u l=0.13u
+
+* output: OUT is the inverse of Q, which is low when INP > INN
+XOUT_N OUT Q VSS VSS sg13_lv_nmos w=1u l=0.13u
+XOUT_P OUT Q VDD VDD sg13_lv_pmos w=2u l=0.13u
+XDUM_N QD QB VSS VSS sg13_lv_nmos w=1u l=0.13u          ; loads QB as the output inverter loads Q
+XDUM_P QD QB VDD VDD sg13_lv_pmos w=2u l=0.13u
 
 * wire loads
 XWX1 X1 VSS cparasitic c=1f

@@ -1,12 +1,12 @@
 * Bronc core: cascode pair, Cex and the tank's capacitor bank
 .subckt lna_core G S TANK VG2 B0 B1 B2 B3 BH B0N B1N B2N B3N BHN VDD VSS
 * cascode pair
-XM1 D1 G S VSS sg13_lv_nmos w=90u l=0.13u ng=30  ; 30 fingers of 3 um, 3 mA at 33 uA/um, one finger is the bias replica
-XM2 TANK VG2 D1 VSS sg13_lv_nmos w=90u l=0.13u ng=30  ; same fingers as M1, so the replica cascode matches
-XCEX G S cap_cmim w=19u l=19u  ; 0.55 pF, sets Qs near 0.95 for 26 mS effective transconductance
+XM1 D1 G S VSS sg13_lv_nmos w=240u l=0.13u ng=80  ; explorer's 233 um at VGS 0.5 V, as 80 fingers of 3 um: 1.6 mA at 6.7 uA/um, five fingers are the bias replica
+XM2 TANK VG2 D1 VSS sg13_lv_nmos w=20u l=0.13u ng=8  ; explorer's 19.4 um: small drain load on the tank, VDS1 near 0.45 V with its gate at VDD
+XCEX G S cap_cmim w=7.3u l=7.3u  ; 80 fF, the explorer's Cex for Qs 2.75
 
 * fixed tank capacitance
-XCF TANK VSS cap_cmim w=16.5u l=16.5u  ; 0.41 pF, rest of the 0.71 pF tank with the bank near code 7
+XCF TANK VSS cap_cmim w=15u l=15u  ; 0.34 pF, the rest of the 0.62 pF tank that resonates Ld 6.89 nH, balanced between codes 7 and 8
 
 * bank bit 0
 XC0 TANK D0 cap_cmim w=3.35u l=3.35u  ; unit cap, about 11.5 fF switched step at tt

@@ -1,0 +1,63 @@
+Comparator: 1 mV decisions in half a clock period at the detector window's ends
+* Four clocked decisions, 100 ns apart: +1 mV and -1 mV at 0.20 V common mode (the window's
+* bottom at ss_hot) and at 0.45 V (its top at ss_cold). OUT must give the sign of INP - INN
+* within 25 ns of the clock's rising edge, and the comparator must draw no current with CLK low.
+
+VSUP vsup 0 {vdd}
+VCMP vcmp 0 {vdd}
+
+* clock through a kit buffer, high for one 50 ns cycle in every 100 ns, as the controller clocks it
+VCK ck_in 0 PULSE(0 {vdd} 50n 1n 1n 49n 100n)
+XBCK clk ck_in vsup 0 sg13g2_buf_2
+
+* inputs change while CLK is low
+VCM cm 0 PWL(0 0.20 199n 0.20 200n 0.45)
+VDIF dif 0 PWL(0 0.5m 99n 0.5m 100n -0.5m 199n -0.5m 200n 0.5m 299n 0.5m 300n -0.5m)
+EP inp cm dif 0 1
+EN inn cm dif 0 -1
+
+XDUT inp inn clk out vcmp 0 comparator
+CLOAD out 0 10f
+* start the SR latch with OUT low, so the first decision is a rising edge
+.ic v(xdut.q)={vdd} v(xdut.qb)=0
+
+.options method=gear
+.save v(out) v(clk) i(vcmp) v(vsup)
+
+.control
+tran 20p 400n 0 20p
+let vth = 0.5*v(vsup)[0]
+meas tran out_1 find v(out) at=75n
+meas tran out_2 find v(out) at=175n
+meas tran out_3 find v(out) at=275n
+meas tran out_4 find v(out) at=375n
+meas tran ck_1 when v(clk)=$&vth rise=1
+meas tran ck_2 when v(clk)=$&vth rise=2
+meas tran ck_3 when v(clk)=$&vth rise=3
+meas tran ck_4 when v(clk)=$&vth rise=4
+meas tran t_1 when v(out)=$&vth cross=1
+meas tran t_2 when v(out)=$&vth cross=2
+meas tran t_3 when v(out)=$&vth cross=3
+meas tran t_4 when v(out)=$&vth cross=4
+meas tran idd_low avg i(vcmp) from=120n to=148n
+meas tran idd_high avg i(vcmp) from=60n to=95n
+
+let ok_1 = out_1 gt vth
+let ok_2 = out_2 lt vth
+let ok_3 = out_3 gt vth
+let ok_4 = out_4 lt vth
+let wrong = 4 - ok_1 - ok_2 - ok_3 - ok_4
+let delays = vector(4)
+let delays[0] = t_1 - ck_1
+let delays[1] = t_2 - ck_2
+let delays[2] = t_3 - ck_3
+let delays[3] = t_4 - ck_4
+let resolve_ns = 1e9*vecmax(delays)
+let idle_ua = -1e6*idd_low
+let active_ua = -1e6*idd_high
+echo "wrong_decisions = $&wrong"
+echo "resolve_ns = $&resolve_ns"
+echo "idle_ua = $&idle_ua"
+echo "active_ua = $&active_ua"
+.endc
+.end
