@@ -1,8 +1,8 @@
 * Bronc core: cascode pair, Cex and the tank's capacitor bank
 .subckt lna_core G S TANK VG2 B0 B1 B2 B3 BH B0N B1N B2N B3N BHN VDD VSS
 * cascode pair
-XM1 D1 G S VSS sg13_lv_nmos w=240u l=0.13u ng=80  ; explorer's 233 um at VGS 0.5 V, as 80 fingers of 3 um: 1.6 mA at 6.7 uA/um, five fingers are the bias replica
-XM2 TANK VG2 D1 VSS sg13_lv_nmos w=20u l=0.13u ng=8  ; explorer's 19.4 um: small drain load on the tank, VDS1 near 0.45 V with its gate at VDD
+XM1 D1 G S VSS sg13_lv_nmos w=240u l=0.13u ng=48  ; explorer's 233 um at VGS 0.5 V, 48 fingers of 5 um as in the tables: 1.6 mA, three fingers are the bias replica
+XM2 TANK VG2 D1 VSS sg13_lv_nmos w=20u l=0.13u ng=4  ; explorer's 19.4 um: small drain load on the tank, VDS1 near 0.45 V with its gate at VDD
 XCEX G S cap_cmim w=7.3u l=7.3u  ; 80 fF, the explorer's Cex for Qs 2.75
 
 * fixed tank capacitance
