@@ -21,7 +21,7 @@ XCVG VG VSS cap_cmim w=8.2u l=8.2u                     ; 100 fF, takes the RF le
 * follower sink, half the reference
 XPMS NSINK PG VDD VDD sg13_lv_pmos w=2u l=1u
 XNB NSINK NSINK VSS VSS sg13_lv_nmos w=2u l=1u
-XMS H NSINK VSS VSS sg13_lv_nmos w=1u l=1u                ; 2.5 uA, droops the held level by 2 mV/ns at most
+XMS H NSINK VSS VSS sg13_lv_nmos w=1u l=1u                ; 2.5 uA, droops the held level by about 2 mV/us
 XTNB NSINK ENB VSS VSS sg13_lv_nmos w=0.5u l=0.13u
 XTH H ENB VSS VSS sg13_lv_nmos w=0.5u l=0.13u
 

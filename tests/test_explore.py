@@ -208,3 +208,11 @@ def test_choice_without_candidate_fails():
     front, solved = make_front([[2e-3, 8e-9, -20.0, 25.0, 1.0]])
     with pytest.raises(explore.NoFeasiblePoint, match="choice rule"):
         explore.choose(front, solved)
+
+
+def test_choice_skips_noisy_low_current_point():
+    rows = [[1e-3, 8e-9, -20.0, 22.0, 2.5], [2e-3, 8e-9, -20.0, 22.0, 2.2]]
+    front, solved = make_front(rows)
+    assert explore.choose(front, solved) == 1
+    front, solved = make_front(rows[::-1])
+    assert explore.choose(front, solved) == 0
