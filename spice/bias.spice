@@ -14,7 +14,7 @@ XM1R DR REP VSS VSS sg13_lv_nmos w=15u l=0.13u ng=3  ; three of M1's 48 fingers,
 XCR REP VSS cap_cmim w=36u l=36u  ; 2 pF, grounds the replica gate so only the feed resistor's noise reaches G
 
 * feed to the gate of M1
-XRB REP G VSS rppd w=0.5u l=48u  ; about 25 kOhm, its noise adds near 0.02 dB
+XRB REP G VSS rppd w=0.5u l=48u  ; about 25 kOhm, its noise adds about 0.05 dB at tt
 XCB IN G cap_cmim w=45u l=45u  ; 3 pF DC block, 22 Ohm at 2.44 GHz taken into Lg
 
 * cascode gate

@@ -9,70 +9,70 @@ XCEX G S cap_cmim w=7.3u l=7.3u  ; 80 fF, the explorer's Cex for Qs 2.75
 XCF TANK VSS cap_cmim w=15u l=15u  ; 0.34 pF, the rest of the 0.62 pF tank that resonates Ld 6.89 nH, balanced between codes 7 and 8
 
 * bank bit 0
-XC0 TANK D0 cap_cmim w=3.35u l=3.35u  ; unit cap, about 11.5 fF switched step at tt
+XC0 TANK D0 cap_cmim w=3.35u l=3.35u  ; unit cap, about 12 fF switched step at tt
 XS0 D0 B0 VSS VSS sg13_lv_nmos w=5u l=0.13u ng=1  ; 124 Ohm on, unit Q near 38
-XI0 D0 M0 VSS rppd w=0.5u l=40u  ; 26 kOhm isolates the divider's 18 fF, so every unit sees the same off load
-XRA0 B0N M0 VSS rppd w=0.5u l=190u  ; 122 kOhm pair holds off drains near VDD/2, 5 uA while the bit is off
-XRB0 M0 VSS VSS rppd w=0.5u l=190u
+XI0 D0 MID0 VSS rppd w=0.5u l=40u  ; 26 kOhm isolates the divider's 18 fF, so every unit sees the same off load
+XRA0 B0N MID0 VSS rppd w=0.5u l=190u  ; 122 kOhm pair holds off drains near VDD/2, 5 uA while the bit is off
+XRB0 MID0 VSS VSS rppd w=0.5u l=190u
 
 * bank bit 1
 XC1A TANK D1A cap_cmim w=3.35u l=3.35u
 XS1A D1A B1 VSS VSS sg13_lv_nmos w=5u l=0.13u ng=1
-XI1A D1A M1 VSS rppd w=0.5u l=40u
+XI1A D1A MID1 VSS rppd w=0.5u l=40u
 XC1B TANK D1B cap_cmim w=3.35u l=3.35u
 XS1B D1B B1 VSS VSS sg13_lv_nmos w=5u l=0.13u ng=1
-XI1B D1B M1 VSS rppd w=0.5u l=40u
-XRA1 B1N M1 VSS rppd w=0.5u l=190u
-XRB1 M1 VSS VSS rppd w=0.5u l=190u
+XI1B D1B MID1 VSS rppd w=0.5u l=40u
+XRA1 B1N MID1 VSS rppd w=0.5u l=190u
+XRB1 MID1 VSS VSS rppd w=0.5u l=190u
 
 * bank bit 2
 XC2A TANK D2A cap_cmim w=3.35u l=3.35u
 XS2A D2A B2 VSS VSS sg13_lv_nmos w=5u l=0.13u ng=1
-XI2A D2A M2 VSS rppd w=0.5u l=40u
+XI2A D2A MID2 VSS rppd w=0.5u l=40u
 XC2B TANK D2B cap_cmim w=3.35u l=3.35u
 XS2B D2B B2 VSS VSS sg13_lv_nmos w=5u l=0.13u ng=1
-XI2B D2B M2 VSS rppd w=0.5u l=40u
+XI2B D2B MID2 VSS rppd w=0.5u l=40u
 XC2C TANK D2C cap_cmim w=3.35u l=3.35u
 XS2C D2C B2 VSS VSS sg13_lv_nmos w=5u l=0.13u ng=1
-XI2C D2C M2 VSS rppd w=0.5u l=40u
+XI2C D2C MID2 VSS rppd w=0.5u l=40u
 XC2D TANK D2D cap_cmim w=3.35u l=3.35u
 XS2D D2D B2 VSS VSS sg13_lv_nmos w=5u l=0.13u ng=1
-XI2D D2D M2 VSS rppd w=0.5u l=40u
-XRA2 B2N M2 VSS rppd w=0.5u l=190u
-XRB2 M2 VSS VSS rppd w=0.5u l=190u
+XI2D D2D MID2 VSS rppd w=0.5u l=40u
+XRA2 B2N MID2 VSS rppd w=0.5u l=190u
+XRB2 MID2 VSS VSS rppd w=0.5u l=190u
 
 * bank bit 3
 XC3A TANK D3A cap_cmim w=3.35u l=3.35u
 XS3A D3A B3 VSS VSS sg13_lv_nmos w=5u l=0.13u ng=1
-XI3A D3A M3 VSS rppd w=0.5u l=40u
+XI3A D3A MID3 VSS rppd w=0.5u l=40u
 XC3B TANK D3B cap_cmim w=3.35u l=3.35u
 XS3B D3B B3 VSS VSS sg13_lv_nmos w=5u l=0.13u ng=1
-XI3B D3B M3 VSS rppd w=0.5u l=40u
+XI3B D3B MID3 VSS rppd w=0.5u l=40u
 XC3C TANK D3C cap_cmim w=3.35u l=3.35u
 XS3C D3C B3 VSS VSS sg13_lv_nmos w=5u l=0.13u ng=1
-XI3C D3C M3 VSS rppd w=0.5u l=40u
+XI3C D3C MID3 VSS rppd w=0.5u l=40u
 XC3D TANK D3D cap_cmim w=3.35u l=3.35u
 XS3D D3D B3 VSS VSS sg13_lv_nmos w=5u l=0.13u ng=1
-XI3D D3D M3 VSS rppd w=0.5u l=40u
+XI3D D3D MID3 VSS rppd w=0.5u l=40u
 XC3E TANK D3E cap_cmim w=3.35u l=3.35u
 XS3E D3E B3 VSS VSS sg13_lv_nmos w=5u l=0.13u ng=1
-XI3E D3E M3 VSS rppd w=0.5u l=40u
+XI3E D3E MID3 VSS rppd w=0.5u l=40u
 XC3F TANK D3F cap_cmim w=3.35u l=3.35u
 XS3F D3F B3 VSS VSS sg13_lv_nmos w=5u l=0.13u ng=1
-XI3F D3F M3 VSS rppd w=0.5u l=40u
+XI3F D3F MID3 VSS rppd w=0.5u l=40u
 XC3G TANK D3G cap_cmim w=3.35u l=3.35u
 XS3G D3G B3 VSS VSS sg13_lv_nmos w=5u l=0.13u ng=1
-XI3G D3G M3 VSS rppd w=0.5u l=40u
+XI3G D3G MID3 VSS rppd w=0.5u l=40u
 XC3H TANK D3H cap_cmim w=3.35u l=3.35u
 XS3H D3H B3 VSS VSS sg13_lv_nmos w=5u l=0.13u ng=1
-XI3H D3H M3 VSS rppd w=0.5u l=40u
-XRA3 B3N M3 VSS rppd w=0.5u l=190u
-XRB3 M3 VSS VSS rppd w=0.5u l=190u
+XI3H D3H MID3 VSS rppd w=0.5u l=40u
+XRA3 B3N MID3 VSS rppd w=0.5u l=190u
+XRB3 MID3 VSS VSS rppd w=0.5u l=190u
 
 * half-LSB rounding unit
 XCH TANK DH cap_cmim w=2.37u l=2.37u  ; half-area unit with a half-width switch, half the step
 XSH DH BH VSS VSS sg13_lv_nmos w=2.5u l=0.13u ng=1
-XIH DH MH VSS rppd w=0.5u l=80u  ; twice the unit's isolation, half its capacitance
-XRAH BHN MH VSS rppd w=0.5u l=190u
-XRBH MH VSS VSS rppd w=0.5u l=190u
+XIH DH MIDH VSS rppd w=0.5u l=80u  ; twice the unit's isolation, half its capacitance
+XRAH BHN MIDH VSS rppd w=0.5u l=190u
+XRBH MIDH VSS VSS rppd w=0.5u l=190u
 .ends lna_core
