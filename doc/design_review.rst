@@ -86,6 +86,9 @@ hold capacitor that is about to be used. The detector's reset switch (2 um) empt
 ns. The detector bench covers it: its second trial has the smaller tone on CA, and VA must fall
 below VB.
 
-No configuration checked DRC and LVS of the drawn core. The core is not drawn yet, so there is
-nothing to check. It stands in signoff/pending until the layout and its configuration of kind
-analog exist.
+No configuration checked DRC and LVS of the drawn core. The configuration of kind models judges
+only simulated figures, so a drawn core with a spacing error or an unmatched net would still sign
+off. The rule for the layout: the drawn core comes with a second configuration, of kind analog for
+lna_core, holding the kit's DRC, LVS against spice/lna_core.spice, a short bench on the extracted
+netlist and a planted layout fault that DRC must catch. The core is not drawn yet, so the case
+stands in signoff/pending as drawn_core_config.

@@ -32,19 +32,24 @@ bench runs the whole circuit with the controller in Icarus through d_cosim.
 | Worst S11, 2.40 to 2.48 GHz (dB) | at most -8 (-10 stretch) | -21.0 | -21.4 | -18.5 | -23.7 | rf |
 | Least Rollett K, 0.5 to 10 GHz | at least 1 | 8.75 | 10.1 | 11.2 | 8.10 | rf |
 | Trim code from AC gains | | 7 | 4 | 4 | 12 | rf |
-| Gain at 2.44 GHz after calibration (dB) | at least 20 | 22.84 | | | | calibration |
-| Band-edge difference (dB) | at most 1.5 | 0.04 | | | | calibration |
-| Calibration time (us) | at most 2 | 1.63 | | | | calibration |
-| Calibration done, detector off | 1 | 1 | | | | calibration |
-| Receive power (mW) | at most 8 at tt | 2.20 | | | | calibration |
-| Code chosen by the loop | | 7 | | | | calibration |
+| Gain at 2.44 GHz after calibration (dB) | at least 20 | 22.84 | 21.65 | 22.82 | 23.68 | calibration |
+| Band-edge difference (dB) | at most 1.5 | 0.04 | 0.18 | 0.10 | 0.11 | calibration |
+| Calibration time (us) | at most 2 | 1.63 | 1.63 | 1.63 | 1.63 | calibration |
+| Calibration done, detector off | 1 | 1 | 1 | 1 | 1 | calibration |
+| Receive power (mW) | at most 8 | 2.20 | 1.95 | 1.87 | 2.55 | calibration |
+| Code chosen by the loop | | 7 | 4 | 3 | 12 | calibration |
+| Peak of TANK under the loopback tone (V) | 1.6 (kit rating, R4) | 1.46 | 1.31 | 1.34 | 1.61 (not met) | calibration |
+| Peak of the off bank switches (V) | 1.6 (kit rating, R4) | 0.79 | 0.71 | 0.74 | 0.87 | calibration |
 
-The rf columns come from one run of the rf bench at each corner. The calibration column comes
-from one run at tt; `signoff run` runs the other corners.
+The rf columns come from one run of the rf bench at each corner, and the calibration columns from
+one run of the calibration bench at each corner, each in its own folder with
+`signoff sim ... --corner CORNER --out FOLDER`. At ss_cold the loop chose code 3, one below the rf
+bench's code from AC gains, and meets the band-edge row there. The TANK peak at ff_cold exceeds the kit's
+1.6 V by 11 mV and stands in signoff/pending. One calibration run took about 7.5 minutes of wall time on one core, with
+five other simulations running beside it.
 
 The NF contributions at tt are 0.05 dB for the bias resistor Rb, 0.64 dB for Lg and 0.60 dB for
-M1 (rf bench). The peaks under the -30 dBm loopback tone at tt are 1.46 V on TANK and 0.79 V on
-the off bank switches (calibration bench).
+M1 (rf bench).
 
 ## Design
 
