@@ -68,3 +68,11 @@ In an ngspice control block, ">" is an output redirect, so a line such as
 ``let done = t_done > 1`` wrote a file and left the vector undefined. The decks use ``gt``, ``lt``
 and ``ge``. The same deck also averaged i(VDD) while v(vdd) was not saved, and ngspice's ``min``
 takes one vector, not two numbers.
+
+TANK above 1.6 V at ff_cold
+---------------------------
+The calibration bench at ff_cold shows TANK peaking at 1.61 V under the -30 dBm loopback tone
+(1.32 V supply, 23.7 dB gain at code 12), 11 mV above the kit's 1.6 V rating. The cause is the
+constant-current bias: at -40 C the same 1.6 mA gives about 2 dB more gain than at ss_hot. The
+off bank switches, held near VDD/2 by their dividers, stay at 0.87 V. Not fixed yet: it stands in
+signoff/pending with its figure.
