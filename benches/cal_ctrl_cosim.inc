@@ -2,7 +2,8 @@
 *
 * make builds the image into build/rtl. We write its path from $ROOT, which signoff
 * replaces with the project root, because libvvp opens it relative to the run folder
-* and ngspice's sourcepath does not reach it. A plain ngspice run must replace it too.
+* and ngspice's sourcepath does not reach it. A plain ngspice run must replace it too, with a
+* lowercase path (a link in the run folder), because ngspice lowercases the whole line.
 *
 * XSPICE bridges and d_cosim default to 1 ns of delay, so every delay is set to 1 ps.
 * The outputs then ramp in 1 ns, and the kit buffers of the top level take it from there.

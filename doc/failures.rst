@@ -76,3 +76,11 @@ The calibration bench at ff_cold shows TANK peaking at 1.61 V under the -30 dBm 
 constant-current bias: at -40 C the same 1.6 mA gives about 2 dB more gain than at ss_hot. The
 off bank switches, held near VDD/2 by their dividers, stay at 0.87 V. Not fixed yet: it stands in
 signoff/pending with its figure.
+
+Controller image not found from a clone with capitals in its path
+-----------------------------------------------------------------
+The controller's d_cosim test passed in the work tree but failed in a fresh clone under
+/tmp/tmp.XXXXXXXXXX: ngspice lowercases every netlist line, the image's path included, so Icarus
+could not open it, and ngspice then ran on with the controller's outputs stuck. The test now
+reaches the project through a lowercase link in its own run folder, as the bench runner does, and
+was run again from a path with capitals.

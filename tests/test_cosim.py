@@ -56,8 +56,10 @@ def run_cosim(folder, balance):
     assert shutil.which("ngspice"), "ngspice is not on PATH"
     build_image()
 
-    # The bench runner replaces $ROOT in the same way
-    include = (ROOT / "benches" / "cal_ctrl_cosim.inc").read_text().replace("$ROOT", str(ROOT))
+    # ngspice lowercases the netlist, the image's path too, so the deck reaches the project
+    # through a lowercase link in its own folder, as the bench runner does
+    (folder / "root").symlink_to(ROOT)
+    include = (ROOT / "benches" / "cal_ctrl_cosim.inc").read_text().replace("$ROOT", "root")
     (folder / "cal_ctrl_cosim.inc").write_text(include)
     (folder / ".spiceinit").write_text("set num_threads=1\n")
     vectors = " ".join(f"v({name})" for name in ["clk", "rst_n"] + OUTPUTS)
