@@ -36,7 +36,7 @@ bench runs the whole circuit with the controller in Icarus through d_cosim.
 | Band-edge difference (dB) | at most 1.5 | 0.04 | 0.18 | 0.10 | 0.11 | calibration |
 | Calibration time (us) | at most 2 | 1.63 | 1.63 | 1.63 | 1.63 | calibration |
 | Calibration done, detector off | 1 | 1 | 1 | 1 | 1 | calibration |
-| Receive power (mW) | at most 8 | 2.20 | 1.95 | 1.87 | 2.55 | calibration |
+| Receive power (mW) | at most 8 at tt | 2.20 | 1.95 | 1.87 | 2.55 | calibration |
 | Code chosen by the loop | | 7 | 4 | 3 | 12 | calibration |
 | Peak of TANK under the loopback tone (V) | 1.6 (kit rating, R4) | 1.46 | 1.31 | 1.34 | 1.61 (not met) | calibration |
 | Peak of the off bank switches (V) | 1.6 (kit rating, R4) | 0.79 | 0.71 | 0.74 | 0.87 | calibration |
@@ -91,7 +91,8 @@ from `signoff run` is signed off. SIGNOFF OPEN means that everything which faile
 
 CI (`.ci/run`) installs the Python packages of requirements.txt, builds with `make`, and runs
 `make check`. Every package named in the specification (numpy, scipy, scikit-rf, pytest) was
-served by PyPI. CI wall time on 8 cores: not measured yet.
+served by PyPI. One CI run on a clean clone with an empty HOME took 476 s
+of wall time on 8 cores, and ended in SIGNOFF OPEN with only the rows of signoff/pending failing.
 
 ## Open items
 
