@@ -8,7 +8,7 @@ XP3 REP IREF VDD VDD sg13_lv_pmos w=4u l=1u ng=1
 XP4 REP IREF VDD VDD sg13_lv_pmos w=4u l=1u ng=1
 XP5 REP IREF VDD VDD sg13_lv_pmos w=4u l=1u ng=1
 
-* replica of one M1 finger with its cascode
+* replica of three M1 fingers with M2 scaled alike, ratio 16
 XM2R REP VG2 DR VSS sg13_lv_nmos w=1.25u l=0.13u ng=1  ; M2 scaled by 1/16 with the current, holds the replica drain near M1's
 XM1R DR REP VSS VSS sg13_lv_nmos w=15u l=0.13u ng=3  ; three of M1's 48 fingers, 100 uA sets 1.6 mA in the core
 XCR REP VSS cap_cmim w=36u l=36u  ; 2 pF, grounds the replica gate so only the feed resistor's noise reaches G

@@ -2,7 +2,7 @@
 .subckt detector TANK DET_EN DET_RST SMP_A SMP_B VA VB VDD VSS
 
 * enable
-XIEN_N ENB DET_EN VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+XIEN_N ENB DET_EN VSS VSS sg13_lv_nmos w=0.5u l=0.13u   ; small inverter, drives only the five tie gates
 XIEN_P ENB DET_EN VDD VDD sg13_lv_pmos w=1u l=0.13u
 
 * reference current, about 5 uA
@@ -16,14 +16,14 @@ XPMR VG PG VDD VDD sg13_lv_pmos w=2u l=1u               ; copy of the reference 
 XMR VG VG VREF VSS sg13_lv_nmos w=2u l=0.26u ng=2     ; two copies of XMF, at its quiescent current density
 XRREF VREF VSS VSS rppd w=0.5u l=38u                   ; 20 kOhm, VREF near 0.1 V
 XTVG VG ENB VSS VSS sg13_lv_nmos w=0.5u l=0.13u        ; holds the follower off when disabled
-XCVG VG VSS cap_cmim w=8.2u l=8.2u                     ; 100 fF, takes the RF left at the end of XRB
+XCVG VG VSS cap_cmim w=8.2u l=8.2u                     ; 100 fF, takes the RF left at the end of the XRB chain
 
 * follower sink, half the reference
-XPMS NSINK PG VDD VDD sg13_lv_pmos w=2u l=1u
-XNB NSINK NSINK VSS VSS sg13_lv_nmos w=2u l=1u
+XPMS NSINK PG VDD VDD sg13_lv_pmos w=2u l=1u             ; copy of the reference, 5 uA into XNB
+XNB NSINK NSINK VSS VSS sg13_lv_nmos w=2u l=1u           ; long diode, twice XMS, so the sink is half the reference
 XMS H NSINK VSS VSS sg13_lv_nmos w=1u l=1u                ; 2.5 uA, droops the held level by about 2 mV/us
-XTNB NSINK ENB VSS VSS sg13_lv_nmos w=0.5u l=0.13u
-XTH H ENB VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+XTNB NSINK ENB VSS VSS sg13_lv_nmos w=0.5u l=0.13u       ; ties the sink off when disabled
+XTH H ENB VSS VSS sg13_lv_nmos w=0.5u l=0.13u            ; empties H when disabled
 
 * tap and follower
 XCTAP DIN TANK cap_cmim w=11.55u l=11.55u              ; 200 fF, 25 times the input node's own load
@@ -45,7 +45,7 @@ XTVB VB ENB VSS VSS sg13_lv_nmos w=0.5u l=0.13u        ; ties VB off when disabl
 * switch drivers
 * Each switch gate rises slowly and falls fast. The controller moves SMP_A down and DET_RST
 * and SMP_B up on the same edge, so we open the old switch before the new ones close.
-XIRS_N NR DET_RST VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+XIRS_N NR DET_RST VSS VSS sg13_lv_nmos w=0.5u l=0.13u    ; small input inverters, one kit buffer drives each
 XIRS_P NR DET_RST VDD VDD sg13_lv_pmos w=1u l=0.13u
 XDRS_N GR NR VSS VSS sg13_lv_nmos w=1u l=0.13u          ; fast fall
 XDRS_P GR NR VDD VDD sg13_lv_pmos w=0.15u l=1.5u        ; slow rise, about 1 ns

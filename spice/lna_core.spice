@@ -1,8 +1,8 @@
 * Bronc core: cascode pair, Cex and the tank's capacitor bank
 .subckt lna_core G S TANK VG2 B0 B1 B2 B3 BH B0N B1N B2N B3N BHN VDD VSS
 * cascode pair
-XM1 D1 G S VSS sg13_lv_nmos w=240u l=0.13u ng=48  ; explorer's 233 um at VGS 0.5 V, 48 fingers of 5 um as in the tables: 1.6 mA, three fingers are the bias replica
-XM2 TANK VG2 D1 VSS sg13_lv_nmos w=20u l=0.13u ng=4  ; explorer's 19.4 um: small drain load on the tank, VDS1 near 0.45 V with its gate at VDD
+XM1 D1 G S VSS sg13_lv_nmos w=240u l=0.13u ng=48  ; explorer's 232 um at VGS 0.5 V, 48 fingers of 5 um as in the tables: 1.6 mA, three fingers are the bias replica
+XM2 TANK VG2 D1 VSS sg13_lv_nmos w=20u l=0.13u ng=4  ; explorer's 19.3 um: small drain load on the tank, VDS1 near 0.45 V with its gate at VDD
 XCEX G S cap_cmim w=7.3u l=7.3u  ; 80 fF, the explorer's Cex for Qs 2.75
 
 * fixed tank capacitance
@@ -15,7 +15,7 @@ XI0 D0 MID0 VSS rppd w=0.5u l=40u  ; 26 kOhm isolates the divider's 18 fF, so ev
 XRA0 B0N MID0 VSS rppd w=0.5u l=190u  ; 122 kOhm pair holds off drains near VDD/2, 5 uA while the bit is off
 XRB0 MID0 VSS VSS rppd w=0.5u l=190u
 
-* bank bit 1
+* bank bit 1: two units, each sized as bit 0 and for the same reasons
 XC1A TANK D1A cap_cmim w=3.35u l=3.35u
 XS1A D1A B1 VSS VSS sg13_lv_nmos w=5u l=0.13u ng=1
 XI1A D1A MID1 VSS rppd w=0.5u l=40u
@@ -25,7 +25,7 @@ XI1B D1B MID1 VSS rppd w=0.5u l=40u
 XRA1 B1N MID1 VSS rppd w=0.5u l=190u
 XRB1 MID1 VSS VSS rppd w=0.5u l=190u
 
-* bank bit 2
+* bank bit 2: four units as bit 0
 XC2A TANK D2A cap_cmim w=3.35u l=3.35u
 XS2A D2A B2 VSS VSS sg13_lv_nmos w=5u l=0.13u ng=1
 XI2A D2A MID2 VSS rppd w=0.5u l=40u
@@ -41,7 +41,7 @@ XI2D D2D MID2 VSS rppd w=0.5u l=40u
 XRA2 B2N MID2 VSS rppd w=0.5u l=190u
 XRB2 MID2 VSS VSS rppd w=0.5u l=190u
 
-* bank bit 3
+* bank bit 3: eight units as bit 0
 XC3A TANK D3A cap_cmim w=3.35u l=3.35u
 XS3A D3A B3 VSS VSS sg13_lv_nmos w=5u l=0.13u ng=1
 XI3A D3A MID3 VSS rppd w=0.5u l=40u
@@ -73,6 +73,6 @@ XRB3 MID3 VSS VSS rppd w=0.5u l=190u
 XCH TANK DH cap_cmim w=2.37u l=2.37u  ; half-area unit with a half-width switch, half the step
 XSH DH BH VSS VSS sg13_lv_nmos w=2.5u l=0.13u ng=1
 XIH DH MIDH VSS rppd w=0.5u l=80u  ; twice the unit's isolation, half its capacitance
-XRAH BHN MIDH VSS rppd w=0.5u l=190u
+XRAH BHN MIDH VSS rppd w=0.5u l=190u  ; divider as bit 0's
 XRBH MIDH VSS VSS rppd w=0.5u l=190u
 .ends lna_core
