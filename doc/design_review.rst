@@ -20,8 +20,9 @@ tt, from the runs named in the README's results table.
      - high
      - Half-LSB unit BH closed with cal_done, Ld 6.89 nH, detector slope of at least 17 mV/dB,
        PMOS comparator inputs of 3.2 um2 each.
-     - Detector bench (two tones 1 dB apart, slope and both decisions), band_edge row of the
-       calibration bench. The model test at ss_hot is not covered yet (no model).
+     - Detector bench (two tones 1 dB apart, slope and both decisions; run with signoff sim
+       at each corner, not by CI), band_edge row of the calibration bench. The model test at
+       ss_hot is not covered yet (no model).
    * - R2
      - The bias resistor's noise was counted 3 to 8 times too low.
      - medium
@@ -39,8 +40,9 @@ tt, from the runs named in the README's results table.
      - medium
      - Off-switch drains held near VDD/2 by rppd dividers from the complementary bit, gain kept
        near 23 dB.
-     - The calibration bench prints peak_tank_v and peak_sw0_v to peak_swh_v. An excess at a
-       corner stands in signoff/pending with its figure.
+     - The calibration bench prints peak_tank_v and peak_sw0_v to peak_swh_v at every corner.
+       At ff_cold TANK peaks at 1.61 V (switches 0.87 V); that excess stands in signoff/pending
+       as tank_peak_ff_cold.
    * - R5
      - The gain row came from a code the loop does not hold.
      - medium
@@ -56,7 +58,8 @@ tt, from the runs named in the README's results table.
      - The CPU budget left out faults and the build.
      - medium
      - The calibration transient is the only long run, and no fault reruns it.
-     - CI's wall time in the README. Faults are not built yet.
+     - One calibration run takes about 7.5 minutes at one corner, and CI's wall time is in the
+       README. Faults are not built yet.
    * - R8
      - The exploration grid and its time were misstated.
      - medium
@@ -72,7 +75,8 @@ tt, from the runs named in the README's results table.
      - A PMOS StrongARM stalls at ss_cold above about 0.45 V of input.
      - medium
      - Detector window from 0.2 V to below 0.45 V, comparator tested at 0.20 V and 0.45 V.
-     - Comparator bench (1 mV at both ends of the window), calibration rows at ss_cold.
+     - Comparator bench (1 mV at both ends of the window), run with signoff sim at each corner
+       but not by CI, since no row reads it; calibration rows at ss_cold.
 
 Second review
 -------------
@@ -83,8 +87,8 @@ CA and CB were never emptied. DET_RST emptied only H, so a trial could compare a
 CA or CB from an earlier trial, and the search could walk far from balance. The controller now keeps
 SMP_A closed in the first reset cycle of a trial and SMP_B in the second, so each reset empties the
 hold capacitor that is about to be used. The detector's reset switch (2 um) empties 1.2 pF in a few
-ns. The detector bench covers it: its second trial has the smaller tone on CA, and VA must fall
-below VB.
+ns. The detector bench covers it: its second trial has the smaller tone on CA, and VA fell below VB
+at all four corners (signoff sim, not run by CI).
 
 No configuration checked DRC and LVS of the drawn core. The configuration of kind models judges
 only simulated figures, so a drawn core with a spacing error or an unmatched net would still sign

@@ -41,7 +41,8 @@ bench runs the whole circuit with the controller in Icarus through d_cosim.
 | Peak of TANK under the loopback tone (V) | 1.6 (kit rating, R4) | 1.46 | 1.31 | 1.34 | 1.61 (not met) | calibration |
 | Peak of the off bank switches (V) | 1.6 (kit rating, R4) | 0.79 | 0.71 | 0.74 | 0.87 | calibration |
 
-The rf columns come from one run of the rf bench at each corner, and the calibration columns from
+The rf bench's NF, S11 and K are the worst of the trim code and its two neighbours. The rf
+columns come from one run of the rf bench at each corner, and the calibration columns from
 one run of the calibration bench at each corner, each in its own folder with
 `signoff sim ... --corner CORNER --out FOLDER`. At ss_cold the loop chose code 3, one below the rf
 bench's code from AC gains, and meets the band-edge row there. The TANK peak at ff_cold exceeds the kit's
@@ -98,5 +99,6 @@ of wall time on 8 cores, and ended in SIGNOFF OPEN with only the rows of signoff
 
 `signoff/pending` lists what is not built or not met yet. The model, the controller's bench,
 reset test and flow, the drawn core, the mismatch and crossing runs, the planted faults and the
-datasheet are not built yet. See doc/design_review.rst for the review findings and
+datasheet are not built yet, nor is the low-gain step that the specification leaves to later
+work. TANK peaks 11 mV above the kit's 1.6 V at ff_cold under the loopback tone. See doc/design_review.rst for the review findings and
 doc/failures.rst for the design failures met so far.
