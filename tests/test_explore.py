@@ -180,6 +180,13 @@ def make_front(rows):
     return front, solved
 
 
+def chosen_rows(rows):
+    """The rule's choice as an index into rows, with the rows given forwards and reversed."""
+    forward = explore.choose(*make_front(rows))
+    backward = explore.choose(*make_front(rows[::-1]))
+    return forward, len(rows) - 1 - backward
+
+
 def test_choice_rule():
     rows = [
         [3e-3, 8e-9, -20.0, 22.0, 2.0],   # in the window
@@ -190,18 +197,12 @@ def test_choice_rule():
         [2e-3, 8e-9, -12.0, 22.0, 1.5],   # S11 too high
         [2e-3, 8e-9, -20.0, 21.0, 1.5],   # gain below the window
     ]
-    front, solved = make_front(rows)
-    assert explore.choose(front, solved) == 1
-    front, solved = make_front(rows[::-1])
-    assert explore.choose(front, solved) == len(rows) - 2
+    assert chosen_rows(rows) == (1, 1)
 
 
 def test_choice_tie_goes_to_lower_current():
     rows = [[3e-3, 8e-9, -20.0, 22.0, 2.0], [2e-3, 8e-9, -20.0, 22.0, 2.0]]
-    front, solved = make_front(rows)
-    assert explore.choose(front, solved) == 1
-    front, solved = make_front(rows[::-1])
-    assert explore.choose(front, solved) == 0
+    assert chosen_rows(rows) == (1, 1)
 
 
 def test_choice_without_candidate_fails():
@@ -212,7 +213,4 @@ def test_choice_without_candidate_fails():
 
 def test_choice_skips_noisy_low_current_point():
     rows = [[1e-3, 8e-9, -20.0, 22.0, 2.5], [2e-3, 8e-9, -20.0, 22.0, 2.2]]
-    front, solved = make_front(rows)
-    assert explore.choose(front, solved) == 1
-    front, solved = make_front(rows[::-1])
-    assert explore.choose(front, solved) == 0
+    assert chosen_rows(rows) == (1, 1)
