@@ -1,6 +1,6 @@
 * cal_ctrl in Icarus through d_cosim, between analog nodes
 *
-* make builds the image into build/rtl. We write its path from $ROOT, which signoff
+* make builds the image into build/rtl. Its path is written from $ROOT, which signoff
 * replaces with the project root, because libvvp opens it relative to the run folder
 * and ngspice's sourcepath does not reach it. A plain ngspice run must replace it too, with a
 * lowercase path (a link in the run folder), because ngspice lowercases the whole line.

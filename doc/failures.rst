@@ -1,8 +1,8 @@
 Design failures
 ===============
 
-Each entry is a failure that we met while building Bronc, with its cause and the fix that is now in
-the sources.
+Each entry is a design failure met while building Bronc, with its cause and the fix that is now in
+the sources, or a plain statement where no fix is in yet.
 
 Bank steps uneven between bits
 ------------------------------
@@ -27,8 +27,8 @@ Explorer reference device
 -------------------------
 The first look-up tables came from a reference device whose finger width differed from the core's.
 The kit's PSP card changes the current per um and the overlap capacitances with finger width, so
-the tables did not scale to the fingered core devices. The reference is now 80 um in 16 fingers of 5 um, which is the finger used
-by M1 and M2.
+the tables did not scale to the fingered core devices. The reference is now 80 um in 16 fingers
+of 5 um, which is the finger used by M1 and M2.
 
 Misprinted cubic coefficient
 ----------------------------

@@ -44,7 +44,7 @@ XTVB VB ENB VSS VSS sg13_lv_nmos w=0.5u l=0.13u        ; ties VB off when disabl
 
 * switch drivers
 * Each switch gate rises slowly and falls fast. The controller moves SMP_A down and DET_RST
-* and SMP_B up on the same edge, so we open the old switch before the new ones close.
+* and SMP_B up on the same edge, so the old switch opens before the new ones close.
 XIRS_N NR DET_RST VSS VSS sg13_lv_nmos w=0.5u l=0.13u    ; small input inverters, one kit buffer drives each
 XIRS_P NR DET_RST VDD VDD sg13_lv_pmos w=1u l=0.13u
 XDRS_N GR NR VSS VSS sg13_lv_nmos w=1u l=0.13u          ; fast fall
