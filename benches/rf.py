@@ -5,6 +5,7 @@ import sys
 from pathlib import Path
 
 import numpy as np
+from scipy.constants import k as BOLTZMANN
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
@@ -44,8 +45,9 @@ def circuit(header, netlist, code, half, port2=False):
             "CP2 p2 tank 100p",
         ]
     else:
-        # source resistor held at 290 K, so NF follows the standard definition at every corner
-        lines += ["VS src 0 dc 0 ac 1", "RS src rfin 50 temp=16.85"]
+        # The source resistor has no instance temp, so it sits at the corner's temperature.
+        # NF scales its share to 290 K.
+        lines += ["VS src 0 dc 0 ac 1", "RS src rfin 50"]
     return "\n".join(lines)
 
 
@@ -84,10 +86,10 @@ def band_edge_gains(run_dir, header, netlist):
     return np.array(gains)
 
 
-def small_signal(run_dir, header, netlist, code):
+def small_signal(run_dir, header, netlist, code, source_temp):
     """NF at 2.44 GHz, worst S11 in the band, gain at 2.44 GHz and noise shares, BH closed."""
     body = circuit(header, netlist, code, 1)
-    names = ["inoise_spectrum", "onoise_rs"] + list(CONTRIBUTORS.values())
+    names = ["onoise_spectrum", "onoise_rs"] + list(CONTRIBUTORS.values())
     control = "\n".join([
         "ac lin 17 2.40e9 2.48e9",
         "let zin = v(rfin)/(-i(VS))",
@@ -106,10 +108,15 @@ def small_signal(run_dir, header, netlist, code):
     s11 = (zin - 50) / (zin + 50)
     gain_244 = 20 * np.log10(np.abs(tank[np.argmin(np.abs(freqs - 2.44e9))]))
 
+    # The source's share must be 4 k Ts Rs through the gain, or Ts is not the source's temperature
     source = noise["onoise_rs"] ** 2
-    shares = {key: 10 * np.log10(1 + noise[vector] ** 2 / source) for key, vector in CONTRIBUTORS.items()}
+    expected = 4 * BOLTZMANN * source_temp * 50.0 * abs(tank[np.argmin(np.abs(freqs - 2.44e9))]) ** 2
+    if abs(source / expected - 1) > 0.01:
+        raise RuntimeError(f"source noise {source:.4g} V^2/Hz, expected {expected:.4g} at {source_temp:.2f} K")
+    shares = {key: measure.noise_share_db(noise[vector] ** 2, source, source_temp)
+              for key, vector in CONTRIBUTORS.items()}
     return {
-        "nf": measure.nf_db_from_inoise(noise["inoise_spectrum"], 50.0),
+        "nf": measure.noise_figure_db(noise["onoise_spectrum"] ** 2, source, source_temp),
         "s11": measure.worst_s11_db(freqs, s11),
         "gain": gain_244,
         "shares": shares,
@@ -132,6 +139,7 @@ def main():
     run_dir = Path(os.environ["SIGNOFF_DIR"])
     header = os.environ["SIGNOFF_HEADER"]
     netlist = os.environ["SIGNOFF_NETLIST"]
+    source_temp = float(os.environ["SIGNOFF_TEMP"]) + 273.15
     run_dir.mkdir(parents=True, exist_ok=True)
     osdi = PDK_ROOT / "ihp-sg13g2" / "libs.tech" / "ngspice" / "osdi"
     (run_dir / ".spiceinit").write_text(
@@ -144,7 +152,7 @@ def main():
 
     worst = {"nf": -np.inf, "s11": -np.inf, "k": np.inf}
     for trial in [c for c in (code - 1, code, code + 1) if 0 <= c <= 15]:
-        figures = small_signal(run_dir, header, netlist, trial)
+        figures = small_signal(run_dir, header, netlist, trial, source_temp)
         freqs, s = two_port(run_dir, header, netlist, trial)
         k = measure.k_min(freqs, s, 0.5e9, 10e9)
         worst["nf"] = max(worst["nf"], figures["nf"])

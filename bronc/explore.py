@@ -13,7 +13,7 @@ from pathlib import Path
 
 import numpy as np
 
-from bronc import lut
+from bronc import lut, measure
 
 BOLTZMANN = 1.380649e-23
 T_REFERENCE = 290.0
@@ -623,6 +623,9 @@ def write_summary(path, choice, stats, seconds):
 
 # Check against ngspice
 
+COMPARE_TEMP_C = 27.0
+
+
 def cmim_side(capacitance, area=1.5e-15, perimeter=40e-18):
     """Side in um of a square cap_cmim of the given capacitance (typical corner)."""
     b = 4 * perimeter / area
@@ -639,11 +642,11 @@ def compare_deck(choice, settings):
     return f"""bronc exploration check
 .lib cornerMOSlv.lib mos_tt
 .lib cornerCAP.lib cap_typ
-.temp 27
+.temp {COMPARE_TEMP_C}
 
-* source held at 290 K so that NF follows its standard definition
+* source at the deck's temperature; NF scales its share to 290 K
 vsrc src 0 dc 0 ac 1
-rsrc src rfin {settings.rs} temp=16.85
+rsrc src rfin {settings.rs}
 
 * Lg with its loss, DC block and bias resistor
 llg rfin lg1 {lg:.6e}
@@ -686,10 +689,12 @@ echo "s11_low = $&s11_low"
 echo "s11_db = $&s11_mid"
 echo "s11_high = $&s11_high"
 echo "gain_db = $&gain_mid"
-noise v(d) vsrc lin 1 2.44e9 2.44e9
+noise v(d) vsrc lin 1 2.44e9 2.44e9 1
 setplot noise1
-let nf = 10 * log10(inoise_spectrum^2 / (4 * 1.380649e-23 * 290 * {settings.rs}))
-echo "nf_db = $&nf"
+let total = onoise_spectrum^2
+let source = onoise_rsrc^2
+echo "noise_total = $&total"
+echo "noise_source = $&source"
 .endc
 .end
 """
@@ -718,14 +723,16 @@ def compare(choice_path, folder, settings=None):
     for line in result.stdout.splitlines():
         parts = line.split("=")
         if len(parts) == 2 and parts[0].strip() in ("vds1", "id1", "s11_low", "s11_db", "s11_high",
-                                                   "gain_db", "nf_db"):
+                                                   "gain_db", "noise_total", "noise_source"):
             try:
                 simulated[parts[0].strip()] = float(parts[1])
             except ValueError:
                 continue
-    needed = {"vds1", "id1", "s11_db", "gain_db", "nf_db", "s11_low", "s11_high"}
+    needed = {"vds1", "id1", "s11_db", "gain_db", "noise_total", "noise_source", "s11_low", "s11_high"}
     if result.returncode != 0 or not needed <= simulated.keys():
         raise ExploreError(f"ngspice run in {folder} failed or printed no figures, see ngspice.log")
+    simulated["nf_db"] = measure.noise_figure_db(simulated.pop("noise_total"), simulated.pop("noise_source"),
+                                                 COMPARE_TEMP_C + 273.15)
     return choice, simulated
 
 

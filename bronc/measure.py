@@ -4,7 +4,6 @@ from pathlib import Path
 
 import numpy as np
 import skrf
-from scipy.constants import k as BOLTZMANN
 
 T0 = 290.0
 
@@ -74,10 +73,38 @@ def write_s2p(path, freqs, s):
 
 # Noise and match
 
-def nf_db_from_inoise(inoise_v_per_rthz, rs=50.0):
-    """NF from ngspice's input-referred noise density, with the source resistor at 290 K."""
-    inoise = _finite("inoise", np.asarray(inoise_v_per_rthz, dtype=float))
-    return 10 * np.log10(inoise**2 / (4 * BOLTZMANN * T0 * rs))
+def _noise_powers(total, source, source_temp):
+    total = float(_finite("total", float(total)))
+    source = float(_finite("source", float(source)))
+    source_temp = float(_finite("source_temp", float(source_temp)))
+    if source <= 0:
+        raise ValueError(f"the source's share must be positive, not {source:g}")
+    if source_temp <= 0:
+        raise ValueError(f"source temperature {source_temp:g} K is not above absolute zero")
+    return total, source, source_temp
+
+
+def noise_figure_db(total, source, source_temp):
+    """NF from output noise power densities (V^2/Hz): the total, and the source resistor's own share
+    at its temperature source_temp in kelvin.
+
+    The source's share is scaled to T0, so the figure follows the standard definition whatever
+    temperature the simulator gave the source.
+    """
+    total, source, source_temp = _noise_powers(total, source, source_temp)
+
+    # a total below the source's share means the two were swapped or come from different runs
+    if total < source * (1 - 1e-9):
+        raise ValueError(f"total noise {total:g} is below the source's share {source:g}")
+    return float(10 * np.log10(1 + (total - source) / (source * T0 / source_temp)))
+
+
+def noise_share_db(part, source, source_temp):
+    """NF that one contributor's output noise power part alone would give, beside a noiseless rest."""
+    part, source, source_temp = _noise_powers(part, source, source_temp)
+    if part < 0:
+        raise ValueError(f"negative noise power {part:g}")
+    return float(10 * np.log10(1 + part / (source * T0 / source_temp)))
 
 
 def worst_s11_db(freqs, s11, fmin=2.40e9, fmax=2.48e9):

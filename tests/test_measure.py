@@ -2,7 +2,6 @@ from pathlib import Path
 
 import numpy as np
 import pytest
-from scipy.constants import k as BOLTZMANN
 
 from bronc import measure
 
@@ -79,19 +78,38 @@ def test_missing_touchstone_fails(tmp_path):
 # Noise figure
 
 def test_noiseless_amplifier_has_0_db():
-    inoise = np.sqrt(4 * BOLTZMANN * 290 * 50)
-    assert measure.nf_db_from_inoise(inoise) == pytest.approx(0.0, abs=1e-9)
+    assert measure.noise_figure_db(3e-18, 3e-18, 290.0) == pytest.approx(0.0, abs=1e-9)
 
 
 def test_nf_of_doubled_noise_power():
-    inoise = np.sqrt(2 * 4 * BOLTZMANN * 290 * 50)
-    assert measure.nf_db_from_inoise(inoise) == pytest.approx(10 * np.log10(2), abs=1e-9)
-    assert measure.nf_db_from_inoise(inoise, rs=100) == pytest.approx(0.0, abs=1e-9)
+    assert measure.noise_figure_db(6e-18, 3e-18, 290.0) == pytest.approx(10 * np.log10(2), abs=1e-9)
 
 
-def test_nf_rejects_nan():
+def test_nf_scales_a_hot_source_to_290_k():
+    # a 580 K source puts out twice the reference noise, so the same excess counts twice
+    assert measure.noise_figure_db(6e-18, 3e-18, 580.0) == pytest.approx(10 * np.log10(3), abs=1e-9)
+    assert measure.noise_figure_db(6e-18, 3e-18, 145.0) == pytest.approx(10 * np.log10(1.5), abs=1e-9)
+
+
+def test_noise_share():
+    assert measure.noise_share_db(1.5e-18, 3e-18, 290.0) == pytest.approx(10 * np.log10(1.5), abs=1e-9)
+    assert measure.noise_share_db(1.5e-18, 3e-18, 580.0) == pytest.approx(10 * np.log10(2), abs=1e-9)
+    assert measure.noise_share_db(0.0, 3e-18, 290.0) == 0.0
+
+
+def test_nf_rejects_swapped_or_bad_input():
     with pytest.raises(ValueError):
-        measure.nf_db_from_inoise(np.nan)
+        measure.noise_figure_db(3e-18, 6e-18, 290.0)
+    with pytest.raises(ValueError):
+        measure.noise_figure_db(np.nan, 3e-18, 290.0)
+    with pytest.raises(ValueError):
+        measure.noise_figure_db(6e-18, 0.0, 290.0)
+    with pytest.raises(ValueError):
+        measure.noise_figure_db(6e-18, 3e-18, -10.0)
+    with pytest.raises(ValueError):
+        measure.noise_share_db(-1e-18, 3e-18, 290.0)
+    with pytest.raises(ValueError):
+        measure.noise_share_db(1e-18, 3e-18, np.inf)
 
 
 # Match
