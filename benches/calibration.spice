@@ -24,6 +24,7 @@ XMIX tank vdd 0 ifp ifn 0 mixer_quad
 
 .control
 save v(vdd) v(tank) v(rst_n) v(cal_done) v(b0) v(b1) v(b2) v(b3) v(bh) i(VDD) i(VDDD)
++ v(comp_clk) v(xlna.va) v(xlna.vb)
 + v(xlna.xcore.d0) v(xlna.xcore.d1a) v(xlna.xcore.d2a) v(xlna.xcore.d3a) v(xlna.xcore.dh)
 tran 5p 1.81u 0 20p
 
@@ -63,6 +64,54 @@ meas tran d2_peak max v(xlna.xcore.d2a) from=0 to=1.69e-6
 meas tran d3_peak max v(xlna.xcore.d3a) from=0 to=1.69e-6
 meas tran dh_peak max v(xlna.xcore.dh) from=0 to=1.69e-6
 
+* held VA - VB 2 ns before each comparator clock and 20 ns after it, short of the deciding edge
+meas tran ck_rise_1 when v(comp_clk)=half rise=1
+let ck_before_1 = ck_rise_1 - 2e-9
+let ck_after_1 = ck_rise_1 + 20e-9
+meas tran va_before_1 find v(xlna.va) at=$&ck_before_1
+meas tran vb_before_1 find v(xlna.vb) at=$&ck_before_1
+meas tran va_after_1 find v(xlna.va) at=$&ck_after_1
+meas tran vb_after_1 find v(xlna.vb) at=$&ck_after_1
+let vab_before_1 = 1e3*(va_before_1 - vb_before_1)
+let vab_after_1 = 1e3*(va_after_1 - vb_after_1)
+
+meas tran ck_rise_2 when v(comp_clk)=half rise=2
+let ck_before_2 = ck_rise_2 - 2e-9
+let ck_after_2 = ck_rise_2 + 20e-9
+meas tran va_before_2 find v(xlna.va) at=$&ck_before_2
+meas tran vb_before_2 find v(xlna.vb) at=$&ck_before_2
+meas tran va_after_2 find v(xlna.va) at=$&ck_after_2
+meas tran vb_after_2 find v(xlna.vb) at=$&ck_after_2
+let vab_before_2 = 1e3*(va_before_2 - vb_before_2)
+let vab_after_2 = 1e3*(va_after_2 - vb_after_2)
+
+meas tran ck_rise_3 when v(comp_clk)=half rise=3
+let ck_before_3 = ck_rise_3 - 2e-9
+let ck_after_3 = ck_rise_3 + 20e-9
+meas tran va_before_3 find v(xlna.va) at=$&ck_before_3
+meas tran vb_before_3 find v(xlna.vb) at=$&ck_before_3
+meas tran va_after_3 find v(xlna.va) at=$&ck_after_3
+meas tran vb_after_3 find v(xlna.vb) at=$&ck_after_3
+let vab_before_3 = 1e3*(va_before_3 - vb_before_3)
+let vab_after_3 = 1e3*(va_after_3 - vb_after_3)
+
+meas tran ck_rise_4 when v(comp_clk)=half rise=4
+let ck_before_4 = ck_rise_4 - 2e-9
+let ck_after_4 = ck_rise_4 + 20e-9
+meas tran va_before_4 find v(xlna.va) at=$&ck_before_4
+meas tran vb_before_4 find v(xlna.vb) at=$&ck_before_4
+meas tran va_after_4 find v(xlna.va) at=$&ck_after_4
+meas tran vb_after_4 find v(xlna.vb) at=$&ck_after_4
+let vab_before_4 = 1e3*(va_before_4 - vb_before_4)
+let vab_after_4 = 1e3*(va_after_4 - vb_after_4)
+
+let kicks = vector(4)
+let kicks[0] = abs(vab_after_1 - vab_before_1)
+let kicks[1] = abs(vab_after_2 - vab_before_2)
+let kicks[2] = abs(vab_after_3 - vab_before_3)
+let kicks[3] = abs(vab_after_4 - vab_before_4)
+let kick_max = vecmax(kicks)
+
 let cal_time = (t_done - t_release)*1e6
 echo "cal_done = $&done"
 echo "cal_time_us = $&cal_time"
@@ -77,6 +126,15 @@ echo "peak_sw1_v = $&d1_peak"
 echo "peak_sw2_v = $&d2_peak"
 echo "peak_sw3_v = $&d3_peak"
 echo "peak_swh_v = $&dh_peak"
+echo "vab_before_1_mv = $&vab_before_1"
+echo "vab_after_1_mv = $&vab_after_1"
+echo "vab_before_2_mv = $&vab_before_2"
+echo "vab_after_2_mv = $&vab_after_2"
+echo "vab_before_3_mv = $&vab_before_3"
+echo "vab_after_3_mv = $&vab_after_3"
+echo "vab_before_4_mv = $&vab_before_4"
+echo "vab_after_4_mv = $&vab_after_4"
+echo "kick_max_mv = $&kick_max"
 
 * tank waveform for the small-tone gains, read by calibration_post.py
 wrdata tank.txt v(tank)

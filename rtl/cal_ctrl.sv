@@ -1,9 +1,10 @@
 // Successive-approximation controller for the tank's capacitor bank.
 // After the synchronised reset release it enables the detector for two cycles, then
 // tries each bank bit from B3 to B0 in seven cycles: hold the 2.40 GHz level on CA,
-// hold the 2.48 GHz level on CB, and clock the comparator. A comparator output of 1
-// (VA > VB) clears the trial bit. The last cycle closes the half-LSB unit, raises
-// cal_done and powers the detector down, and no output moves again until reset.
+// hold the 2.48 GHz level on CB, and clock the comparator in the second half of the
+// seventh cycle. A comparator output of 1 (VA > VB) clears the trial bit at the edge
+// that ends the cycle. The last cycle closes the half-LSB unit, raises cal_done and
+// powers the detector down, and no output moves again until reset.
 
 `timescale 1ns / 1ps
 
@@ -57,27 +58,42 @@ module cal_ctrl (
 
     assign next_bit = (step == 3'd7) ? bit_index - 2'd1 : bit_index;
 
+    // comparator clock
+    // decide_step is high through step 7 and decide_late follows it half a period later, so
+    // comp_clk rises 25 ns after SMP_B opens, clear of its charge kick. Only one input of the
+    // AND moves at any clock edge, so comp_clk cannot glitch.
+    logic decide_step;
+    logic decide_late;
+
+    always_ff @(negedge clk or negedge ready)
+        if (!ready)
+            decide_late <= 1'b0;
+        else
+            decide_late <= decide_step;
+
+    assign comp_clk = decide_step && decide_late;
+
     // registered outputs
     always_ff @(posedge clk or negedge ready)
         if (!ready) begin
-            settle    <= 2'd0;
-            step      <= 3'd0;
-            bit_index <= 2'd3;
-            bank      <= 4'b0000;
-            bank_half <= 1'b0;
-            det_en    <= 1'b0;
-            det_rst   <= 1'b0;
-            smp_a     <= 1'b0;
-            smp_b     <= 1'b0;
-            comp_clk  <= 1'b0;
-            tone_req  <= 1'b0;
-            tone_hi   <= 1'b0;
-            cal_done  <= 1'b0;
+            settle      <= 2'd0;
+            step        <= 3'd0;
+            bit_index   <= 2'd3;
+            bank        <= 4'b0000;
+            bank_half   <= 1'b0;
+            det_en      <= 1'b0;
+            det_rst     <= 1'b0;
+            smp_a       <= 1'b0;
+            smp_b       <= 1'b0;
+            decide_step <= 1'b0;
+            tone_req    <= 1'b0;
+            tone_hi     <= 1'b0;
+            cal_done    <= 1'b0;
         end else if (!cal_done) begin
             if (settle != 2'd2)
                 settle <= settle + 2'd1;
-            step      <= next_step;
-            bit_index <= next_bit;
+            step        <= next_step;
+            bit_index   <= next_bit;
 
             // decide the bit under trial, then set the next one
             if (step == 3'd7)
@@ -85,16 +101,16 @@ module cal_ctrl (
             if (next_step == 3'd1)
                 bank[next_bit] <= 1'b1;
 
-            det_en    <= !last;
-            det_rst   <= (next_step == 3'd1) || (next_step == 3'd4);
-            smp_a     <= (next_step >= 3'd1) && (next_step <= 3'd3);
-            smp_b     <= (next_step >= 3'd4) && (next_step <= 3'd6);
-            tone_req  <= (next_step == 3'd2) || (next_step == 3'd3) ||
-                         (next_step == 3'd5) || (next_step == 3'd6);
-            tone_hi   <= (next_step == 3'd5) || (next_step == 3'd6);
-            comp_clk  <= (next_step == 3'd7);
-            bank_half <= last;
-            cal_done  <= last;
+            det_en      <= !last;
+            det_rst     <= (next_step == 3'd1) || (next_step == 3'd4);
+            smp_a       <= (next_step >= 3'd1) && (next_step <= 3'd3);
+            smp_b       <= (next_step >= 3'd4) && (next_step <= 3'd6);
+            tone_req    <= (next_step == 3'd2) || (next_step == 3'd3) ||
+                           (next_step == 3'd5) || (next_step == 3'd6);
+            tone_hi     <= (next_step == 3'd5) || (next_step == 3'd6);
+            decide_step <= (next_step == 3'd7);
+            bank_half   <= last;
+            cal_done    <= last;
         end
 
 endmodule

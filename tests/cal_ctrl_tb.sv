@@ -13,6 +13,7 @@ module cal_ctrl_tb;
 
     integer failures = 0;
     integer edges;
+    logic [12:0] first_half;
 
     cal_ctrl dut (.*);
 
@@ -20,15 +21,23 @@ module cal_ctrl_tb;
 
     assign comp_out = {1'b0, bank} > balance;
 
-    // expected {det_rst, smp_a, smp_b, tone_req, tone_hi, comp_clk} for steps 1 to 7 of a bit
+    // expected {det_rst, smp_a, smp_b, tone_req, tone_hi, comp_clk} in the first half of steps 1 to 7
     function automatic logic [5:0] pattern(input integer step);
         case (step)
             1:       return 6'b110000;
             2, 3:    return 6'b010100;
             4:       return 6'b101000;
             5, 6:    return 6'b001110;
-            default: return 6'b000001;
+            default: return 6'b000000;
         endcase
+    endfunction
+
+    function automatic logic [12:0] all_outputs();
+        return {bank, bank_half, det_en, det_rst, smp_a, smp_b, comp_clk, tone_req, tone_hi, cal_done};
+    endfunction
+
+    function automatic logic step_seven(input integer cycle);
+        return cycle >= 3 && cycle <= 30 && (cycle - 3) % 7 == 6;
     endfunction
 
     task automatic fail(input string what);
@@ -38,7 +47,7 @@ module cal_ctrl_tb;
 
     task automatic check_cycle(input integer cycle);
         logic [12:0] outputs;
-        outputs = {bank, bank_half, det_en, det_rst, smp_a, smp_b, comp_clk, tone_req, tone_hi, cal_done};
+        outputs = all_outputs();
         if ($isunknown(outputs))
             fail("unknown output");
         else if (cycle <= 2) begin
@@ -75,10 +84,15 @@ module cal_ctrl_tb;
                 #1 if (det_en !== 1'b0) fail("started before the synchroniser");
             end
 
+            // comp_clk alone moves at the falling edge, and only in step 7
             for (integer cycle = 1; cycle <= 31 + 20; cycle = cycle + 1) begin
                 @(posedge clk);
                 edges = edges + 1;
                 #1 check_cycle(cycle > 31 ? 31 : cycle);
+                first_half = all_outputs();
+                @(negedge clk);
+                #1 if (all_outputs() !== (first_half | {9'b0, step_seven(cycle), 3'b0}))
+                    fail($sformatf("cycle %0d second half %b after %b", cycle, all_outputs(), first_half));
             end
         end
 

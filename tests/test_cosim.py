@@ -52,6 +52,10 @@ def rising_edges(t, v, threshold=VDD / 2):
     return t[index - 1] + (threshold - v[index - 1]) * (t[index] - t[index - 1]) / (v[index] - v[index - 1])
 
 
+def falling_edges(t, v, threshold=VDD / 2):
+    return rising_edges(t, -v, -threshold)
+
+
 def run_cosim(folder, balance):
     assert shutil.which("ngspice"), "ngspice is not on PATH"
     build_image()
@@ -90,6 +94,15 @@ def test_cosim_calibration(tmp_path, balance):
     t_done = done[0]
     clocks = rising_edges(t, v["clk"])
     assert np.count_nonzero((clocks > RELEASE) & (clocks < t_done)) == SYNC_EDGES + SEQUENCE_CYCLES
+
+    # each comparator clock rises half a period after SMP_B opens and falls at the deciding edge
+    decisions = rising_edges(t, v["comp_clk"])
+    assert len(decisions) == 4
+    smp_b_open = falling_edges(t, v["smp_b"])
+    comp_clk_low = falling_edges(t, v["comp_clk"])
+    for rise, fall in zip(decisions, comp_clk_low):
+        assert rise - smp_b_open[smp_b_open < rise].max() == pytest.approx(25e-9, abs=1e-9)
+        assert np.min(np.abs(clocks - fall)) < 1e-9
 
     # final code with BH closed, detector and tone off
     high = {name: values[-1] > 0.5 * VDD for name, values in v.items()}
