@@ -1,7 +1,7 @@
 Comparator: 1 mV decisions in half a clock period at the detector window's ends
 * Four clocked decisions, 100 ns apart: +1 mV and -1 mV at 0.20 V common mode (the window's
 * bottom at ss_hot) and at 0.45 V (its top at ss_cold). OUT must give the sign of INP - INN
-* within 25 ns of the clock's rising edge, and the comparator must draw no current with CLK low.
+* within 25 ns of the clock's rising edge. EN then falls, and the comparator must draw nothing.
 
 VSUP vsup 0 {vdd}
 VCMP vcmp 0 {vdd}
@@ -10,14 +10,21 @@ VCMP vcmp 0 {vdd}
 VCK ck_in 0 PULSE(0 {vdd} 50n 1n 1n 49n 100n)
 XBCK clk ck_in vsup 0 sg13g2_buf_2
 
-* inputs change while CLK is low
-VCM cm 0 PWL(0 0.20 199n 0.20 200n 0.45)
-VDIF dif 0 PWL(0 0.5m 99n 0.5m 100n -0.5m 199n -0.5m 200n 0.5m 299n 0.5m 300n -0.5m)
-EP inp cm dif 0 1
-EN inn cm dif 0 -1
+* enable, high until 400 ns
+VEN en_in 0 PWL(0 {vdd} 400n {vdd} 401n 0)
+XBEN en en_in vsup 0 sg13g2_buf_1
 
-XDUT inp inn clk out vcmp 0 comparator
-CLOAD out 0 10f
+* inputs change while CLK is low, through 1 kOhm onto 1 pF as from the sample switches
+VP inp_src 0 PWL(0 0.2005 99n 0.2005 100n 0.1995 199n 0.1995 200n 0.4505 299n 0.4505 300n 0.4495)
+VN inn_src 0 PWL(0 0.1995 99n 0.1995 100n 0.2005 199n 0.2005 200n 0.4495 299n 0.4495 300n 0.4505)
+RP inp_src inp 1k
+RN inn_src inn 1k
+XCA inp 0 cap_cmim w=25.82u l=25.82u
+XCB inn 0 cap_cmim w=25.82u l=25.82u
+
+XDUT inp inn clk en out vcmp 0 comparator
+XBCO comp_out out vsup 0 sg13g2_buf_1
+
 * start the SR latch with OUT low, so the first decision is a rising edge
 .ic v(xdut.q)={vdd} v(xdut.qb)=0
 
@@ -25,7 +32,7 @@ CLOAD out 0 10f
 .save v(out) v(clk) i(vcmp) v(vsup)
 
 .control
-tran 20p 400n 0 20p
+tran 20p 500n 0 20p
 let vth = 0.5*v(vsup)[0]
 meas tran out_1 find v(out) at=75n
 meas tran out_2 find v(out) at=175n
@@ -41,6 +48,7 @@ meas tran t_3 when v(out)=$&vth cross=3
 meas tran t_4 when v(out)=$&vth cross=4
 meas tran idd_low avg i(vcmp) from=120n to=148n
 meas tran idd_high avg i(vcmp) from=60n to=95n
+meas tran idd_off avg i(vcmp) from=420n to=448n
 
 let ok_1 = out_1 gt vth
 let ok_2 = out_2 lt vth
@@ -53,10 +61,12 @@ let delays[1] = t_2 - ck_2
 let delays[2] = t_3 - ck_3
 let delays[3] = t_4 - ck_4
 let resolve_ns = 1e9*vecmax(delays)
-let idle_ua = -1e6*idd_low
+let preamp_ua = -1e6*idd_low
 let active_ua = -1e6*idd_high
+let idle_ua = -1e6*idd_off
 echo "wrong_decisions = $&wrong"
 echo "resolve_ns = $&resolve_ns"
+echo "preamp_ua = $&preamp_ua"
 echo "idle_ua = $&idle_ua"
 echo "active_ua = $&active_ua"
 .endc

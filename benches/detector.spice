@@ -38,7 +38,7 @@ VACS src gen DC 0 AC 1
 RSRC src tank 600
 
 XDUT tank det_en det_rst smp_a smp_b va vb vdet 0 detector
-XCMP va vb clk out vcmp 0 comparator
+XCMP va vb clk det_en out vcmp 0 comparator
 
 .options method=gear
 .save v(tank) v(src) v(xdut.din) v(va) v(vb) v(out) i(vdet) v(vsup)

@@ -14,7 +14,7 @@ RLD LDR TANK {15.331e9*ld/10}
 XBIAS IREF IN G VG2 VDD VSS bias
 XCORE G S TANK VG2 B0I B1I B2I B3I BHI B0N B1N B2N B3N BHN VDD VSS lna_core
 XDET TANK DET_ENI DET_RSTI SMP_AI SMP_BI VA VB VDD_DET VSS detector
-XCMP VA VB COMP_CLKI CMP_OUT VDD VSS comparator
+XCMP VA VB COMP_CLKI DET_ENI CMP_OUT VDD VSS comparator  ; preamplifier powered with the detector
 
 * bank drivers, slow kit cells so their edges carry little at 2.44 GHz
 XBB0 B0I B0 VDD VSS sg13g2_buf_1

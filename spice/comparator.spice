@@ -1,14 +1,36 @@
-* StrongARM comparator with a PMOS input pair and an SR output latch
-.subckt comparator INP INN CLK OUT VDD VSS
+* Comparator: two-stage PMOS preamplifier and a StrongARM latch with an SR output latch
+.subckt comparator INP INN CLK EN OUT VDD VSS
+
+* preamplifier reference, about 5 uA at tt, none while EN is low
+XPB PB PB VDD VDD sg13_lv_pmos w=8u l=1u ng=2              ; same device as the tails, so each tail copies the reference 1:1
+XRREF PB NREF VSS rppd w=0.5u l=330u                       ; 170 kOhm, so every load's drop tracks the reference
+XNEN NREF EN VSS VSS sg13_lv_nmos w=1u l=0.13u
+XPTIE PB EN VDD VDD sg13_lv_pmos w=0.5u l=0.13u            ; turns both tails off while EN is low
+
+* first stage, gain 4 at ss_hot and 6 at tt
+* Its input pair sets the offset: 20 um2 each gives 0.7 mV for the pair. It sits in weak
+* inversion, so VSG stays near 0.44 V at ss_cold and the tail keeps 0.19 V at 0.45 V of input.
+XT1 S1 PB VDD VDD sg13_lv_pmos w=8u l=1u ng=2
+XA1P A1N INP S1 S1 sg13_lv_pmos w=40u l=0.5u ng=8
+XA1N A1P INN S1 S1 sg13_lv_pmos w=40u l=0.5u ng=8
+XRA1P A1P VSS VSS rppd w=0.5u l=170u                       ; 88 kOhm, a 0.22 V drop at tt, so the drains stay 0.3 V under the sources at 0.2 V of input
+XRA1N A1N VSS VSS rppd w=0.5u l=170u
+
+* second stage, the same gain, its offset divided by the first
+XT2 S2 PB VDD VDD sg13_lv_pmos w=8u l=1u ng=2
+XA2P A2N A1P S2 S2 sg13_lv_pmos w=10u l=0.5u ng=2          ; 5 um2, 1.4 mV pair sigma, 0.35 mV at the input
+XA2N A2P A1N S2 S2 sg13_lv_pmos w=10u l=0.5u ng=2
+XRA2P A2P VSS VSS rppd w=0.5u l=170u                       ; latch input near 0.2 V at every corner, where the PMOS StrongARM resolves fast
+XRA2N A2N VSS VSS rppd w=0.5u l=170u
 
 * clock
 XICK_N CKB CLK VSS VSS sg13_lv_nmos w=1u l=0.13u        ; clock inverter for the tail and four reset gates
 XICK_P CKB CLK VDD VDD sg13_lv_pmos w=2u l=0.13u        ; twice the NMOS for equal edges
 
-* tail and input pair
-XTAIL TAIL CKB VDD VDD sg13_lv_pmos w=6u l=0.13u ng=2    ; on while CLK is high, off while low; resolves 1 mV in 1.5 ns at ss_cold
-XIP P1 INP TAIL TAIL sg13_lv_pmos w=8u l=0.4u ng=4       ; W L 3.2 um2, 1.7 mV pair sigma
-XIN P2 INN TAIL TAIL sg13_lv_pmos w=8u l=0.4u ng=4       ; equal to XIP
+* latch tail and input pair
+XTAIL TAIL CKB VDD VDD sg13_lv_pmos w=6u l=0.13u ng=2    ; on while CLK is high, off while low
+XIP P1 A2P TAIL TAIL sg13_lv_pmos w=8u l=0.4u ng=4       ; latch offset is divided by the preamplifier's 16 or more
+XIN P2 A2N TAIL TAIL sg13_lv_pmos w=8u l=0.4u ng=4       ; equal to XIP
 
 * regenerative latch
 XLP1 X1 X2 P1 VDD sg13_lv_pmos w=2u l=0.13u              ; twice the NMOS, so the pair regenerates evenly
@@ -17,14 +39,14 @@ XLN1 X1 X2 VSS VSS sg13_lv_nmos w=1u l=0.13u             ; small, to keep X1 and
 XLN2 X2 X1 VSS VSS sg13_lv_nmos w=1u l=0.13u
 
 * precharge to VSS while CLK is low
-XRX1 X1 CKB VSS VSS sg13_lv_nmos w=0.5u l=0.13u          ; smallest switches: the low phase is 50 ns, their load is what counts
+XRX1 X1 CKB VSS VSS sg13_lv_nmos w=0.5u l=0.13u
 XRX2 X2 CKB VSS VSS sg13_lv_nmos w=0.5u l=0.13u
 XRP1 P1 CKB VSS VSS sg13_lv_nmos w=0.5u l=0.13u
 XRP2 P2 CKB VSS VSS sg13_lv_nmos w=0.5u l=0.13u
 
-* buffers: X1 and X2 see the same load whatever the SR latch holds, since both inverters sit
-* with their outputs high while CLK is low. Without them the latch's state-dependent gate load
-* made a toggling offset above 1 mV (doc/failures.rst).
+* X1 and X2 drive the SR latch through inverters
+* Both inverters sit with their outputs high while CLK is low, so X1 and X2 see the same load
+* whatever the SR latch holds. Without them the latch's gate load gave a toggling offset.
 XBX1_N Y1 X1 VSS VSS sg13_lv_nmos w=0.5u l=0.13u         ; smallest inverter, the only load on X1 besides the latch
 XBX1_P Y1 X1 VDD VDD sg13_lv_pmos w=1u l=0.13u
 XBX2_N Y2 X2 VSS VSS sg13_lv_nmos w=0.5u l=0.13u
@@ -40,13 +62,17 @@ XQB_P2 QB Q VDD VDD sg13_lv_pmos w=1u l=0.13u
 XQB_N1 QB Y2 NQB VSS sg13_lv_nmos w=1u l=0.13u
 XQB_N2 NQB Q VSS VSS sg13_lv_nmos w=1u l=0.13u
 
-* output: OUT is the inverse of Q, which is low when INP > INN
+* output, the inverse of Q, which is low when INP > INN
 XOUT_N OUT Q VSS VSS sg13_lv_nmos w=1u l=0.13u           ; drives the kit buffer to COMP_OUT and 5 fF of wire
 XOUT_P OUT Q VDD VDD sg13_lv_pmos w=2u l=0.13u           ; twice the NMOS for equal edges
-XDUM_N QD QB VSS VSS sg13_lv_nmos w=1u l=0.13u          ; loads QB as the output inverter loads Q
+XDUM_N QD QB VSS VSS sg13_lv_nmos w=1u l=0.13u           ; loads QB as the output inverter loads Q
 XDUM_P QD QB VDD VDD sg13_lv_pmos w=2u l=0.13u
 
 * wire loads
+XWA1P A1P VSS cparasitic c=2f
+XWA1N A1N VSS cparasitic c=2f
+XWA2P A2P VSS cparasitic c=2f
+XWA2N A2N VSS cparasitic c=2f
 XWX1 X1 VSS cparasitic c=1f
 XWX2 X2 VSS cparasitic c=1f
 XWOUT OUT VSS cparasitic c=5f

@@ -1,0 +1,114 @@
+Comparator offset: trip point by binary search at the detector window's two ends
+.param cm=0.2
+.param dif=0
+
+* supplies
+VSUP vsup 0 {vdd}
+VCMP vcmp 0 {vdd}
+
+* enable and clock through kit buffers, one decision 5 ns into each transient
+VEN en_in 0 {vdd}
+XBEN en en_in vsup 0 sg13g2_buf_1
+VCK ck_in 0 PULSE(0 {vdd} 5n 1n 1n 30n 100n)
+XBCK clk ck_in vsup 0 sg13g2_buf_2
+
+* inputs held on 1 pF as on CA and CB, fed through 10 kOhm so the latch's kick stays on them
+VP inp_src 0 {cm + dif/2}
+VN inn_src 0 {cm - dif/2}
+RP inp_src inp 10k
+RN inn_src inn 10k
+XCA inp 0 cap_cmim w=25.82u l=25.82u
+XCB inn 0 cap_cmim w=25.82u l=25.82u
+
+* comparator, its output into the kit buffer that drives COMP_OUT
+XDUT inp inn clk en out vcmp 0 comparator
+XBCO comp_out out vsup 0 sg13g2_buf_1
+.ic v(xdut.q)={vdd} v(xdut.qb)=0
+
+.options method=gear noinit
+.save v(out) v(xdut.x1) v(xdut.x2) v(vsup)
+
+.control
+* Vectors made after a transient belong to its plot, which is destroyed, so every vector
+* the search keeps is made here first.
+let vth = 0
+let top = 0
+let bottom = 0
+let high = 0
+let lo = 0
+let hi = 0
+let mid = 0
+let step = 0
+let bottom_span = 0
+let low_cm = 0.20
+let high_cm = 0.45
+let span = 25e-3
+let steps = 12
+let undecided = 0
+let offsets = vector(2)
+let resolution = vector(2)
+
+* Each transient is one decision, read 24 ns after the clock rises. A decision counts only
+* where X1 and X2 have split by more than half the supply, so a stalled latch is caught.
+let side = 0
+while side lt 2
+  let cm_now = low_cm*(side eq 0) + high_cm*(side eq 1)
+  alterparam cm = $&cm_now
+
+  * the search must start with the trip point inside the span
+  alterparam dif = $&span
+  reset
+  tran 50p 30n
+  let vth = 0.5*v(vsup)[0]
+  let top = v(out)[length(v(out))-1] gt vth
+  let undecided = undecided + (abs(v(xdut.x1)[length(v(out))-1] - v(xdut.x2)[length(v(out))-1]) lt vth)
+  destroy $curplot
+  let bottom_span = -span
+  alterparam dif = $&bottom_span
+  reset
+  tran 50p 30n
+  let bottom = v(out)[length(v(out))-1] gt vth
+  let undecided = undecided + (abs(v(xdut.x1)[length(v(out))-1] - v(xdut.x2)[length(v(out))-1]) lt vth)
+  destroy $curplot
+  let undecided = undecided + (top eq 0) + (bottom eq 1)
+
+  * binary search on the differential input
+  let lo = -span
+  let hi = span
+  let step = 0
+  while step lt steps
+    let mid = (lo + hi)/2
+    alterparam dif = $&mid
+    reset
+    tran 50p 30n
+    let high = v(out)[length(v(out))-1] gt vth
+    let undecided = undecided + (abs(v(xdut.x1)[length(v(out))-1] - v(xdut.x2)[length(v(out))-1]) lt vth)
+    destroy $curplot
+    let hi = mid*high + hi*(1 - high)
+    let lo = lo*high + mid*(1 - high)
+    let step = step + 1
+  end
+  let offsets[side] = 1e3*(lo + hi)/2
+  let resolution[side] = 1e3*(hi - lo)
+  let side = side + 1
+end
+
+let offset_low = offsets[0]
+let offset_high = offsets[1]
+let resolution_mv = vecmax(resolution)
+echo "offset_mv = $&offset_low"
+echo "offset_mv = $&offset_high"
+echo "offset_low_mv = $&offset_low"
+echo "offset_high_mv = $&offset_high"
+echo "cm_low_v = $&low_cm"
+echo "cm_high_v = $&high_cm"
+echo "resolution_mv = $&resolution_mv"
+echo "undecided = $&undecided"
+
+* a stalled decision or a trip point outside the span voids the run
+if undecided gt 0
+  echo "error: comparator undecided or trip point outside +-25 mV"
+  let void_run = no_such_vector
+end
+.endc
+.end
