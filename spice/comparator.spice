@@ -7,7 +7,7 @@ XRREF PB NREF VSS rppd w=0.5u l=330u                       ; 170 kOhm, so every 
 XNEN NREF EN VSS VSS sg13_lv_nmos w=1u l=0.13u
 XPTIE PB EN VDD VDD sg13_lv_pmos w=0.5u l=0.13u            ; turns both tails off while EN is low
 
-* first stage, gain 4 at ss_hot and 6 at tt
+* first stage, gain about 4 at ss_hot and 5 at tt
 * Its input pair sets the offset: 20 um2 each gives 0.7 mV for the pair. It sits in weak
 * inversion, so VSG stays near 0.44 V at ss_cold and the tail keeps 0.19 V at 0.45 V of input.
 XT1 S1 PB VDD VDD sg13_lv_pmos w=8u l=1u ng=2
@@ -29,7 +29,7 @@ XICK_P CKB CLK VDD VDD sg13_lv_pmos w=2u l=0.13u        ; twice the NMOS for equ
 
 * latch tail and input pair
 XTAIL TAIL CKB VDD VDD sg13_lv_pmos w=6u l=0.13u ng=2    ; on while CLK is high, off while low
-XIP P1 A2P TAIL TAIL sg13_lv_pmos w=8u l=0.4u ng=4       ; latch offset is divided by the preamplifier's 16 or more
+XIP P1 A2P TAIL TAIL sg13_lv_pmos w=8u l=0.4u ng=4       ; latch offset is divided by the preamplifier's gain of 12 or more
 XIN P2 A2N TAIL TAIL sg13_lv_pmos w=8u l=0.4u ng=4       ; equal to XIP
 
 * regenerative latch
