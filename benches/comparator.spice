@@ -29,7 +29,7 @@ XBCO comp_out out vsup 0 sg13g2_buf_1
 .ic v(xdut.q)={vdd} v(xdut.qb)=0
 
 .options method=gear
-.save v(out) v(clk) i(vcmp) v(vsup)
+.save v(out) v(clk) i(vcmp) v(vsup) v(inp) v(inn) v(xdut.a2p) v(xdut.a2n)
 
 .control
 tran 20p 500n 0 20p
@@ -50,6 +50,16 @@ meas tran idd_low avg i(vcmp) from=120n to=148n
 meas tran idd_high avg i(vcmp) from=60n to=95n
 meas tran idd_off avg i(vcmp) from=420n to=448n
 
+* preamplifier gain with CLK low, at each common mode
+let pre_in = v(inp) - v(inn)
+let pre_out = v(xdut.a2p) - v(xdut.a2n)
+meas tran pre_in_low find pre_in at=45n
+meas tran pre_out_low find pre_out at=45n
+meas tran pre_in_high find pre_in at=245n
+meas tran pre_out_high find pre_out at=245n
+let gain_low = pre_out_low/pre_in_low
+let gain_high = pre_out_high/pre_in_high
+
 let ok_1 = out_1 gt vth
 let ok_2 = out_2 lt vth
 let ok_3 = out_3 gt vth
@@ -68,6 +78,8 @@ echo "wrong_decisions = $&wrong"
 echo "resolve_ns = $&resolve_ns"
 echo "preamp_ua = $&preamp_ua"
 echo "idle_ua = $&idle_ua"
+echo "preamp_gain_low = $&gain_low"
+echo "preamp_gain_high = $&gain_high"
 echo "active_ua = $&active_ua"
 .endc
 .end
