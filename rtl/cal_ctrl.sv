@@ -59,9 +59,9 @@ module cal_ctrl (
     assign next_bit = (step == 3'd7) ? bit_index - 2'd1 : bit_index;
 
     // comparator clock
-    // decide_step is high through step 7 and decide_late follows it half a period later, so
-    // comp_clk rises 25 ns after SMP_B opens, clear of its charge kick. Only one input of the
-    // AND moves at any clock edge, so comp_clk cannot glitch.
+    // decide_step is high through step 7 and decide_late follows it on the falling edge, so
+    // comp_clk rises half a period after SMP_B opens, clear of the switch's charge step.
+    // Only one input of the AND moves at any clock edge, so comp_clk cannot glitch.
     logic decide_step;
     logic decide_late;
 
