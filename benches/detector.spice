@@ -22,7 +22,7 @@ VRST rst_in 0 PWL(0 0 110n 0 111n {vdd} 160n {vdd} 161n 0 260n 0 261n {vdd} 310n
 + 460n 0 461n {vdd} 510n {vdd} 511n 0 610n 0 611n {vdd} 660n {vdd} 661n 0)
 VSA sa_in 0 PWL(0 0 110n 0 111n {vdd} 260n {vdd} 261n 0 460n 0 461n {vdd} 610n {vdd} 611n 0)
 VSB sb_in 0 PWL(0 0 260n 0 261n {vdd} 410n {vdd} 411n 0 610n 0 611n {vdd} 760n {vdd} 761n 0)
-VCK ck_in 0 PWL(0 0 410n 0 411n {vdd} 460n {vdd} 461n 0 760n 0 761n {vdd} 810n {vdd} 811n 0)
+VCK ck_in 0 PWL(0 0 435n 0 436n {vdd} 460n {vdd} 461n 0 785n 0 786n {vdd} 810n {vdd} 811n 0)
 XBEN det_en en_in vsup 0 sg13g2_buf_1
 XBRST det_rst rst_in vsup 0 sg13g2_buf_1
 XBSA smp_a sa_in vsup 0 sg13g2_buf_1
@@ -46,11 +46,11 @@ XCMP va vb clk det_en out vcmp 0 comparator
 .control
 tran 10p 1000n 0 10p
 
-* held samples
-meas tran va_one avg v(va) from=440n to=455n
-meas tran vb_one avg v(vb) from=440n to=455n
-meas tran va_two avg v(va) from=790n to=805n
-meas tran vb_two avg v(vb) from=790n to=805n
+* held samples, after SMP_B opens and before the comparator clock rises half a period later
+meas tran va_one avg v(va) from=418n to=433n
+meas tran vb_one avg v(vb) from=418n to=433n
+meas tran va_two avg v(va) from=768n to=783n
+meas tran vb_two avg v(vb) from=768n to=783n
 
 * amplitudes at the tank and at the follower gate
 meas tran tank_max_a max v(tank) from=230n to=255n
