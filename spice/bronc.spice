@@ -1,4 +1,4 @@
-* Bronc top level: lumped inductors, control buffers and the four leaf blocks
+* Bronc top level: lumped inductors, control buffers and the five leaf blocks
 .subckt bronc RFIN TANK IREF B0 B1 B2 B3 BH DET_EN DET_RST SMP_A SMP_B COMP_CLK COMP_OUT VDD VDD_DET VSS
 .param lg=8.15n ls=0.85n ld=6.89n  ; Ld as the explorer chose; Lg and Ls moved from its 7.05 and 0.565 nH to centre the match in ngspice
 * w0 = 2 pi 2.44 GHz = 15.331e9 rad/s
@@ -12,7 +12,8 @@ RLD LDR TANK {15.331e9*ld/10}
 
 * leaf blocks
 XBIAS IREF IN G VG2 VDD VSS bias
-XCORE G S TANK VG2 B0I B1I B2I B3I BHI B0N B1N B2N B3N BHN VDD VSS lna_core
+XCORE G S TANK VG2 B0I B1I B2I B3I BHI MID0 MID1 MID2 MID3 MIDH VSS lna_core
+XBANK B0N B1N B2N B3N BHN MID0 MID1 MID2 MID3 MIDH VSS bank_bias
 XDET TANK DET_ENI DET_RSTI SMP_AI SMP_BI VA VB VDD_DET VSS detector
 XCMP VA VB COMP_CLKI CMP_OUT VDD VSS comparator
 

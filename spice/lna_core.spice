@@ -1,5 +1,5 @@
 * Bronc core: cascode pair, Cex and the tank's capacitor bank
-.subckt lna_core G S TANK VG2 B0 B1 B2 B3 BH B0N B1N B2N B3N BHN VDD VSS
+.subckt lna_core G S TANK VG2 B0 B1 B2 B3 BH MID0 MID1 MID2 MID3 MIDH VSS
 * cascode pair
 XM1 D1 G S VSS sg13_lv_nmos w=240u l=0.13u ng=48  ; explorer's 232 um at VGS 0.5 V, 48 fingers of 5 um as in the tables: 1.6 mA, three fingers are the bias replica
 XM2 TANK VG2 D1 VSS sg13_lv_nmos w=20u l=0.13u ng=4  ; explorer's 19.3 um: small drain load on the tank, VDS1 near 0.45 V with its gate at VDD
@@ -12,8 +12,6 @@ XCF TANK VSS cap_cmim w=15u l=15u  ; 0.34 pF, the rest of the 0.62 pF tank that 
 XC0 TANK D0 cap_cmim w=3.35u l=3.35u  ; unit cap, about 12 fF switched step at tt
 XS0 D0 B0 VSS VSS sg13_lv_nmos w=5u l=0.13u ng=1  ; 124 Ohm on, unit Q near 38
 XI0 D0 MID0 VSS rppd w=0.5u l=40u  ; 26 kOhm isolates the divider's 18 fF, so every unit sees the same off load
-XRA0 B0N MID0 VSS rppd w=0.5u l=190u  ; 122 kOhm pair holds off drains near VDD/2, 5 uA while the bit is off
-XRB0 MID0 VSS VSS rppd w=0.5u l=190u
 
 * bank bit 1: two units, each sized as bit 0 and for the same reasons
 XC1A TANK D1A cap_cmim w=3.35u l=3.35u
@@ -22,8 +20,6 @@ XI1A D1A MID1 VSS rppd w=0.5u l=40u
 XC1B TANK D1B cap_cmim w=3.35u l=3.35u
 XS1B D1B B1 VSS VSS sg13_lv_nmos w=5u l=0.13u ng=1
 XI1B D1B MID1 VSS rppd w=0.5u l=40u
-XRA1 B1N MID1 VSS rppd w=0.5u l=190u
-XRB1 MID1 VSS VSS rppd w=0.5u l=190u
 
 * bank bit 2: four units as bit 0
 XC2A TANK D2A cap_cmim w=3.35u l=3.35u
@@ -38,8 +34,6 @@ XI2C D2C MID2 VSS rppd w=0.5u l=40u
 XC2D TANK D2D cap_cmim w=3.35u l=3.35u
 XS2D D2D B2 VSS VSS sg13_lv_nmos w=5u l=0.13u ng=1
 XI2D D2D MID2 VSS rppd w=0.5u l=40u
-XRA2 B2N MID2 VSS rppd w=0.5u l=190u
-XRB2 MID2 VSS VSS rppd w=0.5u l=190u
 
 * bank bit 3: eight units as bit 0
 XC3A TANK D3A cap_cmim w=3.35u l=3.35u
@@ -66,13 +60,9 @@ XI3G D3G MID3 VSS rppd w=0.5u l=40u
 XC3H TANK D3H cap_cmim w=3.35u l=3.35u
 XS3H D3H B3 VSS VSS sg13_lv_nmos w=5u l=0.13u ng=1
 XI3H D3H MID3 VSS rppd w=0.5u l=40u
-XRA3 B3N MID3 VSS rppd w=0.5u l=190u
-XRB3 MID3 VSS VSS rppd w=0.5u l=190u
 
 * half-LSB rounding unit
 XCH TANK DH cap_cmim w=2.37u l=2.37u  ; half-area unit with a half-width switch, half the step
 XSH DH BH VSS VSS sg13_lv_nmos w=2.5u l=0.13u ng=1
 XIH DH MIDH VSS rppd w=0.5u l=80u  ; twice the unit's isolation, half its capacitance
-XRAH BHN MIDH VSS rppd w=0.5u l=190u  ; divider as bit 0's
-XRBH MIDH VSS VSS rppd w=0.5u l=190u
 .ends lna_core
