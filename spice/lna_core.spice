@@ -64,5 +64,5 @@ XI3H D3H MID3 VSS rppd w=0.5u l=40u
 * half-LSB rounding unit
 XCH TANK DH cap_cmim w=2.37u l=2.37u  ; half-area unit with a half-width switch, half the step
 XSH DH BH VSS VSS sg13_lv_nmos w=2.5u l=0.13u ng=1
-XIH DH MIDH VSS rppd w=0.5u l=80u  ; twice the unit's isolation, half its capacitance
+XIH DH MIDH VSS rppd w=0.5u l=26.67u b=2  ; twice the unit's isolation in three 26.67 um stripes, half its capacitance
 .ends lna_core
