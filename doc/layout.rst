@@ -4,14 +4,18 @@ Core layout
 The drawn core holds the devices whose sizes and ratios set the tank and the input match: M1, M2,
 Cex, the fixed tank capacitor XCF and the bank with its switches and isolators. The bank's
 dividers (spice/bank_bias.spice) have no matching need and stay outside, so the core has no PMOS,
-no NWell and no VDD. Every device is a kit PCell generated one at a time in KLayout, and
-layout/lna_core.py places and wires them with gdstk. ``make`` writes build/gds/lna_core.gds.
+no NWell and no VDD. Every device is a kit PCell generated one at a time in KLayout
+(build/gds/pcells/), and layout/lna_core.py places and wires them with gdstk. ``make`` writes
+build/gds/lna_core.gds, and ``make layout-png`` redraws doc/lna_core.png from it.
+
+.. image:: lna_core.png
 
 Floorplan
 ---------
 
-The core is about 110 um wide and 80 um tall, in three zones from left to right: the amplifier
-(M1, M2 and Cex), the fixed capacitor, and the bank.
+The core is 149 um wide and 65 um tall. The amplifier sits at the top left, XCF to its right, and
+the bank fills the rest as one row of 18 positions. A TopMetal1 bar 2 um wide carries TANK along
+the top, from M2's drain over XCF's top plate to the last bank unit.
 
 .. list-table::
    :header-rows: 1
@@ -20,45 +24,94 @@ The core is about 110 um wide and 80 um tall, in three zones from left to right:
    * - Device
      - Placement and wiring
    * - M1
-     - One sg13_lv_nmos PCell, 48 fingers of 5 um at 0.13 um. The source strips sit at both outer
-       ends and alternate with the drains, so every drain strip is shared by two fingers and the
-       source lies on the outer side of both. Sources are strapped on Metal1 and joined by a wide
-       S bus on Metal2 along the bottom edge. Gates are contacted at the bottom end and joined on
-       Metal1 to the G bus on the left. Drains leave upwards on Metal3 to M2.
+     - One sg13_lv_nmos PCell, 48 fingers of 5 um at 0.13 um. The 25 source strips include both
+       outer ones, so every drain strip is shared by two fingers. The gates are joined by a poly
+       bar under the fingers, contacted on every finger. Sources take their vias on the lower two
+       fifths of the finger and drop on Metal2 to the S bus below, drains take theirs on the upper
+       two fifths and rise on Metal3 to the D1 bus, so the two straps never run side by side.
    * - M2
-     - 4 fingers of 5 um directly above M1, so D1 is a short Metal3 strap. Its gate VG2 comes in
-       from the left edge, its drain rises on a via stack to the TANK bus.
+     - 4 fingers of 5 um above the middle of M1. Its outer and middle strips are D1 and go down
+       on Metal3 to the D1 bus, its two inner strips are TANK and rise on Metal2 to a via stack
+       under the TANK bar. VG2 runs on Metal1 to the left edge.
    * - Cex
-     - cap_cmim 7.3 um square left of M1, top plate (TopMetal1) to G, bottom plate (Metal5) to S.
+     - cap_cmim 7.3 um left of M1. The top plate (G) is strapped on TopMetal1 to a via stack and
+       reaches M1's gate bar on Metal1. The bottom plate (S) has a Metal5 tab onto the S bus.
    * - XCF
-     - cap_cmim between M2 and the bank, top plate to TANK, bottom plate to VSS.
+     - cap_cmim right of the amplifier. The TANK bar crosses its top plate, and its bottom plate
+       drops through a via stack to VSS. Its side is ``XCF_SIDE`` in layout/lna_core.py and
+       equals the XCF line of spice/lna_core.spice.
    * - Bank
-     - Two rows of ten positions on one pitch. Row A: dummy, B3, B2, B3, B1, B3, B2, B3, B0,
-       dummy. Row B: dummy, B3, B2, B3, B1, B3, B2, B3, BH, dummy. Each position holds the unit
-       cap_cmim (3.35 um square) with its top plate on the TANK bus, its switch below it with the
-       drain on a via stack up to the bottom plate, and its isolating rppd (0.5 x 40 um) from the
-       drain to the bit's MID bus. BH sits in a unit position with its 2.37 um cap centred, so its
-       neighbours see the same surroundings.
-   * - TANK bus
-     - TopMetal1, along the top over M2, XCF and both bank rows.
-   * - Bit buses
-     - B0 to B3 and BH (switch gates) and MID0 to MID3 and MIDH (isolator ends) run across the bank
-       on Metal2 and Metal3 and leave at the right edge.
-   * - Substrate
-     - A ptap ring on Metal1 around the core, and ptap strips between M1 and XCF and between the
-       two bank rows, so that every N+ area lies within 20 um of a tie (LU.b).
+     - 18 columns on a 5 um pitch (below). Each unit column holds the cap_cmim on top, the switch
+       below it with a via stack from its drain to the bottom plate, a ptap beside the switch,
+       and the 40 um rppd isolator hanging from the drain down to the buses.
+   * - Buses
+     - B0 to B3, BH, MID0 to MID3 and MIDH run on Metal3 under the bank and leave at the right
+       edge. Each gate and each isolator end drops to its bus on Metal2.
+   * - VSS
+     - A Metal1 rail through the bank joins the column ties, XCF's bottom plate and a strap down
+       to the long ptap under M1, which also takes a tie beside M2.
 
-Ports are labelled on metal in the top cell: G, S and VG2 on the left edge, TANK on the top,
-B0 to B3, BH, MID0 to MID3 and MIDH on the right, and VSS on the ring.
+The bank row from left to right is::
 
-Matching
---------
+    dummy 3 2 3 1 3 2 3 0 H 3 2 3 1 3 2 3 dummy
 
-The bank's binary ratio rests on identical unit cells in identical surroundings. Every unit has
-the same orientation and wiring, and the dummies at the row ends give the outer units the same
-neighbours as the inner ones. B3 and B2 are spread across both rows and both halves, so a linear
-gradient moves their centroids by less than a quarter of a pitch. M1 is one array, so its fingers
-share one gate line and one source bus.
+where a digit is a unit of that bit and H is the half unit. B3, B2 and B1 are symmetric about
+the middle of the row, and B0 and H sit on either side of it. The unit column is identical for
+every bit, and the TANK bar reaches each top plate through a TopMetal1 finger of the pad's width.
 
-The G and D1 wires never cross, because any overlap adds to M1's gate-drain capacitance, which
-lowers K and the gain. The S bus is wide and short, because its resistance adds to Ls's loss.
+The dummies hold a unit cap and a switch with every terminal on VSS. The switch's drain is
+shorted to its source, so the bottom plate is on VSS, and the top plate leaves sideways through a
+TopVia1 onto a Metal5 extension of the bottom plate. Their TopMetal1 is 1.87 um from the TANK bar
+and 2.48 um from the next finger. LVS drops them as shorted devices (52 devices match with them in
+the layout).
+
+The half unit (BH) has the 2.37 um cap centred in a unit column, a 2.5 um switch with the same top
+end, and its isolator drawn by the PCell as three stripes of 26.67 um (b=2), with one head at the
+drain and the other low in the column. The TANK finger covers its 1.26 um TopMetal1 pad
+completely, so the pad meets the 1.64 um minimum width of TopMetal1.
+
+Every switch has its tie in its own column, and the long ptap runs the full width of M1 8 um
+below its fingers. The farthest point of any N+ area from a tie is 8.0 um (M1's upper right
+corner), against the 20 um of LU.b.
+
+Ports
+-----
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 20 50
+
+   * - Port
+     - Layer
+     - Place
+   * - G, VG2
+     - Metal1
+     - left edge
+   * - S
+     - Metal2
+     - S bus, left end
+   * - TANK
+     - TopMetal1
+     - TANK bar, left end
+   * - B0 to B3, BH, MID0 to MID3, MIDH
+     - Metal3
+     - right ends of the buses
+   * - VSS
+     - Metal1
+     - bank rail, right end
+
+Matching and wiring
+-------------------
+
+The binary ratio rests on identical unit columns in identical surroundings. Every unit has the
+same orientation and wiring, and the dummies give the outer units the same neighbours as the
+inner ones. Each unit's drain sees the same TANK finger, via stack and isolator head, so the
+wiring adds the same off capacitance to every unit.
+
+G and D1 never cross, because any overlap adds to M1's gate-drain capacitance, which lowers K and
+the gain. The S bus is wide and short, because its resistance adds to the loss of Ls.
+
+The extraction (``signoff extract signoff/core.toml lna_core``) gives about 24 fF of wiring on
+TANK, 18 fF on G and 40 fF on S, of which 30 fF is to D1 between M1's strips. The TANK wiring
+moved the bank's balance down by about two codes, and XCF was made smaller to bring it back
+(design review R13).

@@ -8,7 +8,7 @@ import subprocess
 import gdstk
 
 # device sizes, equal to spice/lna_core.spice
-XCF_SIDE = 15.0  # um, re-centres the bank on the extracted netlist (spice/lna_core.spice XCF)
+XCF_SIDE = 14.4  # um, re-centres the bank on the extracted netlist (spice/lna_core.spice XCF)
 DEVICES = {
     "m1": ("nmos", {"w": "240u", "l": "0.13u", "ng": "48"}),
     "m2": ("nmos", {"w": "20u", "l": "0.13u", "ng": "4"}),
@@ -123,14 +123,20 @@ def strip_x(xo, k):
     return xo + 0.15 + FINGER * k
 
 
-def strip(xo, yo, k, height, upper):
-    """Widened Metal1 on source/drain strip k with vias up to metal `upper` over the finger."""
+def strip(xo, yo, k, height, upper, low):
+    """Vias from source/drain strip k up to metal `upper` on the lower or upper two fifths of
+    the finger, where its Metal1 is widened.
+
+    Sources and drains take their vias at opposite ends, so the straps above Metal1 never run
+    side by side and add little drain-source capacitance.
+    """
     x = strip_x(xo, k)
-    rect(METAL[1], x - 0.125, yo, x + 0.125, yo + height)
+    y0, y1 = (yo, yo + 0.4 * height) if low else (yo + 0.6 * height, yo + height)
+    rect(METAL[1], x - 0.125, y0, x + 0.125, y1)
     for level in range(2, upper + 1):
-        rect(METAL[level], x - 0.145, yo, x + 0.145, yo + height)
-    for i in range(int(height)):
-        y = yo + 0.5 + i
+        rect(METAL[level], x - 0.145, y0, x + 0.145, y1)
+    for i in range(int(0.4 * height)):
+        y = y0 + 0.5 + i
         for level in range(1, upper):
             square(VIA[level], x, y, 0.19)
 
@@ -147,11 +153,11 @@ def build(out):
     for k in range(m1_ng + 1):
         x = strip_x(m1_x, k)
         if k % 2 == 0:
-            strip(m1_x, m1_y, k, 5.0, 2)
+            strip(m1_x, m1_y, k, 5.0, 2, low=True)
             rect(METAL[2], x - 0.145, -6.0, x + 0.145, m1_y)
         else:
-            strip(m1_x, m1_y, k, 5.0, 3)
-            rect(METAL[3], x - 0.145, m1_y, x + 0.145, 1.6)
+            strip(m1_x, m1_y, k, 5.0, 3, low=False)
+            rect(METAL[3], x - 0.145, m1_y + 3.0, x + 0.145, 1.6)
 
     # S bus and D1 bus
     rect(METAL[2], 9.65, -7.3, m1_right, -6.0)
@@ -167,11 +173,11 @@ def build(out):
     for k in range(m2_ng + 1):
         x = strip_x(m2_x, k)
         if k % 2 == 0:
-            strip(m2_x, m2_y, k, 5.0, 3)
+            strip(m2_x, m2_y, k, 5.0, 3, low=True)
             rect(METAL[3], x - 0.145, 0.6, x + 0.145, m2_y)
         else:
-            strip(m2_x, m2_y, k, 5.0, 2)
-            rect(METAL[2], x - 0.145, m2_y, x + 0.145, 11.9)
+            strip(m2_x, m2_y, k, 5.0, 2, low=False)
+            rect(METAL[2], x - 0.145, m2_y + 3.0, x + 0.145, 11.9)
     m2_centre = m2_x + (FINGER * m2_ng + 0.3) / 2
     rect(METAL[2], m2_x + 0.1, 10.9, m2_x + FINGER * m2_ng + 0.2, 11.9)
     stack(m2_centre, 11.4, 2, 6)

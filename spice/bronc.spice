@@ -37,11 +37,9 @@ XBSB SMP_BI SMP_B VDD VSS sg13g2_buf_1
 XBCK COMP_CLKI COMP_CLK VDD VSS sg13g2_buf_2
 XBCO COMP_OUT CMP_OUT VDD VSS sg13g2_buf_1
 
-* estimated wire loads
-XWT TANK VSS cparasitic c=20f  ; tank bus past the bank, detector tap and mixer
-XWG G VSS cparasitic c=8f
+* estimated wire loads outside the core (the core's own wiring comes from its extraction)
+XWT TANK VSS cparasitic c=20f  ; TANK bus from the core to the detector tap and the mixer
 XWI IN VSS cparasitic c=10f  ; pad side of the DC block
-XWS S VSS cparasitic c=5f
 XWA VA VSS cparasitic c=5f
 XWB VB VSS cparasitic c=5f
 .ends bronc
