@@ -6,7 +6,7 @@ XM2 TANK VG2 D1 VSS sg13_lv_nmos w=20u l=0.13u ng=4  ; explorer's 19.3 um: small
 XCEX G S cap_cmim w=7.3u l=7.3u  ; 80 fF, the explorer's Cex for Qs 2.75
 
 * fixed tank capacitance
-XCF TANK VSS cap_cmim w=14.4u l=14.4u  ; 0.31 pF, the rest of the tank that resonates Ld 6.89 nH, centred on the extracted core (layout/lna_core.py XCF_SIDE)
+XCF TANK VSS cap_cmim w=14.55u l=14.55u  ; 0.32 pF, the rest of the tank that resonates Ld 6.89 nH, centred on the extracted core (layout/lna_core.py XCF_SIDE)
 
 * bank bit 0
 XC0 TANK D0 cap_cmim w=3.35u l=3.35u  ; unit cap, about 12 fF switched step at tt
