@@ -112,6 +112,10 @@ G and D1 never cross, because any overlap adds to M1's gate-drain capacitance, w
 the gain. The S bus is wide and short, because its resistance adds to the loss of Ls.
 
 The extraction (``signoff extract signoff/core.toml lna_core``) gives about 24 fF of wiring on
-TANK, 18 fF on G and 40 fF on S, of which 30 fF is to D1 between M1's strips. The TANK wiring
-moved the bank's balance down by about two codes, and XCF was made smaller to bring it back
-(design review R13).
+TANK, 18 fF on G and 40 fF on S, of which 30 fF is to D1 between M1's strips. On the first drawn
+core the balance moved down by about three codes at every corner, so XCF was made smaller
+(14.55 um instead of 15 um) to bring it back (design review R13).
+
+Note that Magic extracts M1 as 48 transistors of one finger each. The kit's model gives these
+more capacitance than one transistor of 48 fingers, and at ss_hot that costs about 0.7 dB of the
+core's gain, beside about 0.4 dB for the wiring.
