@@ -100,6 +100,10 @@ Ports
      - Metal1
      - bank rail, right end
 
+Every unit's drain also carries a Metal2 text label with its schematic name (D0, D1A to D1B,
+D2A to D2D, D3A to D3H and DH), so the extracted netlist keeps these names and benches can probe
+the drains as on the schematic.
+
 Matching and wiring
 -------------------
 

@@ -248,6 +248,7 @@ def build(out):
     pad_bottom = cap_cy - (tm_y1 - tm_y0) / 2
     pad_top = cap_cy + (tm_y1 - tm_y0) / 2
     last_unit = max(i for i, kind in enumerate(BANK) if kind != "dummy")
+    units_drawn = {}
 
     for index, kind in enumerate(BANK):
         x0 = bank_x + BANK_PITCH * index
@@ -284,6 +285,12 @@ def build(out):
 
         bit = "BH" if half else f"B{kind}"
         mid = "MIDH" if half else f"MID{kind}"
+
+        # drain named as in the schematic (D1A, D1B, ...), so benches can probe it
+        count = units_drawn.get(kind, 0)
+        units_drawn[kind] = count + 1
+        drain = "DH" if half else f"D{kind}" + ("ABCDEFGH"[count] if kind != "0" else "")
+        top.add(gdstk.Label(drain, (x0 + 2.15, 5.45), layer=METAL[2][0], texttype=25))
 
         # gate to its bit bus
         square(VIA[1], sx + 0.405, switch_y - 0.38, 0.19)
