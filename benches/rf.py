@@ -10,16 +10,21 @@ from scipy.constants import k as BOLTZMANN
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from bronc import measure, sar  # noqa: E402
+from bronc import measure, netlist as netlists, sar  # noqa: E402
+
 PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
 OSDI = ["psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi"]
 
-# noise sources whose share of the NF is reported
-CONTRIBUTORS = {
-    "rb": "onoise_n.xlna.xbias.xrb.nr1",
-    "lg": "onoise_r.xlna.rlg",
-    "m1": "onoise_n.xlna.xcore.xm1.nsg13_lv_nmos",
-}
+
+
+def contributors(netlist):
+    """Noise vectors of each reported source. M1 is one device in the schematic and one a finger extracted."""
+    fingers = netlists.devices_on_gate(netlist, "lna_core", "sg13_lv_nmos", "G")
+    return {
+        "rb": ["onoise_n.xlna.xbias.xrb.nr1"],
+        "lg": ["onoise_r.xlna.rlg"],
+        "m1": [f"onoise_n.xlna.xcore.{name.lower()}.nsg13_lv_nmos" for name in fingers],
+    }
 
 
 def circuit(header, netlist, code, half, port2=False):
@@ -89,7 +94,8 @@ def band_edge_gains(run_dir, header, netlist):
 def small_signal(run_dir, header, netlist, code, source_temp):
     """NF at 2.44 GHz, worst S11 in the band, gain at 2.44 GHz and noise shares, BH closed."""
     body = circuit(header, netlist, code, 1)
-    names = ["onoise_spectrum", "onoise_rs"] + list(CONTRIBUTORS.values())
+    sources = contributors(netlist)
+    names = ["onoise_spectrum", "onoise_rs"] + [vector for vectors in sources.values() for vector in vectors]
     control = "\n".join([
         "ac lin 17 2.40e9 2.48e9",
         "let zin = v(rfin)/(-i(VS))",
@@ -113,8 +119,8 @@ def small_signal(run_dir, header, netlist, code, source_temp):
     expected = 4 * BOLTZMANN * source_temp * 50.0 * abs(tank[np.argmin(np.abs(freqs - 2.44e9))]) ** 2
     if abs(source / expected - 1) > 0.01:
         raise RuntimeError(f"source noise {source:.4g} V^2/Hz, expected {expected:.4g} at {source_temp:.2f} K")
-    shares = {key: measure.noise_share_db(noise[vector] ** 2, source, source_temp)
-              for key, vector in CONTRIBUTORS.items()}
+    shares = {key: measure.noise_share_db(sum(noise[vector] ** 2 for vector in vectors), source, source_temp)
+              for key, vectors in sources.items()}
     return {
         "nf": measure.noise_figure_db(noise["onoise_spectrum"] ** 2, source, source_temp),
         "s11": measure.worst_s11_db(freqs, s11),
