@@ -1,5 +1,6 @@
 Detector two-tone trial and tank load
-* Two trials of the calibration sequence, tones 1 dB apart, the larger first at 2.40 GHz and then at 2.48 GHz
+* Two trials of the calibration sequence, tones 1 dB apart, the larger first at 2.40 GHz and then at 2.48 GHz,
+* after a short 2.48 GHz sample on CB as the controller takes before its first bit
 
 .param tcyc=50n
 .param edge=1n
@@ -18,10 +19,10 @@ VCMP vcmp 0 {vdd}
 * control lines through kit buffers
 VEN en_pwl 0 PWL(0 0 10n 0 11n {vdd} 820n {vdd} 821n 0)
 VENX en_in en_pwl DC 0
-VRST rst_in 0 PWL(0 0 110n 0 111n {vdd} 160n {vdd} 161n 0 260n 0 261n {vdd} 310n {vdd} 311n 0
+VRST rst_in 0 PWL(0 0 40n 0 41n {vdd} 55n {vdd} 56n 0 110n 0 111n {vdd} 160n {vdd} 161n 0 260n 0 261n {vdd} 310n {vdd} 311n 0
 + 460n 0 461n {vdd} 510n {vdd} 511n 0 610n 0 611n {vdd} 660n {vdd} 661n 0)
 VSA sa_in 0 PWL(0 0 110n 0 111n {vdd} 260n {vdd} 261n 0 460n 0 461n {vdd} 610n {vdd} 611n 0)
-VSB sb_in 0 PWL(0 0 260n 0 261n {vdd} 410n {vdd} 411n 0 610n 0 611n {vdd} 760n {vdd} 761n 0)
+VSB sb_in 0 PWL(0 0 40n 0 41n {vdd} 105n {vdd} 106n 0 260n 0 261n {vdd} 410n {vdd} 411n 0 610n 0 611n {vdd} 760n {vdd} 761n 0)
 VCK ck_in 0 PWL(0 0 435n 0 436n {vdd} 460n {vdd} 461n 0 785n 0 786n {vdd} 810n {vdd} 811n 0)
 XBEN det_en en_in vsup 0 sg13g2_buf_1
 XBRST det_rst rst_in vsup 0 sg13g2_buf_1
@@ -32,7 +33,7 @@ XBCK clk ck_in vsup 0 sg13g2_buf_1
 * tone envelopes: trial one has the larger tone at 2.40 GHz, trial two at 2.48 GHz
 * The generator follows the controller's edge by 1 ns, so the tone outlasts the sample switch.
 VENVA enva 0 PWL(0 0 111n 0 112n {amp_hi} 261n {amp_hi} 262n 0 461n 0 462n {amp_lo} 611n {amp_lo} 612n 0)
-VENVB envb 0 PWL(0 0 261n 0 262n {amp_lo} 461n {amp_lo} 462n 0 611n 0 612n {amp_hi} 811n {amp_hi} 812n 0)
+VENVB envb 0 PWL(0 0 56n 0 57n {amp_lo} 106n {amp_lo} 107n 0 261n 0 262n {amp_lo} 461n {amp_lo} 462n 0 611n 0 612n {amp_hi} 811n {amp_hi} 812n 0)
 BTONE gen 0 V = {vdd} + v(enva)*sin(2*pi*{fa}*time) + v(envb)*sin(2*pi*{fb}*time)
 VACS src gen DC 0 AC 1
 RSRC src tank 600

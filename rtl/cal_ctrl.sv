@@ -1,6 +1,6 @@
 // Successive-approximation controller for the tank's capacitor bank.
-// After the synchronised reset release it enables the detector for two cycles, then
-// tries each bank bit from B3 to B0 in seven cycles: hold the 2.40 GHz level on CA,
+// After the synchronised reset release it enables the detector for two cycles, holds one
+// 2.48 GHz level on CB (three cycles), then tries each bank bit from B3 to B0 in seven cycles: hold the 2.40 GHz level on CA,
 // hold the 2.48 GHz level on CB, and clock the comparator in the second half of the
 // seventh cycle. A comparator output of 1 (VA > VB) clears the trial bit at the edge
 // that ends the cycle. The last cycle closes the half-LSB unit, raises cal_done and
@@ -40,6 +40,7 @@ module cal_ctrl (
     logic [1:0] settle;     // detector settling cycles done
     logic [2:0] step;       // cycle within a bit, 1 to 7, or 0 outside the search
     logic [1:0] bit_index;
+    logic       primed;     // CB has held a 2.48 GHz level once
 
     logic       last;
     logic [2:0] next_step;
@@ -47,11 +48,16 @@ module cal_ctrl (
 
     assign last = (step == 3'd7) && (bit_index == 2'd0);
 
+    // The first bit starts with steps 4 to 6 alone, so CB holds a 2.48 GHz level before CA
+    // is sampled. The comparator's input pair draws gate charge from CA as VB moves, and a
+    // VB rising from 0 V moved VA by 5 to 24 mV before the first decision.
     always_comb begin
         if (step == 3'd7)
             next_step = last ? 3'd0 : 3'd1;
+        else if (step == 3'd6 && !primed)
+            next_step = 3'd1;
         else if (step == 3'd0)
-            next_step = (settle == 2'd2) ? 3'd1 : 3'd0;
+            next_step = (settle == 2'd2) ? 3'd4 : 3'd0;
         else
             next_step = step + 3'd1;
     end
@@ -79,6 +85,7 @@ module cal_ctrl (
             settle      <= 2'd0;
             step        <= 3'd0;
             bit_index   <= 2'd3;
+            primed      <= 1'b0;
             bank        <= 4'b0000;
             bank_half   <= 1'b0;
             det_en      <= 1'b0;
@@ -94,11 +101,13 @@ module cal_ctrl (
                 settle <= settle + 2'd1;
             step        <= next_step;
             bit_index   <= next_bit;
+            if (step == 3'd6)
+                primed <= 1'b1;
 
             // decide the bit under trial, then set the next one
             if (step == 3'd7)
                 bank[bit_index] <= ~comp_out;
-            if (next_step == 3'd1)
+            if (next_step == 3'd1 || (step == 3'd0 && next_step == 3'd4))
                 bank[next_bit] <= 1'b1;
 
             det_en      <= !last;
