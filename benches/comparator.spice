@@ -14,9 +14,10 @@ XBCK clk ck_in vsup 0 sg13g2_buf_2
 VEN en_in 0 PWL(0 {vdd} 400n {vdd} 401n 0)
 XBEN en en_in vsup 0 sg13g2_buf_1
 
-* inputs change while CLK is low, through 1 kOhm onto 1 pF as from the sample switches
-VP inp_src 0 PWL(0 0.2005 99n 0.2005 100n 0.1995 199n 0.1995 200n 0.4505 299n 0.4505 300n 0.4495)
-VN inn_src 0 PWL(0 0.1995 99n 0.1995 100n 0.2005 199n 0.2005 200n 0.4495 299n 0.4495 300n 0.4505)
+* inputs through 1 kOhm onto 1 pF as from the sample switches
+* The sign flips 25 ns before the second and fourth clocks, as VB settles after SMP_B opens.
+VP inp_src 0 PWL(0 0.2005 124n 0.2005 125n 0.1995 199n 0.1995 200n 0.4505 324n 0.4505 325n 0.4495)
+VN inn_src 0 PWL(0 0.1995 124n 0.1995 125n 0.2005 199n 0.2005 200n 0.4495 324n 0.4495 325n 0.4505)
 RP inp_src inp 1k
 RN inn_src inn 1k
 XCA inp 0 cap_cmim w=25.82u l=25.82u
