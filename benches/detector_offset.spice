@@ -1,0 +1,77 @@
+Detector offset: the same tone held on CA and on CB, read after the comparator clock
+* Two trials of the calibration sequence at 2.44 GHz. The first has equal tones in both phases,
+* the second a tone 1 dB lower on CB, which gives the slope in mV/dB.
+
+.param amp=0.26
+.param step_db=1
+.param ftone=2.44G
+
+* supplies
+VSUP vsup 0 {vdd}
+VDET vdet 0 {vdd}
+VCMP vcmp 0 {vdd}
+
+* control lines through kit buffers, on the controller's 50 ns grid from 110 ns
+* comp_clk rises 25 ns after SMP_B opens and stays high for one cycle.
+VEN en_in 0 PWL(0 0 10n 0 11n {vdd})
+VRST rst_in 0 PWL(0 0 110n 0 111n {vdd} 160n {vdd} 161n 0 260n 0 261n {vdd} 310n {vdd} 311n 0
++ 460n 0 461n {vdd} 510n {vdd} 511n 0 610n 0 611n {vdd} 660n {vdd} 661n 0)
+VSA sa_in 0 PWL(0 0 110n 0 111n {vdd} 260n {vdd} 261n 0 460n 0 461n {vdd} 610n {vdd} 611n 0)
+VSB sb_in 0 PWL(0 0 260n 0 261n {vdd} 410n {vdd} 411n 0 610n 0 611n {vdd} 760n {vdd} 761n 0)
+VCK ck_in 0 PWL(0 0 435n 0 436n {vdd} 485n {vdd} 486n 0 785n 0 786n {vdd} 835n {vdd} 836n 0)
+XBEN det_en en_in vsup 0 sg13g2_buf_1
+XBRST det_rst rst_in vsup 0 sg13g2_buf_1
+XBSA smp_a sa_in vsup 0 sg13g2_buf_1
+XBSB smp_b sb_in vsup 0 sg13g2_buf_1
+XBCK clk ck_in vsup 0 sg13g2_buf_2
+
+* tone while the sample switch holds, off during each reset, as tone_req
+* The generator follows the controller's edge by 1 ns, so the tone outlasts the sample switch.
+VENV env 0 PWL(0 0 161n 0 162n 1 261n 1 262n 0 311n 0 312n 1 411n 1 412n 0
++ 511n 0 512n 1 611n 1 612n 0 661n 0 662n {pow(10, -step_db/20)} 761n {pow(10, -step_db/20)} 762n 0)
+BTONE gen 0 V = {vdd} + {amp}*v(env)*sin(2*pi*{ftone}*time)
+RSRC gen tank 600
+
+XDUT tank det_en det_rst smp_a smp_b va vb vdet 0 detector
+XCMP va vb clk out vcmp 0 comparator
+
+* wire loads of the top level
+XWA va 0 cparasitic c=5f
+XWB vb 0 cparasitic c=5f
+
+.options method=gear
+.save v(tank) v(va) v(vb) v(clk) v(out) v(vsup)
+
+.control
+tran 10p 860n 0 10p
+
+* held levels before each clock edge and once the decision has settled
+meas tran va_pre_one find v(va) at=430n
+meas tran vb_pre_one find v(vb) at=430n
+meas tran va_one find v(va) at=458n
+meas tran vb_one find v(vb) at=458n
+meas tran va_two find v(va) at=808n
+meas tran vb_two find v(vb) at=808n
+
+* tone step at the tank, from the CB phases of both trials
+meas tran tank_max_one max v(tank) from=380n to=405n
+meas tran tank_min_one min v(tank) from=380n to=405n
+meas tran tank_max_two max v(tank) from=730n to=755n
+meas tran tank_min_two min v(tank) from=730n to=755n
+
+let step_db = 20*log10((tank_max_one - tank_min_one)/(tank_max_two - tank_min_two))
+let offset = 1000*(va_one - vb_one)
+let offset_pre = 1000*(va_pre_one - vb_pre_one)
+let kick = offset - offset_pre
+let slope = (1000*(va_two - vb_two) - offset)/step_db
+let offset_db = offset/slope
+echo "offset_mv = $&offset"
+echo "offset_db = $&offset_db"
+echo "slope_mv_per_db = $&slope"
+echo "offset_before_clock_mv = $&offset_pre"
+echo "kick_mv = $&kick"
+echo "tone_step_db = $&step_db"
+echo "va_v = $&va_one"
+echo "vb_v = $&vb_one"
+.endc
+.end
