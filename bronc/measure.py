@@ -133,6 +133,15 @@ def tone_amplitude(t, v, freq, t0, t1):
 
     Other tones drop out exactly when the window also holds whole cycles of them.
     """
+    return float(np.abs(tone_phasor(t, v, freq, t0, t1)))
+
+
+def tone_phasor(t, v, freq, t0, t1):
+    """Complex peak phasor A exp(j phi) of the tone A cos(2 pi freq t + phi) in v(t).
+
+    The window is as in tone_amplitude, and the phase is referred to t = 0, so phasors of
+    two runs on one time axis can be subtracted.
+    """
     t = _finite("t", np.asarray(t, dtype=float))
     v = _finite("v", np.asarray(v, dtype=float))
     if t.shape != v.shape or np.any(np.diff(t) <= 0):
@@ -151,4 +160,24 @@ def tone_amplitude(t, v, freq, t0, t1):
     grid = t0 + period * np.arange(points) / points
     samples = np.interp(grid, t, v)
 
-    return float(2 / points * np.abs(np.sum(samples * np.exp(-2j * np.pi * freq * grid))))
+    return complex(2 / points * np.sum(samples * np.exp(-2j * np.pi * freq * grid)))
+
+
+def phase_gains(sources, responses):
+    """Gains a and b of y = a x + b conj(x) at one frequency, from two tones of different phase.
+
+    A switching mixer clocked at the tone's frequency makes the response depend on the tone's
+    phase: a is the gain seen by a tone off the clock's frequency, and a tone on it sees
+    between |a| - |b| and |a| + |b|. sources and responses hold two complex phasors each.
+    """
+    x = _finite("sources", np.asarray(sources, dtype=complex))
+    y = _finite("responses", np.asarray(responses, dtype=complex))
+    if x.shape != (2,) or y.shape != (2,):
+        raise ValueError("phase_gains needs two sources and two responses")
+    system = np.array([[x[0], np.conj(x[0])], [x[1], np.conj(x[1])]])
+
+    # two tones in phase or in antiphase leave a and b apart undetermined
+    if abs(np.linalg.det(system)) < 1e-6 * abs(x[0]) * abs(x[1]):
+        raise ValueError("the two sources must differ in phase by other than 0 or 180 degrees")
+    a, b = np.linalg.solve(system, y)
+    return complex(a), complex(b)
