@@ -1,16 +1,27 @@
 * Bronc bias: replica mirror for M1, cascode gate and input DC block
 .subckt bias IREF IN G VG2 VDD VSS
-* PMOS 1:5 mirror of IREF
+* PMOS 1:8 mirror of IREF
 XPD IREF IREF VDD VDD sg13_lv_pmos w=4u l=1u ng=1  ; long L for matching, 0.25 V overdrive at 20 uA
-XP1 REP IREF VDD VDD sg13_lv_pmos w=4u l=1u ng=1  ; five copies of the diode give 100 uA
+XP1 REP IREF VDD VDD sg13_lv_pmos w=4u l=1u ng=1  ; eight copies of the diode give 160 uA
 XP2 REP IREF VDD VDD sg13_lv_pmos w=4u l=1u ng=1
 XP3 REP IREF VDD VDD sg13_lv_pmos w=4u l=1u ng=1
 XP4 REP IREF VDD VDD sg13_lv_pmos w=4u l=1u ng=1
 XP5 REP IREF VDD VDD sg13_lv_pmos w=4u l=1u ng=1
+XP6 REP IREF VDD VDD sg13_lv_pmos w=4u l=1u ng=1
+XP7 REP IREF VDD VDD sg13_lv_pmos w=4u l=1u ng=1
+XP8 REP IREF VDD VDD sg13_lv_pmos w=4u l=1u ng=1
+
+* supply-dependent share taken from the replica
+* TANK swings about VDD, so its peak under the loopback tone rises with the supply. The
+* replica therefore gets 160 uA less (VDD - VGS)/R: 44 uA at 1.08 V and 105 C, 79 uA at
+* 1.32 V and -40 C, which trims the gain spread over corners from 2.0 dB to 0.9 dB.
+XRS VDD NS VSS rppd w=0.5u l=23u  ; about 12 kOhm, sets the slope of 85 uA/V
+XNS NS NS VSS VSS sg13_lv_nmos w=8u l=2u ng=1  ; 16 um2 pair, 1% of the replica current per sigma
+XNO REP NS VSS VSS sg13_lv_nmos w=8u l=2u ng=1  ; equal to XNS, saturated down to REP at 0.45 V
 
 * replica of three M1 fingers with M2 scaled alike, ratio 16
 XM2R REP VG2 DR VSS sg13_lv_nmos w=1.25u l=0.13u ng=1  ; M2 scaled by 1/16 with the current, holds the replica drain near M1's
-XM1R DR REP VSS VSS sg13_lv_nmos w=15u l=0.13u ng=3  ; three of M1's 48 fingers, 100 uA sets 1.6 mA in the core
+XM1R DR REP VSS VSS sg13_lv_nmos w=15u l=0.13u ng=3  ; three of M1's 48 fingers, about 100 uA sets 1.7 mA in the core
 XCR REP VSS cap_cmim w=36u l=36u  ; 2 pF, grounds the replica gate so only the feed resistor's noise reaches G
 
 * feed to the gate of M1
