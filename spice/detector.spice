@@ -27,10 +27,10 @@ XTH H ENB VSS VSS sg13_lv_nmos w=0.5u l=0.13u            ; empties H when disabl
 
 * tap and follower
 XCTAP DIN TANK cap_cmim w=11.55u l=11.55u              ; 200 fF, 25 times the input node's own load
-XRB1 VG RB1 VSS rppd w=0.5u l=48u                      ; 100 kOhm in four pieces, 20 ns with the tap
-XRB2 RB1 RB2 VSS rppd w=0.5u l=48u
-XRB3 RB2 RB3 VSS rppd w=0.5u l=48u
-XRB4 RB3 DIN VSS rppd w=0.5u l=48u
+XRB1 VG RB1 VSS rppd w=0.5u l=24u                      ; 50 kOhm in four pieces, 10 ns with the tap, settled before the first trial
+XRB2 RB1 RB2 VSS rppd w=0.5u l=24u
+XRB3 RB2 RB3 VSS rppd w=0.5u l=24u
+XRB4 RB3 DIN VSS rppd w=0.5u l=24u
 XMF VDD DIN H VSS sg13_lv_nmos w=1u l=0.26u            ; small gate load, still fills 1 pF within a cycle
 
 * reset and sample switches
