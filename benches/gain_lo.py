@@ -1,4 +1,4 @@
-"""gain_lo bench: gain at 2.44 GHz with the mixer quad's LO running, at the trim code, worst over the tone's phase to the LO."""
+"""gain_lo bench: gain at 2.44 GHz with the mixer quad's LO running, at the trim code."""
 import os
 import sys
 from pathlib import Path

@@ -3,9 +3,10 @@ CROSSING_CONFIG := crossings/crossings.toml
 CROSSING_CORNERS := ff_cold_wcs,ss_hot_bcs,ff_hot_low,ss_cold_high
 CROSSING_BENCHES := rf calibration detector detector_offset comparator core_current gain_lo
 CROSSING_OUT := build/crossings
+CROSSING_JOBS ?= 2
 
 .PHONY: crossings
 crossings: build/rtl/cal_ctrl_cosim.vvp
 	@status=0; signoff sim $(CROSSING_CONFIG) $(CROSSING_BENCHES) --corner $(CROSSING_CORNERS) \
-	  -j 2 --out $(CROSSING_OUT) || status=1; \
+	  -j $(CROSSING_JOBS) --out $(CROSSING_OUT) || status=1; \
 	cat $(CROSSING_OUT)/spec/table.md; exit $$status
