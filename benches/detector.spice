@@ -40,7 +40,9 @@ RSRC src tank 600
 XDUT tank det_en det_rst smp_a smp_b va vb vdet 0 detector
 XCMP va vb clk out vcmp 0 comparator
 
-.options method=gear
+* With the detector enabled and every switch open, VA, VB and H have no DC path, and the
+* operating point for the second AC run failed at ss, 1.32 V, -40 C. 1 TOhm shunts give it one.
+.options method=gear rshunt=1e12
 .save v(tank) v(src) v(xdut.din) v(va) v(vb) v(out) i(vdet) v(vsup)
 
 .control
