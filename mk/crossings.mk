@@ -5,8 +5,10 @@ CROSSING_BENCHES := rf calibration detector detector_offset comparator core_curr
 CROSSING_OUT := build/crossings
 CROSSING_JOBS ?= 2
 
+# The configuration has no rows, so the figures are kept from signoff's own printout.
 .PHONY: crossings
 crossings: build/rtl/cal_ctrl_cosim.vvp
-	@status=0; signoff sim $(CROSSING_CONFIG) $(CROSSING_BENCHES) --corner $(CROSSING_CORNERS) \
-	  -j $(CROSSING_JOBS) --out $(CROSSING_OUT) || status=1; \
-	cat $(CROSSING_OUT)/spec/table.md; exit $$status
+	@mkdir -p build; status=0; \
+	signoff sim $(CROSSING_CONFIG) $(CROSSING_BENCHES) --corner $(CROSSING_CORNERS) \
+	  -j $(CROSSING_JOBS) --out $(CROSSING_OUT) > $(CROSSING_OUT).txt 2>&1 || status=1; \
+	cat $(CROSSING_OUT).txt; exit $$status
