@@ -19,7 +19,7 @@ tt, from the runs named in the README's results table.
        comparator offset, 1.51 to 1.67 dB at ss_hot.
      - high
      - Half-LSB unit BH closed with cal_done, Ld 6.89 nH, detector slope of at least 17 mV/dB,
-       PMOS comparator inputs of 3.2 um2 each.
+       a comparator with a preamplifier (R11).
      - Detector bench (two tones 1 dB apart, slope and both decisions; run with signoff sim
        at each corner, not by CI), band_edge row of the calibration bench. The model test at
        ss_hot is not covered yet (no model).
@@ -52,8 +52,8 @@ tt, from the runs named in the README's results table.
    * - R6
      - A 250:1 mirror spread the core current by 11 to 14%.
      - medium
-     - PMOS 1:5 mirror to 100 uA and a cascoded replica of three whole M1 fingers, ratio 16.
-     - Not covered yet: the 16-sample mismatch run of the bias current.
+     - PMOS mirror and a cascoded replica of three whole M1 fingers, ratio 16.
+     - core_current bench over 16 seeds at tt on the schematic: 1.71 mA, sigma 5.1%.
    * - R7
      - The CPU budget left out faults and the build.
      - medium
@@ -77,22 +77,93 @@ tt, from the runs named in the README's results table.
      - Detector window from 0.2 V to below 0.45 V, comparator tested at 0.20 V and 0.45 V.
      - Comparator bench (1 mV at both ends of the window), run with signoff sim at each corner
        but not by CI, since no row reads it; calibration rows at ss_cold.
+   * - R11
+     - The StrongARM's offset was 9.6 mV sigma over 16 seeds at tt, because the input pair's
+       gain of 2 to 3 divided the 0.13 um latch devices' offset.
+     - high
+     - Two-stage PMOS preamplifier with rppd loads ahead of the StrongARM (gain 12 at ss_hot to
+       42 at ff_cold), 20 um2 first-stage inputs, powered by DET_EN.
+     - comparator_offset over 16 seeds at each corner: sigma 0.75, 0.87, 0.70 and 0.71 mV at
+       tt, ss_hot, ss_cold and ff_cold (schematic).
+   * - R12
+     - The NF source resistor was a 317 K noise source at every corner.
+     - medium
+     - NF from the source's own share of the output noise, scaled to 290 K.
+     - tests/test_noise_pad.py: a 6 dB pad gives 6.00 dB with its source at 290 K and at 317 K.
+   * - R13
+     - Wiring on TANK could pin the bank at code 0 at the slow corners.
+     - medium
+     - XCF re-centred on the extracted core (15 to 14.55 um).
+     - rf trim codes on the extracted core 6, 3, 3 and 11 at tt, ss_hot, ss_cold and ff_cold.
+       The crossings have not been run on the extracted core (signoff/pending).
+   * - R14
+     - comp_clk rose as SMP_B opened, and the latch kicked VA - VB by 3 to 3.5 mV.
+     - medium
+     - comp_clk rises on the falling clock edge, half a period after SMP_B opens, and the
+       preamplifier shields the hold capacitors.
+     - kick_max_mv of the calibration bench (0.018 mV at most, schematic), kick_mv of
+       detector_offset, cal_ctrl_tb and test_cosim.
+   * - R15
+     - TANK peaked at 1.61 V at ff_cold.
+     - low
+     - The bias takes a supply-dependent share from the replica, so the gain falls as VDD rises.
+     - peak_tank_v of the calibration bench: 1.591 V at ff_cold on the schematic. The extracted
+       figure is not recorded yet (signoff/pending).
+   * - R16
+     - The gain row holds the mixer's LO, which runs in a receiver.
+     - medium
+     - The gain_lo bench runs the LO at 2.44 GHz and reports the worst tone phase.
+     - gain_lo at every corner on the schematic: 21.67, 21.30, 22.67 and 21.05 dB. Under 1 dB
+       of margin at ff_cold and not run on the extracted core (signoff/pending).
+   * - S1
+     - CA and CB were never emptied, so a trial could compare a stale peak.
+     - medium
+     - SMP_A is closed in the first reset cycle of a trial and SMP_B in the second.
+     - Detector bench, second trial with the smaller tone on CA (signoff sim at each corner).
+   * - S2
+     - No configuration checked DRC and LVS of the drawn core.
+     - medium
+     - signoff/core.toml, of kind analog, for lna_core.
+     - signoff run signoff/core.toml (DRC, LVS, core bench) and the layout fault bank_bit3_short.
+   * - F1
+     - Floorplan: dummy units with unconnected plates would add 67 fF on TANK and extra devices.
+     - high
+     - Every dummy terminal is on VSS, and netgen drops them as shorted devices.
+     - lvs of signoff/core.toml (52 devices match).
+   * - F2
+     - Floorplan: the 41 um isolators did not fit the stated 80 um height.
+     - medium
+     - One row of 18 positions, 149 x 65 um, with M2 directly under the TANK bar.
+     - drc and pex of signoff/core.toml.
+   * - F3
+     - Floorplan: BH's isolator is 80 um, not 40 um.
+     - medium
+     - Drawn by the PCell in three stripes of 26.67 um.
+     - lvs of signoff/core.toml.
+   * - F4
+     - Floorplan: BH's 1.26 um TopMetal1 pad breaks TM1.a.
+     - low
+     - The TANK finger covers the pad.
+     - drc of signoff/core.toml.
+   * - F5
+     - Floorplan: LU.b flags an N+ area only where no part of it is near a tie.
+     - low
+     - Ties in every bank column and a ptap along M1, 8.0 um at most from any N+ point.
+     - drc of signoff/core.toml (LU.b); the distance was measured once on the drawn core.
+   * - C1
+     - Comparator: as VB rose from 0 V in the first trial, the preamplifier's input pair drew
+       gate charge from CA and moved VA by 5 to 24 mV before the first decision.
+     - high
+     - The controller samples the 2.48 GHz level on CB once before the first bit, so VB starts
+       each trial near its new level (34 cycles, 1.78 us).
+     - Detector bench and detector_offset with the priming sample, cal_ctrl_tb. A residual of
+       about 1 mV remains (signoff/pending, detector_offset_mean).
+   * - C2
+     - Comparator: its bench changed the inputs 50 ns before the clock, not 25 ns.
+     - low
+     - The bench flips the input sign 25 ns before the clock.
+     - Comparator bench at tt and ss_hot, no wrong decision.
 
-Second review
--------------
-
-Two more cases came from a second reading of the plan.
-
-CA and CB were never emptied. DET_RST emptied only H, so a trial could compare a stale peak held on
-CA or CB from an earlier trial, and the search could walk far from balance. The controller now keeps
-SMP_A closed in the first reset cycle of a trial and SMP_B in the second, so each reset empties the
-hold capacitor that is about to be used. The detector's reset switch (2 um) empties 1.2 pF in a few
-ns. The detector bench covers it: its second trial has the smaller tone on CA, and VA fell below VB
-at all four corners (signoff sim, not run by CI).
-
-No configuration checked DRC and LVS of the drawn core. The configuration of kind models judges
-only simulated figures, so a drawn core with a spacing error or an unmatched net would still sign
-off. The rule for the layout: the drawn core comes with a second configuration, of kind analog for
-lna_core, holding the kit's DRC, LVS against spice/lna_core.spice, a short bench on the extracted
-netlist and a planted layout fault that DRC must catch. The core is not drawn yet, so the case
-stands in signoff/pending as drawn_core_config.
+R11 to R16 came from a review of the first whole circuit, S1 and S2 from a second reading of the
+plan, F1 to F5 from a review of the core's floorplan before it was drawn, and C1 and C2 from a
+review of the redesigned comparator. Each review was made by a reader with no part in the design.

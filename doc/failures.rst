@@ -71,11 +71,16 @@ takes one vector, not two numbers.
 
 TANK above 1.6 V at ff_cold
 ---------------------------
-The calibration bench at ff_cold shows TANK peaking at 1.61 V under the -30 dBm loopback tone
-(1.32 V supply, 23.7 dB gain at code 12), 11 mV above the kit's 1.6 V rating. The cause is the
-constant-current bias: at -40 C the same 1.6 mA gives about 2 dB more gain than at ss_hot. The
-off bank switches, held near VDD/2 by their dividers, stay at 0.87 V. Not fixed yet: it stands in
-signoff/pending with its figure.
+With a constant-current bias the gain was 23.7 dB at ff_cold and 21.7 dB at ss_hot, and the
+-30 dBm loopback tone took TANK to 1.61 V at ff_cold (1.32 V supply). A 10% current step moves
+the gain by only 0.3 dB, so current alone cannot close a 2 dB spread. Because TANK swings about
+VDD, we made the gain fall as the supply rises: the PMOS mirror gives 160 uA, and an NMOS mirror
+fed from VDD through 12 kOhm of rppd takes back 44 uA at 1.08 V and 105 C and 79 uA at 1.32 V
+and -40 C. Three resistor lengths were tried with AC gains at codes 4 and 12 (schematic): 22 um
+gave 22.93 dB at ff_cold, 23 um 23.05 dB and 24 um 23.16 dB, with 22.09, 22.13 and 22.16 dB at
+ss_hot. We kept 23 um. The calibration bench then gave 1.591 V at ff_cold (code 12, 23.01 dB) on
+the schematic. The cost is the gain with the LO running at ff_cold, which fell from 21.74 to
+21.05 dB.
 
 Controller image not found from a clone with capitals in its path
 -----------------------------------------------------------------
@@ -84,3 +89,57 @@ The controller's d_cosim test passed in the work tree but failed in a fresh clon
 could not open it, and ngspice then ran on with the controller's outputs stuck. The test now
 reaches the project through a lowercase link in its own run folder, as the bench runner does, and
 was run again from a path with capitals.
+
+Comparator offset of the first StrongARM
+----------------------------------------
+The StrongARM with 8/0.4 um PMOS inputs and 0.13 um latch devices had 9.6 mV sigma of offset
+over 16 seeds at tt, because at the decision the input pair's gain of 2 to 3 divides the
+latch's offset. A two-stage preamplifier with a gain of 12 to 42 now sits ahead of it, and the
+offset is 0.70 to 0.87 mV sigma at the four corners (comparator_offset, schematic).
+
+Comparator clocked as SMP_B opened
+----------------------------------
+comp_clk rose on the edge on which SMP_B fell, so CB took its switch's charge step during the
+decision and the latch moved VA - VB by 3 to 3.5 mV. comp_clk now rises half a period later,
+and the largest move is 0.018 mV (calibration bench, schematic).
+
+NF source at 317 K
+------------------
+ngspice reads an instance ``temp=`` on a resistor as degrees above 27 C, so the 50 Ohm source
+was a 317 K noise source at every corner and NF read about 0.3 dB high. NF is now taken from the
+source's share of the output noise scaled to 290 K, and a pad test checks it.
+
+Preamplifier charge on the held sample
+--------------------------------------
+The preamplifier's 20 um2 input devices draw gate charge from CA as VB moves, because their
+common tail follows the lower input. In the first trial VB rose from 0 V while VA was held, and
+VA moved by 5 to 24 mV before the first decision. The controller now samples the 2.48 GHz level
+on CB once before the first bit, so VB starts every trial near its new level. With it, the
+detector_offset bench still reads -0.7 to -1.4 mV (one nominal run a corner), because CA loses
+about 1 mV more than CB between its sample and the decision. Not fixed yet, see signoff/pending.
+
+Detector bias not settled at the first trial
+--------------------------------------------
+The follower's gate bias charged the 200 fF tap through 100 kOhm, so at ss_hot it was still up
+to 4 mV short when the first trial started, and the detector offset read -1.56 mV at ss_hot and
+-1.39 mV at ss_cold. A switch from VG to DIN closed during DET_RST failed at ss_cold (-1.09 mV),
+where it barely turns on. Halving the feed to 50 kOhm gave +0.07 to +0.67 mV, and both together
+were no better, so the 50 kOhm feed was kept.
+
+rf bench on the extracted core
+------------------------------
+Magic extracts M1 as 48 one-finger devices, so the rf bench's noise vector for M1 by its
+schematic name did not exist and the bench exited 1. It now finds every device on M1's gate in
+the netlist it is given and sums their noise.
+
+Bank balance on the first drawn core
+------------------------------------
+The first drawn core added 24 fF on TANK and moved the trim codes from 7, 4, 4 and 12 to 5, 1, 1
+and 9 (tt, ss_hot, ss_cold, ff_cold). XCF went from 15 to 14.55 um, which gives 6, 3, 3 and 11.
+Source and drain straps running side by side first put 89 fF between S and D1. Vias at opposite
+finger ends brought it to 30 fF.
+
+Calibration probes on the extracted core
+----------------------------------------
+netgen could not name symmetric nets, so the unit drains probed by the calibration bench were
+missing. The layout now labels each unit drain with its schematic name.
