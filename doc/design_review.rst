@@ -107,8 +107,8 @@ tt, from the runs named in the README's results table.
      - TANK peaked at 1.61 V at ff_cold.
      - low
      - The bias takes a supply-dependent share from the replica, so the gain falls as VDD rises.
-     - peak_tank_v of the calibration bench: 1.591 V at ff_cold on the schematic. The extracted
-       figure is not recorded yet (signoff/pending).
+     - peak_tank_v of the calibration bench: 1.56 V at ff_cold with the extracted core (CI run),
+       1.591 V on the schematic.
    * - R16
      - The gain row holds the mixer's LO, which runs in a receiver.
      - medium

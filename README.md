@@ -27,9 +27,26 @@ them (`signoff run signoff/bronc.toml`, whole), with the core drawn and extracte
 capacitance only) and every other block on its schematic. The calibration bench runs the whole
 circuit with the controller in Icarus through d_cosim.
 
-EXTRACTED_TABLE
+| Row | Limit | tt | ss_hot | ss_cold | ff_cold | Bench |
+|---|---|---|---|---|---|---|
+| NF at 2.44 GHz (dB) | at most 4.5 (3.0 stretch at tt) | 1.88 | 2.35 | 1.40 | 1.55 | rf |
+| Worst S11, 2.40 to 2.48 GHz (dB) | at most -8 (-10 stretch) | -16.8 | -15.0 | -13.9 | -18.0 | rf |
+| Least Rollett K, 0.5 to 10 GHz | at least 1 | 8.93 | 10.1 | 10.8 | 8.85 | rf |
+| Trim code from AC gains | | 6 | 3 | 3 | 11 | rf |
+| Gain at 2.44 GHz after calibration (dB) | at least 20 | 21.88 | 21.17 | 22.48 | 22.14 | calibration |
+| Band-edge difference (dB) | at most 1.5 | 0.022 | 0.055 | 0.030 | 0.044 | calibration |
+| Calibration time (us) | at most 2 | 1.78 | 1.78 | 1.78 | 1.78 | calibration |
+| Calibration done, detector off | 1 | 1 | 1 | 1 | 1 | calibration |
+| Receive power (mW) | at most 8 at tt | 2.36 | | | | calibration |
+| Code chosen by the loop | | 6 | 3 | 3 | 11 | calibration |
+| Peak of TANK under the loopback tone (V) | 1.6 (kit rating, R4) | 1.43 | 1.29 | 1.33 | 1.56 | calibration |
+| Peak of the off bank switches (V) | 1.6 (kit rating, R4) | 0.77 | 0.70 | 0.72 | 0.82 | calibration |
+| Largest move of VA - VB at a comparator clock (mV) | 1 (R14) | 0.010 | 0.002 | 0.005 | 0.019 | calibration |
+| Gain of the extracted core alone at its best code (dB) | at least 20 | 22.00 | 21.21 | 22.55 | 22.25 | core (signoff/core.toml) |
 
-The rf bench's NF, S11 and K are the worst of the trim code and its two neighbours. NF follows
+signoff labels these rows "met on the schematic" because the other blocks are schematics, while
+its notes show that lna_core was simulated from its extracted layout. The rf bench's NF, S11 and
+K are the worst of the trim code and its two neighbours. NF follows
 the standard definition: the 50 Ohm source sits at the corner temperature, and its share of the
 output noise is scaled to 290 K.
 
@@ -37,7 +54,7 @@ output noise is scaled to 290 K.
 
 signoff/core.toml (kind analog) ends in SIGNOFF PASS: the kit's DRC deck finds no violation,
 LVS matches 52 devices and 15 ports, and the core bench on the extracted core gives core_gain
-CORE_GAINS. The core is 149 x 65 um (doc/layout.rst). Its wiring adds 24 fF on TANK, 18 fF on G
+of 22.00, 21.21, 22.55 and 22.25 dB at tt, ss_hot, ss_cold and ff_cold. The core is 149 x 65 um (doc/layout.rst). Its wiring adds 24 fF on TANK, 18 fF on G
 and 40 fF on S (signoff extract), and the fixed capacitor XCF was re-centred from 15 to 14.55 um
 for it.
 
@@ -131,7 +148,10 @@ from `signoff run` is signed off. SIGNOFF OPEN means that everything which faile
 
 CI (`.ci/run`) installs the Python packages of requirements.txt, builds with `make`, and runs
 `make check`. Every package named in the specification (numpy, scipy, scikit-rf, pytest) was
-served by PyPI, and so was gdstk for the layout. CI_WALL
+served by PyPI, and so was gdstk for the layout. The last CI run on a clean clone with an empty
+HOME took 654 s of wall time on 8 cores. It ended in SIGNOFF OPEN for signoff/bronc.toml, with
+only the rows of signoff/pending failing and the circuit fault caught, and in SIGNOFF PASS for
+signoff/core.toml, with the layout fault caught.
 
 ## Open items
 
