@@ -149,7 +149,7 @@ from `signoff run` is signed off. SIGNOFF OPEN means that everything which faile
 CI (`.ci/run`) installs the Python packages of requirements.txt, builds with `make`, and runs
 `make check`. Every package named in the specification (numpy, scipy, scikit-rf, pytest) was
 served by PyPI, and so was gdstk for the layout. The last CI run on a clean clone with an empty
-HOME took 654 s of wall time on 8 cores. It ended in SIGNOFF OPEN for signoff/bronc.toml, with
+HOME took 774 s of wall time on 8 cores (654 s on the run before it). It ended in SIGNOFF OPEN for signoff/bronc.toml, with
 only the rows of signoff/pending failing and the circuit fault caught, and in SIGNOFF PASS for
 signoff/core.toml, with the layout fault caught.
 
