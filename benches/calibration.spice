@@ -14,9 +14,9 @@ RCLK clk_src clk 50
 VRST rst_src 0 PWL(0 0 50n 0 51n {vdd})
 RRST rst_src rst_n 50
 
-* source: -30 dBm loopback tone while tone_req is high, then -50 dBm tones at 2.40, 2.44 and 2.48 GHz from 1.90 us
+* source: -30 dBm loopback tone while tone_req is high, then -50 dBm tones at 2.40, 2.44 and 2.48 GHz from 2.00 us
 BSRC src 0 V = 0.02*(v(tone_req)/{vdd})*((v(tone_hi)/{vdd})*sin(2*pi*2.48e9*time) + (1-v(tone_hi)/{vdd})*sin(2*pi*2.40e9*time))
-+ + 0.002*min(max((time-1.90e-6)/1e-9, 0), 1)*(sin(2*pi*2.40e9*time) + sin(2*pi*2.44e9*time) + sin(2*pi*2.48e9*time))
++ + 0.002*min(max((time-2.00e-6)/1e-9, 0), 1)*(sin(2*pi*2.40e9*time) + sin(2*pi*2.44e9*time) + sin(2*pi*2.48e9*time))
 RS src rfin 50
 
 XLNA rfin tank iref b0 b1 b2 b3 bh det_en det_rst smp_a smp_b comp_clk comp_out vdd vddd 0 bronc
@@ -26,7 +26,7 @@ XMIX tank vdd 0 ifp ifn 0 mixer_quad
 save v(vdd) v(tank) v(rst_n) v(cal_done) v(b0) v(b1) v(b2) v(b3) v(bh) i(VDD) i(VDDD)
 + v(comp_clk) v(xlna.va) v(xlna.vb)
 + v(xlna.xcore.d0) v(xlna.xcore.d1a) v(xlna.xcore.d2a) v(xlna.xcore.d3a) v(xlna.xcore.dh)
-tran 5p 2.01u 0 20p
+tran 5p 2.11u 0 20p
 
 * supply level, reset release and done
 meas tran supply find v(vdd) at=1n
@@ -36,33 +36,33 @@ let done_times = time*(v(cal_done) gt half) + 1*(v(cal_done) le half)
 let t_done = vecmin(done_times)
 
 * detector supply current once calibration is over
-* 20 ns after cal_done, or at 1.87 us where it never rose (then cal_done prints 0)
-let t_idle = t_done*(t_done lt 1) + 1.85e-6*(t_done ge 1) + 20e-9
+* 20 ns after cal_done, or at 1.95 us where it never rose (then cal_done prints 0)
+let t_idle = t_done*(t_done lt 1) + 1.93e-6*(t_done ge 1) + 20e-9
 let t_idle_end = t_idle + 50e-9
 meas tran idet avg i(VDDD) from=$&t_idle to=$&t_idle_end
 let done = (t_done lt 1)*(abs(idet) lt 1e-6)
 
 * receive power, small tones on
-meas tran idd avg i(VDD) from=1.95e-6 to=2.00e-6
-meas tran iddd avg i(VDDD) from=1.95e-6 to=2.00e-6
+meas tran idd avg i(VDD) from=2.05e-6 to=2.10e-6
+meas tran iddd avg i(VDDD) from=2.05e-6 to=2.10e-6
 let power = -(idd + iddd)*supply*1e3
 
 * final code
-meas tran b0_end find v(b0) at=1.89e-6
-meas tran b1_end find v(b1) at=1.89e-6
-meas tran b2_end find v(b2) at=1.89e-6
-meas tran b3_end find v(b3) at=1.89e-6
-meas tran bh_end find v(bh) at=1.89e-6
+meas tran b0_end find v(b0) at=1.99e-6
+meas tran b1_end find v(b1) at=1.99e-6
+meas tran b2_end find v(b2) at=1.99e-6
+meas tran b3_end find v(b3) at=1.99e-6
+meas tran bh_end find v(bh) at=1.99e-6
 let code = (b0_end gt half) + 2*(b1_end gt half) + 4*(b2_end gt half) + 8*(b3_end gt half)
 let half_closed = (bh_end gt half)
 
 * device peaks under the loopback tone
-meas tran tank_peak max v(tank) from=0 to=1.89e-6
-meas tran d0_peak max v(xlna.xcore.d0) from=0 to=1.89e-6
-meas tran d1_peak max v(xlna.xcore.d1a) from=0 to=1.89e-6
-meas tran d2_peak max v(xlna.xcore.d2a) from=0 to=1.89e-6
-meas tran d3_peak max v(xlna.xcore.d3a) from=0 to=1.89e-6
-meas tran dh_peak max v(xlna.xcore.dh) from=0 to=1.89e-6
+meas tran tank_peak max v(tank) from=0 to=1.99e-6
+meas tran d0_peak max v(xlna.xcore.d0) from=0 to=1.99e-6
+meas tran d1_peak max v(xlna.xcore.d1a) from=0 to=1.99e-6
+meas tran d2_peak max v(xlna.xcore.d2a) from=0 to=1.99e-6
+meas tran d3_peak max v(xlna.xcore.d3a) from=0 to=1.99e-6
+meas tran dh_peak max v(xlna.xcore.dh) from=0 to=1.99e-6
 
 * held VA - VB 2 ns before each comparator clock and 20 ns after it, short of the deciding edge
 meas tran ck_rise_1 when v(comp_clk)=half rise=1

@@ -11,7 +11,7 @@ sys.path.insert(0, str(ROOT))
 from bronc import measure  # noqa: E402
 
 TONE_V = 0.002          # -50 dBm available, peak open-circuit
-WINDOW = (1.95e-6, 2.00e-6)   # two periods of the 40 MHz tone spacing
+WINDOW = (2.05e-6, 2.10e-6)   # two periods of the 40 MHz tone spacing
 
 
 def main():

@@ -1,11 +1,7 @@
 Detector two-tone trial and tank load
-* Two trials of the calibration sequence, tones 1 dB apart, the larger first at 2.40 GHz and then at 2.48 GHz,
-* after a short 2.48 GHz sample on CB as the controller takes before its first bit
+* Two trials, tones 1 dB apart, the larger first at 2.40 GHz and then at 2.48 GHz, after the
+* controller's trial without a decision
 
-.param tcyc=50n
-.param edge=1n
-.param tbit=110n
-.param ttrial=350n
 .param amp_hi=0.275
 .param amp_lo=0.245
 .param fa=2.40G
@@ -17,13 +13,16 @@ VDET vdet 0 {vdd}
 VCMP vcmp 0 {vdd}
 
 * control lines through kit buffers
-VEN en_pwl 0 PWL(0 0 10n 0 11n {vdd} 820n {vdd} 821n 0)
+VEN en_pwl 0 PWL(0 0 10n 0 11n {vdd} 1120n {vdd} 1121n 0)
 VENX en_in en_pwl DC 0
-VRST rst_in 0 PWL(0 0 40n 0 41n {vdd} 55n {vdd} 56n 0 110n 0 111n {vdd} 160n {vdd} 161n 0 260n 0 261n {vdd} 310n {vdd} 311n 0
-+ 460n 0 461n {vdd} 510n {vdd} 511n 0 610n 0 611n {vdd} 660n {vdd} 661n 0)
-VSA sa_in 0 PWL(0 0 110n 0 111n {vdd} 260n {vdd} 261n 0 460n 0 461n {vdd} 610n {vdd} 611n 0)
-VSB sb_in 0 PWL(0 0 40n 0 41n {vdd} 105n {vdd} 106n 0 260n 0 261n {vdd} 410n {vdd} 411n 0 610n 0 611n {vdd} 760n {vdd} 761n 0)
-VCK ck_in 0 PWL(0 0 435n 0 436n {vdd} 460n {vdd} 461n 0 785n 0 786n {vdd} 810n {vdd} 811n 0)
+VRST rst_in 0 PWL(0 0 110n 0 111n {vdd} 160n {vdd} 161n 0 260n 0 261n {vdd} 310n {vdd} 311n 0
++ 410n 0 411n {vdd} 460n {vdd} 461n 0 560n 0 561n {vdd} 610n {vdd} 611n 0
++ 760n 0 761n {vdd} 810n {vdd} 811n 0 910n 0 911n {vdd} 960n {vdd} 961n 0)
+VSA sa_in 0 PWL(0 0 110n 0 111n {vdd} 260n {vdd} 261n 0 410n 0 411n {vdd} 560n {vdd} 561n 0
++ 760n 0 761n {vdd} 910n {vdd} 911n 0)
+VSB sb_in 0 PWL(0 0 260n 0 261n {vdd} 410n {vdd} 411n 0 560n 0 561n {vdd} 710n {vdd} 711n 0
++ 910n 0 911n {vdd} 1060n {vdd} 1061n 0)
+VCK ck_in 0 PWL(0 0 735n 0 736n {vdd} 760n {vdd} 761n 0 1085n 0 1086n {vdd} 1110n {vdd} 1111n 0)
 XBEN det_en en_in vsup 0 sg13g2_buf_1
 XBRST det_rst rst_in vsup 0 sg13g2_buf_1
 XBSA smp_a sa_in vsup 0 sg13g2_buf_1
@@ -32,8 +31,10 @@ XBCK clk ck_in vsup 0 sg13g2_buf_1
 
 * tone envelopes: trial one has the larger tone at 2.40 GHz, trial two at 2.48 GHz
 * The generator follows the controller's edge by 1 ns, so the tone outlasts the sample switch.
-VENVA enva 0 PWL(0 0 111n 0 112n {amp_hi} 261n {amp_hi} 262n 0 461n 0 462n {amp_lo} 611n {amp_lo} 612n 0)
-VENVB envb 0 PWL(0 0 56n 0 57n {amp_lo} 106n {amp_lo} 107n 0 261n 0 262n {amp_lo} 461n {amp_lo} 462n 0 611n 0 612n {amp_hi} 811n {amp_hi} 812n 0)
+VENVA enva 0 PWL(0 0 111n 0 112n {amp_hi} 261n {amp_hi} 262n 0 411n 0 412n {amp_hi} 561n {amp_hi} 562n 0
++ 761n 0 762n {amp_lo} 911n {amp_lo} 912n 0)
+VENVB envb 0 PWL(0 0 261n 0 262n {amp_lo} 411n {amp_lo} 412n 0 561n 0 562n {amp_lo} 761n {amp_lo} 762n 0
++ 911n 0 912n {amp_hi} 1111n {amp_hi} 1112n 0)
 BTONE gen 0 V = {vdd} + v(enva)*sin(2*pi*{fa}*time) + v(envb)*sin(2*pi*{fb}*time)
 VACS src gen DC 0 AC 1
 RSRC src tank 600
@@ -47,29 +48,29 @@ XCMP va vb clk det_en out vcmp 0 comparator
 .save v(tank) v(src) v(xdut.din) v(va) v(vb) v(out) i(vdet) v(vsup)
 
 .control
-tran 10p 1000n 0 10p
+tran 10p 1300n 0 10p
 
 * held samples, after SMP_B opens and before the comparator clock rises half a period later
-meas tran va_one avg v(va) from=418n to=433n
-meas tran vb_one avg v(vb) from=418n to=433n
-meas tran va_two avg v(va) from=768n to=783n
-meas tran vb_two avg v(vb) from=768n to=783n
+meas tran va_one avg v(va) from=718n to=733n
+meas tran vb_one avg v(vb) from=718n to=733n
+meas tran va_two avg v(va) from=1068n to=1083n
+meas tran vb_two avg v(vb) from=1068n to=1083n
 
 * amplitudes at the tank and at the follower gate
-meas tran tank_max_a max v(tank) from=230n to=255n
-meas tran tank_min_a min v(tank) from=230n to=255n
-meas tran din_max_a max v(xdut.din) from=230n to=255n
-meas tran din_min_a min v(xdut.din) from=230n to=255n
-meas tran din_max_b max v(xdut.din) from=380n to=405n
-meas tran din_min_b min v(xdut.din) from=380n to=405n
+meas tran tank_max_a max v(tank) from=530n to=555n
+meas tran tank_min_a min v(tank) from=530n to=555n
+meas tran din_max_a max v(xdut.din) from=530n to=555n
+meas tran din_min_a min v(xdut.din) from=530n to=555n
+meas tran din_max_b max v(xdut.din) from=680n to=705n
+meas tran din_min_b min v(xdut.din) from=680n to=705n
 
 * decisions read as the controller would, just before its next edge
-meas tran out_one find v(out) at=459n
-meas tran out_two find v(out) at=809n
+meas tran out_one find v(out) at=759n
+meas tran out_two find v(out) at=1109n
 
 * supply current, tracking and disabled
-meas tran idd_on avg i(vdet) from=330n to=400n
-meas tran idd_off avg i(vdet) from=950n to=1000n
+meas tran idd_on avg i(vdet) from=630n to=700n
+meas tran idd_off avg i(vdet) from=1250n to=1300n
 
 let din_a = 500*(din_max_a - din_min_a)
 let din_b = 500*(din_max_b - din_min_b)

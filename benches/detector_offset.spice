@@ -11,15 +11,18 @@ VSUP vsup 0 {vdd}
 VDET vdet 0 {vdd}
 VCMP vcmp 0 {vdd}
 
-* control lines through kit buffers, on the controller's 50 ns grid from 110 ns, with the
-* controller's first 2.48 GHz sample on CB ahead of the two trials
-* comp_clk rises 25 ns after SMP_B opens and stays high for one cycle.
+* control lines on the controller's 50 ns grid, through kit buffers
+* The controller runs one trial without a decision first, as here from 110 ns, so that CB holds
+* a level like its own when CA is sampled. comp_clk rises 25 ns after SMP_B opens.
 VEN en_in 0 PWL(0 0 10n 0 11n {vdd})
-VRST rst_in 0 PWL(0 0 110n 0 111n {vdd} 160n {vdd} 161n 0 260n 0 261n {vdd} 310n {vdd} 311n 0 410n 0 411n {vdd} 460n {vdd} 461n 0
-+ 610n 0 611n {vdd} 660n {vdd} 661n 0 760n 0 761n {vdd} 810n {vdd} 811n 0)
-VSA sa_in 0 PWL(0 0 260n 0 261n {vdd} 410n {vdd} 411n 0 610n 0 611n {vdd} 760n {vdd} 761n 0)
-VSB sb_in 0 PWL(0 0 110n 0 111n {vdd} 260n {vdd} 261n 0 410n 0 411n {vdd} 560n {vdd} 561n 0 760n 0 761n {vdd} 910n {vdd} 911n 0)
-VCK ck_in 0 PWL(0 0 585n 0 586n {vdd} 635n {vdd} 636n 0 935n 0 936n {vdd} 985n {vdd} 986n 0)
+VRST rst_in 0 PWL(0 0 110n 0 111n {vdd} 160n {vdd} 161n 0 260n 0 261n {vdd} 310n {vdd} 311n 0
++ 410n 0 411n {vdd} 460n {vdd} 461n 0 560n 0 561n {vdd} 610n {vdd} 611n 0
++ 760n 0 761n {vdd} 810n {vdd} 811n 0 910n 0 911n {vdd} 960n {vdd} 961n 0)
+VSA sa_in 0 PWL(0 0 110n 0 111n {vdd} 260n {vdd} 261n 0 410n 0 411n {vdd} 560n {vdd} 561n 0
++ 760n 0 761n {vdd} 910n {vdd} 911n 0)
+VSB sb_in 0 PWL(0 0 260n 0 261n {vdd} 410n {vdd} 411n 0 560n 0 561n {vdd} 710n {vdd} 711n 0
++ 910n 0 911n {vdd} 1060n {vdd} 1061n 0)
+VCK ck_in 0 PWL(0 0 735n 0 736n {vdd} 785n {vdd} 786n 0 1085n 0 1086n {vdd} 1135n {vdd} 1136n 0)
 XBEN det_en en_in vsup 0 sg13g2_buf_1
 XBRST det_rst rst_in vsup 0 sg13g2_buf_1
 XBSA smp_a sa_in vsup 0 sg13g2_buf_1
@@ -29,7 +32,8 @@ XBCK clk ck_in vsup 0 sg13g2_buf_2
 * tone while the sample switch holds, off during each reset, as tone_req
 * The generator follows the controller's edge by 1 ns, so the tone outlasts the sample switch.
 VENV env 0 PWL(0 0 161n 0 162n 1 261n 1 262n 0 311n 0 312n 1 411n 1 412n 0 461n 0 462n 1 561n 1 562n 0
-+ 661n 0 662n 1 761n 1 762n 0 811n 0 812n {pow(10, -step_db/20)} 911n {pow(10, -step_db/20)} 912n 0)
++ 611n 0 612n 1 711n 1 712n 0 811n 0 812n 1 911n 1 912n 0
++ 961n 0 962n {pow(10, -step_db/20)} 1061n {pow(10, -step_db/20)} 1062n 0)
 BTONE gen 0 V = {vdd} + {amp}*v(env)*sin(2*pi*{ftone}*time)
 RSRC gen tank 600
 
@@ -44,21 +48,21 @@ XWB vb 0 cparasitic c=5f
 .save v(tank) v(va) v(vb) v(clk) v(out) v(vsup)
 
 .control
-tran 10p 1010n 0 10p
+tran 10p 1160n 0 10p
 
 * held levels before each clock edge and once the decision has settled
-meas tran va_pre_one find v(va) at=580n
-meas tran vb_pre_one find v(vb) at=580n
-meas tran va_one find v(va) at=608n
-meas tran vb_one find v(vb) at=608n
-meas tran va_two find v(va) at=958n
-meas tran vb_two find v(vb) at=958n
+meas tran va_pre_one find v(va) at=730n
+meas tran vb_pre_one find v(vb) at=730n
+meas tran va_one find v(va) at=758n
+meas tran vb_one find v(vb) at=758n
+meas tran va_two find v(va) at=1108n
+meas tran vb_two find v(vb) at=1108n
 
 * tone step at the tank, from the CB phases of both trials
-meas tran tank_max_one max v(tank) from=530n to=555n
-meas tran tank_min_one min v(tank) from=530n to=555n
-meas tran tank_max_two max v(tank) from=880n to=905n
-meas tran tank_min_two min v(tank) from=880n to=905n
+meas tran tank_max_one max v(tank) from=680n to=705n
+meas tran tank_min_one min v(tank) from=680n to=705n
+meas tran tank_max_two max v(tank) from=1030n to=1055n
+meas tran tank_min_two min v(tank) from=1030n to=1055n
 
 let step_db = 20*log10((tank_max_one - tank_min_one)/(tank_max_two - tank_min_two))
 let offset = 1000*(va_one - vb_one)

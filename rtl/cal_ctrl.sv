@@ -1,9 +1,9 @@
 // Successive-approximation controller for the tank's capacitor bank.
-// After the synchronised reset release it enables the detector for two cycles, holds one
-// 2.48 GHz level on CB (three cycles), then tries each bank bit from B3 to B0 in seven cycles: hold the 2.40 GHz level on CA,
-// hold the 2.48 GHz level on CB, and clock the comparator in the second half of the
-// seventh cycle. A comparator output of 1 (VA > VB) clears the trial bit at the edge
-// that ends the cycle. The last cycle closes the half-LSB unit, raises cal_done and
+// After the synchronised reset release it enables the detector for one cycle, runs one trial of
+// B3 without a decision (six cycles), then tries each bank bit from B3 to B0 in seven cycles:
+// hold the 2.40 GHz level on CA, hold the 2.48 GHz level on CB, and clock the comparator in the
+// second half of the seventh cycle. A comparator output of 1 (VA > VB) clears the trial bit at
+// the edge that ends the cycle. The last cycle closes the half-LSB unit, raises cal_done and
 // powers the detector down, and no output moves again until reset.
 
 `timescale 1ns / 1ps
@@ -37,10 +37,10 @@ module cal_ctrl (
     assign ready = sync[1];
 
     // sequence counters
-    logic [1:0] settle;     // detector settling cycles done
+    logic       settled;    // detector enabled for a cycle
     logic [2:0] step;       // cycle within a bit, 1 to 7, or 0 outside the search
     logic [1:0] bit_index;
-    logic       primed;     // CB has held a 2.48 GHz level once
+    logic       primed;     // the trial without a decision is done
 
     logic       last;
     logic [2:0] next_step;
@@ -48,16 +48,17 @@ module cal_ctrl (
 
     assign last = (step == 3'd7) && (bit_index == 2'd0);
 
-    // The first bit starts with steps 4 to 6 alone, so CB holds a 2.48 GHz level before CA
-    // is sampled. The comparator's input pair draws gate charge from CA as VB moves, and a
-    // VB rising from 0 V moved VA by 5 to 24 mV before the first decision.
+    // B3 is tried twice and decided on the second trial. The comparator's input pair couples
+    // each held capacitor to the other's swing, so CA's level at the decision depends on what CB
+    // held while CA was sampled. After one trial CB holds almost its final level. A single
+    // priming sample on CB alone left about 0.6 mV of offset at tt.
     always_comb begin
         if (step == 3'd7)
             next_step = last ? 3'd0 : 3'd1;
         else if (step == 3'd6 && !primed)
             next_step = 3'd1;
         else if (step == 3'd0)
-            next_step = (settle == 2'd2) ? 3'd4 : 3'd0;
+            next_step = settled ? 3'd1 : 3'd0;
         else
             next_step = step + 3'd1;
     end
@@ -82,7 +83,7 @@ module cal_ctrl (
     // registered outputs
     always_ff @(posedge clk or negedge ready)
         if (!ready) begin
-            settle      <= 2'd0;
+            settled     <= 1'b0;
             step        <= 3'd0;
             bit_index   <= 2'd3;
             primed      <= 1'b0;
@@ -97,8 +98,7 @@ module cal_ctrl (
             tone_hi     <= 1'b0;
             cal_done    <= 1'b0;
         end else if (!cal_done) begin
-            if (settle != 2'd2)
-                settle <= settle + 2'd1;
+            settled     <= 1'b1;
             step        <= next_step;
             bit_index   <= next_bit;
             if (step == 3'd6)
@@ -107,7 +107,7 @@ module cal_ctrl (
             // decide the bit under trial, then set the next one
             if (step == 3'd7)
                 bank[bit_index] <= ~comp_out;
-            if (next_step == 3'd1 || (step == 3'd0 && next_step == 3'd4))
+            if (next_step == 3'd1)
                 bank[next_bit] <= 1'b1;
 
             det_en      <= !last;

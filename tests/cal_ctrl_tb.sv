@@ -37,7 +37,7 @@ module cal_ctrl_tb;
     endfunction
 
     function automatic logic step_seven(input integer cycle);
-        return cycle >= 6 && cycle <= 33 && (cycle - 6) % 7 == 6;
+        return cycle >= 8 && cycle <= 35 && (cycle - 8) % 7 == 6;
     endfunction
 
     task automatic fail(input string what);
@@ -50,18 +50,18 @@ module cal_ctrl_tb;
         outputs = all_outputs();
         if ($isunknown(outputs))
             fail("unknown output");
-        else if (cycle <= 2) begin
+        else if (cycle <= 1) begin
             if (outputs !== 13'b0000_0100_0000_0)
                 fail($sformatf("settling outputs %b", outputs));
-        end else if (cycle <= 5) begin
+        end else if (cycle <= 7) begin
             if (!det_en || cal_done || bank_half || bank !== 4'b1000)
-                fail("det_en, cal_done, bank_half or the trial bit wrong while CB is primed");
-            if ({det_rst, smp_a, smp_b, tone_req, tone_hi, comp_clk} !== pattern(cycle + 1))
+                fail("det_en, cal_done, bank_half or the trial bit wrong in the trial without a decision");
+            if ({det_rst, smp_a, smp_b, tone_req, tone_hi, comp_clk} !== pattern(cycle - 1))
                 fail($sformatf("cycle %0d strobes %b", cycle, {det_rst, smp_a, smp_b, tone_req, tone_hi, comp_clk}));
-        end else if (cycle <= 33) begin
+        end else if (cycle <= 35) begin
             if (!det_en || cal_done || bank_half)
                 fail("det_en, cal_done or bank_half wrong during the search");
-            if ({det_rst, smp_a, smp_b, tone_req, tone_hi, comp_clk} !== pattern((cycle - 6) % 7 + 1))
+            if ({det_rst, smp_a, smp_b, tone_req, tone_hi, comp_clk} !== pattern((cycle - 8) % 7 + 1))
                 fail($sformatf("cycle %0d strobes %b", cycle, {det_rst, smp_a, smp_b, tone_req, tone_hi, comp_clk}));
         end else begin
             if (bank !== balance[3:0] && !(balance > 15 && bank === 4'hf))
@@ -90,10 +90,10 @@ module cal_ctrl_tb;
             end
 
             // comp_clk alone moves at the falling edge, and only in step 7
-            for (integer cycle = 1; cycle <= 34 + 20; cycle = cycle + 1) begin
+            for (integer cycle = 1; cycle <= 36 + 20; cycle = cycle + 1) begin
                 @(posedge clk);
                 edges = edges + 1;
-                #1 check_cycle(cycle > 34 ? 34 : cycle);
+                #1 check_cycle(cycle > 36 ? 36 : cycle);
                 first_half = all_outputs();
                 @(negedge clk);
                 #1 if (all_outputs() !== (first_half | {9'b0, step_seven(cycle), 3'b0}))

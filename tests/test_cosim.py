@@ -14,7 +14,7 @@ RELEASE = 100e-9
 OUTPUTS = ["b3", "b2", "b1", "b0", "bh", "det_en", "det_rst", "smp_a", "smp_b",
            "comp_clk", "tone_req", "tone_hi", "cal_done"]
 SYNC_EDGES = 2
-SEQUENCE_CYCLES = 34
+SEQUENCE_CYCLES = 36
 
 DECK = """cal_ctrl d_cosim check
 .param vdd={vdd}
@@ -88,7 +88,7 @@ def test_cosim_calibration(tmp_path, balance):
     for name in OUTPUTS:
         assert np.max(v[name][before]) < 0.05 * VDD, name
 
-    # cal_done after 34 cycles and the synchroniser
+    # cal_done after 36 cycles and the synchroniser
     done = rising_edges(t, v["cal_done"])
     assert len(done) == 1
     t_done = done[0]
