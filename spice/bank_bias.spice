@@ -1,6 +1,6 @@
 * Bronc bank bias: dividers that hold the off switch drains near VDD/2
 .subckt bank_bias B0N B1N B2N B3N BHN MID0 MID1 MID2 MID3 MIDH VSS
-* one divider a bit, fed from the complementary bit
+* one divider a bit
 XRA0 B0N MID0 VSS rppd w=0.5u l=190u  ; 122 kOhm pair, 5 uA while the bit is off
 XRB0 MID0 VSS VSS rppd w=0.5u l=190u
 XRA1 B1N MID1 VSS rppd w=0.5u l=190u

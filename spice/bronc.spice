@@ -1,6 +1,6 @@
 * Bronc top level: lumped inductors, control buffers and the five leaf blocks
 .subckt bronc RFIN TANK IREF B0 B1 B2 B3 BH DET_EN DET_RST SMP_A SMP_B COMP_CLK COMP_OUT VDD VDD_DET VSS
-.param lg=8.15n ls=0.85n ld=6.89n  ; Ld as the explorer chose; Lg and Ls moved from its 7.05 and 0.565 nH to centre the match in ngspice
+.param lg=8.15n ls=0.85n ld=6.89n  ; Lg and Ls moved from the explorer's 7.05 and 0.565 nH to centre the match
 * w0 = 2 pi 2.44 GHz = 15.331e9 rad/s
 * inductors, series R for Q 15 (Lg) and 10 (Ls, Ld) at 2.44 GHz
 LG RFIN LGR {lg}
@@ -15,7 +15,7 @@ XBIAS IREF IN G VG2 VDD VSS bias
 XCORE G S TANK VG2 B0I B1I B2I B3I BHI MID0 MID1 MID2 MID3 MIDH VSS lna_core
 XBANK B0N B1N B2N B3N BHN MID0 MID1 MID2 MID3 MIDH VSS bank_bias
 XDET TANK DET_ENI DET_RSTI SMP_AI SMP_BI VA VB VDD_DET VSS detector
-XCMP VA VB COMP_CLKI DET_ENI CMP_OUT VDD VSS comparator  ; preamplifier powered with the detector
+XCMP VA VB COMP_CLKI DET_ENI CMP_OUT VDD VSS comparator  ; preamplifier enabled with the detector
 
 * bank drivers, slow kit cells so their edges carry little at 2.44 GHz
 XBB0 B0I B0 VDD VSS sg13g2_buf_1
@@ -37,7 +37,7 @@ XBSB SMP_BI SMP_B VDD VSS sg13g2_buf_1
 XBCK COMP_CLKI COMP_CLK VDD VSS sg13g2_buf_2
 XBCO COMP_OUT CMP_OUT VDD VSS sg13g2_buf_1
 
-* estimated wire loads outside the core (the core's own wiring comes from its extraction)
+* wire loads outside the core
 XWT TANK VSS cparasitic c=20f  ; TANK bus from the core to the detector tap and the mixer
 XWI IN VSS cparasitic c=10f  ; pad side of the DC block
 XWA VA VSS cparasitic c=5f

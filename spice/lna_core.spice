@@ -1,19 +1,19 @@
 * Bronc core: cascode pair, Cex and the tank's capacitor bank
 .subckt lna_core G S TANK VG2 B0 B1 B2 B3 BH MID0 MID1 MID2 MID3 MIDH VSS
 * cascode pair
-XM1 D1 G S VSS sg13_lv_nmos w=240u l=0.13u ng=48  ; explorer's 232 um at VGS 0.5 V, 48 fingers of 5 um as in the tables: 1.6 mA, three fingers are the bias replica
-XM2 TANK VG2 D1 VSS sg13_lv_nmos w=20u l=0.13u ng=4  ; explorer's 19.3 um: small drain load on the tank, VDS1 near 0.45 V with its gate at VDD
+XM1 D1 G S VSS sg13_lv_nmos w=240u l=0.13u ng=48  ; explorer's 232 um at VGS 0.5 V in 5 um fingers as in the tables, 1.6 mA
+XM2 TANK VG2 D1 VSS sg13_lv_nmos w=20u l=0.13u ng=4  ; explorer's 19.3 um, light on the tank, VDS1 near 0.45 V with its gate at VDD
 XCEX G S cap_cmim w=7.3u l=7.3u  ; 80 fF, the explorer's Cex for Qs 2.75
 
 * fixed tank capacitance
-XCF TANK VSS cap_cmim w=14.55u l=14.55u  ; 0.32 pF, the rest of the tank that resonates Ld 6.89 nH, centred on the extracted core (layout/lna_core.py XCF_SIDE)
+XCF TANK VSS cap_cmim w=14.55u l=14.55u  ; 0.32 pF, rest of the tank, centred on the extracted core (layout/lna_core.py XCF_SIDE)
 
 * bank bit 0
 XC0 TANK D0 cap_cmim w=3.35u l=3.35u  ; unit cap, about 12 fF switched step at tt
 XS0 D0 B0 VSS VSS sg13_lv_nmos w=5u l=0.13u ng=1  ; 124 Ohm on, unit Q near 38
-XI0 D0 MID0 VSS rppd w=0.5u l=40u  ; 26 kOhm isolates the divider's 18 fF, so every unit sees the same off load
+XI0 D0 MID0 VSS rppd w=0.5u l=40u  ; 26 kOhm hides the divider's 18 fF, equal off load on every unit
 
-* bank bit 1: two units, each sized as bit 0 and for the same reasons
+* bank bit 1, two units
 XC1A TANK D1A cap_cmim w=3.35u l=3.35u
 XS1A D1A B1 VSS VSS sg13_lv_nmos w=5u l=0.13u ng=1
 XI1A D1A MID1 VSS rppd w=0.5u l=40u
@@ -21,7 +21,7 @@ XC1B TANK D1B cap_cmim w=3.35u l=3.35u
 XS1B D1B B1 VSS VSS sg13_lv_nmos w=5u l=0.13u ng=1
 XI1B D1B MID1 VSS rppd w=0.5u l=40u
 
-* bank bit 2: four units as bit 0
+* bank bit 2, four units
 XC2A TANK D2A cap_cmim w=3.35u l=3.35u
 XS2A D2A B2 VSS VSS sg13_lv_nmos w=5u l=0.13u ng=1
 XI2A D2A MID2 VSS rppd w=0.5u l=40u
@@ -35,7 +35,7 @@ XC2D TANK D2D cap_cmim w=3.35u l=3.35u
 XS2D D2D B2 VSS VSS sg13_lv_nmos w=5u l=0.13u ng=1
 XI2D D2D MID2 VSS rppd w=0.5u l=40u
 
-* bank bit 3: eight units as bit 0
+* bank bit 3, eight units
 XC3A TANK D3A cap_cmim w=3.35u l=3.35u
 XS3A D3A B3 VSS VSS sg13_lv_nmos w=5u l=0.13u ng=1
 XI3A D3A MID3 VSS rppd w=0.5u l=40u
@@ -64,5 +64,5 @@ XI3H D3H MID3 VSS rppd w=0.5u l=40u
 * half-LSB rounding unit
 XCH TANK DH cap_cmim w=2.37u l=2.37u  ; half-area unit with a half-width switch, half the step
 XSH DH BH VSS VSS sg13_lv_nmos w=2.5u l=0.13u ng=1
-XIH DH MIDH VSS rppd w=0.5u l=26.67u b=2  ; twice the unit's isolation in three 26.67 um stripes, half its capacitance
+XIH DH MIDH VSS rppd w=0.5u l=26.67u b=2  ; twice the unit's isolation (three 26.67 um stripes) for half its capacitance
 .ends lna_core
