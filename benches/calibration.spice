@@ -8,13 +8,13 @@ VDD vdd 0 {vdd}
 VDDD vddd 0 {vdd}
 IREF iref 0 20u
 
-* 20 MHz clock and reset release at 50 ns, through 50 Ohm
+* 20 MHz clock and reset
 VCLK clk_src 0 PULSE(0 {vdd} 25n 1n 1n 24n 50n)
 RCLK clk_src clk 50
 VRST rst_src 0 PWL(0 0 50n 0 51n {vdd})
 RRST rst_src rst_n 50
 
-* source: -30 dBm loopback tone while tone_req is high, then -50 dBm tones at 2.40, 2.44 and 2.48 GHz from 1.90 us
+* -30 dBm loopback tone, then -50 dBm tones from 1.90 us
 BSRC src 0 V = 0.02*(v(tone_req)/{vdd})*((v(tone_hi)/{vdd})*sin(2*pi*2.48e9*time) + (1-v(tone_hi)/{vdd})*sin(2*pi*2.40e9*time))
 + + 0.002*min(max((time-1.90e-6)/1e-9, 0), 1)*(sin(2*pi*2.40e9*time) + sin(2*pi*2.44e9*time) + sin(2*pi*2.48e9*time))
 RS src rfin 50
@@ -35,8 +35,8 @@ meas tran t_release when v(rst_n)=half rise=1
 let done_times = time*(v(cal_done) gt half) + 1*(v(cal_done) le half)
 let t_done = vecmin(done_times)
 
-* detector supply current once calibration is over
-* 20 ns after cal_done, or at 1.87 us where it never rose (then cal_done prints 0)
+* detector idle current
+* Read 20 ns after cal_done, or at 1.87 us where it never rose (cal_done then prints 0).
 let t_idle = t_done*(t_done lt 1) + 1.85e-6*(t_done ge 1) + 20e-9
 let t_idle_end = t_idle + 50e-9
 meas tran idet avg i(VDDD) from=$&t_idle to=$&t_idle_end
@@ -56,7 +56,7 @@ meas tran bh_end find v(bh) at=1.89e-6
 let code = (b0_end gt half) + 2*(b1_end gt half) + 4*(b2_end gt half) + 8*(b3_end gt half)
 let half_closed = (bh_end gt half)
 
-* device peaks under the loopback tone
+* peaks under the loopback tone
 meas tran tank_peak max v(tank) from=0 to=1.89e-6
 meas tran d0_peak max v(xlna.xcore.d0) from=0 to=1.89e-6
 meas tran d1_peak max v(xlna.xcore.d1a) from=0 to=1.89e-6
@@ -64,7 +64,7 @@ meas tran d2_peak max v(xlna.xcore.d2a) from=0 to=1.89e-6
 meas tran d3_peak max v(xlna.xcore.d3a) from=0 to=1.89e-6
 meas tran dh_peak max v(xlna.xcore.dh) from=0 to=1.89e-6
 
-* held VA - VB 2 ns before each comparator clock and 20 ns after it, short of the deciding edge
+* comparator kickback on VA - VB
 meas tran ck_rise_1 when v(comp_clk)=half rise=1
 let ck_before_1 = ck_rise_1 - 2e-9
 let ck_after_1 = ck_rise_1 + 20e-9
@@ -136,7 +136,7 @@ echo "vab_before_4_mv = $&vab_before_4"
 echo "vab_after_4_mv = $&vab_after_4"
 echo "kick_max_mv = $&kick_max"
 
-* tank waveform for the small-tone gains, read by calibration_post.py
+* tank waveform for calibration_post.py
 wrdata tank.txt v(tank)
 .endc
 .end

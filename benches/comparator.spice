@@ -1,20 +1,17 @@
 Comparator: 1 mV decisions in half a clock period at the detector window's ends
-* Four clocked decisions, 100 ns apart: +1 mV and -1 mV at 0.20 V common mode (the window's
-* bottom at ss_hot) and at 0.45 V (its top at ss_cold). OUT must give the sign of INP - INN
-* within 25 ns of the clock's rising edge. EN then falls, and the comparator must draw nothing.
 
 VSUP vsup 0 {vdd}
 VCMP vcmp 0 {vdd}
 
-* clock through a kit buffer, high for one 50 ns cycle in every 100 ns, as the controller clocks it
+* clock as from the controller
 VCK ck_in 0 PULSE(0 {vdd} 50n 1n 1n 49n 100n)
 XBCK clk ck_in vsup 0 sg13g2_buf_2
 
-* enable, high until 400 ns
+* enable
 VEN en_in 0 PWL(0 {vdd} 400n {vdd} 401n 0)
 XBEN en en_in vsup 0 sg13g2_buf_1
 
-* inputs through 1 kOhm onto 1 pF as from the sample switches
+* +-1 mV at 0.20 V and 0.45 V common mode, through 1 kOhm onto 1 pF
 * The sign flips 25 ns before the second and fourth clocks, as VB settles after SMP_B opens.
 VP inp_src 0 PWL(0 0.2005 124n 0.2005 125n 0.1995 199n 0.1995 200n 0.4505 324n 0.4505 325n 0.4495)
 VN inn_src 0 PWL(0 0.1995 124n 0.1995 125n 0.2005 199n 0.2005 200n 0.4495 324n 0.4495 325n 0.4505)
@@ -26,7 +23,7 @@ XCB inn 0 cap_cmim w=25.82u l=25.82u
 XDUT inp inn clk en out vcmp 0 comparator
 XBCO comp_out out vsup 0 sg13g2_buf_1
 
-* start the SR latch with OUT low, so the first decision is a rising edge
+* OUT starts low, so the first decision is a rising edge
 .ic v(xdut.q)={vdd} v(xdut.qb)=0
 
 .options method=gear
@@ -51,7 +48,7 @@ meas tran idd_low avg i(vcmp) from=120n to=148n
 meas tran idd_high avg i(vcmp) from=60n to=95n
 meas tran idd_off avg i(vcmp) from=420n to=448n
 
-* preamplifier gain with CLK low, at each common mode
+* preamplifier gain with CLK low
 let pre_in = v(inp) - v(inn)
 let pre_out = v(xdut.a2p) - v(xdut.a2n)
 meas tran pre_in_low find pre_in at=45n
@@ -61,6 +58,7 @@ meas tran pre_out_high find pre_out at=245n
 let gain_low = pre_out_low/pre_in_low
 let gain_high = pre_out_high/pre_in_high
 
+* decisions and delays
 let ok_1 = out_1 gt vth
 let ok_2 = out_2 lt vth
 let ok_3 = out_3 gt vth

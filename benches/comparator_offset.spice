@@ -6,21 +6,21 @@ Comparator offset: trip point by binary search at the detector window's two ends
 VSUP vsup 0 {vdd}
 VCMP vcmp 0 {vdd}
 
-* enable and clock through kit buffers, one decision 5 ns into each transient
+* enable and clock
 VEN en_in 0 {vdd}
 XBEN en en_in vsup 0 sg13g2_buf_1
 VCK ck_in 0 PULSE(0 {vdd} 5n 1n 1n 30n 100n)
 XBCK clk ck_in vsup 0 sg13g2_buf_2
 
-* inputs held on 1 pF as on CA and CB, fed through 10 kOhm so the latch's kick stays on them
+* inputs on 1 pF as on CA and CB
 VP inp_src 0 {cm + dif/2}
 VN inn_src 0 {cm - dif/2}
-RP inp_src inp 10k
+RP inp_src inp 10k  ; 10 kOhm leaves the latch's kick on the caps
 RN inn_src inn 10k
 XCA inp 0 cap_cmim w=25.82u l=25.82u
 XCB inn 0 cap_cmim w=25.82u l=25.82u
 
-* comparator, its output into the kit buffer that drives COMP_OUT
+* comparator and output buffer
 XDUT inp inn clk en out vcmp 0 comparator
 XBCO comp_out out vsup 0 sg13g2_buf_1
 .ic v(xdut.q)={vdd} v(xdut.qb)=0
@@ -29,8 +29,8 @@ XBCO comp_out out vsup 0 sg13g2_buf_1
 .save v(out) v(xdut.x1) v(xdut.x2) v(vsup)
 
 .control
-* Vectors made after a transient belong to its plot, which is destroyed, so every vector
-* the search keeps is made here first.
+* Every vector the search keeps is made here first, because a vector made after a transient
+* belongs to its plot, which is destroyed.
 let vth = 0
 let top = 0
 let bottom = 0
@@ -48,14 +48,14 @@ let undecided = 0
 let offsets = vector(2)
 let resolution = vector(2)
 
-* Each transient is one decision, read 24 ns after the clock rises. A decision counts only
-* where X1 and X2 have split by more than half the supply, so a stalled latch is caught.
+* One transient for each decision, read 24 ns after the clock rises. A decision counts only
+* where X1 and X2 have split by more than half the supply, to catch a stalled latch.
 let side = 0
 while side lt 2
   let cm_now = low_cm*(side eq 0) + high_cm*(side eq 1)
   alterparam cm = $&cm_now
 
-  * the search must start with the trip point inside the span
+  * trip point inside the span
   alterparam dif = $&span
   reset
   tran 50p 30n
@@ -72,7 +72,7 @@ while side lt 2
   destroy $curplot
   let undecided = undecided + (top eq 0) + (bottom eq 1)
 
-  * binary search on the differential input
+  * binary search
   let lo = -span
   let hi = span
   let step = 0
@@ -105,7 +105,7 @@ echo "cm_high_v = $&high_cm"
 echo "resolution_mv = $&resolution_mv"
 echo "undecided = $&undecided"
 
-* a stalled decision or a trip point outside the span voids the run
+* stall or trip point outside the span
 if undecided gt 0
   echo "error: comparator undecided or trip point outside +-25 mV"
   let void_run = no_such_vector

@@ -12,7 +12,7 @@ IREF iref 0 20u
 VS src 0 dc 0 ac 1
 RS src rfin 50
 
-* bank bits and the detector's controls
+* bank and detector controls
 VB0 b0 0 0
 VB1 b1 0 0
 VB2 b2 0 0
@@ -28,7 +28,7 @@ op
 let supply = v(vdd)
 set supply_value = "$&supply"
 
-* AC gain at every code, BH closed as after calibration
+* gain at every code, BH closed
 setplot const
 let best = -1e9
 let best_code = -1
