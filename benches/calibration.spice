@@ -14,7 +14,7 @@ RCLK clk_src clk 50
 VRST rst_src 0 PWL(0 0 50n 0 51n {vdd})
 RRST rst_src rst_n 50
 
-* -30 dBm loopback tone, then -50 dBm tones from 1.90 us
+* loopback tone, then small tones
 BSRC src 0 V = 0.02*(v(tone_req)/{vdd})*((v(tone_hi)/{vdd})*sin(2*pi*2.48e9*time) + (1-v(tone_hi)/{vdd})*sin(2*pi*2.40e9*time))
 + + 0.002*min(max((time-1.90e-6)/1e-9, 0), 1)*(sin(2*pi*2.40e9*time) + sin(2*pi*2.44e9*time) + sin(2*pi*2.48e9*time))
 RS src rfin 50

@@ -12,7 +12,7 @@ XBEN en en_in vsup 0 sg13g2_buf_1
 VCK ck_in 0 PULSE(0 {vdd} 5n 1n 1n 30n 100n)
 XBCK clk ck_in vsup 0 sg13g2_buf_2
 
-* inputs on 1 pF as on CA and CB
+* inputs held on 1 pF
 VP inp_src 0 {cm + dif/2}
 VN inn_src 0 {cm - dif/2}
 RP inp_src inp 10k  ; 10 kOhm leaves the latch's kick on the caps
@@ -105,7 +105,7 @@ echo "cm_high_v = $&high_cm"
 echo "resolution_mv = $&resolution_mv"
 echo "undecided = $&undecided"
 
-* stall or trip point outside the span
+* stalled or out-of-span search fails
 if undecided gt 0
   echo "error: comparator undecided or trip point outside +-25 mV"
   let void_run = no_such_vector

@@ -7,7 +7,7 @@ VDD vdd 0 {vdd}
 VDDD vddd 0 {vdd}
 IREF iref 0 20u
 
-* quiet input, code 7 with BH closed, detector off
+* quiet input, code 7
 RS rfin 0 50
 VB0 b0 0 {vdd}
 VB1 b1 0 {vdd}
@@ -23,7 +23,7 @@ XMIX tank vdd 0 ifp ifn 0 mixer_quad
 save v(vdd) v(tank) @l.xlna.ld[i] @n.xlna.xbias.xm1r.nsg13_lv_nmos[ids] i(VDD) i(IREF)
 tran 1n 200n 0 1n
 
-* Ld carries the whole core current, as nothing else reaches TANK at DC
+* core current through Ld
 meas tran ild avg @l.xlna.ld[i] from=150n to=200n
 meas tran irep avg @n.xlna.xbias.xm1r.nsg13_lv_nmos[ids] from=150n to=200n
 meas tran isup avg i(VDD) from=150n to=200n

@@ -1,4 +1,4 @@
-"""gain_lo bench: gain at 2.44 GHz with the mixer quad's LO running, at the trim code."""
+"""Gain at 2.44 GHz at the trim code, with the mixer quad's LO running."""
 import os
 import sys
 from pathlib import Path
@@ -70,7 +70,7 @@ def main():
     (run_dir / ".spiceinit").write_text(
         "set num_threads=1\nset ng_nomodcheck\n" + "".join(f"osdi {osdi / name}\n" for name in rf.OSDI))
 
-    # trim code as the rf bench finds it, from AC band-edge gains with the LO held
+    # trim code as in the rf bench
     gains = rf.band_edge_gains(run_dir, header, netlist)
     code = sar.trim_code_from_tables(gains[:, 0], gains[:, 1])
 

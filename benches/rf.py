@@ -1,4 +1,4 @@
-"""rf bench: trim search on AC band-edge gains, then NF, S11 and K at the trim code and its neighbours."""
+"""NF, S11, gain and stability of the whole circuit around its trim code."""
 import os
 import subprocess
 import sys
@@ -18,7 +18,7 @@ OSDI = ["psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi"]
 
 
 def contributors(netlist):
-    """Noise vectors of each reported source. M1 is one device in the schematic and one a finger extracted."""
+    """Noise vectors of each reported source. The extracted M1 is one device a finger."""
     fingers = netlists.devices_on_gate(netlist, "lna_core", "sg13_lv_nmos", "G")
     return {
         "rb": ["onoise_n.xlna.xbias.xrb.nr1"],
@@ -114,7 +114,7 @@ def small_signal(run_dir, header, netlist, code, source_temp):
     s11 = (zin - 50) / (zin + 50)
     gain_244 = 20 * np.log10(np.abs(tank[np.argmin(np.abs(freqs - 2.44e9))]))
 
-    # The source's share must be 4 k Ts Rs through the gain, or Ts is not the source's temperature
+    # source temperature check
     source = noise["onoise_rs"] ** 2
     expected = 4 * BOLTZMANN * source_temp * 50.0 * abs(tank[np.argmin(np.abs(freqs - 2.44e9))]) ** 2
     if abs(source / expected - 1) > 0.01:
