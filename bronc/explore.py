@@ -35,8 +35,8 @@ class Settings:
     vdd: float = 1.2
     rs: float = 50.0
     cl: float = 0.60e-12
-    # rest of the tank's loss at code 7: mixer quad, bank switches, detector tap and the off
-    # dividers. The whole circuit's tank reads 1.82 mS at 2.44 GHz, of which Ld's Q of 10 is 0.95 mS.
+    # Rest of the tank's loss at code 7 (mixer quad, bank switches, detector tap, off dividers).
+    # The whole circuit's tank reads 1.82 mS at 2.44 GHz, and Ld's Q of 10 gives 0.95 mS of it.
     r_mix: float = 1.15e3
     r_bias: float = 20e3
     q_lg: float = 15.0
@@ -53,8 +53,8 @@ class Settings:
     id_max: float = 5e-3
     w2_max: float = 200.0
     gain_target_db: float = 22.25
-    # headroom: the cascode gate is VDD itself, and M1 keeps 0.45 V across it so it
-    # stays saturated at ss_cold and 1.08 V, where both thresholds rise
+    # The cascode gate is VDD itself, and M1 keeps 0.45 V to stay saturated at ss_cold
+    # and 1.08 V, where both thresholds rise.
     vds1_min: float = 0.45
     vg2_min: float = 1.2
 
@@ -150,7 +150,7 @@ def cubic_smallest_root(k3, k2, k1, k0):
                  np.where(three_real, triple[1], np.nan),
                  np.where(three_real, triple[2], np.nan)]
 
-        # Degenerate to a quadratic or a line when the cubic term vanishes
+        # quadratic or linear fallback
         root_quad = np.sqrt(np.maximum(a1 * a1 - 4 * a2 * a0, 0.0))
         quad_real = (a1 * a1 - 4 * a2 * a0) >= 0
         has_quad = np.abs(a2) > 1e-12
@@ -288,7 +288,7 @@ def closed_forms(settings, m1, m2, w1, w2, qs, temperature):
 
     a = appendix_coefficients(scaled1, scaled2, np.maximum(cex, 0.0), rout)
 
-    # Two passes: the second takes Lg's loss, known after the first, off the target
+    # second pass takes Lg's loss off the target
     r_lg = 0.0
     for _ in range(2):
         ls = solve_ls(a, rs - rg - r_lg)
@@ -307,7 +307,7 @@ def closed_forms(settings, m1, m2, w1, w2, qs, temperature):
     y_x = y_cascode + gds1 + 1j * W0 * cx
     passed = np.abs(y_cascode / y_x)
 
-    # Miller: the gate current also charges Cgd across (1 + gm1 / Y_X)
+    # Miller share of Cgd
     cgd = -scaled1["caps"]["gd"]
     cgb = scaled1["caps"]["gg"] + scaled1["caps"]["gd"] + scaled1["caps"]["gs"]
     c_in = ctot + cgb + cgd * (1 + gm1 / y_x)
@@ -361,7 +361,7 @@ def non_dominated(nf, gain, current, block=256):
         beaten |= within.any(axis=0)
         keep[index[~beaten]] = True
 
-        # Staircase of the best gain at or below each current
+        # best-gain staircase by current
         merged_current = np.concatenate([stair_current, c[~beaten]])
         merged_gain = np.concatenate([stair_gain, g[~beaten]])
         by_current = np.lexsort((-merged_gain, merged_current))
@@ -416,8 +416,7 @@ def sweep(table, settings=None):
                 w2 = np.where(m2["id"][column] > 0, id1 / m2["id"][column], np.inf)
             cex = 1 / (2 * W0 * settings.rs * qs_grid) + m1["caps"]["gs"] * w1_grid
 
-            # The bounds on ID1, W2 and Cex need no cubic, so the closed forms
-            # run only where they hold
+            # cheap bounds before the cubic
             bounded = np.flatnonzero((id1 <= settings.id_max) & (w2 <= settings.w2_max) & (cex >= 0))
             column, w1_grid, qs_grid, id1, w2 = (x[bounded] for x in (column, w1_grid, qs_grid, id1, w2))
             m2_points = {
@@ -547,7 +546,7 @@ class Rule:
     lg_max: float = 12e-9
     gain_low_db: float = 21.5
     gain_high_db: float = 23.0
-    # 0.7 dB below the stretch NF at typical, which leaves room for ss_hot
+    # 0.7 dB under the stretch NF at tt, to leave room for ss_hot
     nf_max_db: float = 2.3
 
 

@@ -12,7 +12,7 @@ import numpy as np
 
 ROOT = Path(__file__).resolve().parent.parent
 
-# Model library section, temperature (C) and supply (V) of each locked corner
+# section, temperature (C), supply (V)
 CORNERS = {
     "tt": {"mos": "mos_tt", "temp": 27.0, "vdd": 1.2},
     "ss_hot": {"mos": "mos_ss", "temp": 105.0, "vdd": 1.08},
@@ -20,9 +20,8 @@ CORNERS = {
     "ff_cold": {"mos": "mos_ff", "temp": -40.0, "vdd": 1.32},
 }
 
-# Operating-point names of the kit's PSP103 device.  The terminal capacitances
-# are intrinsic only (signed as c_xy = -dQx/dVy off the diagonal); the gate
-# overlaps cgsol and cgdol and the junctions cjs and cjd come separately.
+# PSP103 operating-point names. The terminal capacitances are intrinsic only (signed as
+# c_xy = -dQx/dVy off the diagonal), and the overlaps and junctions come separately.
 CONDUCTANCES = ["id", "gm", "gds", "gmbs"]
 TERMINAL_CAPS = [
     "cgg", "cgs", "cgd", "cgb",
@@ -35,13 +34,12 @@ OVERLAP_CAPS = ["cgsol", "cgdol"]
 NOISE = ["sid"]
 FIELDS = CONDUCTANCES + TERMINAL_CAPS + JUNCTION_CAPS + OVERLAP_CAPS + NOISE
 
-# Every field except these is proportional to W
+# ngspice names where they differ
 SPICE_NAMES = {"id": "ids", "gmbs": "gmb"}
 
-# The kit's model narrows the per-um current and changes the overlaps with the
-# finger width, so the reference is cut into the 5 um fingers that the core uses.
-# Sixteen of them keep the per-device edge terms of the overlaps and the source
-# junction to a few percent of what a long finger array shows.
+# The reference device has the core's 5 um fingers, because the kit's model changes the
+# per-um current and the overlaps with the finger width. Sixteen fingers keep the per-device
+# edge terms to a few percent of a long finger array.
 W_REF = 80e-6
 NG_REF = 16
 L_REF = 0.13e-6

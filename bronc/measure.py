@@ -28,7 +28,7 @@ def _band(freqs, fmin, fmax):
     if not fmin < fmax:
         raise ValueError(f"empty band {fmin} to {fmax} Hz")
 
-    # Allow for the rounding of printed frequencies at the band edges
+    # slack for printed frequencies
     slack = 1e-9 * fmax
     if freqs.min() > fmin + slack or freqs.max() < fmax - slack:
         raise ValueError(f"data from {freqs.min():g} to {freqs.max():g} Hz does not cover {fmin:g} to {fmax:g} Hz")
@@ -93,7 +93,7 @@ def noise_figure_db(total, source, source_temp):
     """
     total, source, source_temp = _noise_powers(total, source, source_temp)
 
-    # a total below the source's share means the two were swapped or come from different runs
+    # swapped or mismatched runs
     if total < source * (1 - 1e-9):
         raise ValueError(f"total noise {total:g} is below the source's share {source:g}")
     return float(10 * np.log10(1 + (total - source) / (source * T0 / source_temp)))
@@ -180,7 +180,7 @@ def tone_phasor(t, v, freq, t0, t1):
     if cycles < 1:
         raise ValueError("the window holds less than one cycle")
 
-    # ngspice steps are uneven, so resample onto a uniform grid first
+    # resample onto a uniform grid
     period = cycles / freq
     native = np.count_nonzero((t >= t0) & (t < t0 + period))
     points = max(native, 16 * cycles)
@@ -203,7 +203,7 @@ def phase_gains(sources, responses):
         raise ValueError("phase_gains needs two sources and two responses")
     system = np.array([[x[0], np.conj(x[0])], [x[1], np.conj(x[1])]])
 
-    # two tones in phase or in antiphase leave a and b apart undetermined
+    # degenerate phase pair
     if abs(np.linalg.det(system)) < 1e-6 * abs(x[0]) * abs(x[1]):
         raise ValueError("the two sources must differ in phase by other than 0 or 180 degrees")
     a, b = np.linalg.solve(system, y)

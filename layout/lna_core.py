@@ -7,7 +7,7 @@ import subprocess
 
 import gdstk
 
-# device sizes, equal to spice/lna_core.spice
+# device sizes as in spice/lna_core.spice
 XCF_SIDE = 14.55  # um, re-centres the bank on the extracted netlist (spice/lna_core.spice XCF)
 DEVICES = {
     "m1": ("nmos", {"w": "240u", "l": "0.13u", "ng": "48"}),
@@ -144,7 +144,7 @@ def strip(xo, yo, k, height, upper, low):
 def build(out):
     cells = pcells(ROOT / "build/gds/pcells")
 
-    # M1: sources on the even strips, both outer strips included
+    # M1, sources on the even strips
     m1_x, m1_y = 12.0, -5.0
     m1_ng = int(DEVICES["m1"][1]["ng"])
     place(cells["m1"], m1_x, m1_y)
@@ -164,7 +164,7 @@ def build(out):
     rect(METAL[3], m1_x, 0.6, m1_right, 1.6)
     label("S", 2, 9.65, -7.3, 11.0, -6.0)
 
-    # M2: D1 on the even strips down to the D1 bus, TANK on the odd ones up to the TopMetal1 bar
+    # M2, D1 on the even strips
     m2_ng = int(DEVICES["m2"][1]["ng"])
     m2_x = m1_x + (FINGER * m1_ng + 0.3) / 2 - (FINGER * m2_ng + 0.3) / 2
     m2_y = 5.0
@@ -186,7 +186,7 @@ def build(out):
     rect(METAL[1], 0.5, m2_y - 0.55, m2_x + 0.3, m2_y - 0.21)
     label("VG2", 1, 0.5, m2_y - 0.55, 1.5, m2_y - 0.21)
 
-    # Cex: top plate on G, bottom plate on S
+    # Cex, top plate on G
     cex = cells["cex"]
     (cex_x0, cex_y0), (cex_x1, cex_y1) = boxes(cex, METAL[5])[0]
     cex_x, cex_y = 1.0 - cex_x0, -1.4 - cex_y1
@@ -201,7 +201,7 @@ def build(out):
     rect(METAL[1], 10.5, m1_y - 0.55, m1_x + 0.3, m1_y - 0.21)
     label("G", 1, 6.0, 0.25, 7.0, 0.75)
 
-    # substrate ties of the amplifier and the VSS strap beside it
+    # substrate ties and VSS strap
     place(cells["amp_tie"], 11.0, -8.8)
     place(cells["m2_tie"], m2_x + FINGER * m2_ng + 1.3, m2_y)
     strap = m1_right + 0.7
@@ -209,7 +209,7 @@ def build(out):
     rect(METAL[1], strap, -8.71, strap + 0.5, 7.5)
     rect(METAL[1], m2_x + FINGER * m2_ng + 1.3, 7.0, strap + 0.5, 7.5)
 
-    # XCF: top plate on the TANK bar, bottom plate down to VSS
+    # XCF, top plate on TANK
     cf = cells["cf"]
     (cf_x0, cf_y0), (cf_x1, cf_y1) = boxes(cf, METAL[5])[0]
     cf_left = strap + 1.5
@@ -260,7 +260,7 @@ def build(out):
         if half:
             rect(METAL[5], x0 + 1.9, 5.2, x0 + 2.4, cap_cy - (c_y1 - c_y0) / 2 - 0.5)
 
-        # switch, its tie and the drain's stack to the bottom plate
+        # switch, tie and drain stack
         switch_y = 5.0 - (2.5 if half else 5.0)
         sx = x0 + 1.45
         place(switch, sx, switch_y)
@@ -271,7 +271,7 @@ def build(out):
         stack(x0 + 2.15, 5.45, 1, 5)
 
         if kind == "dummy":
-            # every terminal on VSS, top plate through a TopVia1 beside the cap
+            # dummy unit, all on VSS
             rect(METAL[1], sx + 0.07, 4.9, x0 + 2.4, 5.7)
             rect(METAL[1], sx + 0.255, -1.0, sx + 0.555, switch_y - 0.5)
             side = -1 if index == 0 else 1
@@ -297,7 +297,7 @@ def build(out):
         rect(METAL[2], x0, switch_y - 0.53, sx + 0.555, switch_y - 0.23)
         bus_drop(x0 + 0.15, switch_y - 0.23, bit)
 
-        # isolator from the drain to the MID bus
+        # isolator to the MID bus
         if half:
             isolator = cells["half_isolator"]
             heads = boxes(isolator, METAL[1])
@@ -319,10 +319,10 @@ def build(out):
         square(VIA[1], foot_x, foot_y, 0.19)
         bus_drop(foot_x, foot_y + 0.15, mid)
 
-        # TopMetal1 finger from the TANK bar down over the top plate
+        # TANK finger
         rect(METAL[6], x0 + finger_left, pad_bottom, x0 + finger_right, TANK_BAR[1])
 
-    # TANK bar from M2 over XCF to the last unit
+    # TANK bar
     rect(METAL[6], m2_x - 0.5, TANK_BAR[0], bank_x + BANK_PITCH * last_unit + finger_right,
          TANK_BAR[1])
     label("TANK", 6, m2_x - 0.5, TANK_BAR[0], m2_x + 1.5, TANK_BAR[1])

@@ -1,4 +1,4 @@
-# One kit PCell into a GDS of its own, run by KLayout: klayout -zz -r layout/pcell.py -rd device=... -rd name=... -rd out=... -rd params_json=...
+# One kit PCell into a GDS of its own, run in KLayout
 import json
 
 import pya

@@ -1,4 +1,4 @@
-# Picture of a GDS with the kit's layer colours, run by KLayout: klayout -zz -r layout/render.py -rd gds=... -rd out=...
+# Picture of a GDS in the kit's layer colours, run in KLayout
 import os
 
 import pya
