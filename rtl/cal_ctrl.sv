@@ -1,10 +1,8 @@
-// Successive-approximation controller for the tank's capacitor bank.
-// After the synchronised reset release it enables the detector for two cycles, holds one
-// 2.48 GHz level on CB (three cycles), then tries each bank bit from B3 to B0 in seven cycles: hold the 2.40 GHz level on CA,
-// hold the 2.48 GHz level on CB, and clock the comparator in the second half of the
-// seventh cycle. A comparator output of 1 (VA > VB) clears the trial bit at the edge
-// that ends the cycle. The last cycle closes the half-LSB unit, raises cal_done and
-// powers the detector down, and no output moves again until reset.
+// Successive-approximation controller for the tank's capacitor bank. After reset it lets
+// the detector settle and primes CB, then tries each bank bit from B3 to B0 in seven cycles,
+// holding the 2.40 GHz level on CA and the 2.48 GHz level on CB before it clocks the comparator.
+// A comparator output of 1 (VA > VB) clears the trial bit. The last cycle closes the half-LSB
+// unit, raises cal_done and powers the detector down until the next reset.
 
 `timescale 1ns / 1ps
 
@@ -65,9 +63,9 @@ module cal_ctrl (
     assign next_bit = (step == 3'd7) ? bit_index - 2'd1 : bit_index;
 
     // comparator clock
-    // decide_step is high through step 7 and decide_late follows it on the falling edge, so
-    // comp_clk rises half a period after SMP_B opens, clear of the switch's charge step.
-    // Only one input of the AND moves at any clock edge, so comp_clk cannot glitch.
+    // comp_clk rises on the falling edge in step 7, half a period after SMP_B opens, to keep
+    // clear of the switch's charge step. Only one input of the AND moves at any clock edge,
+    // so comp_clk cannot glitch.
     logic decide_step;
     logic decide_late;
 
@@ -104,7 +102,7 @@ module cal_ctrl (
             if (step == 3'd6)
                 primed <= 1'b1;
 
-            // decide the bit under trial, then set the next one
+            // bit decision and next trial
             if (step == 3'd7)
                 bank[bit_index] <= ~comp_out;
             if (next_step == 3'd1 || (step == 3'd0 && next_step == 3'd4))

@@ -80,7 +80,7 @@ module cal_ctrl_tb;
             if ({bank, bank_half, det_en, det_rst, smp_a, smp_b, comp_clk, tone_req, tone_hi, cal_done} !== 13'b0)
                 fail("outputs not 0 in reset");
 
-            // release between edges, then two synchroniser edges
+            // reset release and synchroniser
             #9 rst_n = 1'b1;
             edges = 0;
             repeat (2) begin

@@ -88,14 +88,14 @@ def test_cosim_calibration(tmp_path, balance):
     for name in OUTPUTS:
         assert np.max(v[name][before]) < 0.05 * VDD, name
 
-    # cal_done after 34 cycles and the synchroniser
+    # cycle count to cal_done
     done = rising_edges(t, v["cal_done"])
     assert len(done) == 1
     t_done = done[0]
     clocks = rising_edges(t, v["clk"])
     assert np.count_nonzero((clocks > RELEASE) & (clocks < t_done)) == SYNC_EDGES + SEQUENCE_CYCLES
 
-    # each comparator clock rises half a period after SMP_B opens and falls at the deciding edge
+    # comparator clock timing
     decisions = rising_edges(t, v["comp_clk"])
     assert len(decisions) == 4
     smp_b_open = falling_edges(t, v["smp_b"])
@@ -104,14 +104,14 @@ def test_cosim_calibration(tmp_path, balance):
         assert rise - smp_b_open[smp_b_open < rise].max() == pytest.approx(25e-9, abs=1e-9)
         assert np.min(np.abs(clocks - fall)) < 1e-9
 
-    # final code with BH closed, detector and tone off
+    # final state
     high = {name: values[-1] > 0.5 * VDD for name, values in v.items()}
     code = 8 * high["b3"] + 4 * high["b2"] + 2 * high["b1"] + high["b0"]
     assert code == balance
     assert high["bh"] and high["cal_done"]
     assert not (high["det_en"] or high["tone_req"] or high["comp_clk"] or high["smp_a"] or high["smp_b"])
 
-    # nothing moves once the output ramps have ended
+    # quiet after cal_done
     after = t > t_done + 2e-9
     assert t[-1] - t_done > 10 * 50e-9
     for name in OUTPUTS:

@@ -11,8 +11,8 @@ RS = 50.0
 SHUNT = 150.48
 SERIES = 37.35
 
-# The pad sits at 290 K (.temp 16.85). dtemp=27 lifts the source alone to 317 K, as an instance
-# temp=16.85 did in the first rf bench. The load is noiseless because it stands for the next stage.
+# The pad sits at 290 K (.temp 16.85), and dtemp lifts the source alone. The load is
+# noiseless because it stands for the next stage.
 DECK = """6 dB pi pad with its source at {source_k:.2f} K
 .temp 16.85
 vs src 0 dc 0 ac 1
