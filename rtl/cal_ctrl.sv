@@ -115,7 +115,9 @@ module cal_ctrl (
             smp_b       <= (next_step >= 3'd4) && (next_step <= 3'd6);
             tone_req    <= (next_step == 3'd2) || (next_step == 3'd3) ||
                            (next_step == 3'd5) || (next_step == 3'd6);
-            tone_hi     <= (next_step == 3'd5) || (next_step == 3'd6);
+            // tone_hi moves only into steps 1 and 4, while the tone is off, so the generator
+            // retunes before the tone is requested.
+            tone_hi     <= (next_step >= 3'd4);
             decide_step <= (next_step == 3'd7);
             bank_half   <= last;
             cal_done    <= last;

@@ -26,8 +26,9 @@ module cal_ctrl_tb;
         case (step)
             1:       return 6'b110000;
             2, 3:    return 6'b010100;
-            4:       return 6'b101000;
+            4:       return 6'b101010;
             5, 6:    return 6'b001110;
+            7:       return 6'b000010;
             default: return 6'b000000;
         endcase
     endfunction
