@@ -94,8 +94,9 @@ tt, from the runs named in the README's results table.
      - Wiring on TANK could pin the bank at code 0 at the slow corners.
      - medium
      - XCF re-centred on the extracted core (15 to 14.55 um).
-     - rf trim codes on the extracted core 6, 3, 3 and 11 at tt, ss_hot, ss_cold and ff_cold.
-       The crossings have not been run on the extracted core (signoff/pending).
+     - rf trim codes on the extracted core 6, 3, 3 and 11 at tt, ss_hot, ss_cold and ff_cold,
+       and 3, 11, 6 and 3 at the four crossings (make crossings), each with the loop choosing
+       the same code.
    * - R14
      - comp_clk rose as SMP_B opened, and the latch kicked VA - VB by 3 to 3.5 mV.
      - medium
@@ -108,13 +109,14 @@ tt, from the runs named in the README's results table.
      - low
      - The bias takes a supply-dependent share from the replica, so the gain falls as VDD rises.
      - peak_tank_v of the calibration bench: 1.56 V at ff_cold with the extracted core (CI run),
-       1.591 V on the schematic.
+       1.564 V at the ff_cold_wcs and ss_cold_high crossings (make crossings).
    * - R16
      - The gain row holds the mixer's LO, which runs in a receiver.
      - medium
      - The gain_lo bench runs the LO at 2.44 GHz and reports the worst tone phase.
-     - gain_lo at every corner on the schematic: 21.67, 21.30, 22.67 and 21.05 dB. Under 1 dB
-       of margin at ff_cold and not run on the extracted core (signoff/pending).
+     - gain_lo at every corner on the extracted core: 20.73, 20.40, 21.91 and 20.23 dB, and
+       19.93 to 21.27 dB at the crossings. Under 1 dB of margin at six of the eight
+       (signoff/pending, gain_lo_margin).
    * - S1
      - CA and CB were never emptied, so a trial could compare a stale peak.
      - medium
@@ -154,16 +156,42 @@ tt, from the runs named in the README's results table.
      - Comparator: as VB rose from 0 V in the first trial, the preamplifier's input pair drew
        gate charge from CA and moved VA by 5 to 24 mV before the first decision.
      - high
-     - The controller samples the 2.48 GHz level on CB once before the first bit, so VB starts
-       each trial near its new level (34 cycles, 1.78 us).
-     - Detector bench and detector_offset with the priming sample, cal_ctrl_tb. A residual of
-       about 1 mV remains (signoff/pending, detector_offset_mean).
+     - The controller runs one trial of B3 without a decision before the search, so CB holds
+       almost its final level while CA is sampled (36 cycles, 1.88 us). The switch drivers'
+       input inverters pull down through 1 um NMOS, so a closing switch's edge reaches H only
+       after the opening switch is off.
+     - detector_offset over 16 seeds at four corners: means of -0.14 to +0.05 mV (schematic);
+       detector bench, cal_ctrl_tb, test_cosim.
    * - C2
      - Comparator: its bench changed the inputs 50 ns before the clock, not 25 ns.
      - low
      - The bench flips the input sign 25 ns before the clock.
      - Comparator bench at tt and ss_hot, no wrong decision.
+   * - P1
+     - Controller: CA is sampled while VB holds another level than at the decision, and the
+       preamplifier moves VA by 4 to 9% of the difference. On the first bit this was the 0.6 mV
+       left by the CB priming sample; on later bits VB changes between trials by the effect of
+       the code step. Review runs at tt gave -1.6 to +0.1 mV on bits 2 to 0 (about 6% of VB's
+       change plus -0.4 mV of switch charge, since removed).
+     - should fix
+     - First bit fixed with C1. The later bits keep about 6% of VB's change between trials,
+       estimated 0.1 to 0.8 mV (under 0.05 dB) at tt; not measured per bit on this design.
+     - band_edge of the calibration bench (0.022 to 0.054 dB). Kept in signoff/pending
+       (history_coupling) until the model carries it.
+   * - P2
+     - Controller: tone_hi changed on the edge that raised tone_req, so a generator had no time
+       to retune before its tone was requested.
+     - medium
+     - tone_hi moves only into steps 1 and 4, reset cycles with the tone off.
+     - cal_ctrl_tb (tone_hi expected in steps 4 to 7).
+   * - P3
+     - Controller: the calibration bench ran whatever Icarus image make had left, without
+       notice when it was older than the RTL.
+     - medium
+     - calibration_post.py fails the run when the image is missing or older than rtl/.
+     - tests/test_calibration_post.py.
 
 R11 to R16 came from a review of the first whole circuit, S1 and S2 from a second reading of the
-plan, F1 to F5 from a review of the core's floorplan before it was drawn, and C1 and C2 from a
-review of the redesigned comparator. Each review was made by a reader with no part in the design.
+plan, F1 to F5 from a review of the core's floorplan before it was drawn, C1 and C2 from a
+review of the redesigned comparator, and P1 to P3 from a review of the controller's sequence.
+Each review was made by a reader with no part in the design.

@@ -113,10 +113,15 @@ Preamplifier charge on the held sample
 --------------------------------------
 The preamplifier's 20 um2 input devices draw gate charge from CA as VB moves, because their
 common tail follows the lower input. In the first trial VB rose from 0 V while VA was held, and
-VA moved by 5 to 24 mV before the first decision. The controller now samples the 2.48 GHz level
-on CB once before the first bit, so VB starts every trial near its new level. With it, the
-detector_offset bench still reads -0.7 to -1.4 mV (one nominal run a corner), because CA loses
-about 1 mV more than CB between its sample and the decision. Not fixed yet, see signoff/pending.
+VA moved by 5 to 24 mV before the first decision. A 2.48 GHz sample on CB before the first bit
+took that to about -1 mV in detector_offset (-1.08, -0.71, -0.86 and -1.41 mV, one nominal run a
+corner). Two causes were left. VA's rise from 0 V pulled the primed CB up by 11 mV, and CA's
+switch took a 0.4 mV larger charge step than CB's, because the drivers of the reset and SMP_B
+switches moved H on the same edge. Sampling CA and CB together in the priming cycles gave
++0.51 mV at tt, since the follower fills 2 pF too slowly in two cycles. A whole trial of B3
+without a decision gave -0.33 mV, and 1 um pull-downs in the drivers' input inverters then gave
+-0.006 mV. Over 16 seeds the means are -0.14 to +0.05 mV at the four corners. The trial costs
+two cycles, since the detector now settles for one cycle instead of two (1.88 us).
 
 Detector bias not settled at the first trial
 --------------------------------------------

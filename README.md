@@ -35,7 +35,7 @@ circuit with the controller in Icarus through d_cosim.
 | Trim code from AC gains | | 6 | 3 | 3 | 11 | rf |
 | Gain at 2.44 GHz after calibration (dB) | at least 20 | 21.88 | 21.17 | 22.48 | 22.14 | calibration |
 | Band-edge difference (dB) | at most 1.5 | 0.022 | 0.055 | 0.030 | 0.044 | calibration |
-| Calibration time (us) | at most 2 | 1.78 | 1.78 | 1.78 | 1.78 | calibration |
+| Calibration time (us) | at most 2 | 1.88 | 1.88 | 1.88 | 1.88 | calibration |
 | Calibration done, detector off | 1 | 1 | 1 | 1 | 1 | calibration |
 | Receive power (mW) | at most 8 at tt | 2.36 | | | | calibration |
 | Code chosen by the loop | | 6 | 3 | 3 | 11 | calibration |
@@ -68,37 +68,45 @@ with the core on its schematic unless stated.
 | Comparator offset sigma, 16 seeds, at 0.20 V / 0.45 V (mV) | 0.75 / 0.74 | 0.87 / 0.87 | 0.70 / 0.70 | 0.71 / 0.70 | comparator_offset, `cmpoff_C` |
 | Comparator offset, worst of 16 seeds (mV) | 1.80 | 1.75 | 1.57 | 1.78 | comparator_offset, `cmpoff_C` |
 | Comparator preamplifier gain (V/V) | 22.9 | 12.0 | 23.8 | 42.0 | comparator |
-| Largest move of VA - VB at a comparator clock (mV) | 0.009 | 0.003 | 0.006 | 0.018 | calibration, before the CB priming cycles |
-| Detector offset, nominal (mV) | -1.08 | -0.71 | -0.86 | -1.41 | detector_offset, `detoff_C` (not met, see below) |
-| Detector slope (mV/dB) | 17.5 | 16.3 | 18.0 | 17.9 | detector_offset, `detoff_C` |
-| Gain with the LO running, worst tone phase (dB) | 21.67 | 21.30 | 22.67 | 21.05 | gain_lo, `gainlo2_C`, before extraction |
+| Detector offset, mean and sigma of 16 seeds (mV) | 0.010, 0.080 | -0.063, 0.058 | -0.144, 0.087 | 0.052, 0.076 | detector_offset, `deto16` |
+| Detector offset, worst of 16 seeds (mV) | 0.207 | -0.207 | -0.345 | 0.193 | detector_offset, `deto16` |
+| Detector slope, mean of 16 seeds (mV/dB) | 16.8 | 15.9 | 17.5 | 16.7 | detector_offset, `deto16` |
+| Gain with the LO running, worst tone phase (dB) | 20.73 | 20.40 | 21.91 | 20.23 | gain_lo, `gain_lo_ext`, extracted core |
+| Gain with the LO running, tone off the LO frequency (dB) | 21.29 | 20.76 | 22.16 | 21.19 | gain_lo (gain_off_lo_db), `gain_lo_ext`, extracted core |
 
-The comparator's offset limit is 2 mV sigma. The detector offset must average below 1 mV, and
-with the preamplifier comparator and the CB priming cycles it does not yet (one nominal run a
-corner, not 16 seeds). Before the preamplifier comparator, 16 seeds gave means of 0.39, 0.03,
-0.14 and 0.60 mV (`detoff2_C`). The core current over 16 seeds at tt is 1.71 mA with a sigma of
-0.087 mA, or 5.1% (core_current, `core2_tt`).
+The comparator's offset limit is 2 mV sigma, and the detector's offset must average below 1 mV.
+The detector_offset runs above are of the detector and comparator schematics, with the trial
+without a decision and the long pull-downs in the switch drivers. The core current over 16 seeds at tt is 1.71 mA with a
+sigma of 0.087 mA, or 5.1% (core_current, `core2_tt`, schematic).
 
-The gain with the LO running is measured on a tone at the LO frequency, whose gain depends on
-its phase to the LO by up to 1.9 dB, so gain_lo prints the worst phase. Its margin over 20 dB is
-under 1 dB at ff_cold, and it has not been run on the extracted core (signoff/pending).
+The gain with the LO running is measured on a tone at the LO frequency. Its gain depends on its
+phase to the LO by up to 1.8 dB, so gain_lo prints the worst phase. A tone off the LO frequency
+sees the phase average (gain_off_lo_db). On the extracted core the worst phase has 0.73, 0.40 and
+0.23 dB of margin over 20 dB at tt, ss_hot and ff_cold, under the 1 dB that the design aims for,
+so the row gain_lo_margin stays in signoff/pending.
 
 ### Crossings
 
 `make crossings` runs the rf, calibration and short benches at four crossing corners
-(crossings/crossings.toml), outside CI. Its one run was on the schematic, before the core was
-drawn, the CB priming cycles and the preamplifier comparator, and has not been repeated.
+(crossings/crossings.toml), outside CI. The figures below are from its run on the extracted core
+with the trial without a decision (`build/crossings`, and `build/crossings_cal` for the
+calibration deck, which was run again with a 25 minute time-out after the first run stopped it
+at 15 minutes with six runs sharing the machine).
 
 | Figure | ff_cold_wcs | ss_hot_bcs | ff_hot_low | ss_cold_high |
 |---|---|---|---|---|
 | Process, supply, temperature, passives | ff, 1.32 V, -40 C, wcs | ss, 1.08 V, 105 C, bcs | ff, 1.08 V, 105 C, typical | ss, 1.32 V, -40 C, wcs |
-| rf code, NF (dB), S11 (dB), K | 3, 1.65, -17.8, 8.96 | 12, 2.52, -17.9, 9.40 | 7, 2.41, -20.1, 7.46 | 4, 1.65, -19.6, 10.7 |
-| Calibration code, gain (dB), band-edge difference (dB) | 3, 23.08, 0.03 | 12, 22.09, 0.02 | 7, 22.27, 0.09 | 3, 23.16, 0.09 |
-| TANK peak (V) | 1.587 | 1.318 | 1.315 | 1.590 |
-| Gain with the LO running, worst phase (dB) | 21.15 | 21.34 | 20.83 | 22.18 |
+| rf code, NF (dB), S11 (dB), K | 3, 1.45, -13.9, 8.99 | 11, 2.43, -20.1, 9.77 | 6, 2.30, -16.1, 7.67 | 3, 1.46, -14.3, 10.8 |
+| Calibration code, gain (dB), band-edge difference (dB) | 3, 22.30, 0.076 | 11, 21.14, 0.027 | 6, 21.34, 0.049 | 3, 22.30, 0.033 |
+| TANK peak (V) | 1.564 | 1.288 | 1.293 | 1.564 |
+| Largest move of VA - VB at a comparator clock (mV) | 0.10 | 0.004 | 0.006 | 0.018 |
+| Detector offset, nominal (mV) | 0.020 | -0.023 | -0.293 | -0.016 |
+| Comparator preamplifier gain (V/V), wrong decisions | 46.8, 0 | 10.9, 0 | 14.0, 0 | 40.8, 0 |
+| Gain with the LO running, worst phase and off the LO frequency (dB) | 20.40, 21.36 | 20.40, 20.75 | 19.93, 20.63 | 21.27, 21.75 |
 
-Every crossing calibrated in 1.63 us. The detector bench first failed at ss_cold_high because
-the held nodes had no DC path for its AC run, and passed once it set rshunt.
+Every crossing calibrated in 1.88 us, at the code the rf bench found, with at least three codes
+of room at each end of the bank. The gain with the LO running at its worst phase is 0.07 dB under
+20 dB at ff_hot_low (signoff/pending, gain_lo_margin).
 
 ## Design
 
@@ -123,9 +131,10 @@ explorer's 7.05 nH and 0.565 nH to 8.15 nH and 0.85 nH, because ngspice put the 
 tank's fixed capacitor is centred on the extracted core, with its balance near code 6 at tt.
 
 The comparator has a two-stage preamplifier ahead of its StrongARM latch, powered with the
-detector by DET_EN. The controller samples the 2.48 GHz level on CB once before the first bit,
-because the preamplifier's input pair draws gate charge from the held sample as the other input
-moves. Calibration takes 34 cycles, 1.78 us from reset release.
+detector by DET_EN. Its input pair couples each held sample to the other input's swing by 4 to
+9%, so the controller runs one trial of B3 without a decision before the search. CB then holds
+almost its final level while CA is sampled. Calibration takes 36 cycles, 1.88 us from reset
+release.
 
 The detector supply is a separate top-level port (VDD_DET), so that the calibration bench can
 check that the detector draws under 1 uA once cal_done has risen.
@@ -157,8 +166,8 @@ signoff/core.toml, with the layout fault caught.
 
 `signoff/pending` lists what is not built or not met yet: the model, the controller's bench,
 reset test and flow, the model and logic faults, the datasheet, and the low-gain step that the
-specification leaves to later work. Three figures are open on this design. The detector offset
-still averages about 1 mV, the gain with the LO running has under 1 dB of margin and has not been
-run on the extracted core, and the crossings have not been run again since the core was drawn.
+specification leaves to later work. Two figures are open on this design. The gain with the LO
+running has under 1 dB of margin at six of the eight corners and crossings, and the later bits
+of the search keep a small offset from the comparator's input coupling (history_coupling).
 See doc/design_review.rst for the review findings and doc/failures.rst for the design failures
 met so far.
