@@ -34,7 +34,7 @@ circuit with the controller in Icarus through d_cosim.
 | Least Rollett K, 0.5 to 10 GHz | at least 1 | 8.93 | 10.1 | 10.8 | 8.85 | rf |
 | Trim code from AC gains | | 6 | 3 | 3 | 11 | rf |
 | Gain at 2.44 GHz after calibration (dB) | at least 20 | 21.88 | 21.17 | 22.48 | 22.14 | calibration |
-| Band-edge difference (dB) | at most 1.5 | 0.022 | 0.055 | 0.030 | 0.044 | calibration |
+| Band-edge difference (dB) | at most 1.5 | 0.022 | 0.054 | 0.030 | 0.045 | calibration |
 | Calibration time (us) | at most 2 | 1.88 | 1.88 | 1.88 | 1.88 | calibration |
 | Calibration done, detector off | 1 | 1 | 1 | 1 | 1 | calibration |
 | Receive power (mW) | at most 8 at tt | 2.36 | | | | calibration |
@@ -158,7 +158,9 @@ from `signoff run` is signed off. SIGNOFF OPEN means that everything which faile
 CI (`.ci/run`) installs the Python packages of requirements.txt, builds with `make`, and runs
 `make check`. Every package named in the specification (numpy, scipy, scikit-rf, pytest) was
 served by PyPI, and so was gdstk for the layout. The last CI run on a clean clone with an empty
-HOME took 774 s of wall time on 8 cores (654 s on the run before it). It ended in SIGNOFF OPEN for signoff/bronc.toml, with
+HOME took 1080 s of wall time on 8 cores, 990 s of it in the spec check of signoff/bronc.toml,
+where the four calibration decks took 944 to 989 s each (774 s in all on the run before, with
+a shorter calibration). Their time-out is 20 minutes. It ended in SIGNOFF OPEN for signoff/bronc.toml, with
 only the rows of signoff/pending failing and the circuit fault caught, and in SIGNOFF PASS for
 signoff/core.toml, with the layout fault caught.
 
