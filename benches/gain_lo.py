@@ -21,30 +21,18 @@ STEP = 2e-12
 
 
 def circuit(header, netlist, code, tone_v, tone_phase_deg):
-    bits = [(code >> k) & 1 for k in range(4)] + [1]
     period = 1 / F_LO
     width = period / 2 - LO_EDGE
-    lines = [
-        f".include {header}",
-        f".include {netlist}",
-        f".include {ROOT / 'spice' / 'bronc.spice'}",
-        f".include {ROOT / 'benches' / 'mixer_quad.spice'}",
-        "VDD vdd 0 {vdd}",
-        "VDDD vddd 0 {vdd}",
-        "IREF iref 0 20u",
-        "XLNA rfin tank iref b0 b1 b2 b3 bh off off off off off comp_out vdd vddd 0 bronc",
-        "VOFF off 0 0",
-        "XMIX tank lop lon ifp ifn 0 mixer_quad",
+    lines = rf.lna_at_code(header, netlist, code, 1, "XMIX tank lop lon ifp ifn 0 mixer_quad")
+    lines += [
         f"VLOP lop_src 0 PULSE(0 {{vdd}} 0 {LO_EDGE} {LO_EDGE} {width} {period})",
         f"VLON lon_src 0 PULSE({{vdd}} 0 0 {LO_EDGE} {LO_EDGE} {width} {period})",
         "RLOP lop_src lop 50",
         "RLON lon_src lon 50",
         f"VS src 0 SIN(0 {tone_v} {F_LO} 0 0 {tone_phase_deg})",
         "RS src rfin 50",
+        ".options method=gear",
     ]
-    for name, bit in zip(["b0", "b1", "b2", "b3", "bh"], bits):
-        lines.append(f"V{name.upper()} {name} 0 {{vdd*{bit}}}")
-    lines.append(".options method=gear")
     return "\n".join(lines)
 
 

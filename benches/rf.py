@@ -27,7 +27,8 @@ def contributors(netlist):
     }
 
 
-def circuit(header, netlist, code, half, port2=False):
+def lna_at_code(header, netlist, code, half, mixer):
+    """Deck lines of the LNA held at a bank code with its controls off, loaded by the mixer line."""
     bits = [(code >> k) & 1 for k in range(4)] + [half]
     lines = [
         f".include {header}",
@@ -38,11 +39,16 @@ def circuit(header, netlist, code, half, port2=False):
         "VDDD vddd 0 {vdd}",
         "IREF iref 0 20u",
         "XLNA rfin tank iref b0 b1 b2 b3 bh off off off off off comp_out vdd vddd 0 bronc",
-        "XMIX tank vdd 0 ifp ifn 0 mixer_quad",
+        mixer,
         "VOFF off 0 0",
     ]
     for name, bit in zip(["b0", "b1", "b2", "b3", "bh"], bits):
         lines.append(f"V{name.upper()} {name} 0 {{vdd*{bit}}}")
+    return lines
+
+
+def circuit(header, netlist, code, half, port2=False):
+    lines = lna_at_code(header, netlist, code, half, "XMIX tank vdd 0 ifp ifn 0 mixer_quad")
     if port2:
         lines += [
             "VP1 rfin 0 dc 0 ac 1 portnum 1 z0 50",
