@@ -15,18 +15,9 @@ VCMP vcmp 0 {vdd}
 * control lines through kit buffers
 VEN en_pwl 0 PWL(0 0 10n 0 11n {vdd} 1120n {vdd} 1121n 0)
 VENX en_in en_pwl DC 0
-VRST rst_in 0 PWL(0 0 110n 0 111n {vdd} 160n {vdd} 161n 0 260n 0 261n {vdd} 310n {vdd} 311n 0
-+ 410n 0 411n {vdd} 460n {vdd} 461n 0 560n 0 561n {vdd} 610n {vdd} 611n 0
-+ 760n 0 761n {vdd} 810n {vdd} 811n 0 910n 0 911n {vdd} 960n {vdd} 961n 0)
-VSA sa_in 0 PWL(0 0 110n 0 111n {vdd} 260n {vdd} 261n 0 410n 0 411n {vdd} 560n {vdd} 561n 0
-+ 760n 0 761n {vdd} 910n {vdd} 911n 0)
-VSB sb_in 0 PWL(0 0 260n 0 261n {vdd} 410n {vdd} 411n 0 560n 0 561n {vdd} 710n {vdd} 711n 0
-+ 910n 0 911n {vdd} 1060n {vdd} 1061n 0)
+.include benches/detector_sequence.inc
 VCK ck_in 0 PWL(0 0 735n 0 736n {vdd} 760n {vdd} 761n 0 1085n 0 1086n {vdd} 1110n {vdd} 1111n 0)
 XBEN det_en en_in vsup 0 sg13g2_buf_1
-XBRST det_rst rst_in vsup 0 sg13g2_buf_1
-XBSA smp_a sa_in vsup 0 sg13g2_buf_1
-XBSB smp_b sb_in vsup 0 sg13g2_buf_1
 XBCK clk ck_in vsup 0 sg13g2_buf_1
 
 * tone envelopes: trial one has the larger tone at 2.40 GHz, trial two at 2.48 GHz
