@@ -44,19 +44,18 @@ XTVB VB ENB VSS VSS sg13_lv_nmos w=0.5u l=0.13u        ; ties VB off when disabl
 
 * switch drivers
 * Each switch gate rises slowly and falls fast. The controller moves SMP_A down and DET_RST
-* and SMP_B up on the same edge, so the old switch opens before the new ones close. The input
-* inverters pull down through long NMOS, so a closing driver's edge reaches H only after the
-* opening switch is off. With 0.13 um NMOS it landed during SMP_A's charge step, which made
-* CA's step 0.4 mV larger than CB's.
-XIRS_N NR DET_RST VSS VSS sg13_lv_nmos w=0.5u l=1u
+* and SMP_B up on the same edge, so the old switch opens before the new ones close. With
+* 0.13 um pull-downs in the input inverters, the closing drivers' edges reached H during
+* SMP_A's charge step and made CA's step 0.4 mV larger than CB's.
+XIRS_N NR DET_RST VSS VSS sg13_lv_nmos w=0.5u l=1u        ; long, holds the closing edges back
 XIRS_P NR DET_RST VDD VDD sg13_lv_pmos w=1u l=0.13u
 XDRS_N GR NR VSS VSS sg13_lv_nmos w=1u l=0.13u          ; fast fall
 XDRS_P GR NR VDD VDD sg13_lv_pmos w=0.15u l=1.5u        ; slow rise, about 1 ns
-XISA_N NA SMP_A VSS VSS sg13_lv_nmos w=0.5u l=1u
+XISA_N NA SMP_A VSS VSS sg13_lv_nmos w=0.5u l=1u        ; long, holds the closing edges back
 XISA_P NA SMP_A VDD VDD sg13_lv_pmos w=1u l=0.13u
 XDSA_N GA NA VSS VSS sg13_lv_nmos w=1u l=0.13u          ; fast fall
 XDSA_P GA NA VDD VDD sg13_lv_pmos w=0.15u l=1.5u        ; slow rise, about 1 ns
-XISB_N NB SMP_B VSS VSS sg13_lv_nmos w=0.5u l=1u
+XISB_N NB SMP_B VSS VSS sg13_lv_nmos w=0.5u l=1u        ; long, holds the closing edges back
 XISB_P NB SMP_B VDD VDD sg13_lv_pmos w=1u l=0.13u
 XDSB_N GB NB VSS VSS sg13_lv_nmos w=1u l=0.13u          ; fast fall
 XDSB_P GB NB VDD VDD sg13_lv_pmos w=0.15u l=1.5u        ; slow rise, about 1 ns
