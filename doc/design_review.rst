@@ -53,13 +53,14 @@ tt, from the runs named in the README's results table.
      - A 250:1 mirror spread the core current by 11 to 14%.
      - medium
      - PMOS mirror and a cascoded replica of three whole M1 fingers, ratio 16.
-     - core_current bench over 16 seeds at tt on the schematic: 1.71 mA, sigma 5.1%.
+     - core_current bench over 16 seeds at tt with the extracted core: 1.71 mA, sigma 4.2%.
    * - R7
      - The CPU budget left out faults and the build.
      - medium
      - The calibration transient is the only long run, and no fault reruns it.
-     - One calibration run takes about 7.5 minutes at one corner, and CI's wall time is in the
-       README. Faults are not built yet.
+     - One calibration run took 944 to 989 s in the last CI run, with four corners at once,
+       under a 20 minute time-out. CI's wall time is in the README. The circuit fault
+       ls_takes_lg reruns only the rf bench (32 s).
    * - R8
      - The exploration grid and its time were misstated.
      - medium

@@ -148,3 +148,19 @@ Calibration probes on the extracted core
 ----------------------------------------
 netgen could not name symmetric nets, so the unit drains probed by the calibration bench were
 missing. The layout now labels each unit drain with its schematic name.
+
+Gain with the LO running at ff_hot_low
+--------------------------------------
+At the ff_hot_low crossing (ff, 1.08 V, 105 C) gain_lo gave 19.93 dB at the worst tone phase on
+the extracted core, 0.07 dB under 20 dB, while the held-LO gain there is 21.34 dB. The running
+LO costs 1.4 dB at that corner, and the hot corners have the least gain. Adding the missing gain
+everywhere would take TANK at ff_cold_wcs to about 1.60 V, so the gain's spread over temperature
+has to shrink first. Not fixed yet, see signoff/pending (gain_lo_margin).
+
+Calibration deck past its time-out
+----------------------------------
+The trial without a decision lengthened the calibration transient to 2.11 us. With six runs
+sharing the machine, make crossings stopped all four calibration decks at the 15 minute time-out
+near 1.9 us. CI's four decks took 944 to 989 s. The time-out is now 20 minutes in
+signoff/bronc.toml and 25 minutes in crossings/crossings.toml, and the crossings' decks were run
+again to the end.

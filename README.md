@@ -22,9 +22,9 @@ and powers the detector down.
 
 ## Results
 
-The signed-off figures below come from the CI run on a clean clone of the commit that added
-them (`signoff run signoff/bronc.toml`, whole), with the core drawn and extracted (Magic,
-capacitance only) and every other block on its schematic. The calibration bench runs the whole
+The figures below come from the last CI run on a clean clone (`signoff run`, whole, on both
+configurations; see Commands), with the core drawn and extracted (Magic, capacitance only) and
+every other block on its schematic. The calibration bench runs the whole
 circuit with the controller in Icarus through d_cosim.
 
 | Row | Limit | tt | ss_hot | ss_cold | ff_cold | Bench |
@@ -53,21 +53,23 @@ output noise is scaled to 290 K.
 ### Core layout
 
 signoff/core.toml (kind analog) ends in SIGNOFF PASS: the kit's DRC deck finds no violation,
-LVS matches 52 devices and 15 ports, and the core bench on the extracted core gives core_gain
-of 22.00, 21.21, 22.55 and 22.25 dB at tt, ss_hot, ss_cold and ff_cold. The core is 149 x 65 um (doc/layout.rst). Its wiring adds 24 fF on TANK, 18 fF on G
+LVS matches 52 devices and 15 ports, and in the last CI run the core bench on the extracted core
+gave core_gain of 22.00, 21.21, 22.55 and 22.25 dB at tt, ss_hot, ss_cold and ff_cold. The core
+is 149 x 65 um (doc/layout.rst). Its wiring adds 24 fF on TANK, 18 fF on G
 and 40 fF on S (signoff extract), and the fixed capacitor XCF was re-centred from 15 to 14.55 um
 for it.
 
 ### Blocks and mismatch
 
-These figures are from single benches run with `signoff sim ... --corner CORNER --out FOLDER`,
-with the core on its schematic unless stated.
+These figures are from single benches run with `signoff sim ... --corner CORNER --out FOLDER`
+on the present design. The detector and comparator are schematics, and the rows say where
+lna_core was extracted.
 
 | Figure | tt | ss_hot | ss_cold | ff_cold | Bench and run |
 |---|---|---|---|---|---|
 | Comparator offset sigma, 16 seeds, at 0.20 V / 0.45 V (mV) | 0.75 / 0.74 | 0.87 / 0.87 | 0.70 / 0.70 | 0.71 / 0.70 | comparator_offset, `cmpoff_C` |
 | Comparator offset, worst of 16 seeds (mV) | 1.80 | 1.75 | 1.57 | 1.78 | comparator_offset, `cmpoff_C` |
-| Comparator preamplifier gain (V/V) | 22.9 | 12.0 | 23.8 | 42.0 | comparator |
+| Comparator preamplifier gain at 0.20 V (V/V) | 22.9 | 12.0 | 23.8 | 42.0 | comparator, `cmp4` |
 | Detector offset, mean and sigma of 16 seeds (mV) | 0.010, 0.080 | -0.063, 0.058 | -0.144, 0.087 | 0.052, 0.076 | detector_offset, `deto16` |
 | Detector offset, worst of 16 seeds (mV) | 0.207 | -0.207 | -0.345 | 0.193 | detector_offset, `deto16` |
 | Detector slope, mean of 16 seeds (mV/dB) | 16.8 | 15.9 | 17.5 | 16.7 | detector_offset, `deto16` |
@@ -76,8 +78,9 @@ with the core on its schematic unless stated.
 
 The comparator's offset limit is 2 mV sigma, and the detector's offset must average below 1 mV.
 The detector_offset runs above are of the detector and comparator schematics, with the trial
-without a decision and the long pull-downs in the switch drivers. The core current over 16 seeds at tt is 1.71 mA with a
-sigma of 0.087 mA, or 5.1% (core_current, `core2_tt`, schematic).
+without a decision and the long pull-downs in the switch drivers. The core current over 16
+seeds at tt is 1.71 mA with a sigma of 0.072 mA, or 4.2% (core_current, `core16`, extracted
+core).
 
 The gain with the LO running is measured on a tone at the LO frequency. Its gain depends on its
 phase to the LO by up to 1.8 dB, so gain_lo prints the worst phase. A tone off the LO frequency
