@@ -58,8 +58,8 @@ tt, from the runs named in the README's results table.
      - The CPU budget left out faults and the build.
      - medium
      - The calibration transient is the only long run, and no fault reruns it.
-     - One calibration run took 944 to 989 s in the last CI run, with four corners at once,
-       under a 20 minute time-out. CI's wall time is in the README. The circuit fault
+     - One calibration run took 817 to 989 s in the last two CI runs, with four corners at
+       once, under a 20 minute time-out. CI's wall time is in the README. The circuit fault
        ls_takes_lg reruns only the rf bench (32 s).
    * - R8
      - The exploration grid and its time were misstated.

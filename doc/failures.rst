@@ -161,6 +161,6 @@ Calibration deck past its time-out
 ----------------------------------
 The trial without a decision lengthened the calibration transient to 2.11 us. With six runs
 sharing the machine, make crossings stopped all four calibration decks at the 15 minute time-out
-near 1.9 us. CI's four decks took 944 to 989 s. The time-out is now 20 minutes in
+near 1.9 us. CI's four decks took 817 to 989 s in two runs. The time-out is now 20 minutes in
 signoff/bronc.toml and 25 minutes in crossings/crossings.toml, and the crossings' decks were run
 again to the end.

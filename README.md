@@ -161,9 +161,9 @@ from `signoff run` is signed off. SIGNOFF OPEN means that everything which faile
 CI (`.ci/run`) installs the Python packages of requirements.txt, builds with `make`, and runs
 `make check`. Every package named in the specification (numpy, scipy, scikit-rf, pytest) was
 served by PyPI, and so was gdstk for the layout. The last CI run on a clean clone with an empty
-HOME took 1080 s of wall time on 8 cores, 990 s of it in the spec check of signoff/bronc.toml,
-where the four calibration decks took 944 to 989 s each (774 s in all on the run before, with
-a shorter calibration). Their time-out is 20 minutes. It ended in SIGNOFF OPEN for signoff/bronc.toml, with
+HOME took 972 s of wall time on 8 cores, 860 s of it in the spec check of signoff/bronc.toml,
+where the four calibration decks took 817 to 858 s each (944 to 989 s on the run before). Their
+time-out is 20 minutes. It ended in SIGNOFF OPEN for signoff/bronc.toml, with
 only the rows of signoff/pending failing and the circuit fault caught, and in SIGNOFF PASS for
 signoff/core.toml, with the layout fault caught.
 
