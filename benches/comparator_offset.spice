@@ -2,6 +2,13 @@ Comparator offset: trip point by binary search at the detector window's two ends
 .param cm=0.2
 .param dif=0
 
+* search window and resolution
+* The model bench rewrites these lines to search once, at a sample's own common mode, in 10 steps.
+.csparam low_cm=0.20
+.csparam high_cm=0.45
+.csparam sides=2
+.csparam steps=12
+
 * supplies
 VSUP vsup 0 {vdd}
 VCMP vcmp 0 {vdd}
@@ -40,10 +47,7 @@ let hi = 0
 let mid = 0
 let step = 0
 let bottom_span = 0
-let low_cm = 0.20
-let high_cm = 0.45
 let span = 25e-3
-let steps = 12
 let undecided = 0
 let offsets = vector(2)
 let resolution = vector(2)
@@ -51,7 +55,7 @@ let resolution = vector(2)
 * One transient for each decision, read 24 ns after the clock rises. A decision counts only
 * where X1 and X2 have split by more than half the supply, to catch a stalled latch.
 let side = 0
-while side lt 2
+while side lt sides
   let cm_now = low_cm*(side eq 0) + high_cm*(side eq 1)
   alterparam cm = $&cm_now
 
@@ -94,14 +98,18 @@ while side lt 2
 end
 
 let offset_low = offsets[0]
-let offset_high = offsets[1]
-let resolution_mv = vecmax(resolution)
+let resolution_low = resolution[0]
 echo "offset_mv = $&offset_low"
-echo "offset_mv = $&offset_high"
 echo "offset_low_mv = $&offset_low"
-echo "offset_high_mv = $&offset_high"
 echo "cm_low_v = $&low_cm"
-echo "cm_high_v = $&high_cm"
+let resolution_mv = resolution_low
+if sides gt 1
+  let offset_high = offsets[1]
+  let resolution_mv = vecmax(resolution)
+  echo "offset_mv = $&offset_high"
+  echo "offset_high_mv = $&offset_high"
+  echo "cm_high_v = $&high_cm"
+end
 echo "resolution_mv = $&resolution_mv"
 echo "undecided = $&undecided"
 

@@ -6,6 +6,10 @@ Detector offset: the same tone held on CA and on CB, read after the comparator c
 .param step_db=1
 .param ftone=2.44G
 
+* time step limit
+* The model bench rewrites this line to 40 ps, which keeps a mismatch sample under a minute.
+.csparam tmax=10p
+
 * supplies
 VSUP vsup 0 {vdd}
 VDET vdet 0 {vdd}
@@ -38,7 +42,7 @@ XWB vb 0 cparasitic c=5f
 .save v(tank) v(va) v(vb) v(clk) v(out) v(vsup)
 
 .control
-tran 10p 1160n 0 10p
+tran $&tmax 1160n 0 $&tmax
 
 * held levels before each clock edge and once the decision has settled
 meas tran va_pre_one find v(va) at=730n
@@ -47,6 +51,8 @@ meas tran va_one find v(va) at=758n
 meas tran vb_one find v(vb) at=758n
 meas tran va_two find v(va) at=1108n
 meas tran vb_two find v(vb) at=1108n
+meas tran va_pre_two find v(va) at=1080n
+meas tran vb_pre_two find v(vb) at=1080n
 
 * tone step at the tank, from the CB phases of both trials
 meas tran tank_max_one max v(tank) from=680n to=705n
@@ -60,11 +66,17 @@ let offset_pre = 1000*(va_pre_one - vb_pre_one)
 let kick = offset - offset_pre
 let slope = (1000*(va_two - vb_two) - offset)/step_db
 let offset_db = offset/slope
+
+* CA holds while CB takes the second trial's lower tone, so VA moves by the input pair's coupling
+let coupling = (va_pre_two - va_pre_one)/(vb_pre_two - vb_pre_one)
+let slope_b = 1000*(vb_pre_one - vb_pre_two)/step_db
 echo "offset_mv = $&offset"
 echo "offset_db = $&offset_db"
 echo "slope_mv_per_db = $&slope"
 echo "offset_before_clock_mv = $&offset_pre"
 echo "kick_mv = $&kick"
+echo "coupling = $&coupling"
+echo "slope_b_mv_per_db = $&slope_b"
 echo "tone_step_db = $&step_db"
 echo "va_v = $&va_one"
 echo "vb_v = $&vb_one"
