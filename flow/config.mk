@@ -14,11 +14,12 @@ export SDC_FILE = $(FLOW_DIR)/constraint.sdc
 export CORNERS = slow fast
 export SLOW_LIB_FILES = $(PLATFORM_DIR)/lib/sg13g2_stdcell_slow_1p08V_125C.lib
 export FAST_LIB_FILES = $(PLATFORM_DIR)/lib/sg13g2_stdcell_fast_1p32V_m40C.lib
+# Hold is repaired with some margin, which the RC spread of the final timing eats into.
 export HOLD_SLACK_MARGIN = 0.2
 export SETUP_SLACK_MARGIN = 0.5
 
 # floorplan
-# About 30 flops and 100 gates. The platform's 17.5 um core margin holds the power ring.
+# 22 flops and about 90 gates. The platform's 17.5 um core margin holds the power ring.
 export CORE_UTILIZATION = 35
 export PLACE_DENSITY = 0.6
 

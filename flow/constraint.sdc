@@ -15,17 +15,19 @@ set_load 0.01 [all_outputs]
 
 # comparator decision
 # comp_out follows comp_clk, which rises on the falling edge of clk, so its delay counts from that
-# edge. 10 ns holds the path out to comp_clk, the comparator's 1.3 ns decision on 1 mV at ss_cold and
-# its output buffer. comp_out only moves after that edge, so the minimum is the path out alone.
+# edge. 10 ns holds the path out to comp_clk, the comparator's 1.3 ns decision on 1 mV at ss_cold
+# (comparator bench, schematic) and its output buffer. comp_out only moves after that edge, so the
+# minimum is the path out alone.
 set_input_delay -clock clk -clock_fall -max 10.0 [get_ports comp_out]
 set_input_delay -clock clk -clock_fall -min 1.0 [get_ports comp_out]
 
 # asynchronous reset
-# rst_n clears the two-flop synchroniser only, so its release needs a bound but no hold check.
+# rst_n clears the two-flop synchroniser only, so its release gets a loose bound and no hold check.
 set_max_delay 10.0 -ignore_clock_latency -from [get_ports rst_n]
 set_false_path -hold -from [get_ports rst_n]
 
 # outputs to the analog blocks
+# A fifth of the period is left for the kit buffers at the blocks and the wire to them.
 set_output_delay -clock clk -max 10.0 [all_outputs]
 set_output_delay -clock clk -min 0.0 [all_outputs]
 
