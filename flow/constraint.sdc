@@ -1,8 +1,8 @@
 # cal_ctrl at 20 MHz
 current_design cal_ctrl
 
-set clock_period 50.0
-create_clock -name clk -period $clock_period [get_ports clk]
+# The period is written out, because the flow reads it from this line for synthesis.
+create_clock -name clk -period 50.0 [get_ports clk]
 set_clock_uncertainty -setup 0.2 [get_clocks clk]
 set_clock_uncertainty -hold 0.05 [get_clocks clk]
 
