@@ -23,6 +23,8 @@ set_input_delay -clock clk -clock_fall -min 1.0 [get_ports comp_out]
 
 # asynchronous reset
 # rst_n clears the two-flop synchroniser only, so its release gets a loose bound and no hold check.
+# The input delay only ties the port to clk, and the bound below replaces it.
+set_input_delay -clock clk 0.0 [get_ports rst_n]
 set_max_delay 10.0 -ignore_clock_latency -from [get_ports rst_n]
 set_false_path -hold -from [get_ports rst_n]
 
