@@ -8,8 +8,8 @@ read_liberty $::env(CONTROLLER_LIB)
 read_db $results/6_final.odb
 
 # parasitics
-# The platform has one extraction corner, so its values are scaled by CONTROLLER_RC_FACTOR,
-# about the spread between the kit's nominal and its max or min RC.
+# The platform has one extraction corner and no max or min RC rules, so its values are scaled
+# by CONTROLLER_RC_FACTOR, an assumed spread of 11% either way.
 define_process_corner -ext_model_index 0 X
 extract_parasitics -ext_model_file $::env(RCX_RULES)
 set factor $::env(CONTROLLER_RC_FACTOR)
