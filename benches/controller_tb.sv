@@ -1,8 +1,8 @@
 // Self-checking bench of cal_ctrl around a behavioural model of the calibration loop. A tone
 // generator, a peak detector with its two hold capacitors and a comparator with an offset close
-// the loop, with band-edge gains read from a table for each scenario. Every scenario is calibrated
-// at several comparator offsets, and one calibration is cut short by a reset. Each run is checked
-// for its final code, its timing and a quiet controller afterwards.
+// the loop, with band-edge gains read from a table for each scenario. Every scenario is
+// calibrated at several comparator offsets, and three calibrations are cut short by a reset. Each
+// run is checked for its final code, its timing and a quiet controller afterwards.
 
 `timescale 1ns / 1ps
 
@@ -39,13 +39,13 @@ module controller_tb;
     bit     filled[0:MAX_SCENARIOS * 64 - 1];
 
     function automatic integer gain_index(input integer scenario, input integer code,
-                                          input integer half, input integer upper);
-        return ((scenario * 16 + code) * 2 + half) * 2 + upper;
+                                          input integer half, input integer high_edge);
+        return ((scenario * 16 + code) * 2 + half) * 2 + high_edge;
     endfunction
 
     function automatic real level_mv(input integer scenario, input integer code,
-                                     input integer half, input integer upper);
-        return V0_MV + SLOPE_MV_DB * gain_db[gain_index(scenario, code, half, upper)];
+                                     input integer half, input integer high_edge);
+        return V0_MV + SLOPE_MV_DB * gain_db[gain_index(scenario, code, half, high_edge)];
     endfunction
 
     // run state and failure log
