@@ -9,9 +9,18 @@ from pathlib import Path
 import numpy as np
 
 ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+sys.path.insert(0, str(ROOT / "benches"))
+
+import model as model_bench  # noqa: E402
+from bronc import model  # noqa: E402
+
 RTL = ROOT / "rtl" / "cal_ctrl.sv"
-TABLES = ROOT / "tests" / "cases" / "band_edges.txt"
 CODES = 16
+
+# balance points of the model's tables, in codes, from beyond the bank's low end to beyond its top
+BALANCES = {"below": -5.0, "first": 0.4, "lower": 3.3, "fitted": None, "near": 10.05,
+            "upper": 12.6, "last": 14.7, "above": 20.0}
 SCENARIO = re.compile(r"[A-Za-z_][A-Za-z0-9_]*")
 FINISH = re.compile(r"\$finish called at")
 
@@ -78,6 +87,30 @@ def write_tables(path, tables):
     Path(path).write_text("\n".join(lines) + "\n")
 
 
+def balance(lna):
+    """The code, with its fraction, at which the model's band-edge gains with BH open are equal."""
+    table = model.band_edge_table(lna)
+    difference = table[:, 0, 0] - table[:, 0, 1]
+    for code in range(CODES - 1):
+        if difference[code] <= 0 < difference[code + 1]:
+            return code + difference[code] / (difference[code] - difference[code + 1])
+    raise ValueError("the model's band-edge gains do not balance inside the bank")
+
+
+def model_tables():
+    """Tables of the model fitted at this corner, with the fixed capacitance moved so that the
+    balance lands on each of BALANCES."""
+    run_dir, header, netlist, vdd, temp = model_bench.environment()
+    lna, _, _ = model_bench.fitted_lna(run_dir, header, netlist, vdd, temp)
+    fitted = balance(lna)
+    lsb = lna.tank.c_bits[0]
+    tables = {}
+    for name, target in BALANCES.items():
+        shift = 0.0 if target is None else (fitted - target) * lsb
+        tables[name] = model.band_edge_table(model.shifted(lna, shift))
+    return tables
+
+
 # Icarus runs
 
 def parse_figure(text, name):
@@ -115,7 +148,7 @@ def run_bench(run_dir, bench, name, plusargs):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--tables", type=Path, default=TABLES, help="gain tables to calibrate on")
+    parser.add_argument("--tables", type=Path, help="gain tables to calibrate on, in place of the model's")
     args = parser.parse_args(argv)
 
     if "SIGNOFF_DIR" not in os.environ:
@@ -126,8 +159,8 @@ def main(argv=None):
 
     tables_file = run_dir / "band_edges.txt"
     try:
-        write_tables(tables_file, read_tables(args.tables))
-    except (ValueError, OSError) as error:
+        write_tables(tables_file, read_tables(args.tables) if args.tables else model_tables())
+    except (ValueError, OSError, RuntimeError, KeyError) as error:
         print(f"gain tables: {error}", file=sys.stderr)
         return 1
 

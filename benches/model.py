@@ -15,7 +15,10 @@ from bronc import measure, model  # noqa: E402
 FIT_SETTINGS = [(0, 0), (1, 0), (2, 0), (4, 0), (8, 0), (15, 0), (0, 1)]
 FIT_SWEEP = "lin 8 2.1e9 2.8e9"
 NOISE_SETTING = (7, 1)
-DETECTOR_STEP = "40p"
+# The model needs the offsets to about 0.1 mV, or 0.006 dB. Against 10 ps and the kit's reltol, the
+# detector's offset moved by 0.04 mV at tt and 0.07 mV at ss_cold, and its slope by 4%, in a quarter
+# of the CPU time.
+DETECTOR_STEP = ".csparam tmax=100p\n.options reltol=1e-3"
 SWEEP_FREQS = np.linspace(2.0e9, 2.9e9, 91)
 
 
@@ -33,7 +36,7 @@ def deck_from_bench(bench, header, netlist, replacements):
 
 def detector(run_dir, header, netlist):
     title, body, control = deck_from_bench("detector_offset.spice", header, netlist,
-                                           {".csparam tmax=10p": f".csparam tmax={DETECTOR_STEP}"})
+                                           {".csparam tmax=10p": DETECTOR_STEP})
     out = rf.run_deck(run_dir, "detector", title, body, control)
     return rf.printed(out, ["offset_before_clock_mv", "slope_b_mv_per_db", "coupling", "va_v", "vb_v"])
 
@@ -91,16 +94,35 @@ def lna_runs(run_dir, header, netlist, vdd):
     return fits, zin, outputs, check_db
 
 
-def main():
-    run_dir = Path(os.environ["SIGNOFF_DIR"])
-    header = os.environ["SIGNOFF_HEADER"]
-    netlist = os.environ["SIGNOFF_NETLIST"]
-    vdd = float(os.environ["SIGNOFF_VDD"])
-    temp = float(os.environ["SIGNOFF_TEMP"]) + 273.15
+def spice_init(run_dir):
     run_dir.mkdir(parents=True, exist_ok=True)
     osdi = rf.PDK_ROOT / "ihp-sg13g2" / "libs.tech" / "ngspice" / "osdi"
     (run_dir / ".spiceinit").write_text(
         "set num_threads=1\nset ng_nomodcheck\n" + "".join(f"osdi {osdi / name}\n" for name in rf.OSDI))
+
+
+def fitted_lna(run_dir, header, netlist, vdd, temp):
+    """The model of this corner or sample, with its fit residual and parameters, and the
+    transistors' gains at every code with BH closed."""
+    fits, zin, outputs, check_db = lna_runs(run_dir, header, netlist, vdd)
+    freqs = np.concatenate([f for f, _ in zin])
+    match = model.fit_match(freqs, np.concatenate([z for _, z in zin]))
+    lna, fit_residual_db, params = model.fit_lna(match, model.inductors(), fits)
+    model.fit_noise(lna, model.F_CENTRE, *NOISE_SETTING, temp, outputs)
+    params["match_c_ff"] = match.c * 1e15
+    params["residual_db"] = fit_residual_db
+    return lna, params, check_db
+
+
+def environment():
+    run_dir = Path(os.environ["SIGNOFF_DIR"])
+    spice_init(run_dir)
+    return (run_dir, os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"],
+            float(os.environ["SIGNOFF_VDD"]), float(os.environ["SIGNOFF_TEMP"]) + 273.15)
+
+
+def main():
+    run_dir, header, netlist, vdd, temp = environment()
 
     # offsets on this sample's transistors
     held = detector(run_dir, header, netlist)
@@ -108,12 +130,7 @@ def main():
     comparator_mv = comparator(run_dir, header, netlist, common_mode)
     loop = model.Loop(held["slope_b_mv_per_db"], held["offset_before_clock_mv"], comparator_mv, held["coupling"])
 
-    # model parameters
-    fits, zin, outputs, check_db = lna_runs(run_dir, header, netlist, vdd)
-    freqs = np.concatenate([f for f, _ in zin])
-    match = model.fit_match(freqs, np.concatenate([z for _, z in zin]))
-    lna, fit_residual_db, params = model.fit_lna(match, model.inductors(), fits)
-    model.fit_noise(lna, model.F_CENTRE, *NOISE_SETTING, temp, outputs)
+    lna, params, check_db = fitted_lna(run_dir, header, netlist, vdd, temp)
 
     # calibration and the transistors at its code
     code, trials = model.calibrate(lna, loop)
@@ -129,10 +146,6 @@ def main():
 
     for name, value in params.items():
         print(f"fit_{name} = {value:.5g}")
-    print(f"fit_match_r_ohm = {match.r:.4g}")
-    print(f"fit_match_l_nh = {match.l * 1e9:.4g}")
-    print(f"fit_match_c_ff = {match.c * 1e15:.4g}")
-    print(f"fit_residual_db = {fit_residual_db:.4f}")
     for trial, difference, above in trials:
         print(f"trial_{trial}_va_minus_vb_mv = {difference:.3f}")
     print(f"comparator_offset_mv = {comparator_mv:.4f}")

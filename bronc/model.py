@@ -184,7 +184,8 @@ def fit_lna(match, coils, data):
     C stays as Zin gave it. Its L and R come from the gain's shape, because M1's gate-drain
     capacitance feeds the tank back into Zin and moves them with the code.
     """
-    names = ["gm", "c0", "c_b0", "c_b1", "c_b2", "c_b3", "c_half", "g0", "tau", "l_in", "r_in"]
+    names = ["gm_ms", "c0_pf", "c_b0_ff", "c_b1_ff", "c_b2_ff", "c_b3_ff", "c_half_ff", "g0_ms", "tau_ps",
+             "l_in_nh", "r_in_ohm"]
 
     def build(p):
         tank = Tank(coils["ld"], coils["rd"], p[1] * 1e-12, np.array(p[2:6]) * 1e-15, p[6] * 1e-15,

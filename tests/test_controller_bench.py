@@ -165,7 +165,7 @@ def test_compile_error_fails(monkeypatch, tmp_path, capsys):
     broken = tmp_path / "cal_ctrl.sv"
     broken.write_text((ROOT / "rtl" / "cal_ctrl.sv").read_text().replace("endmodule", ""))
     monkeypatch.setattr(controller, "RTL", broken)
-    status, out = run_main(monkeypatch, tmp_path, capsys)
+    status, out = run_main(monkeypatch, tmp_path, capsys, "--tables", str(CASES / "band_edges.txt"))
     assert status != 0
     assert "failures =" not in out.out and "unknown_outputs =" not in out.out
 
