@@ -97,6 +97,13 @@ def band_edge_gains(run_dir, header, netlist):
     return np.array(gains)
 
 
+def check_source_noise(source, gain, source_temp):
+    """The source resistor's output noise must be that of 50 Ohm at the corner's temperature."""
+    expected = 4 * BOLTZMANN * source_temp * 50.0 * abs(gain) ** 2
+    if abs(source / expected - 1) > 0.01:
+        raise RuntimeError(f"source noise {source:.4g} V^2/Hz, expected {expected:.4g} at {source_temp:.2f} K")
+
+
 def small_signal(run_dir, header, netlist, code, source_temp):
     """NF at 2.44 GHz, worst S11 in the band, gain at 2.44 GHz and noise shares, BH closed."""
     body = circuit(header, netlist, code, 1)
@@ -120,11 +127,8 @@ def small_signal(run_dir, header, netlist, code, source_temp):
     s11 = (zin - 50) / (zin + 50)
     gain_244 = 20 * np.log10(np.abs(tank[np.argmin(np.abs(freqs - 2.44e9))]))
 
-    # source temperature check
     source = noise["onoise_rs"] ** 2
-    expected = 4 * BOLTZMANN * source_temp * 50.0 * abs(tank[np.argmin(np.abs(freqs - 2.44e9))]) ** 2
-    if abs(source / expected - 1) > 0.01:
-        raise RuntimeError(f"source noise {source:.4g} V^2/Hz, expected {expected:.4g} at {source_temp:.2f} K")
+    check_source_noise(source, tank[np.argmin(np.abs(freqs - 2.44e9))], source_temp)
     shares = {key: measure.noise_share_db(sum(noise[vector] ** 2 for vector in vectors), source, source_temp)
               for key, vectors in sources.items()}
     return {
@@ -133,6 +137,30 @@ def small_signal(run_dir, header, netlist, code, source_temp):
         "gain": gain_244,
         "shares": shares,
     }
+
+
+def wideband(run_dir, header, netlist, code, source_temp):
+    """Gain and NF from 2.0 to 2.9 GHz at a code with BH closed, written to curves.txt."""
+    body = circuit(header, netlist, code, 1)
+    control = "\n".join([
+        "ac lin 37 2.0e9 2.9e9",
+        "wrdata wide_ac.txt v(tank)",
+        "noise v(tank) VS lin 37 2.0e9 2.9e9 1",
+        "setplot noise1",
+        "wrdata wide_noise.txt onoise_spectrum onoise_rs",
+    ])
+    run_deck(run_dir, "wide", f"rf gain and noise from 2.0 to 2.9 GHz, code {code}", body, control)
+
+    ac = measure.read_wrdata(run_dir / "wide_ac.txt", 3)
+    noise = measure.read_wrdata(run_dir / "wide_noise.txt", 4)
+    if len(ac) != len(noise) or not np.allclose(ac[:, 0], noise[:, 0], rtol=1e-9):
+        raise RuntimeError("the AC and noise runs do not share their frequencies")
+    tank = ac[:, 1] + 1j * ac[:, 2]
+    rows = []
+    for freq, gain, total, source in zip(ac[:, 0], tank, noise[:, 1] ** 2, noise[:, 3] ** 2):
+        check_source_noise(source, gain, source_temp)
+        rows.append(f"{freq:.6e} {20 * np.log10(abs(gain)):.4f} {measure.noise_figure_db(total, source, source_temp):.4f}")
+    (run_dir / "curves.txt").write_text("frequency_hz gain_db nf_db\n" + "\n".join(rows) + "\n")
 
 
 def two_port(run_dir, header, netlist, code):
@@ -173,6 +201,8 @@ def main():
         if trial == code:
             chosen = figures
             measure.write_s2p(run_dir / "bronc.s2p", freqs, s)
+
+    wideband(run_dir, header, netlist, code, source_temp)
 
     print(f"code = {code}")
     print(f"gain_db = {chosen['gain']:.3f}")
