@@ -1,0 +1,327 @@
+"""Datasheet plots from the rf and calibration runs that signoff leaves under a run folder."""
+
+import argparse
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from bronc import measure
+
+ROOT = Path(__file__).resolve().parents[1]
+CORNERS = ["tt", "ss_hot", "ss_cold", "ff_cold"]
+BAND = (2.40e9, 2.48e9)
+WAVEFORM_COLUMNS = ["time", "va", "vb", "comp_clk", "b0", "b1", "b2", "b3", "bh", "cal_done"]
+LOGIC_COLUMNS = ["comp_clk", "b0", "b1", "b2", "b3", "bh", "cal_done"]
+FIGURE_SIZE = (6, 4)
+DPI = 100
+
+
+# Run folders
+
+def corner_folders(run, bench):
+    """The corner folders of one bench, tt and the locked corners first, then any others by name."""
+    if not Path(run).is_dir():
+        raise FileNotFoundError(f"no run folder {run}")
+    folder = Path(run) / "spec" / bench
+    if not folder.is_dir():
+        raise FileNotFoundError(f"no {bench} bench in {run} ({folder} is missing)")
+    names = {path.name for path in folder.iterdir() if path.is_dir()}
+    if not names:
+        raise FileNotFoundError(f"{folder} holds no corner")
+    ordered = [name for name in CORNERS if name in names] + sorted(names - set(CORNERS))
+    return {name: folder / name for name in ordered}
+
+
+def core_view(folder):
+    """'extracted core' or 'schematic', from the cell list that signoff wrote into the run."""
+    cells = Path(folder) / "cells.spice"
+    if not cells.is_file():
+        raise FileNotFoundError(f"no {cells}, so the view of lna_core is unknown")
+    for line in cells.read_text().splitlines():
+        words = line.split()
+        if len(words) >= 2 and words[0] == "*" and words[1].rstrip(",") == "lna_core":
+            return "extracted core" if "extracted" in line else "schematic"
+    raise ValueError(f"{cells} does not list lna_core")
+
+
+def run_name(run):
+    """How a caption names the run: a whole signoff run leaves report.json, signoff sim does not."""
+    run = Path(run).resolve()
+    kind = "signoff run" if (run / "report.json").is_file() else "signoff sim"
+    try:
+        shown = run.relative_to(ROOT)
+    except ValueError:
+        shown = run
+    return f"{kind} {shown}"
+
+
+def source_line(run, bench, folders):
+    """Caption naming the bench, its corners, the run and the view of the core."""
+    views = {corner: core_view(folder) for corner, folder in folders.items()}
+    if len(set(views.values())) == 1:
+        view = next(iter(views.values()))
+    else:
+        view = ", ".join(f"{corner} {kind}" for corner, kind in views.items())
+    return f"{bench} bench at {', '.join(folders)}, {run_name(run)}, {view}"
+
+
+# Readers
+
+def read_printed(path):
+    """The 'name = number' lines of a bench log, as a dict of floats."""
+    path = Path(path)
+    if not path.is_file():
+        raise FileNotFoundError(f"no bench log {path}")
+    values = {}
+    for line in path.read_text().splitlines():
+        name, sign, rest = line.partition("=")
+        fields = rest.split()
+        if not sign or len(name.split()) != 1 or not fields:
+            continue
+        try:
+            values[name.strip()] = float(fields[0])
+        except ValueError:
+            continue
+    if not values:
+        raise ValueError(f"{path} prints no figure")
+    return values
+
+
+def read_curves(path):
+    """Frequency (Hz), gain (dB) and NF (dB) from the rf bench's curves.txt."""
+    data = measure.read_wrdata(path, 3)
+    if len(data) < 2 or np.any(np.diff(data[:, 0]) <= 0):
+        raise ValueError(f"{path}: the frequencies must rise, over two points or more")
+    return data[:, 0], data[:, 1], data[:, 2]
+
+
+def read_search(folder, codes=range(16)):
+    """Gains in dB at 2.40 and 2.48 GHz for each code, from the trim search's search<code>.txt."""
+    gains = []
+    for code in codes:
+        path = Path(folder) / f"search{code}.txt"
+        data = measure.read_wrdata(path, 2)
+        row = []
+        for freq in BAND:
+            hits = np.flatnonzero(np.isclose(data[:, 0], freq, rtol=1e-6, atol=0))
+            if len(hits) != 1:
+                raise ValueError(f"{path}: no single point at {freq / 1e9:.2f} GHz")
+            row.append(data[hits[0], 1])
+        gains.append(row)
+    return np.array(gains)
+
+
+def read_two_port(path):
+    """Frequency (Hz), S11 (dB) and Rollett K from a Touchstone file."""
+    freqs, s = measure.read_touchstone(path)
+    return freqs, 20 * np.log10(np.abs(s[:, 0, 0])), measure.rollett_k(s)
+
+
+def read_waveform(path):
+    """The calibration deck's waveform.txt as a dict of columns, checked by name."""
+    path = Path(path)
+    if not path.is_file():
+        raise FileNotFoundError(f"no waveform file {path}")
+    lines = path.read_text().splitlines()
+    header = lines[0].split() if lines else []
+    if header != WAVEFORM_COLUMNS:
+        raise ValueError(f"{path}: columns {header}, expected {WAVEFORM_COLUMNS}")
+    data = measure.read_wrdata(path, len(WAVEFORM_COLUMNS))
+    if len(data) < 2 or np.any(np.diff(data[:, 0]) <= 0):
+        raise ValueError(f"{path}: the time must rise, over two points or more")
+    return {name: data[:, index] for index, name in enumerate(WAVEFORM_COLUMNS)}
+
+
+# Logic levels
+
+def logic_threshold(wave):
+    """Half the highest level on the logic lines, which is the supply once any of them has risen."""
+    top = max(float(np.max(wave[name])) for name in LOGIC_COLUMNS)
+    if top < 0.5:
+        raise ValueError(f"no logic line rises above 0.5 V (highest {top:.3f} V)")
+    return top / 2
+
+
+def bank_code(wave, threshold):
+    """The 4-bit bank code at each point, with the half unit BH counted as 0.5."""
+    code = sum((wave[f"b{bit}"] > threshold) * 2**bit for bit in range(4))
+    return code + 0.5 * (wave["bh"] > threshold)
+
+
+def rising_edges(time, signal, threshold):
+    """Times at which signal crosses threshold going up, interpolated between points."""
+    time = np.asarray(time, dtype=float)
+    signal = np.asarray(signal, dtype=float)
+    index = np.flatnonzero((signal[:-1] <= threshold) & (signal[1:] > threshold))
+    fraction = (threshold - signal[index]) / (signal[index + 1] - signal[index])
+    return time[index] + fraction * (time[index + 1] - time[index])
+
+
+# Inputs of each plot
+
+def load_rf(run):
+    folders = corner_folders(run, "rf")
+    corners = {}
+    for corner, folder in folders.items():
+        corners[corner] = {
+            "code": int(read_printed(folder / "command.log")["code"]),
+            "curves": read_curves(folder / "curves.txt"),
+            "two_port": read_two_port(folder / "bronc.s2p"),
+            "search": read_search(folder),
+        }
+    return {"source": source_line(run, "rf", folders), "corners": corners}
+
+
+def load_calibration(run, corner="tt"):
+    folders = corner_folders(run, "calibration")
+    if corner not in folders:
+        raise FileNotFoundError(f"no calibration run at {corner} in {run}")
+    folder = folders[corner]
+    wave = read_waveform(folder / "waveform.txt")
+    threshold = logic_threshold(wave)
+    done = rising_edges(wave["time"], wave["cal_done"], threshold)
+    return {
+        "source": source_line(run, "calibration", {corner: folder}),
+        "wave": wave,
+        "code": bank_code(wave, threshold),
+        "clocks": rising_edges(wave["time"], wave["comp_clk"], threshold),
+        "done": done[0] if len(done) else None,
+    }
+
+
+# Pictures
+
+def _figure(rows):
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+
+    figure, axes = plt.subplots(rows, 1, figsize=FIGURE_SIZE, dpi=DPI, sharex=True, squeeze=False)
+    return figure, axes[:, 0]
+
+
+def _save(figure, source, path):
+    import matplotlib.pyplot as plt
+
+    figure.text(0.01, 0.01, source, fontsize=6.5, color="0.3")
+    figure.tight_layout(rect=(0, 0.04, 1, 1))
+    path.parent.mkdir(parents=True, exist_ok=True)
+    figure.savefig(path, dpi=DPI, metadata={"Software": None})
+    plt.close(figure)
+    print(f"plots: wrote {path}")
+
+
+def _band(axis):
+    axis.axvspan(BAND[0] / 1e9, BAND[1] / 1e9, color="0.9", zorder=0)
+
+
+def draw_gain_nf(rf, path):
+    figure, (gain_axis, nf_axis) = _figure(2)
+    for corner, data in rf["corners"].items():
+        freqs, gain, nf = data["curves"]
+        label = f"{corner}, code {data['code']}"
+        gain_axis.plot(freqs / 1e9, gain, label=label)
+        nf_axis.plot(freqs / 1e9, nf, label=label)
+    for axis in (gain_axis, nf_axis):
+        _band(axis)
+        axis.grid(True, alpha=0.3)
+    gain_axis.set_ylabel("Gain (dB)")
+    nf_axis.set_ylabel("NF (dB)")
+    nf_axis.set_xlabel("Frequency (GHz)")
+    gain_axis.set_title("Gain and NF at the trim code, BH closed", fontsize=10)
+    gain_axis.legend(fontsize=7, ncol=2)
+    _save(figure, rf["source"], path)
+
+
+def draw_s11_k(rf, path):
+    figure, (s11_axis, k_axis) = _figure(2)
+    for corner, data in rf["corners"].items():
+        freqs, s11_db, k = data["two_port"]
+        label = f"{corner}, code {data['code']}"
+        s11_axis.plot(freqs / 1e9, s11_db, label=label)
+        k_axis.plot(freqs / 1e9, k, label=label)
+    for axis in (s11_axis, k_axis):
+        _band(axis)
+        axis.grid(True, alpha=0.3)
+    k_axis.axhline(1, color="k", linewidth=0.8, linestyle="--")
+    k_axis.set_yscale("log")
+    s11_axis.set_ylabel("S11 (dB)")
+    k_axis.set_ylabel("Rollett K")
+    k_axis.set_xlabel("Frequency (GHz)")
+    s11_axis.set_title("Input match and stability at the trim code, BH closed", fontsize=10)
+    s11_axis.legend(fontsize=7, ncol=2)
+    _save(figure, rf["source"], path)
+
+
+def draw_gain_code(rf, path):
+    figure, (axis,) = _figure(1)
+    for corner, data in rf["corners"].items():
+        codes = np.arange(len(data["search"]))
+        low = axis.plot(codes, data["search"][:, 0], marker=".", label=f"{corner}, 2.40 GHz")[0]
+        axis.plot(codes, data["search"][:, 1], marker=".", linestyle="--", color=low.get_color(),
+                  label=f"{corner}, 2.48 GHz")
+        axis.plot(data["code"], data["search"][data["code"], 0], "o", markersize=8, fillstyle="none",
+                  color=low.get_color())
+    axis.grid(True, alpha=0.3)
+    axis.set_xticks(range(0, 16))
+    axis.set_xlabel("Bank code (BH open), circle at the trim code")
+    axis.set_ylabel("Gain (dB)")
+    axis.set_title("Band-edge gains against bank code", fontsize=10)
+    axis.legend(fontsize=6.5, ncol=2)
+    _save(figure, rf["source"], path)
+
+
+def draw_calibration(calibration, path):
+    wave = calibration["wave"]
+    time = wave["time"] * 1e6
+    figure, (level_axis, code_axis) = _figure(2)
+    level_axis.plot(time, wave["va"], label="VA (2.40 GHz)")
+    level_axis.plot(time, wave["vb"], label="VB (2.48 GHz)")
+    for index, edge in enumerate(calibration["clocks"]):
+        level_axis.axvline(edge * 1e6, color="0.5", linewidth=0.6, linestyle=":",
+                           label="comparator clock" if index == 0 else None)
+    level_axis.set_ylabel("Held level (V)")
+    level_axis.legend(fontsize=7)
+    level_axis.grid(True, alpha=0.3)
+
+    code_axis.step(time, calibration["code"], where="post", label="code, BH as 0.5")
+    if calibration["done"] is not None:
+        for axis in (level_axis, code_axis):
+            axis.axvline(calibration["done"] * 1e6, color="C3", linewidth=1)
+        code_axis.annotate("cal_done", (calibration["done"] * 1e6, 15), color="C3", fontsize=7,
+                           xytext=(-38, 0), textcoords="offset points")
+    code_axis.set_ylim(-0.5, 16)
+    code_axis.set_yticks(range(0, 16, 3))
+    code_axis.set_ylabel("Bank code")
+    code_axis.set_xlabel("Time (us)")
+    code_axis.grid(True, alpha=0.3)
+    level_axis.set_title("Calibration: held detector levels and bank code", fontsize=10)
+    _save(figure, calibration["source"], path)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    parser.add_argument("run", help="folder that holds spec/ (a signoff run or a signoff sim --out)")
+    parser.add_argument("--calibration-run", help="folder for the calibration plot, if not run")
+    parser.add_argument("--out", default=str(ROOT / "doc" / "plots"))
+    args = parser.parse_args(argv)
+
+    # Read every input before drawing, so a missing file leaves doc/plots as it was.
+    try:
+        rf = load_rf(args.run)
+        calibration = load_calibration(args.calibration_run or args.run)
+    except (OSError, ValueError) as error:
+        print(f"plots: {error}", file=sys.stderr)
+        return 1
+
+    out = Path(args.out)
+    draw_gain_nf(rf, out / "gain_nf.png")
+    draw_s11_k(rf, out / "s11_k.png")
+    draw_gain_code(rf, out / "gain_code.png")
+    draw_calibration(calibration, out / "calibration.png")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

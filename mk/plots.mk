@@ -1,0 +1,7 @@
+# Datasheet plots from a folder that holds spec/, with the calibration plot from CAL_RUN
+RUN ?= build/signoff/bronc
+CAL_RUN ?= $(RUN)
+
+.PHONY: plots
+plots:
+	$(PYTHON) -m bronc.plots $(RUN) --calibration-run $(CAL_RUN) --out doc/plots
