@@ -202,13 +202,23 @@ def _figure(rows):
 
 
 def _save(figure, source, path):
+    import io
+
     import matplotlib.pyplot as plt
+    from PIL import Image
 
     figure.text(0.01, 0.01, source, fontsize=6.5, color="0.3")
     figure.tight_layout(rect=(0, 0.04, 1, 1))
-    path.parent.mkdir(parents=True, exist_ok=True)
-    figure.savefig(path, dpi=DPI, metadata={"Software": None})
+    buffer = io.BytesIO()
+    figure.savefig(buffer, format="png", dpi=DPI)
     plt.close(figure)
+
+    # Antialiased lines give thousands of colours, so a 128-colour palette cuts the file by
+    # about three times with no visible change.
+    image = Image.open(buffer).convert("RGB")
+    palette = image.quantize(colors=128, method=Image.Quantize.MEDIANCUT, dither=Image.Dither.NONE)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    palette.save(path, optimize=True)
     print(f"plots: wrote {path}")
 
 
@@ -258,9 +268,8 @@ def draw_gain_code(rf, path):
     figure, (axis,) = _figure(1)
     for corner, data in rf["corners"].items():
         codes = np.arange(len(data["search"]))
-        low = axis.plot(codes, data["search"][:, 0], marker=".", label=f"{corner}, 2.40 GHz")[0]
-        axis.plot(codes, data["search"][:, 1], marker=".", linestyle="--", color=low.get_color(),
-                  label=f"{corner}, 2.48 GHz")
+        low = axis.plot(codes, data["search"][:, 0], marker=".", label=f"{corner}, code {data['code']}")[0]
+        axis.plot(codes, data["search"][:, 1], marker=".", linestyle="--", color=low.get_color())
         axis.plot(data["code"], data["search"][data["code"], 0], "o", markersize=8, fillstyle="none",
                   color=low.get_color())
     axis.grid(True, alpha=0.3)
@@ -268,7 +277,8 @@ def draw_gain_code(rf, path):
     axis.set_xlabel("Bank code (BH open), circle at the trim code")
     axis.set_ylabel("Gain (dB)")
     axis.set_title("Band-edge gains against bank code", fontsize=10)
-    axis.legend(fontsize=6.5, ncol=2)
+    legend = axis.legend(fontsize=7, ncol=2, loc="lower left", title="solid 2.40 GHz, dashed 2.48 GHz")
+    legend.get_title().set_fontsize(7)
     _save(figure, rf["source"], path)
 
 
