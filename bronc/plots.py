@@ -205,7 +205,7 @@ def _save(figure, source, path):
     import io
 
     import matplotlib.pyplot as plt
-    from PIL import Image
+    from PIL import Image, PngImagePlugin
 
     figure.text(0.01, 0.01, source, fontsize=6.5, color="0.3")
     figure.tight_layout(rect=(0, 0.04, 1, 1))
@@ -217,8 +217,11 @@ def _save(figure, source, path):
     # about three times with no visible change.
     image = Image.open(buffer).convert("RGB")
     palette = image.quantize(colors=128, method=Image.Quantize.MEDIANCUT, dither=Image.Dither.NONE)
+    info = PngImagePlugin.PngInfo()
+    info.add_text("Software", "bronc/plots.py (make plots)")
+    info.add_text("Source", source)
     path.parent.mkdir(parents=True, exist_ok=True)
-    palette.save(path, optimize=True)
+    palette.save(path, optimize=True, pnginfo=info)
     print(f"plots: wrote {path}")
 
 

@@ -196,6 +196,13 @@ def test_plots_written_small(tmp_path):
     for path in out.iterdir():
         assert 0 < path.stat().st_size < 80_000
 
+    from PIL import Image
+    for path in out.iterdir():
+        bench = "calibration bench at tt" if path.name == "calibration.png" else "rf bench at tt, ss_hot"
+        image = Image.open(path)
+        assert image.size == (600, 400)
+        assert image.text["Source"].startswith(bench)
+
 
 def test_nothing_written_when_an_input_is_missing(tmp_path):
     run = tmp_path / "run"
