@@ -138,5 +138,35 @@ echo "kick_max_mv = $&kick_max"
 
 * tank waveform for calibration_post.py
 wrdata tank.txt v(tank)
+
+* control waveforms on a 2 ns grid for the datasheet plot
+* interpolate() reads plain vector names only, so the saved nodes are copied first.
+set tranplot = $curplot
+let wave_va = v(xlna.va)
+let wave_vb = v(xlna.vb)
+let wave_comp_clk = v(comp_clk)
+let wave_b0 = v(b0)
+let wave_b1 = v(b1)
+let wave_b2 = v(b2)
+let wave_b3 = v(b3)
+let wave_bh = v(bh)
+let wave_cal_done = v(cal_done)
+let wave_grid = 2e-9*vector(1056)
+setplot new
+let time = {$tranplot}.wave_grid
+settype time time
+setscale time
+let va = interpolate({$tranplot}.wave_va)
+let vb = interpolate({$tranplot}.wave_vb)
+let comp_clk = interpolate({$tranplot}.wave_comp_clk)
+let b0 = interpolate({$tranplot}.wave_b0)
+let b1 = interpolate({$tranplot}.wave_b1)
+let b2 = interpolate({$tranplot}.wave_b2)
+let b3 = interpolate({$tranplot}.wave_b3)
+let bh = interpolate({$tranplot}.wave_bh)
+let cal_done = interpolate({$tranplot}.wave_cal_done)
+set wr_singlescale
+set wr_vecnames
+wrdata waveform.txt va vb comp_clk b0 b1 b2 b3 bh cal_done
 .endc
 .end

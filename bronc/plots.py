@@ -292,13 +292,14 @@ def draw_calibration(calibration, path):
     level_axis.plot(time, wave["va"], label="VA (2.40 GHz)")
     level_axis.plot(time, wave["vb"], label="VB (2.48 GHz)")
     for index, edge in enumerate(calibration["clocks"]):
-        level_axis.axvline(edge * 1e6, color="0.5", linewidth=0.6, linestyle=":",
+        level_axis.axvline(edge * 1e6, color="0.4", linewidth=0.8, linestyle="--",
                            label="comparator clock" if index == 0 else None)
     level_axis.set_ylabel("Held level (V)")
-    level_axis.legend(fontsize=7)
+    level_axis.set_ylim(top=1.3 * max(np.max(wave["va"]), np.max(wave["vb"])))
+    level_axis.legend(fontsize=7, ncol=3, loc="upper left")
     level_axis.grid(True, alpha=0.3)
 
-    code_axis.step(time, calibration["code"], where="post", label="code, BH as 0.5")
+    code_axis.step(time, calibration["code"], where="post")
     if calibration["done"] is not None:
         for axis in (level_axis, code_axis):
             axis.axvline(calibration["done"] * 1e6, color="C3", linewidth=1)
@@ -306,7 +307,7 @@ def draw_calibration(calibration, path):
                            xytext=(-38, 0), textcoords="offset points")
     code_axis.set_ylim(-0.5, 16)
     code_axis.set_yticks(range(0, 16, 3))
-    code_axis.set_ylabel("Bank code")
+    code_axis.set_ylabel("Bank code, BH as 0.5")
     code_axis.set_xlabel("Time (us)")
     code_axis.grid(True, alpha=0.3)
     level_axis.set_title("Calibration: held detector levels and bank code", fontsize=10)
