@@ -164,8 +164,11 @@ def load_rf(run):
     folders = corner_folders(run, "rf")
     corners = {}
     for corner, folder in folders.items():
+        printed = read_printed(folder / "command.log")
+        if "code" not in printed:
+            raise ValueError(f"{folder / 'command.log'} prints no trim code")
         corners[corner] = {
-            "code": int(read_printed(folder / "command.log")["code"]),
+            "code": int(printed["code"]),
             "curves": read_curves(folder / "curves.txt"),
             "two_port": read_two_port(folder / "bronc.s2p"),
             "search": read_search(folder),

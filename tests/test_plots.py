@@ -176,6 +176,14 @@ def test_missing_run_fails(tmp_path):
         plots.load_rf(tmp_path)
 
 
+def test_rf_needs_the_trim_code(tmp_path):
+    folder = tmp_path / "spec" / "rf" / "tt"
+    rf_corner(folder)
+    (folder / "command.log").write_text("nf_db = 1.879\n")
+    with pytest.raises(ValueError, match="trim code"):
+        plots.load_rf(tmp_path)
+
+
 def test_calibration_needs_tt(tmp_path):
     calibration_corner(tmp_path / "spec" / "calibration" / "ss_hot")
     with pytest.raises(FileNotFoundError, match="tt"):
