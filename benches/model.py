@@ -138,11 +138,12 @@ def main():
     transistor_db = check_db[code, 1]
     model_all = np.array([lna.gain_db(model.F_CENTRE, c, 1) for c in range(model.CODES)])
 
+    # model sweeps, and both views with BH closed
     np.savetxt(run_dir / "sweep.txt", model.sweep(lna, SWEEP_FREQS), fmt="%.6g",
-               header="code bh freq_hz gain_db nf_db (model)")
+               header="code bh freq_hz gain_db nf_db", comments="")
     np.savetxt(run_dir / "edges.txt",
                np.column_stack([np.arange(model.CODES), model.band_edge_table(lna)[:, 1, :], check_db[:, [0, 2]]]),
-               fmt="%.6g", header="code model_240_db model_248_db transistor_240_db transistor_248_db (BH closed)")
+               fmt="%.6g", header="code model_240_db model_248_db transistor_240_db transistor_248_db", comments="")
 
     for name, value in params.items():
         print(f"fit_{name} = {value:.5g}")

@@ -1,4 +1,4 @@
-"""Datasheet plots from the rf and calibration runs that signoff leaves under a run folder."""
+"""Datasheet plots from the rf, calibration and model runs that signoff leaves under a run folder."""
 
 import argparse
 import sys
@@ -193,14 +193,41 @@ def load_calibration(run, corner="tt"):
     }
 
 
+def load_model(run):
+    """Per corner: the nominal run's model and transistor edges, and each mismatch sample's
+    final code, band-edge difference and offsets."""
+    folders = corner_folders(run, "model")
+    nominal = {name: folder for name, folder in folders.items() if "_sample_" not in name}
+    corners = {}
+    for corner, folder in nominal.items():
+        edges = measure.read_wrdata(folder / "edges.txt", 5)
+        if len(edges) != 16:
+            raise ValueError(f"{folder / 'edges.txt'}: {len(edges)} codes, not 16")
+        samples = [folders[name] for name in folders if name.startswith(f"{corner}_sample_")]
+        figures = [read_printed(sample / "command.log") for sample in samples]
+        names = ["code", "band_edge_diff_db", "comparator_offset_mv", "detector_offset_mv"]
+        for sample, printed in zip(samples, figures):
+            missing = [name for name in names if name not in printed]
+            if missing:
+                raise ValueError(f"{sample / 'command.log'} does not print {missing}")
+        corners[corner] = {
+            "edges": edges,
+            "code": int(read_printed(folder / "command.log")["code"]),
+            "samples": {name: np.array([printed[name] for printed in figures]) for name in names},
+        }
+    if not any(len(data["samples"]["code"]) for data in corners.values()):
+        raise FileNotFoundError(f"no mismatch sample of the model bench in {run}")
+    return {"source": source_line(run, "model", nominal), "corners": corners}
+
+
 # Pictures
 
-def _figure(rows):
+def _figure(rows, sharex=True):
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
 
-    figure, axes = plt.subplots(rows, 1, figsize=FIGURE_SIZE, dpi=DPI, sharex=True, squeeze=False)
+    figure, axes = plt.subplots(rows, 1, figsize=FIGURE_SIZE, dpi=DPI, sharex=sharex, squeeze=False)
     return figure, axes[:, 0]
 
 
@@ -317,10 +344,69 @@ def draw_calibration(calibration, path):
     _save(figure, calibration["source"], path)
 
 
+def draw_model_edges(model_run, path):
+    figure, (axis,) = _figure(1)
+    for corner, data in model_run["corners"].items():
+        edges = data["edges"]
+        low = axis.plot(edges[:, 0], edges[:, 1], label=f"{corner}, model code {data['code']}")[0]
+        axis.plot(edges[:, 0], edges[:, 2], linestyle="--", color=low.get_color())
+        axis.plot(edges[:, 0], edges[:, 3], "o", markersize=3, color=low.get_color())
+        axis.plot(edges[:, 0], edges[:, 4], "x", markersize=4, color=low.get_color())
+    axis.grid(True, alpha=0.3)
+    axis.set_xticks(range(0, 16))
+    axis.set_xlabel("Bank code (BH closed)")
+    axis.set_ylabel("Gain (dB)")
+    axis.set_title("Model (lines) against transistors (o 2.40 GHz, x 2.48 GHz)", fontsize=10)
+    legend = axis.legend(fontsize=7, ncol=2, loc="lower left", title="solid 2.40 GHz, dashed 2.48 GHz")
+    legend.get_title().set_fontsize(7)
+    _save(figure, model_run["source"] + ", nominal runs", path)
+
+
+def draw_model_statistics(model_run, path):
+    figure, (code_axis, edge_axis) = _figure(2)
+    names = list(model_run["corners"])
+    for index, corner in enumerate(names):
+        samples = model_run["corners"][corner]["samples"]
+        spread = np.linspace(-0.25, 0.25, len(samples["code"])) if len(samples["code"]) > 1 else [0]
+        code_axis.plot(index + np.asarray(spread), samples["code"], ".", color=f"C{index}")
+        edge_axis.plot(index + np.asarray(spread), samples["band_edge_diff_db"], ".", color=f"C{index}")
+    count = max(len(data["samples"]["code"]) for data in model_run["corners"].values())
+    edge_axis.axhline(1.5, color="C3", linewidth=1, label="limit")
+    edge_axis.set_yscale("symlog", linthresh=0.1)
+    edge_axis.set_ylim(0, 2)
+    edge_axis.legend(fontsize=7, loc="upper right")
+    edge_axis.set_xticks(range(len(names)), names)
+    code_axis.set_ylabel("Final code")
+    code_axis.set_ylim(-0.5, 15.5)
+    edge_axis.set_ylabel("Band-edge difference (dB)")
+    for axis in (code_axis, edge_axis):
+        axis.grid(True, alpha=0.3)
+    code_axis.set_title(f"Model calibration over {count} mismatch samples a corner", fontsize=10)
+    _save(figure, model_run["source"] + ", mismatch samples", path)
+
+
+def draw_offsets(model_run, path):
+    figure, (comparator_axis, detector_axis) = _figure(2, sharex=False)
+    comparator = [data["samples"]["comparator_offset_mv"] for data in model_run["corners"].values()]
+    detector = [data["samples"]["detector_offset_mv"] for data in model_run["corners"].values()]
+    names = list(model_run["corners"])
+    comparator_axis.hist(comparator, bins=16, stacked=True, label=names)
+    detector_axis.hist(detector, bins=16, stacked=True, label=names)
+    comparator_axis.set_title("Offsets of the mismatch samples, before calibration", fontsize=10)
+    comparator_axis.set_ylabel("Comparator")
+    detector_axis.set_ylabel("Detector")
+    detector_axis.set_xlabel("Offset (mV)")
+    comparator_axis.legend(fontsize=7, ncol=4)
+    for axis in (comparator_axis, detector_axis):
+        axis.grid(True, alpha=0.3)
+    _save(figure, model_run["source"] + ", mismatch samples", path)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     parser.add_argument("run", help="folder that holds spec/ (a signoff run or a signoff sim --out)")
     parser.add_argument("--calibration-run", help="folder for the calibration plot, if not run")
+    parser.add_argument("--model-run", help="folder for the model plots, if not run")
     parser.add_argument("--out", default=str(ROOT / "doc" / "plots"))
     args = parser.parse_args(argv)
 
@@ -328,6 +414,7 @@ def main(argv=None):
     try:
         rf = load_rf(args.run)
         calibration = load_calibration(args.calibration_run or args.run)
+        model_run = load_model(args.model_run or args.run)
     except (OSError, ValueError) as error:
         print(f"plots: {error}", file=sys.stderr)
         return 1
@@ -337,6 +424,9 @@ def main(argv=None):
     draw_s11_k(rf, out / "s11_k.png")
     draw_gain_code(rf, out / "gain_code.png")
     draw_calibration(calibration, out / "calibration.png")
+    draw_model_edges(model_run, out / "model_edges.png")
+    draw_model_statistics(model_run, out / "model_statistics.png")
+    draw_offsets(model_run, out / "offsets.png")
     return 0
 
 

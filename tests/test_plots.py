@@ -32,6 +32,21 @@ def calibration_corner(folder):
     shutil.copy(CASES / "plots_cells_extracted.spice", folder / "cells.spice")
 
 
+def model_corner(run, corner, samples=2):
+    folder = run / "spec" / "model" / corner
+    folder.mkdir(parents=True)
+    codes = np.arange(16)
+    edges = np.column_stack([codes, 21 + 0.1 * codes, 22 - 0.1 * codes, 21.05 + 0.1 * codes, 21.95 - 0.1 * codes])
+    np.savetxt(folder / "edges.txt", edges, header="code model_240_db model_248_db transistor_240_db transistor_248_db",
+               comments="")
+    shutil.copy(CASES / "plots_model_command.log", folder / "command.log")
+    shutil.copy(CASES / "plots_cells_extracted.spice", folder / "cells.spice")
+    for sample in range(1, samples + 1):
+        folder = run / "spec" / "model" / f"{corner}_sample_{sample}"
+        folder.mkdir(parents=True)
+        shutil.copy(CASES / "plots_model_command.log", folder / "command.log")
+
+
 # Readers
 
 def test_curves_known_values():
@@ -197,16 +212,21 @@ def test_plots_written_small(tmp_path):
     for corner in ["tt", "ss_hot"]:
         rf_corner(run / "spec" / "rf" / corner)
     calibration_corner(run / "spec" / "calibration" / "tt")
+    for corner in ["tt", "ss_hot"]:
+        model_corner(run, corner)
     out = tmp_path / "plots"
     assert plots.main([str(run), "--out", str(out)]) == 0
     names = sorted(path.name for path in out.iterdir())
-    assert names == ["calibration.png", "gain_code.png", "gain_nf.png", "s11_k.png"]
+    assert names == ["calibration.png", "gain_code.png", "gain_nf.png", "model_edges.png", "model_statistics.png",
+                     "offsets.png", "s11_k.png"]
     for path in out.iterdir():
         assert 0 < path.stat().st_size < 80_000
 
     from PIL import Image
+    benches = {"calibration.png": "calibration bench at tt", "model_edges.png": "model bench at tt, ss_hot",
+               "model_statistics.png": "model bench at tt, ss_hot", "offsets.png": "model bench at tt, ss_hot"}
     for path in out.iterdir():
-        bench = "calibration bench at tt" if path.name == "calibration.png" else "rf bench at tt, ss_hot"
+        bench = benches.get(path.name, "rf bench at tt, ss_hot")
         image = Image.open(path)
         assert image.size == (600, 400)
         assert image.text["Source"].startswith(bench)
@@ -220,3 +240,29 @@ def test_nothing_written_when_an_input_is_missing(tmp_path):
     out = tmp_path / "plots"
     assert plots.main([str(run), "--out", str(out)]) == 1
     assert not out.exists()
+
+
+def test_model_samples_read_per_corner(tmp_path):
+    run = tmp_path / "run"
+    model_corner(run, "tt", samples=3)
+    model_run = plots.load_model(run)
+    samples = model_run["corners"]["tt"]["samples"]
+    assert list(samples["code"]) == [6, 6, 6]
+    assert samples["comparator_offset_mv"][0] == pytest.approx(-0.7324)
+    assert model_run["corners"]["tt"]["edges"][3, 2] == pytest.approx(21.7)
+
+
+def test_model_without_samples_fails(tmp_path):
+    run = tmp_path / "run"
+    model_corner(run, "tt", samples=0)
+    with pytest.raises(FileNotFoundError):
+        plots.load_model(run)
+
+
+def test_model_sample_missing_a_figure_fails(tmp_path):
+    run = tmp_path / "run"
+    model_corner(run, "tt", samples=1)
+    log = run / "spec" / "model" / "tt_sample_1" / "command.log"
+    log.write_text(log.read_text().replace("band_edge_diff_db", "band_edge"))
+    with pytest.raises(ValueError, match="band_edge_diff_db"):
+        plots.load_model(run)
