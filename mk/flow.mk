@@ -1,4 +1,4 @@
 # Controller through the stock OpenROAD flow
 .PHONY: flow
 flow:
-	$(PYTHON) flow/controller.py --out build/flow
+	$(PYTHON) flow/run_flow.py --out build/flow

@@ -7,8 +7,8 @@ ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases"
 sys.path.insert(0, str(ROOT / "flow"))
 
-import controller  # noqa: E402
-from controller import FlowError, parse_slacks, parse_violations  # noqa: E402
+import run_flow  # noqa: E402
+from run_flow import FlowError, parse_slacks, parse_violations  # noqa: E402
 
 
 def test_slacks_of_each_corner():
@@ -68,4 +68,4 @@ def test_unrouted_nets_fail():
 
 def test_missing_route_log_fails(tmp_path):
     with pytest.raises(FlowError, match="missing"):
-        controller.routing(tmp_path)
+        run_flow.routing(tmp_path)
