@@ -7,7 +7,8 @@ Detector offset: the same tone held on CA and on CB, read after the comparator c
 .param ftone=2.44G
 
 * time step limit
-* The model bench rewrites this line to 40 ps, which keeps a mismatch sample under a minute.
+* The model bench rewrites this line to 50 ps, and gear to trap, to keep a mismatch sample under a
+* minute.
 .csparam tmax=10p
 
 * supplies

@@ -15,10 +15,11 @@ from bronc import measure, model  # noqa: E402
 FIT_SETTINGS = [(0, 0), (1, 0), (2, 0), (4, 0), (8, 0), (15, 0), (0, 1)]
 FIT_SWEEP = "lin 8 2.1e9 2.8e9"
 NOISE_SETTING = (7, 1)
-# The model needs the offsets to about 0.1 mV, or 0.006 dB. Against 10 ps and the kit's reltol, the
-# detector's offset moved by 0.04 mV at tt and 0.07 mV at ss_cold, and its slope by 4%, in a quarter
-# of the CPU time.
-DETECTOR_STEP = ".csparam tmax=100p\n.options reltol=1e-3"
+# The model needs the offsets to about 0.1 mV, or 0.006 dB. Trapezoidal steps of 50 ps stayed within
+# 0.005 mV of the deck's own 10 ps gear steps at tt, at ss_cold and in a mismatch sample, in a
+# quarter of the CPU time. Gear at 50 ps moved that sample by 0.03 mV, and at 100 ps with a looser
+# reltol by 0.64 mV.
+DETECTOR_STEP = {".csparam tmax=10p": ".csparam tmax=50p", ".options method=gear": ".options method=trap"}
 SWEEP_FREQS = np.linspace(2.0e9, 2.9e9, 91)
 
 
@@ -35,8 +36,7 @@ def deck_from_bench(bench, header, netlist, replacements):
 
 
 def detector(run_dir, header, netlist):
-    title, body, control = deck_from_bench("detector_offset.spice", header, netlist,
-                                           {".csparam tmax=10p": DETECTOR_STEP})
+    title, body, control = deck_from_bench("detector_offset.spice", header, netlist, DETECTOR_STEP)
     out = rf.run_deck(run_dir, "detector", title, body, control)
     return rf.printed(out, ["offset_before_clock_mv", "slope_b_mv_per_db", "coupling", "va_v", "vb_v"])
 
@@ -132,7 +132,7 @@ def main():
 
     lna, params, check_db = fitted_lna(run_dir, header, netlist, vdd, temp)
 
-    # calibration and the transistors at its code
+    # calibration, and the transistors at its code and at every code
     code, trials = model.calibrate(lna, loop)
     model_db = lna.gain_db(model.F_CENTRE, code, 1)
     transistor_db = check_db[code, 1]
@@ -156,8 +156,8 @@ def main():
     print(f"code = {code}")
     print(f"model_gain_db = {model_db:.3f}")
     print(f"transistor_gain_db = {transistor_db:.3f}")
-    print(f"gain_error_db = {abs(model_db - transistor_db):.3f}")
-    print(f"gain_error_worst_db = {np.max(np.abs(model_all - check_db[:, 1])):.3f}")
+    print(f"gain_error_calibrated_db = {abs(model_db - transistor_db):.3f}")
+    print(f"gain_error_db = {np.max(np.abs(model_all - check_db[:, 1])):.3f}")
     print(f"nf_db = {lna.nf_db(model.F_CENTRE, code, 1):.3f}")
     print(f"band_edge_diff_db = {model.band_edge_diff_db(lna, code):.3f}")
     print(f"transistor_band_edge_diff_db = {abs(check_db[code, 0] - check_db[code, 2]):.3f}")

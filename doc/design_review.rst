@@ -21,8 +21,11 @@ tt, from the runs named in the README's results table.
      - Half-LSB unit BH closed with cal_done, Ld 6.89 nH, detector slope of at least 17 mV/dB,
        a comparator with a preamplifier (R11).
      - Detector bench (two tones 1 dB apart, slope and both decisions; run with signoff sim
-       at each corner, not by CI), band_edge row of the calibration bench. The model test at
-       ss_hot is not covered yet (no model).
+       at each corner, not by CI), band_edge row of the calibration bench, and model_band_edge
+       over 16 samples at each corner (0.20 dB at most, worst at ss_cold, run ``model64``).
+       tests/test_model.py puts the balance between codes and checks the search's code for
+       offsets of both signs. The controller bench checks the RTL's final code with balance
+       points between codes and 0.05 code from one.
    * - R2
      - The bias resistor's noise was counted 3 to 8 times too low.
      - medium
@@ -57,10 +60,13 @@ tt, from the runs named in the README's results table.
    * - R7
      - The CPU budget left out faults and the build.
      - medium
-     - The calibration transient is the only long run, and no fault reruns it.
+     - The calibration transient is the only long run, and no fault reruns it. A model
+       sample simulates only what mismatch changes: the detector's A/B transient at a 50 ps
+       step, one trip-point search, 104 AC points and one noise point, about 49 s of CPU.
      - One calibration run took 817 to 989 s in the last two CI runs, with four corners at
        once, under a 20 minute time-out. CI's wall time is in the README. The circuit fault
-       ls_takes_lg reruns only the rf bench (32 s).
+       ls_takes_lg reruns only the rf bench (32 s), and bank_driver_inverted only the model
+       bench's four nominal runs.
    * - R8
      - The exploration grid and its time were misstated.
      - medium
@@ -85,7 +91,9 @@ tt, from the runs named in the README's results table.
      - Two-stage PMOS preamplifier with rppd loads ahead of the StrongARM (gain 12 at ss_hot to
        42 at ff_cold), 20 um2 first-stage inputs, powered by DET_EN.
      - comparator_offset over 16 seeds at each corner: sigma 0.75, 0.87, 0.70 and 0.71 mV at
-       tt, ss_hot, ss_cold and ff_cold (schematic).
+       tt, ss_hot, ss_cold and ff_cold (schematic). The model bench takes each sample's offset
+       by the same search at the detector's common mode, and model_band_edge holds every
+       sample.
    * - R12
      - The NF source resistor was a 317 K noise source at every corner.
      - medium
@@ -175,10 +183,12 @@ tt, from the runs named in the README's results table.
        the code step. Review runs at tt gave -1.6 to +0.1 mV on bits 2 to 0 (about 6% of VB's
        change plus -0.4 mV of switch charge, since removed).
      - should fix
-     - First bit fixed with C1. The later bits keep about 6% of VB's change between trials,
-       estimated 0.1 to 0.8 mV (under 0.05 dB) at tt; not measured per bit on this design.
-     - band_edge of the calibration bench (0.022 to 0.054 dB). Kept in signoff/pending
-       (history_coupling) until the model carries it.
+     - First bit fixed with C1. The later bits keep a share of VB's change between trials,
+       which the model carries per trial.
+     - detector_offset prints the coupling, CA's move over CB's between two trials: 0.075 to
+       0.078 at tt over 16 samples (model bench, run ``model64``). The model adds it to every
+       decision, and model_band_edge holds at every corner. band_edge of the calibration
+       bench: 0.022 to 0.054 dB.
    * - P2
      - Controller: tone_hi changed on the edge that raised tone_req, so a generator had no time
        to retune before its tone was requested.
@@ -191,8 +201,21 @@ tt, from the runs named in the README's results table.
      - medium
      - calibration_post.py fails the run when the image is missing or older than rtl/.
      - tests/test_calibration_post.py.
+   * - P4
+     - Controller: its testbench had no reset in the middle of a calibration, and the path from
+       the synchroniser's output and the half-cycle comparator clock were not timed.
+     - medium
+     - No change to the RTL.
+     - The controller bench resets three calibrations (in the trial without a decision, in
+       bit 2's tone and after bit 1's decision) and runs each again. The flow times every path
+       at its slow and fast Liberty corners, the falling-edge flop included.
+   * - P5
+     - Controller: the clock keeps running into the flops after cal_done.
+     - low
+     - Left as it is. The registers hold their values, so no output moves.
+     - The controller bench checks that no output changes for 400 cycles after cal_done.
 
 R11 to R16 came from a review of the first whole circuit, S1 and S2 from a second reading of the
 plan, F1 to F5 from a review of the core's floorplan before it was drawn, C1 and C2 from a
-review of the redesigned comparator, and P1 to P3 from a review of the controller's sequence.
+review of the redesigned comparator, and P1 to P5 from a review of the controller's sequence.
 Each review was made by a reader with no part in the design.

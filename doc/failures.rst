@@ -164,3 +164,39 @@ sharing the machine, make crossings stopped all four calibration decks at the 15
 near 1.9 us. CI's four decks took 817 to 989 s in two runs. The time-out is now 20 minutes in
 signoff/bronc.toml and 25 minutes in crossings/crossings.toml, and the crossings' decks were run
 again to the end.
+
+Model input loop from Zin alone
+-------------------------------
+The first model took the input loop's R, L and C from a series fit of Zin at RFIN and fitted only
+Gm and the tank to the gains. Its gains were 0.35 dB off at tt (0.65 dB in the fit), because M1's
+gate-drain capacitance feeds the tank back into Zin, so Zin moves with the code. A parabola for
+Re Zin brought it to 0.5 dB. The loop's L and R now come from the gain's own shape, with C from
+Zin, and the bank's loss scales with the capacitance switched in. The fit's residual is 0.10 to
+0.13 dB and the gain at 2.44 GHz is within 0.17 dB of the transistors at every code and corner.
+
+Detector step of the model bench
+--------------------------------
+A 10 ps step made the model's detector transient 135 s of CPU, so a mismatch sample took over a
+minute. A 100 ps step with reltol 1e-3 took 15 s and moved the nominal offsets by only 0.04 mV
+at tt and 0.07 mV at ss_cold, but over 16 samples at tt it spread the detector's offset to
+-0.75 to +0.69 mV, where 10 ps gives a sigma of 0.08 mV. One of those samples read -0.75 mV at
+100 ps and -0.11 mV at 10 ps. With gear and the kit's reltol, 60 ps moved the nominal offset at
+tt from 0.002 to -0.40 mV, and 50 ps moved that sample by 0.03 mV. The bench now runs
+trapezoidal steps of 50 ps, which stay within 0.005 mV of 10 ps at tt, at ss_cold and on that
+sample, and a mismatch sample takes about 49 s.
+
+Model fault too slow for CI
+---------------------------
+The first circuit fault for the model drew CA's sampling switch ten times wide, which leaves
+about -39 mV between CA and CB and was caught by model_band_edge. That row has 64 samples, and
+signoff ran the fault two samples at a time, so the faults took 1211 s and CI 2348 s. The fault
+is now bank bit 3's driver typed as an inverter, which model_gain catches on the four nominal
+runs (2.68 dB at ff_cold). model_gain now takes the worst code with BH closed, not only the code
+that the model's calibration chose, because a bank that no longer steps as the model's tank does
+shows at the codes the search skips.
+
+Flow clock period
+-----------------
+The first flow constraints set the clock period through a Tcl variable. The flow reads the period
+from the create_clock line for synthesis, so ABC was given 0 ps. The period is now written out as
+50 ns. The routed result and its slacks did not change.

@@ -1,0 +1,218 @@
+Bronc datasheet
+===============
+
+Bronc is a 2.4 GHz low-noise amplifier for the receive path of a low-power radio on IHP SG13G2.
+It is an inductively degenerated cascode stage with a gate-source capacitor Cex, on sg13_lv
+devices, and gives at least 20 dB of voltage gain from the source to its tank. At every start-up
+a controller centres the tank on the 2.40 to 2.48 GHz band. It steps a 4-bit capacitor bank
+while the radio sends a -30 dBm loopback tone at each band edge, compares the two held detector
+levels, keeps the code at which the band-edge gains balance and closes a half-LSB unit. It then
+powers the detector down, so the amplifier receives with the detector and comparator off.
+
+The core (M1, M2, Cex, the fixed tank capacitor and the bank) is drawn and extracted. The bias,
+bank bias, detector and comparator are schematics. The inductors are lumped with the Q of the
+plan (15 for Lg, 10 for Ls and Ld).
+
+Pins
+----
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 12 72
+
+   * - Pin
+     - Direction
+     - Function
+   * - RFIN
+     - in
+     - RF input from a 50 Ohm source, through Lg (8.15 nH) and the on-chip DC block
+   * - TANK
+     - out
+     - Output tank at VDD, to the mixer's switching quad
+   * - IREF
+     - in
+     - 20 uA reference current into the bias block
+   * - VDD
+     - supply
+     - 1.08 to 1.32 V
+   * - VDD_DET
+     - supply
+     - Detector supply, tied to VDD in the part. It is separate so that the detector's current
+       after calibration can be measured.
+   * - VSS
+     - ground
+     -
+   * - clk
+     - in
+     - 20 MHz controller clock
+   * - rst_n
+     - in
+     - Active-low reset. Its release starts a calibration. It is synchronised inside.
+   * - tone_req
+     - out
+     - Asks the radio for the loopback tone
+   * - tone_hi
+     - out
+     - Selects the tone: 0 for 2.40 GHz, 1 for 2.48 GHz. It moves only while tone_req is low.
+   * - cal_done
+     - out
+     - High from the end of calibration until the next reset
+
+The controller (rtl/cal_ctrl.sv) drives the analog block's B0 to B3, BH, DET_EN, DET_RST,
+SMP_A, SMP_B and COMP_CLK, and reads COMP_OUT. These lines stay inside the IP.
+
+Operation
+---------
+
+Calibration starts when rst_n is released with the clock running. Two flops synchronise the
+release, and the controller then runs 36 cycles.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 84
+
+   * - Cycles
+     - Action
+   * - 1
+     - DET_EN rises and the detector settles.
+   * - 2 to 7
+     - A trial of B3 (code 8) without a decision, so that CB holds about its final level while
+       CA is sampled in the first real trial.
+   * - 8 to 35
+     - Four trials of seven cycles, B3 first. In each the trial bit is set, H is emptied and CA
+       takes the detector's level under the 2.40 GHz tone, then H is emptied again and CB takes
+       it under the 2.48 GHz tone. COMP_CLK rises half a cycle into the seventh cycle, 25 ns after
+       SMP_B opens, and the bit is cleared if VA is above VB.
+   * - 36
+     - BH closes, cal_done rises and DET_EN falls.
+
+Calibration takes 1.88 us from reset release in the calibration bench, and at most 38 clock
+periods (1.90 us) when the release falls just after a clock edge. The outputs then hold until the
+next reset. The amplifier needs no other control while it receives.
+
+Characteristics
+---------------
+
+The corners are tt (1.2 V, 27 C), ss_hot (1.08 V, 105 C, worst-case passives), ss_cold (1.08 V,
+-40 C, worst-case passives) and ff_cold (1.32 V, -40 C, best-case passives). Every row below holds
+at each corner it names, from ``signoff run signoff/bronc.toml`` in CI with the core extracted and
+the other blocks as schematics. signoff labels such a row "met on the schematic". A sample row
+gives the worst of its 16 mismatch samples at each corner, and the least margin is the distance
+from the limit at the worst corner. The controller's rows have no analog corner, so they are
+listed under tt.
+
+.. include:: datasheet_table.rst
+
+Gain is the voltage gain at 2.44 GHz from the source's open-circuit voltage to TANK, after
+calibration, at the code that the loop chose. NF, S11 and K are the worst of the trim code and
+its two neighbours. NF follows the standard definition, with the source's share scaled to 290 K.
+
+Typical curves
+--------------
+
+Each plot's footnote names the bench, corners and run that made it. ``make plots`` redraws them
+from a run folder (see the README).
+
+.. image:: plots/gain_nf.png
+
+Gain and NF against frequency at the trim code with BH closed. The gain peaks near 2.45 GHz and
+stays within 0.2 dB of its peak across the band at every corner.
+
+.. image:: plots/s11_k.png
+
+S11 and Rollett K from 0.5 to 10 GHz at the trim code.
+
+.. image:: plots/gain_code.png
+
+Band-edge gains against the bank code with BH open, as the search sees them. The trim code is
+the last code at which the 2.40 GHz gain is not above the 2.48 GHz gain.
+
+.. image:: plots/calibration.png
+
+A calibration at tt with the whole circuit on transistors and the controller in Icarus. The held
+levels VA and VB move with each trial, and the bank code settles at 6 with BH closed.
+
+Model
+-----
+
+bronc/model.py describes the amplifier as its circuit equations. The source's open-circuit
+voltage drives the series loop of Lg, Ls, the gate capacitance with Cex and the real part that
+gm Ls / Ct gives, so the gate voltage is
+
+    v_gs / v_s = 1 / (1 - w^2 L C + j w C (Rs + R)).
+
+M1 turns it into a current Gm v_gs, which flows into the tank. The tank is Ld with its series
+resistance, the fixed capacitance C0, one capacitance per bank bit and the half unit, and a shunt
+conductance G0. Every bank unit has the same time constant, so the bank changes the loss by
+w^2 tau times the capacitance switched in. The gain is Gm v_gs / v_s times the tank's impedance.
+Noise is carried by its main contributors: Lg's loss and the bias resistor as series resistances
+in the source loop, M1's drain current noise through the share that the degeneration does not
+return to the gate, and the rest of the tank as one current. NF is their sum over the source's
+share at 290 K.
+
+The model bench (benches/model.py) fits these parameters at each corner and mismatch sample from
+the extracted core: C from Zin at RFIN, then Gm, the tank and the loop's L and R from |gain| at
+codes 0, 1, 2, 4, 8 and 15 with BH open and code 0 with BH closed, and the noise contributors
+from one .noise point. It compares the model's gain at 2.44 GHz with the transistors at every
+code with BH closed. It measures the sample's detector offset, slope and input coupling with the
+detector_offset deck, and the comparator's offset with the comparator_offset search at the
+detector's common mode. The model then runs the controller's search with those figures, trial by
+trial, and gives the final code and the band-edge difference with BH closed. Each run also leaves
+sweep.txt, the model's gain and NF from 2.0 to 2.9 GHz at every code with and without BH.
+
+.. image:: plots/model_edges.png
+
+Band-edge gains against the code with BH closed, from the model (lines) and from the transistors
+(markers), at each corner's nominal run.
+
+In the model bench's runs at the four corners (``signoff sim ... model --samples 16``, run
+``model64``), the fit's worst residual was 0.10 to 0.13 dB, and the model's gain at 2.44 GHz was
+within 0.17 dB of the transistors at every code. Its band-edge difference can differ from the
+transistors' by up to 0.14 dB, so near a code boundary the model can pick the next code: at tt it
+chose code 7 where the calibration bench on transistors chose 6.
+
+Calibration over mismatch
+-------------------------
+
+.. image:: plots/model_statistics.png
+
+Final code and band-edge difference of the model's calibration over 16 mismatch samples at each
+corner, with each sample's own comparator and detector offsets.
+
+.. image:: plots/offsets.png
+
+Comparator and detector offsets of the mismatch samples, measured on transistors before
+calibration.
+
+In run ``model64`` the comparator offset ranged over -1.2 to +1.8 mV at tt (sigma 0.74 mV) and
+the detector offset over -0.14 to +0.14 mV. Every sample calibrated to its corner's code or its
+neighbour, and the worst band-edge difference was 0.20 dB at ss_cold, against the 1.5 dB limit.
+
+Controller
+----------
+
+The controller bench runs rtl/cal_ctrl.sv in Icarus around a behavioural loop whose band-edge
+gains are the model's at tt, with the balance moved from beyond the bank's low end to beyond its
+top. It calibrates each table at comparator offsets of -3 to +3 mV and at four release phases,
+resets three calibrations midway and runs them again, and checks the final code, BH, cal_done's
+cycle, the detector's power-down and that no output moves for 400 cycles after cal_done. A second
+bench starts with every input and register unknown and counts unknown output bits after reset.
+
+The stock OpenROAD flow places and routes the controller on the kit's standard cells at 20 MHz
+(``make flow``). It has 22 flops on a 110 x 110 um die. Slack is taken from the routed layout
+one Liberty corner at a time with a 5% derate, after an RC extraction scaled by an assumed 11% up
+at slow and down at fast, because the platform has no max or min RC rules.
+
+Not run or not met
+------------------
+
+- The gain with the mixer's LO running has less than 1 dB of margin over 20 dB at six of the
+  eight corners and crossings, and is 0.07 dB under 20 dB at the ff_hot_low crossing (gain_lo
+  bench and ``make crossings``, extracted core, outside CI). It is listed in signoff/pending.
+- The switchable low-gain step for strong blockers is not built.
+- Only the core is drawn. The detector, comparator, bias and bank bias have no layout.
+- The flow's own ``make lvs`` is not run, because it fails as installed. The controller has no
+  LVS.
+- NF is from .noise with the detector and comparator off. The detector and comparator are
+  clocked only during calibration, and ngspice has no periodic noise analysis.
+- Linearity and blocking were not simulated.
