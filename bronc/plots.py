@@ -45,10 +45,16 @@ def core_view(folder):
     raise ValueError(f"{cells} does not list lna_core")
 
 
+RUN_NAMES = {}
+
+
 def run_name(run):
-    """How a caption names the run: a whole signoff run leaves report.json, signoff sim does not."""
+    """How a caption names the run: a whole signoff run leaves report.json, signoff sim does not.
+    A name given on the command line stands in for a folder outside the project."""
     run = Path(run).resolve()
     kind = "signoff run" if (run / "report.json").is_file() else "signoff sim"
+    if run in RUN_NAMES:
+        return f"{kind}, {RUN_NAMES[run]}"
     try:
         shown = run.relative_to(ROOT)
     except ValueError:
@@ -237,8 +243,10 @@ def _save(figure, source, path):
     import matplotlib.pyplot as plt
     from PIL import Image, PngImagePlugin
 
-    figure.text(0.01, 0.01, source, fontsize=6.5, color="0.3")
-    figure.tight_layout(rect=(0, 0.04, 1, 1))
+    import textwrap
+
+    figure.text(0.01, 0.01, "\n".join(textwrap.wrap(source, 140)), fontsize=6.5, color="0.3")
+    figure.tight_layout(rect=(0, 0.06, 1, 1))
     buffer = io.BytesIO()
     figure.savefig(buffer, format="png", dpi=DPI)
     plt.close(figure)
@@ -408,7 +416,11 @@ def main(argv=None):
     parser.add_argument("--calibration-run", help="folder for the calibration plot, if not run")
     parser.add_argument("--model-run", help="folder for the model plots, if not run")
     parser.add_argument("--out", default=str(ROOT / "doc" / "plots"))
+    parser.add_argument("--name", help="how the captions name the run folders")
     args = parser.parse_args(argv)
+    if args.name:
+        for folder in {args.run, args.calibration_run or args.run, args.model_run or args.run}:
+            RUN_NAMES[Path(folder).resolve()] = args.name
 
     # Read every input before drawing, so a missing file leaves doc/plots as it was.
     try:

@@ -110,8 +110,8 @@ its two neighbours. NF follows the standard definition, with the source's share 
 Typical curves
 --------------
 
-Each plot's footnote names the bench, corners and run that made it. ``make plots`` redraws them
-from a run folder (see the README).
+Each plot's footnote names the bench, corners and run that made it. All of them come from the CI
+run behind the table above, and ``make plots`` redraws them from a run folder (see the README).
 
 .. image:: plots/gain_nf.png
 
@@ -151,9 +151,9 @@ return to the gate, and the rest of the tank as one current. NF is their sum ove
 share at 290 K.
 
 The model bench (benches/model.py) fits these parameters at each corner and mismatch sample from
-the extracted core: C from Zin at RFIN, then Gm, the tank and the loop's L and R from |gain| at
-codes 0, 1, 2, 4, 8 and 15 with BH open and code 0 with BH closed, and the noise contributors
-from one .noise point. It compares the model's gain at 2.44 GHz with the transistors at every
+the extracted core: C from Zin at RFIN, then Gm, the tank and the loop's L and R from the gain's
+magnitude at codes 0, 1, 2, 4, 8 and 15 with BH open and code 0 with BH closed, and the noise
+contributors from one .noise point. It compares the model's gain at 2.44 GHz with the transistors at every
 code with BH closed. It measures the sample's detector offset, slope and input coupling with the
 detector_offset deck, and the comparator's offset with the comparator_offset search at the
 detector's common mode. The model then runs the controller's search with those figures, trial by
@@ -165,11 +165,11 @@ sweep.txt, the model's gain and NF from 2.0 to 2.9 GHz at every code with and wi
 Band-edge gains against the code with BH closed, from the model (lines) and from the transistors
 (markers), at each corner's nominal run.
 
-In the model bench's runs at the four corners (``signoff sim ... model --samples 16``, run
-``model64``), the fit's worst residual was 0.10 to 0.13 dB, and the model's gain at 2.44 GHz was
-within 0.17 dB of the transistors at every code. Its band-edge difference can differ from the
-transistors' by up to 0.14 dB, so near a code boundary the model can pick the next code: at tt it
-chose code 7 where the calibration bench on transistors chose 6.
+In the CI run behind the table above, the fit's worst residual was 0.10 to 0.13 dB over the four
+corners and 64 samples, and the model's gain at 2.44 GHz was within 0.17 dB of the transistors at
+every code. Its band-edge difference at the chosen code differs from the transistors' by up to
+0.13 dB, so near a code boundary the model can pick the next code: at tt it chose code 7 where the
+calibration bench on transistors chose 6.
 
 Calibration over mismatch
 -------------------------
@@ -184,9 +184,11 @@ corner, with each sample's own comparator and detector offsets.
 Comparator and detector offsets of the mismatch samples, measured on transistors before
 calibration.
 
-In run ``model64`` the comparator offset ranged over -1.2 to +1.8 mV at tt (sigma 0.74 mV) and
-the detector offset over -0.14 to +0.14 mV. Every sample calibrated to its corner's code or its
-neighbour, and the worst band-edge difference was 0.20 dB at ss_cold, against the 1.5 dB limit.
+In the same CI run the comparator offset ranged over -1.6 to +1.8 mV (sigma 0.70 to 0.87 mV at
+the four corners) and the detector offset over -0.21 to +0.19 mV (sigma 0.05 to 0.08 mV). The
+input coupling was 0.054 at ss_hot to 0.11 at ff_cold. Every sample calibrated to its corner's
+nominal code except one at ff_cold, which ended one code above, and the worst band-edge difference
+was 0.20 dB at ss_cold, against the 1.5 dB limit.
 
 Controller
 ----------

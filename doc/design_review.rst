@@ -22,7 +22,7 @@ tt, from the runs named in the README's results table.
        a comparator with a preamplifier (R11).
      - Detector bench (two tones 1 dB apart, slope and both decisions; run with signoff sim
        at each corner, not by CI), band_edge row of the calibration bench, and model_band_edge
-       over 16 samples at each corner (0.20 dB at most, worst at ss_cold, run ``model64``).
+       over 16 samples at each corner (0.20 dB at most, worst at ss_cold, CI run).
        tests/test_model.py puts the balance between codes and checks the search's code for
        offsets of both signs. The controller bench checks the RTL's final code with balance
        points between codes and 0.05 code from one.
@@ -185,8 +185,8 @@ tt, from the runs named in the README's results table.
      - should fix
      - First bit fixed with C1. The later bits keep a share of VB's change between trials,
        which the model carries per trial.
-     - detector_offset prints the coupling, CA's move over CB's between two trials: 0.075 to
-       0.078 at tt over 16 samples (model bench, run ``model64``). The model adds it to every
+     - detector_offset prints the coupling, CA's move over CB's between two trials: 0.054 at
+       ss_hot to 0.11 at ff_cold over 16 samples a corner (model bench, CI run). The model adds it to every
        decision, and model_band_edge holds at every corner. band_edge of the calibration
        bench: 0.022 to 0.054 dB.
    * - P2

@@ -266,3 +266,15 @@ def test_model_sample_missing_a_figure_fails(tmp_path):
     log.write_text(log.read_text().replace("band_edge_diff_db", "band_edge"))
     with pytest.raises(ValueError, match="band_edge_diff_db"):
         plots.load_model(run)
+
+
+def test_run_name_given_on_the_command_line(tmp_path):
+    run = tmp_path / "run"
+    for corner in ["tt"]:
+        rf_corner(run / "spec" / "rf" / corner)
+    calibration_corner(run / "spec" / "calibration" / "tt")
+    model_corner(run, "tt")
+    out = tmp_path / "plots"
+    assert plots.main([str(run), "--out", str(out), "--name", "CI on a clean clone"]) == 0
+    from PIL import Image
+    assert "signoff sim, CI on a clean clone" in Image.open(out / "gain_nf.png").text["Source"]

@@ -43,9 +43,18 @@ circuit with the controller in Icarus through d_cosim.
 | Peak of the off bank switches (V) | 1.6 (kit rating, R4) | 0.77 | 0.70 | 0.72 | 0.82 | calibration |
 | Largest move of VA - VB at a comparator clock (mV) | 1 (R14) | 0.010 | 0.002 | 0.005 | 0.019 | calibration |
 | Gain of the extracted core alone at its best code (dB) | at least 20 | 22.00 | 21.21 | 22.55 | 22.25 | core (signoff/core.toml) |
+| Model against transistors, worst code at 2.44 GHz (dB) | at most 0.7 | 0.087 | 0.162 | 0.158 | 0.129 | model |
+| Model band-edge difference, worst of 16 samples (dB) | at most 1.5 | 0.035 | 0.173 | 0.201 | 0.147 | model |
+| Model calibration time (us) | at most 2 | 1.90 | 1.90 | 1.90 | 1.90 | model |
+| Failed checks of the controller bench | 0 | 0 | | | | controller |
+| Unknown outputs after reset | 0 | 0 | | | | controller |
+| Setup and hold slack, slow Liberty corner (ns) | at least 0 | 9.62, 0.568 | | | | controller_flow |
+| Setup and hold slack, fast Liberty corner (ns) | at least 0 | 9.85, 0.195 | | | | controller_flow |
+| Violations after detailed routing | 0 | 0 | | | | controller_flow |
 
 signoff labels these rows "met on the schematic" because the other blocks are schematics, while
-its notes show that lna_core was simulated from its extracted layout. The rf bench's NF, S11 and
+its notes show that lna_core was simulated from its extracted layout. The controller's rows have
+no analog corner and stand under tt. doc/datasheet.rst holds every row with its margin. The rf bench's NF, S11 and
 K are the worst of the trim code and its two neighbours. NF follows
 the standard definition: the 50 Ohm source sits at the corner temperature, and its share of the
 output noise is scaled to 290 K.
@@ -58,6 +67,66 @@ gave core_gain of 22.00, 21.21, 22.55 and 22.25 dB at tt, ss_hot, ss_cold and ff
 is 149 x 65 um (doc/layout.rst). Its wiring adds 24 fF on TANK, 18 fF on G
 and 40 fF on S (signoff extract), and the fixed capacitor XCF was re-centred from 15 to 14.55 um
 for it.
+
+### Model
+
+bronc/model.py writes the amplifier as its circuit equations: the source drives the input loop
+(Lg, Ls, the gate capacitance with Cex and the real part from gm Ls / Ct), M1 turns the gate
+voltage into a current, and the current flows into Ld with its loss, the fixed capacitance and
+one capacitance per bank bit. NF comes from the main contributors (Lg's loss, the bias resistor,
+M1's drain noise and the rest of the tank). The model bench (benches/model.py) fits it at each
+corner and mismatch sample from AC runs of the extracted core at seven code settings and one
+.noise point, and compares its gain at 2.44 GHz with the transistors at all 16 codes with BH
+closed. It then measures the sample's detector offset, slope and input coupling with the
+detector_offset deck and the comparator's offset with the comparator_offset search at the
+detector's common mode, and runs the controller's search on the model, trial by trial, with
+those figures. Each run leaves sweep.txt, the model's gain and NF from 2.0 to 2.9 GHz at every
+code with and without BH. One sample takes about 49 s of CPU.
+
+In the last CI run the fit's worst residual was 0.10 to 0.13 dB. The model chose codes 7, 3, 3 and 11
+at tt, ss_hot, ss_cold and ff_cold, where the calibration bench on transistors chose 6, 3, 3 and
+11. At tt the model's band-edge difference at code 7 is 0.13 dB below the transistors', which is
+enough to cross the boundary between codes 6 and 7. Over the 64 mismatch samples every sample
+ended at its corner's code or one code above it.
+
+### Controller and flow
+
+The controller bench (benches/controller.py) runs two Icarus benches on rtl/cal_ctrl.sv. The
+first closes the loop with a behavioural tone generator, detector and comparator, whose
+band-edge gains are the model's at tt with the fixed capacitance moved so that the balance lies
+beyond the bank's low end, at several codes and beyond its top. It calibrates each table at
+comparator offsets of -3 to +3 mV and four release phases, resets three calibrations midway and
+runs them again, and checks the final code against one counted from the table, BH, cal_done at
+the 38th edge, the detector's power-down and that no output moves for 400 cycles after cal_done.
+The second starts with every input and register unknown and counts unknown output bits after
+reset.
+
+`make flow` (and the controller_flow bench) takes rtl/cal_ctrl.sv through the stock OpenROAD
+flow in `$FLOW_HOME` on ihp-sg13g2 at 20 MHz, repairing at the slow and fast Liberty corners.
+flow/run_flow.py then times the routed layout one corner at a time with a 5% derate, after an RC
+extraction scaled by an assumed 11% up at slow and down at fast, because the platform has one
+extraction corner. The block has 22 flops on a 110 x 110 um die, and the flow takes about 80 s.
+The flow's `make lvs` is not run, because it fails as installed.
+
+### Faults
+
+| Fault | Kind | Caught by |
+|---|---|---|
+| ls_takes_lg: Ls takes Lg's value | circuit | s11 (rf) |
+| bank_driver_inverted: bank bit 3's driver typed as an inverter | circuit, model | model_gain (1.61 to 2.68 dB at the four corners) |
+| comparator_sense_inverted: the bit decision takes comp_out uninverted | logic | controller_bench |
+| bank_bit3_short: the last bit 3 position of the bank row drawn as bit 2 | layout | lvs (signoff/core.toml) |
+
+A fault that drew CA's sampling switch ten times wide was caught by model_band_edge, but its 64
+samples made CI's faults take 20 minutes, so it was replaced (doc/failures.rst).
+
+### Plots and datasheet
+
+doc/datasheet.rst describes the part, its pins and operation, and gives every row at every corner
+with its margin (doc/datasheet_table.rst, typed out by `make datasheet-table RUN=FOLDER` from a
+run's spec/values.csv) and the plots in doc/plots. `make plots RUN=FOLDER` draws them from a
+folder that holds spec/ (default build/signoff/bronc), and each plot's footnote names its bench,
+corners, run and the core's view. The committed table and plots come from the last CI run.
 
 ### Blocks and mismatch
 
@@ -122,6 +191,9 @@ of room at each end of the bank. The gain with the LO running at its worst phase
 | Bank bias | spice/bank_bias.spice | B0N to B3N BHN MID0 to MID3 MIDH VSS |
 | Top level | spice/bronc.spice | RFIN TANK IREF B0 to B3 BH DET_EN DET_RST SMP_A SMP_B COMP_CLK COMP_OUT VDD VDD_DET VSS |
 | Controller | rtl/cal_ctrl.sv | clk rst_n comp_out bank[3:0] bank_half det_en det_rst smp_a smp_b comp_clk tone_req tone_hi cal_done |
+| Model | bronc/model.py, benches/model.py | |
+| Controller benches | benches/controller_tb.sv, benches/controller_reset_tb.sv, benches/controller.py | |
+| Controller flow | flow/run_flow.py, flow/config.mk, flow/constraint.sdc, flow/timing.tcl | |
 
 The core was sized with the look-up-table explorer (`make explore`). It chose W1 = 232 um at
 VGS1 = 0.5 V, VDS1 = 0.45 V with the cascode gate at VDD, Qs = 2.75 (Cex 80 fF), 1.65 mA,
@@ -151,28 +223,31 @@ make check    # pytest, then signoff run on every configuration in signoff/
 
 Other targets are `make explore`, `make bench-explore` (point count and seconds on one core),
 `make compare-explore` (the chosen point's predictions beside ngspice's) and
-`make lut-ss_hot`, `lut-ss_cold`, `lut-ff_cold`, `make crossings` and `make layout-png`.
+`make lut-ss_hot`, `lut-ss_cold`, `lut-ff_cold`, `make crossings`, `make layout-png`,
+`make flow` (the controller through OpenROAD into build/flow), `make plots RUN=FOLDER` and
+`make datasheet-table RUN=FOLDER`.
 
 The project needs `signoff`, the sign-off tool of this workplace, with ngspice 45 (d_cosim with
-Icarus), iverilog, KLayout, Magic, Netgen and the IHP SG13G2 kit under `$PDK_ROOT`. Only a last line of SIGNOFF PASS
+Icarus), iverilog, KLayout, Magic, Netgen, OpenROAD and Yosys with the stock OpenROAD flow in
+`$FLOW_HOME`, and the IHP SG13G2 kit under `$PDK_ROOT`. Only a last line of SIGNOFF PASS
 from `signoff run` is signed off. SIGNOFF OPEN means that everything which failed is listed in
 `signoff/pending`, which CI prints.
 
-CI (`.ci/run`) installs the Python packages of requirements.txt, builds with `make`, and runs
-`make check`. Every package named in the specification (numpy, scipy, scikit-rf, pytest) was
-served by PyPI, and so was gdstk for the layout. The last CI run on a clean clone with an empty
-HOME took 972 s of wall time on 8 cores, 860 s of it in the spec check of signoff/bronc.toml,
-where the four calibration decks took 817 to 858 s each (944 to 989 s on the run before). Their
-time-out is 20 minutes. It ended in SIGNOFF OPEN for signoff/bronc.toml, with
-only the rows of signoff/pending failing and the circuit fault caught, and in SIGNOFF PASS for
-signoff/core.toml, with the layout fault caught.
+CI (`.ci/run`) checks that these tools are on PATH, installs the Python packages of
+requirements.txt, builds with `make`, and runs `make check`. Every package named in the
+specification (numpy, scipy, scikit-rf, pytest) was served by PyPI, and so were gdstk for the
+layout and matplotlib with pillow for the plots. The last CI run on a clean clone with an empty
+HOME took 987 s of wall time on 8 cores. The spec check of signoff/bronc.toml took 826 s,
+bound by the four calibration decks, and its faults 94 s. It ended in SIGNOFF PASS for
+both signoff/bronc.toml, with the two circuit faults and the logic fault caught, and
+signoff/core.toml, with the layout fault caught. The run before, with a model fault of 64
+samples, took 2348 s.
 
 ## Open items
 
-`signoff/pending` lists what is not built or not met yet: the model, the controller's bench,
-reset test and flow, the model and logic faults, the datasheet, and the low-gain step that the
-specification leaves to later work. Two figures are open on this design. The gain with the LO
-running has under 1 dB of margin at six of the eight corners and crossings, and the later bits
-of the search keep a small offset from the comparator's input coupling (history_coupling).
-See doc/design_review.rst for the review findings and doc/failures.rst for the design failures
-met so far.
+`signoff/pending` holds two rows of our own, which signoff does not judge. The gain with the
+mixer's LO running has under 1 dB of margin over 20 dB at six of the eight corners and
+crossings, and is 0.07 dB under it at the ff_hot_low crossing (gain_lo_margin). The switchable
+low-gain step for strong blockers, which the specification leaves to later work, is not built
+(low_gain_step). See doc/design_review.rst for the review findings and doc/failures.rst for the
+design failures met so far.
