@@ -53,10 +53,7 @@ def main():
     run_dir = Path(os.environ["SIGNOFF_DIR"])
     header = os.environ["SIGNOFF_HEADER"]
     netlist = os.environ["SIGNOFF_NETLIST"]
-    run_dir.mkdir(parents=True, exist_ok=True)
-    osdi = rf.PDK_ROOT / "ihp-sg13g2" / "libs.tech" / "ngspice" / "osdi"
-    (run_dir / ".spiceinit").write_text(
-        "set num_threads=1\nset ng_nomodcheck\n" + "".join(f"osdi {osdi / name}\n" for name in rf.OSDI))
+    rf.spice_init(run_dir)
 
     # trim code as in the rf bench
     gains = rf.band_edge_gains(run_dir, header, netlist)

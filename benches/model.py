@@ -24,7 +24,7 @@ SWEEP_FREQS = np.linspace(2.0e9, 2.9e9, 91)
 
 
 def deck_from_bench(bench, header, netlist, replacements):
-    """A bench deck of ours with the run's models and cells, and some .csparam lines rewritten."""
+    """A bench deck of ours with the run's models and cells, and some of its lines rewritten."""
     lines = (ROOT / "benches" / bench).read_text().splitlines()
     body = "\n".join(lines[1:]).replace(".include benches/", f".include {ROOT / 'benches'}/")
     for old, new in replacements.items():
@@ -94,13 +94,6 @@ def lna_runs(run_dir, header, netlist, vdd):
     return fits, zin, outputs, check_db
 
 
-def spice_init(run_dir):
-    run_dir.mkdir(parents=True, exist_ok=True)
-    osdi = rf.PDK_ROOT / "ihp-sg13g2" / "libs.tech" / "ngspice" / "osdi"
-    (run_dir / ".spiceinit").write_text(
-        "set num_threads=1\nset ng_nomodcheck\n" + "".join(f"osdi {osdi / name}\n" for name in rf.OSDI))
-
-
 def fitted_lna(run_dir, header, netlist, vdd, temp):
     """The model of this corner or sample, with its fit residual and parameters, and the
     transistors' gains at every code with BH closed."""
@@ -116,7 +109,7 @@ def fitted_lna(run_dir, header, netlist, vdd, temp):
 
 def environment():
     run_dir = Path(os.environ["SIGNOFF_DIR"])
-    spice_init(run_dir)
+    rf.spice_init(run_dir)
     return (run_dir, os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"],
             float(os.environ["SIGNOFF_VDD"]), float(os.environ["SIGNOFF_TEMP"]) + 273.15)
 

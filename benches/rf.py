@@ -27,6 +27,14 @@ def contributors(netlist):
     }
 
 
+def spice_init(run_dir):
+    """The run folder with the .spiceinit that every ngspice run of a command bench reads."""
+    run_dir.mkdir(parents=True, exist_ok=True)
+    osdi = PDK_ROOT / "ihp-sg13g2" / "libs.tech" / "ngspice" / "osdi"
+    (run_dir / ".spiceinit").write_text(
+        "set num_threads=1\nset ng_nomodcheck\n" + "".join(f"osdi {osdi / name}\n" for name in OSDI))
+
+
 def lna_at_code(header, netlist, code, half, mixer):
     """Deck lines of the LNA held at a bank code with its controls off, loaded by the mixer line."""
     bits = [(code >> k) & 1 for k in range(4)] + [half]
@@ -180,10 +188,7 @@ def main():
     header = os.environ["SIGNOFF_HEADER"]
     netlist = os.environ["SIGNOFF_NETLIST"]
     source_temp = float(os.environ["SIGNOFF_TEMP"]) + 273.15
-    run_dir.mkdir(parents=True, exist_ok=True)
-    osdi = PDK_ROOT / "ihp-sg13g2" / "libs.tech" / "ngspice" / "osdi"
-    (run_dir / ".spiceinit").write_text(
-        "set num_threads=1\nset ng_nomodcheck\n" + "".join(f"osdi {osdi / name}\n" for name in OSDI))
+    spice_init(run_dir)
 
     gains = band_edge_gains(run_dir, header, netlist)
     code = sar.trim_code_from_tables(gains[:, 0], gains[:, 1])

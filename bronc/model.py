@@ -1,7 +1,7 @@
 """Gain, noise and calibration of Bronc against frequency and bank code."""
 
 import re
-from dataclasses import dataclass
+from dataclasses import dataclass, replace
 from pathlib import Path
 
 import numpy as np
@@ -239,7 +239,7 @@ def fit_noise(lna, freq, code, half, temp, outputs):
 class Loop:
     """The analog side of calibration, in mV.
 
-    The detector holds slope_mv_per_db per dB of tank gain, with offset_mv between CA and CB
+    The detector holds slope_mv_per_db per dB of tank gain, with detector_mv between CA and CB
     for equal tones. CA keeps coupling times CB's change between trials, because CB is sampled
     while CA holds. The comparator reads VA > VB when VA - VB exceeds comparator_mv.
     """
@@ -250,7 +250,7 @@ class Loop:
 
 
 def sequence():
-    """The controller's cycles after reset release and synchronisation, as (cycle, action)."""
+    """The controller's cycles after reset release and synchronisation, one action each."""
     actions = ["settle"] + ["prime"] * 6
     for bit in reversed(range(BITS)):
         actions += [f"trial{bit}"] * 6 + [f"decide{bit}"]
@@ -297,9 +297,8 @@ def band_edge_diff_db(lna, code, half=1):
 
 
 def shifted(lna, extra_capacitance):
-    tank = lna.tank
-    tank = Tank(tank.ld, tank.rd, tank.c0 + extra_capacitance, tank.c_bits, tank.c_half, tank.g0, tank.tau)
-    return Lna(lna.match, lna.gm, lna.ls, tank, lna.noise)
+    """The same amplifier with extra_capacitance (F) added to the tank's fixed capacitance."""
+    return replace(lna, tank=replace(lna.tank, c0=lna.tank.c0 + extra_capacitance))
 
 
 def band_edge_table(lna):

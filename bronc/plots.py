@@ -267,41 +267,37 @@ def _band(axis):
     axis.axvspan(BAND[0] / 1e9, BAND[1] / 1e9, color="0.9", zorder=0)
 
 
-def draw_gain_nf(rf, path):
-    figure, (gain_axis, nf_axis) = _figure(2)
+def _frequency_panels(rf, key):
+    """Two panels against frequency, one curve per corner, from data[key] = (freqs, top, bottom)."""
+    figure, axes = _figure(2)
     for corner, data in rf["corners"].items():
-        freqs, gain, nf = data["curves"]
+        freqs, top, bottom = data[key]
         label = f"{corner}, code {data['code']}"
-        gain_axis.plot(freqs / 1e9, gain, label=label)
-        nf_axis.plot(freqs / 1e9, nf, label=label)
-    for axis in (gain_axis, nf_axis):
+        axes[0].plot(freqs / 1e9, top, label=label)
+        axes[1].plot(freqs / 1e9, bottom, label=label)
+    for axis in axes:
         _band(axis)
         axis.grid(True, alpha=0.3)
+    axes[1].set_xlabel("Frequency (GHz)")
+    axes[0].legend(fontsize=7, ncol=2)
+    return figure, axes
+
+
+def draw_gain_nf(rf, path):
+    figure, (gain_axis, nf_axis) = _frequency_panels(rf, "curves")
     gain_axis.set_ylabel("Gain (dB)")
     nf_axis.set_ylabel("NF (dB)")
-    nf_axis.set_xlabel("Frequency (GHz)")
     gain_axis.set_title("Gain and NF at the trim code, BH closed", fontsize=10)
-    gain_axis.legend(fontsize=7, ncol=2)
     _save(figure, rf["source"], path)
 
 
 def draw_s11_k(rf, path):
-    figure, (s11_axis, k_axis) = _figure(2)
-    for corner, data in rf["corners"].items():
-        freqs, s11_db, k = data["two_port"]
-        label = f"{corner}, code {data['code']}"
-        s11_axis.plot(freqs / 1e9, s11_db, label=label)
-        k_axis.plot(freqs / 1e9, k, label=label)
-    for axis in (s11_axis, k_axis):
-        _band(axis)
-        axis.grid(True, alpha=0.3)
+    figure, (s11_axis, k_axis) = _frequency_panels(rf, "two_port")
     k_axis.axhline(1, color="k", linewidth=0.8, linestyle="--")
     k_axis.set_yscale("log")
     s11_axis.set_ylabel("S11 (dB)")
     k_axis.set_ylabel("Rollett K")
-    k_axis.set_xlabel("Frequency (GHz)")
     s11_axis.set_title("Input match and stability at the trim code, BH closed", fontsize=10)
-    s11_axis.legend(fontsize=7, ncol=2)
     _save(figure, rf["source"], path)
 
 
