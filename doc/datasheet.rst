@@ -86,9 +86,10 @@ release, and the controller then runs 36 cycles.
    * - 36
      - BH closes, cal_done rises and DET_EN falls.
 
-Calibration takes 1.88 us from reset release in the calibration bench, and at most 38 clock
-periods (1.90 us) when the release falls just after a clock edge. The outputs then hold until the
-next reset. The amplifier needs no other control while it receives.
+Calibration takes 1.88 us from reset release in the calibration bench (CI run, schematic with the
+extracted core), and at most 38 clock periods (1.90 us) when the release falls just after a clock
+edge. The outputs then hold until the next reset. The amplifier needs no other control while it
+receives.
 
 Characteristics
 ---------------
@@ -201,7 +202,7 @@ cycle, the detector's power-down and that no output moves for 400 cycles after c
 bench starts with every input and register unknown and counts unknown output bits after reset.
 
 The stock OpenROAD flow places and routes the controller on the kit's standard cells at 20 MHz
-(``make flow``). It has 22 flops on a 110 x 110 um die. Slack is taken from the routed layout
+(``make flow``). In the CI run it has 22 flops on a 110 x 110 um die. Slack is taken from the routed layout
 one Liberty corner at a time with a 5% derate, after an RC extraction scaled by an assumed 11% up
 at slow and down at fast, because the platform has no max or min RC rules.
 

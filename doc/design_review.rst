@@ -62,7 +62,8 @@ tt, from the runs named in the README's results table.
      - medium
      - The calibration transient is the only long run, and no fault reruns it. A model
        sample simulates only what mismatch changes: the detector's A/B transient at a 50 ps
-       step, one trip-point search, 104 AC points and one noise point, about 49 s of CPU.
+       step, one trip-point search, 104 AC points and one noise point, 49 s of CPU at tt (run
+       ``model_trap``).
      - One calibration run took 817 to 989 s in the last two CI runs, with four corners at
        once, under a 20 minute time-out. CI's wall time is in the README. The circuit fault
        ls_takes_lg reruns only the rf bench (32 s), and bank_driver_inverted only the model
@@ -112,7 +113,9 @@ tt, from the runs named in the README's results table.
      - comp_clk rises on the falling clock edge, half a period after SMP_B opens, and the
        preamplifier shields the hold capacitors.
      - kick_max_mv of the calibration bench (0.018 mV at most, schematic), kick_mv of
-       detector_offset, cal_ctrl_tb and test_cosim.
+       detector_offset, cal_ctrl_tb and test_cosim. The controller bench checks at every
+       decision that comp_clk rises at least 25 ns after SMP_B opens, with the sampling
+       switches, DET_RST and the tone off.
    * - R15
      - TANK peaked at 1.61 V at ff_cold.
      - low

@@ -81,7 +81,8 @@ closed. It then measures the sample's detector offset, slope and input coupling 
 detector_offset deck and the comparator's offset with the comparator_offset search at the
 detector's common mode, and runs the controller's search on the model, trial by trial, with
 those figures. Each run leaves sweep.txt, the model's gain and NF from 2.0 to 2.9 GHz at every
-code with and without BH. One sample takes about 49 s of CPU.
+code with and without BH. One sample took 49 s of CPU at tt (`signoff sim ... model --corner tt`,
+run `model_trap`).
 
 In the last CI run the fit's worst residual was 0.10 to 0.13 dB. The model chose codes 7, 3, 3 and 11
 at tt, ss_hot, ss_cold and ff_cold, where the calibration bench on transistors chose 6, 3, 3 and
@@ -105,16 +106,17 @@ reset.
 flow in `$FLOW_HOME` on ihp-sg13g2 at 20 MHz, repairing at the slow and fast Liberty corners.
 flow/run_flow.py then times the routed layout one corner at a time with a 5% derate, after an RC
 extraction scaled by an assumed 11% up at slow and down at fast, because the platform has one
-extraction corner. The block has 22 flops on a 110 x 110 um die, and the flow takes about 80 s.
+extraction corner. In the last CI run the block had 22 flops on a 110 x 110 um die, and the flow
+took 79 s.
 The flow's `make lvs` is not run, because it fails as installed.
 
 ### Faults
 
 | Fault | Kind | Caught by |
 |---|---|---|
-| ls_takes_lg: Ls takes Lg's value | circuit | s11 (rf) |
-| bank_driver_inverted: bank bit 3's driver typed as an inverter | circuit, model | model_gain (1.61 to 2.68 dB at the four corners) |
-| comparator_sense_inverted: the bit decision takes comp_out uninverted | logic | controller_bench |
+| ls_takes_lg: Ls takes Lg's value | circuit | s11 (-3.84 to -3.62 dB, last CI run) |
+| bank_driver_inverted: bank bit 3's driver typed as an inverter | circuit, model | model_gain (1.61 to 2.68 dB at the four corners, last CI run) |
+| comparator_sense_inverted: the bit decision takes comp_out uninverted | logic | controller_bench (43 failed checks, last CI run) |
 | bank_bit3_short: the last bit 3 position of the bank row drawn as bit 2 | layout | lvs (signoff/core.toml) |
 
 A fault that drew CA's sampling switch ten times wide was caught by model_band_edge, but its 64
