@@ -1,4 +1,4 @@
-.. Typed out by bronc/datasheet.py from spec/values.csv of CI on a clean clone, 987 s; do not edit.
+.. Typed out by bronc/datasheet.py from spec/values.csv of CI on a clean clone, 1104 s; do not edit.
 
 ==========================  ===========  ===================  ===================  ===================  ===================  ============
 Row                         Limit        tt                   ss_hot               ss_cold              ff_cold              Least margin
