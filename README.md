@@ -241,7 +241,7 @@ specification (numpy, scipy, scikit-rf, pytest) was served by PyPI, and so were 
 layout and matplotlib with pillow for the plots. The last CI run on a clean clone with an empty
 HOME took 1104 s of wall time on 8 cores. The spec check of signoff/bronc.toml took 936 s,
 bound by the four calibration decks, and its faults 107 s. The datasheet's table and plots come
-from that run, and the three runs before it gave the same values.csv. It ended in SIGNOFF PASS for
+from that run, and the two runs before it gave the same values.csv. It ended in SIGNOFF PASS for
 both signoff/bronc.toml, with the two circuit faults and the logic fault caught, and
 signoff/core.toml, with the layout fault caught. The run before, with a model fault of 64
 samples, took 2348 s.
