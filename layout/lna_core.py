@@ -66,6 +66,27 @@ def stack(x, y, bottom, upper):
             square(METAL[level + 1], x, y, 0.5)
 
 
+def vias(level, x0, y0, x1, y1):
+    """Array of vias from metal `level` up (5 is TopVia1), centred in a box whose metals the caller
+    draws."""
+    size, space, margin = (0.42, 0.42, 0.42) if level == 5 else (0.19, 0.29, 0.15)
+    pitch = size + space
+    columns = int((x1 - x0 - 2 * margin - size) / pitch + 1e-6) + 1
+    rows = int((y1 - y0 - 2 * margin - size) / pitch + 1e-6) + 1
+    for i in range(columns):
+        for j in range(rows):
+            square(VIA[level], (x0 + x1) / 2 + (i - (columns - 1) / 2) * pitch,
+                   (y0 + y1) / 2 + (j - (rows - 1) / 2) * pitch, size)
+
+
+def plate(x0, y0, x1, y1, bottom, upper):
+    """Metals `bottom` to `upper` on one box, joined by via arrays."""
+    for level in range(bottom, upper + 1):
+        rect(METAL[level], x0, y0, x1, y1)
+    for level in range(bottom, upper):
+        vias(level, x0, y0, x1, y1)
+
+
 def label(net, level, x0, y0, x1, y1):
     layer, _ = METAL[level]
     top.add(gdstk.rectangle((x0, y0), (x1, y1), layer=layer, datatype=2))
@@ -191,15 +212,30 @@ def build(out):
     (cex_x0, cex_y0), (cex_x1, cex_y1) = boxes(cex, METAL[5])[0]
     cex_x, cex_y = 1.0 - cex_x0, -1.4 - cex_y1
     place(cex, cex_x, cex_y)
-    rect(METAL[5], cex_x + cex_x1 - 0.1, -7.15, 10.3, -6.15)
-    stack(9.9, -6.65, 2, 5)
+
+    # Cex bottom plate onto the S bus
+    rect(METAL[5], cex_x + cex_x1 - 0.1, -7.3, 11.9, -6.0)
+    plate(9.65, -7.3, 11.9, -6.0, 2, 5)
+
+    # Cex top plate down to G
     (pad_x0, pad_y0), (pad_x1, pad_y1) = boxes(cex, METAL[6])[0]
-    rect(METAL[6], 4.0, cex_y + pad_y1 - 0.5, 5.8, 1.2)
-    stack(4.9, 0.5, 1, 6)
-    rect(METAL[1], 4.65, 0.25, 10.8, 0.75)
-    rect(METAL[1], 10.5, m1_y - 0.55, 10.8, 0.75)
-    rect(METAL[1], 10.5, m1_y - 0.55, m1_x + 0.3, m1_y - 0.21)
+    rect(METAL[6], 3.4, cex_y + pad_y1 - 0.5, 6.4, 1.9)
+    plate(3.4, -1.1, 6.4, 1.9, 1, 6)
     label("G", 1, 6.0, 0.25, 7.0, 0.75)
+
+    # G feed on Metal1 and Metal2 down to M1's strap
+    # Metal2 stops 0.24 um above the S bus, and the feed keeps 0.7 um from the D1 bus.
+    feed_x0, feed_x1 = 9.6, 11.3
+    for level in (1, 2):
+        rect(METAL[level], 6.4, -1.1, feed_x0, 1.9)
+        rect(METAL[level], feed_x0, -5.76, feed_x1, 1.9)
+    vias(1, 6.4, -1.1, feed_x0, 1.9)
+    vias(1, feed_x0, -5.76, feed_x1, 1.9)
+    rect(METAL[1], feed_x0, m1_y - 1.0, m1_x + 0.3, -5.76)
+    rect(METAL[1], feed_x1, m1_y - 1.0, m1_x + 0.3, m1_y - 0.21)
+
+    # strap widened down to the S bus, under the source drops
+    rect(METAL[1], m1_x + 0.255, m1_y - 1.0, m1_x + 0.555 + FINGER * (m1_ng - 1), m1_y - 0.21)
 
     # substrate ties and VSS strap
     place(cells["amp_tie"], 11.0, -8.8)
