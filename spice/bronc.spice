@@ -1,6 +1,7 @@
 * Bronc top level: lumped inductors, control buffers and the five leaf blocks
 .subckt bronc RFIN TANK IREF B0 B1 B2 B3 BH DET_EN DET_RST SMP_A SMP_B COMP_CLK COMP_OUT VDD VDD_DET VSS
 .param lg=8.15n ls=0.85n ld=6.89n  ; Lg and Ls moved from the explorer's 7.05 and 0.565 nH to centre the match
+.param rgate=2.3  ; drawn gate and Cex connection resistance as the port sees it past Cex and the G wiring, at tt
 * w0 = 2 pi 2.44 GHz = 15.331e9 rad/s
 * inductors, series R for Q 15 (Lg) and 10 (Ls, Ld) at 2.44 GHz
 LG RFIN LGR {lg}
@@ -11,7 +12,8 @@ LD VDD LDR {ld}
 RLD LDR TANK {15.331e9*ld/10}
 
 * leaf blocks
-XBIAS IREF IN G VG2 VDD VSS bias
+XBIAS IREF IN GF VG2 VDD VSS bias
+XRGATE GF G Rparasitic r={rgate}
 XCORE G S TANK VG2 B0I B1I B2I B3I BHI MID0 MID1 MID2 MID3 MIDH VSS lna_core
 XBANK B0N B1N B2N B3N BHN MID0 MID1 MID2 MID3 MIDH VSS bank_bias
 XDET TANK DET_ENI DET_RSTI SMP_AI SMP_BI VA VB VDD_DET VSS detector
