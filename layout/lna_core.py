@@ -234,8 +234,8 @@ def build(out):
     rect(METAL[1], feed_x0, m1_y - 1.0, m1_x + 0.3, -5.76)
     rect(METAL[1], feed_x1, m1_y - 1.0, m1_x + 0.3, m1_y - 0.21)
 
-    # strap widened down to the S bus, under the source drops
-    rect(METAL[1], m1_x + 0.255, m1_y - 1.0, m1_x + 0.555 + FINGER * (m1_ng - 1), m1_y - 0.21)
+    # strap widened down under the S bus
+    rect(METAL[1], m1_x + 0.255, m1_y - 2.1, m1_x + 0.555 + FINGER * (m1_ng - 1), m1_y - 0.21)
 
     # substrate ties and VSS strap
     place(cells["amp_tie"], 11.0, -8.8)
