@@ -26,7 +26,8 @@ the top, from M2's drain over XCF's top plate to the last bank unit.
    * - M1
      - One sg13_lv_nmos PCell, 48 fingers of 5 um at 0.13 um. The 25 source strips include both
        outer ones, so every drain strip is shared by two fingers. The gates are joined by a poly
-       bar under the fingers, contacted on every finger. Sources take their vias on the lower two
+       bar under the fingers, contacted on every finger, with a Metal1 strap 1.89 um wide that
+       runs on under the S bus. Sources take their vias on the lower two
        fifths of the finger and drop on Metal2 to the S bus below, drains take theirs on the upper
        two fifths and rise on Metal3 to the D1 bus, so the two straps never run side by side.
    * - M2
@@ -34,8 +35,10 @@ the top, from M2's drain over XCF's top plate to the last bank unit.
        on Metal3 to the D1 bus, its two inner strips are TANK and rise on Metal2 to a via stack
        under the TANK bar. VG2 runs on Metal1 to the left edge.
    * - Cex
-     - cap_cmim 7.3 um left of M1. The top plate (G) is strapped on TopMetal1 to a via stack and
-       reaches M1's gate bar on Metal1. The bottom plate (S) has a Metal5 tab onto the S bus.
+     - cap_cmim 7.3 um left of M1. The top plate (G) comes down from its TopMetal1 pad through a
+       3 x 3 um plate of via arrays beside the G pin, and the G feed runs from there on Metal1 and
+       Metal2 to the left end of M1's gate strap. The bottom plate (S) has a Metal5 tab onto the
+       S bus through via arrays.
    * - XCF
      - cap_cmim right of the amplifier. The TANK bar crosses its top plate, and its bottom plate
        drops through a via stack to VSS. Its side is ``XCF_SIDE`` in layout/lna_core.py and
@@ -116,7 +119,9 @@ G and D1 never cross, because any overlap adds to M1's gate-drain capacitance, w
 the gain. The S bus is wide and short, because its resistance adds to the loss of Ls.
 
 The extraction (``signoff extract signoff/core.toml lna_core``) gives about 24 fF of wiring on
-TANK, 18 fF on G and 40 fF on S, of which 30 fF is to D1 between M1's strips. On the first drawn
+TANK, 27 fF on G and 43 fF on S, of which 30 fF is to D1 between M1's strips. The G side is drawn
+wide because its resistance is in series with the input. Its estimate, and the resistor that
+carries it into the rows, are in doc/gate_resistance.rst. On the first drawn
 core the balance moved down by about three codes at every corner, so XCF was made smaller
 (14.55 um instead of 15 um) to bring it back (design review R13).
 

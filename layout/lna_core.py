@@ -68,7 +68,11 @@ def stack(x, y, bottom, upper):
 
 def vias(level, x0, y0, x1, y1):
     """Array of vias from metal `level` up (5 is TopVia1), centred in a box whose metals the caller
-    draws."""
+    draws.
+
+    The 0.29 um space is the kit's rule for large arrays, and the 0.15 um margin keeps arrays in
+    abutting boxes that far apart too.
+    """
     size, space, margin = (0.42, 0.42, 0.42) if level == 5 else (0.19, 0.29, 0.15)
     pitch = size + space
     columns = int((x1 - x0 - 2 * margin - size) / pitch + 1e-6) + 1
