@@ -14,6 +14,7 @@ from bronc import measure, netlist as netlists, sar  # noqa: E402
 
 PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
 OSDI = ["psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi"]
+TOP = ROOT / "spice" / "bronc.spice"
 
 
 
@@ -35,13 +36,13 @@ def spice_init(run_dir):
         "set num_threads=1\nset ng_nomodcheck\n" + "".join(f"osdi {osdi / name}\n" for name in OSDI))
 
 
-def lna_at_code(header, netlist, code, half, mixer):
+def lna_at_code(header, netlist, code, half, mixer, top=TOP):
     """Deck lines of the LNA held at a bank code with its controls off, loaded by the mixer line."""
     bits = [(code >> k) & 1 for k in range(4)] + [half]
     lines = [
         f".include {header}",
         f".include {netlist}",
-        f".include {ROOT / 'spice' / 'bronc.spice'}",
+        f".include {top}",
         f".include {ROOT / 'benches' / 'mixer_quad.spice'}",
         "VDD vdd 0 {vdd}",
         "VDDD vddd 0 {vdd}",
@@ -55,8 +56,8 @@ def lna_at_code(header, netlist, code, half, mixer):
     return lines
 
 
-def circuit(header, netlist, code, half, port2=False):
-    lines = lna_at_code(header, netlist, code, half, "XMIX tank vdd 0 ifp ifn 0 mixer_quad")
+def circuit(header, netlist, code, half, port2=False, top=TOP):
+    lines = lna_at_code(header, netlist, code, half, "XMIX tank vdd 0 ifp ifn 0 mixer_quad", top)
     if port2:
         lines += [
             "VP1 rfin 0 dc 0 ac 1 portnum 1 z0 50",
@@ -93,11 +94,11 @@ def printed(text, names):
     return {n: float(values[n]) for n in names}
 
 
-def band_edge_gains(run_dir, header, netlist):
+def band_edge_gains(run_dir, header, netlist, top=TOP):
     """Gain in dB at 2.40 and 2.48 GHz for codes 0 to 15 with BH open."""
     gains = []
     for code in range(16):
-        body = circuit(header, netlist, code, 0)
+        body = circuit(header, netlist, code, 0, top=top)
         control = f"ac lin 3 2.40e9 2.48e9\nwrdata search{code}.txt vdb(tank)"
         run_deck(run_dir, f"search{code}", f"rf trim search, code {code}", body, control)
         data = measure.read_wrdata(run_dir / f"search{code}.txt", 2)
@@ -112,9 +113,9 @@ def check_source_noise(source, gain, source_temp):
         raise RuntimeError(f"source noise {source:.4g} V^2/Hz, expected {expected:.4g} at {source_temp:.2f} K")
 
 
-def small_signal(run_dir, header, netlist, code, source_temp):
+def small_signal(run_dir, header, netlist, code, source_temp, top=TOP):
     """NF at 2.44 GHz, worst S11 in the band, gain at 2.44 GHz and noise shares, BH closed."""
-    body = circuit(header, netlist, code, 1)
+    body = circuit(header, netlist, code, 1, top=top)
     sources = contributors(netlist)
     names = ["onoise_spectrum", "onoise_rs"] + [vector for vectors in sources.values() for vector in vectors]
     control = "\n".join([

@@ -1,0 +1,5 @@
+* core with M1, M2 and Cex
+.subckt lna_core G S TANK VG2 VSS
+XM2 TANK VG2 D1 VSS sg13_lv_nmos w=20u l=0.13u ng=4
+XCEX G S cap_cmim w=7.3u l=7.3u
+.ends lna_core
