@@ -1,5 +1,6 @@
 """The rf bench's figures at tt under each form of M1's model."""
 import argparse
+import math
 import re
 import shutil
 import subprocess
@@ -169,7 +170,10 @@ def measure_variant(folder, header, netlist, top, code=None):
         code = sar.trim_code_from_tables(gains[:, 0], gains[:, 1])
     source_temp = tt_corner()["temp"] + 273.15
     figures = rf.small_signal(folder, header, netlist, code, source_temp, top=top)
-    return {"code": code, "gain": figures["gain"], "nf": figures["nf"], "s11": figures["s11"]}
+    result = {"code": code, "gain": figures["gain"], "nf": figures["nf"], "s11": figures["s11"]}
+    if not all(math.isfinite(value) for value in result.values()):
+        raise ValueError(f"{folder}: a figure is not a number: {result}")
+    return result
 
 
 def read_rows(run):
@@ -249,8 +253,10 @@ def main(argv=None):
     if extracted["nf"] > rows["nf"] + 0.001 or extracted["s11"] > rows["s11"] + 0.001:
         raise RuntimeError("NF or S11 at the trim code is above the rows' worst over three codes")
     results = [(ROWS_LABEL, "extracted", extracted)]
-    print(f"rows: code {rows['code']}, gain {rows['gain']:.3f} dB, nf {rows['nf']:.3f} dB, s11 {rows['s11']:.3f} dB",
-          flush=True)
+    rows_line = (f"Rows at {CORNER} from {run.relative_to(ROOT) if run.is_relative_to(ROOT) else run}: "
+                 f"nf {rows['nf']:.3f} dB and s11 {rows['s11']:.3f} dB, the worst of code {rows['code']} "
+                 f"and its neighbours, gain {rows['gain']:.3f} dB at code {rows['code']}.")
+    print(rows_line, flush=True)
 
     # schematic variants
     for name, label, instances, keep_rgate in VARIANTS:
@@ -261,7 +267,7 @@ def main(argv=None):
               f"s11 {figures['s11']:.3f} dB", flush=True)
         results.append((label, "schematic", figures))
 
-    text = table(results)
+    text = table(results) + "\n\n" + rows_line
     (out / "table.txt").write_text(text + "\n")
     print(text)
     return 0
