@@ -133,6 +133,48 @@ the last code at which the 2.40 GHz gain is not above the 2.48 GHz gain.
 A calibration at tt with the whole circuit on transistors and the controller in Icarus. The held
 levels VA and VB move with each trial, and the bank code settles at 6 with BH closed.
 
+Sensitivity to M1's model
+-------------------------
+
+The rows simulate M1 with the kit's standard sg13_lv_nmos card, as Magic extracts it from the
+drawn core (48 one-finger devices), and add the drawn gate's own resistance (poly fingers,
+contacts and straps) as XRGATE above the core, {{FIGURE: drawn gate resistance of M1 from the
+layout, scaled to M1's gate}}. The standard card is quasi-static, holds the channel's induced
+gate noise, and gives about 0.43 Ohm of electrode resistance for the whole 240 um device. The
+kit's RF mode (``rfmode=1``) is the model of its rfnmos device instead. It is non-quasi-static,
+has a gate ring and a substrate network, and adds a gate offset of 40 Ohm to every instance,
+not divided among the instance's fingers.
+
+The table gives the rf bench's figures at tt under each form, each at its own trim code with BH
+closed: gain and NF at 2.44 GHz, and the worst S11 from 2.40 to 2.48 GHz. The first line is the
+extracted core as the rows have it, and the others are the schematic core. In RF mode the drawn
+gate resistor is shorted, because the mode's own gate network stands in for it. The figures are
+from ``make sensitivity`` (run folder build/sensitivity).
+
+=============================================  =========  ====  =========  =======  ========
+Form of M1                                     Core       Code  Gain (dB)  NF (dB)  S11 (dB)
+=============================================  =========  ====  =========  =======  ========
+Standard card, drawn gate resistor (the rows)  extracted  6     21.65      2.08     -17.4
+Standard card, drawn gate resistor             schematic  9     22.67      1.98     -23.9
+Standard card, no drawn gate resistor          schematic  9     22.92      1.78     -22.3
+RF mode, one instance of 48 fingers            schematic  9     20.06      3.70     -13.9
+RF mode, eight instances of 6 fingers          schematic  9     22.16      2.11     -21.9
+RF mode, 48 instances of one finger            schematic  8     21.24      1.96     -13.3
+=============================================  =========  ====  =========  =======  ========
+
+The rows themselves take NF and S11 as the worst of the trim code and its two neighbours, which
+gave 2.085 dB and -17.36 dB in the same run. The extracted core trims three codes lower than the
+schematic, because its wiring adds capacitance on TANK.
+
+In RF mode one and the same device gives three different answers, set only by how the netlist
+splits it, because every instance pays the 40 Ohm offset once: as one instance of 48 fingers,
+M1's gate sees about 41.5 Ohm. None of the three splits is the drawn device either, since the
+mode describes the rfnmos PCell and not the standard PCell that the core uses. The rows
+therefore keep the standard card and carry only the drawn gate's resistance from the layout. We
+also keep the model from erring low on gain on purpose. The design is tuned to its simulated
+gain, so a part that runs higher than simulated swings TANK further, and at 1.32 V R22's window
+leaves no room before the kit's 1.6 V rating (R26).
+
 Model
 -----
 

@@ -129,6 +129,61 @@ tt, from the runs named in the README's results table.
      - gain_lo at every corner on the extracted core: 20.73, 20.40, 21.91 and 20.23 dB, and
        19.93 to 21.27 dB at the crossings. Under 1 dB of margin at six of the eight
        (signoff/pending, gain_lo_margin).
+   * - R24
+     - The explorer put rg = 1/(5 gd0), 8.3 to 9.7 Ohm, in series with the whole gate node. The
+       channel's resistance sits behind M1's intrinsic gate capacitance alone (66 of the 345 fF
+       on the gate node at tt), and the standard card already holds its induced gate noise, so
+       ``make compare-explore`` differed from ngspice by 6.6 dB on S11 and 0.52 dB on NF.
+     - medium
+     - rg = 1/(5 gd0) stays, in series with the intrinsic capacitance only, in the nodal solution
+       and in what the closed forms hand to the cubic. The port sees about rg (Cgs,i/C_G)^2,
+       which the kit's non-quasi-static card puts at 0.69, 0.54, 0.35 and 0.74 Ohm at tt,
+       ss_hot, ss_cold and ff_cold.
+     - ``make compare-explore`` at the four corners prints the port-referred rg beside the
+       kit's figure: {{FIGURE: port-referred rg and the S11, gain and NF differences of
+       make compare-explore at the four corners}}.
+   * - R25
+     - Lg and Ls were moved by hand from the explorer's 7.05 and 0.565 nH to 8.15 and 0.85 nH to
+       make up for R24. The 3 pF DC block was in neither the explorer nor its compare deck, and
+       the drawn gate's resistance was in no row, since the standard card gives 0.43 Ohm for
+       the whole device and an extraction of capacitance adds none.
+     - medium
+     - The explorer and its compare deck hold the DC block, the gate feed and the drawn gate's
+       resistance per finger, and the netlist takes the explorer's Lg and Ls
+       ({{FIGURE: the explorer's new Lg and Ls}}). The drawn gate's resistance,
+       {{FIGURE: drawn gate resistance of M1 from the layout, scaled to M1's gate}}, sits above
+       the core as XRGATE in every row. The kit's RF mode is shown as a sensitivity only.
+     - ``make compare-explore`` at the four corners. ``make sensitivity`` at tt over the forms of
+       M1's model (datasheet, Sensitivity to M1's model). tests/test_sensitivity.py checks the
+       variant netlists.
+   * - R26
+     - A model that reads the gain low reads TANK low. Had the rows taken 9.3 Ohm at the gate, a
+       part calibrated to 22.9 dB in simulation would run about 0.78 dB higher by the kit's own
+       card at ff_cold (22.73 against 21.95 dB on the compare deck), and TANK's swing under the
+       loopback tone would grow from 0.263 to 0.288 V, to 1.608 V at 1.32 V.
+     - medium
+     - The rows carry only what the layout and the kit's standard card show, and R22's window
+       is worked again on the new figures.
+     - peak_tank_v of the calibration bench at every corner and crossing after the change:
+       {{FIGURE: peak_tank_v at the four corners and the crossings with XRGATE in the rows}}.
+   * - R27
+     - Corner figures read M1 at a fixed VGS of 0.5 V, while the bias holds its current. At
+       ss_cold the table then gives 0.24 mA and 1/(5 gd0) = 50 Ohm, where the circuit runs M1 at
+       0.61 V and 1.88 mA (6.0 Ohm).
+     - medium
+     - M1's VGS and VDS at each corner come from the circuit's operating point, and the compare
+       deck biases M1 by ID1.
+     - ``make compare-explore`` at the four corners prints ID1 beside the circuit's:
+       {{FIGURE: ID1 of the compare deck and of the circuit at the four corners}}.
+   * - R28
+     - The chosen point sat 0.005 dB inside its NF rule (2.295 against 2.3 dB). The DC block and
+       the gate feed alone take W1 from 232 to 249 um, and 1 or 2 Ohm of drawn gate to 262 or
+       276 um, which breaks the replica's finger ratio.
+     - low
+     - The drawn gate's resistance per finger is in the explorer, the NF rule has margin, and a
+       tie-break keeps the drawn W1 unless a new point is worth a redraw:
+       {{FIGURE: the explorer's new choice, its W1 and NF against its rule}}.
+     - The choice and its rule in the README.
    * - S1
      - CA and CB were never emptied, so a trial could compare a stale peak.
      - medium
@@ -218,7 +273,8 @@ tt, from the runs named in the README's results table.
      - Left as it is. The registers hold their values, so no output moves.
      - The controller bench checks that no output changes for 400 cycles after cal_done.
 
-R11 to R16 came from a review of the first whole circuit, S1 and S2 from a second reading of the
-plan, F1 to F5 from a review of the core's floorplan before it was drawn, C1 and C2 from a
-review of the redesigned comparator, and P1 to P5 from a review of the controller's sequence.
-Each review was made by a reader with no part in the design.
+R11 to R16 came from a review of the first whole circuit, R24 to R28 from a review of the input
+device's model that compared the explorer with ngspice term by term, S1 and S2 from a second reading
+of the plan, F1 to F5 from a review of the core's floorplan before it was drawn, C1 and C2 from a
+review of the redesigned comparator, and P1 to P5 from a review of the controller's sequence. Each
+review was made by a reader with no part in the design.

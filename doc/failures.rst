@@ -62,6 +62,23 @@ the explorer's own comparison deck, whose tank is an ideal capacitor and 2 kOhm,
 and dividers load it with about 1.15 kOhm, not 2 kOhm. The explorer now uses 1.15 kOhm, and its
 choice moved to Qs 2.75 (Cex 80 fF), which gives 22.9 dB at tt on the schematic.
 
+Lg and Ls moved by hand
+-----------------------
+The explorer chose Lg = 7.05 nH and Ls = 0.565 nH, but with those values ngspice put the input at
+36 - j18 Ohm, and ``make compare-explore`` showed the same S11 offset. The netlist therefore held
+8.15 and 0.85 nH, moved by hand to centre the match. Two parts of the explorer were wrong. It put
+the channel term rg = 1/(5 gd0), about 9 Ohm, in series with the whole gate node, while in the
+device it sits behind M1's intrinsic gate capacitance alone, about a fifth of the node's
+capacitance, so the port sees under 1 Ohm of it (R24). The 3 pF DC block, -j22 Ohm at 2.44 GHz,
+was in neither the explorer nor its compare deck (R25). The hand moves hid both and left the
+explorer's NF half a dB high, because the standard card already holds the channel's noise.
+
+The explorer now puts the channel term behind the intrinsic capacitance and models the input
+network as drawn, with the DC block, the gate feed and the drawn gate's resistance per finger. The
+netlist takes the explorer's own Lg and Ls, {{FIGURE: the explorer's new Lg and Ls}}, and
+``make compare-explore`` agrees with ngspice within {{FIGURE: S11, gain and NF differences of make
+compare-explore at the four corners}}.
+
 Calibration deck printed nothing
 --------------------------------
 In an ngspice control block, ">" is an output redirect, so a line such as
