@@ -12,12 +12,12 @@ import numpy as np
 
 ROOT = Path(__file__).resolve().parent.parent
 
-# section, temperature (C), supply (V)
+# model sections, temperature (C), supply (V)
 CORNERS = {
-    "tt": {"mos": "mos_tt", "temp": 27.0, "vdd": 1.2},
-    "ss_hot": {"mos": "mos_ss", "temp": 105.0, "vdd": 1.08},
-    "ss_cold": {"mos": "mos_ss", "temp": -40.0, "vdd": 1.08},
-    "ff_cold": {"mos": "mos_ff", "temp": -40.0, "vdd": 1.32},
+    "tt": {"mos": "mos_tt", "res": "res_typ", "cap": "cap_typ", "temp": 27.0, "vdd": 1.2},
+    "ss_hot": {"mos": "mos_ss", "res": "res_wcs", "cap": "cap_wcs", "temp": 105.0, "vdd": 1.08},
+    "ss_cold": {"mos": "mos_ss", "res": "res_wcs", "cap": "cap_wcs", "temp": -40.0, "vdd": 1.08},
+    "ff_cold": {"mos": "mos_ff", "res": "res_bcs", "cap": "cap_bcs", "temp": -40.0, "vdd": 1.32},
 }
 
 # PSP103 operating-point names. The terminal capacitances are intrinsic only (signed as

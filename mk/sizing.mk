@@ -20,5 +20,6 @@ explore: build/explore/choice.json
 bench-explore: build/lut/tt.npz
 	$(SIZING_ENV) $(PYTHON) -m bronc.explore --corner tt --bench
 
-compare-explore: build/explore/choice.json
-	$(SIZING_ENV) $(PYTHON) -m bronc.explore --corner tt --compare
+# the chosen point against ngspice at every corner, biased as the circuit biases M1
+compare-explore: build/explore/choice.json build/lut/tt.npz build/lut/ss_hot.npz build/lut/ss_cold.npz build/lut/ff_cold.npz
+	$(SIZING_ENV) $(PYTHON) -m bronc.explore --compare

@@ -1,8 +1,13 @@
+import math
+from pathlib import Path
+
 import numpy as np
 import pytest
 
 from bronc import explore
 from test_lut import square_law_table
+
+CASES = Path(__file__).parent / "cases"
 
 SMALL = dict(w1=(20.0, 200.0, 20.0), vgs1=(0.55, 0.75, 0.05), vds1=(0.3, 0.5, 0.1), qs=(1.0, 4.0, 0.5))
 
@@ -169,21 +174,130 @@ def test_closed_forms_agree_with_nodal_solution():
     assert np.median(np.abs(solved["nf_db"] - front["nf_db"])) < 0.5
 
 
+def test_closed_form_lg_takes_the_dc_block():
+    table = square_law_table()
+    m1 = explore.small_signal(table, 0.6, 0.4)
+    m2 = explore.small_signal(table, 0.8, 0.8)
+    w1, w2, qs = np.array([100.0]), np.array([40.0]), np.array([2.0])
+    # Lg's loss would move Ls with Lg, so it is taken out here
+    lossless = explore.Settings(q_lg=1e12)
+    blocked = explore.closed_forms(lossless, m1, m2, w1, w2, qs, 300.0)
+    open_block = explore.closed_forms(explore.Settings(q_lg=1e12, c_block=1.0), m1, m2, w1, w2, qs, 300.0)
+    step = 1 / (explore.W0 ** 2 * lossless.c_block)
+    assert blocked["ls"] == pytest.approx(open_block["ls"], rel=1e-9)
+    assert blocked["lg"] - open_block["lg"] == pytest.approx(step, rel=1e-6)
+    # 3.04 pF of cap_cmim 45 x 45 um
+    assert step == pytest.approx(1.397e-9, rel=1e-3)
+
+
+def test_nodal_lg_takes_the_dc_block():
+    table = square_law_table()
+    settings = explore.Settings(q_lg=1e12, **SMALL)
+    front, _ = explore.sweep(table, settings)
+    index = np.argsort(front["id1"])[len(front["id1"]) // 2]
+    point = {key: value[index:index + 1] for key, value in front.items()}
+    # the pad-side load sits outside the block, so it is left out of both
+    lg, ls = explore.match_nodal(explore.prepare(table, settings, point, ("pad",)), settings, point["ls"])
+    lg_open, ls_open = explore.match_nodal(explore.prepare(table, settings, point, ("pad", "block")),
+                                           settings, point["ls"])
+    assert ls[0] == pytest.approx(ls_open[0], rel=1e-3)
+    assert lg[0] - lg_open[0] == pytest.approx(1 / (explore.W0 ** 2 * settings.c_block), rel=0.01)
+
+
+def test_nodal_match_meets_rs():
+    table = square_law_table()
+    settings = explore.Settings(**SMALL)
+    front, _ = explore.sweep(table, settings)
+    model = explore.prepare(table, settings, front)
+    lg, ls = explore.match_nodal(model, settings, front["ls"])
+    matched = np.isfinite(ls)
+    assert matched.mean() > 0.5
+    zin = explore.solve(model, settings, lg, ls)["zin"][matched]
+    assert np.max(np.abs(zin - settings.rs)) < 2e-3
+
+
+def bare_model(intrinsic, parallel, rg):
+    """M1 as rg behind an intrinsic gate capacitance to ground, Cex beside it, with no gm, no
+    drawn gate, DC block, feed or wiring; M2 only closes node X."""
+    def device(gg=0.0, gds=0.0):
+        caps = {key: 0.0 for key in ("gg", "gd", "gs", "dg", "dd", "ds", "sg", "sd", "ss")}
+        caps["gg"] = gg
+        return {"id": 0.0, "gm": 0.0, "gds": gds, "gmbs": 0.0, "sid": 0.0, "cgg": gg, "cgsol": 0.0,
+                "cgdol": 0.0, "intrinsic": caps, "caps": caps}
+    one = np.array([1.0])
+    return {"m1": device(gg=intrinsic), "m2": device(gds=1e-3), "w1": one, "w2": one,
+            "cex": np.array([parallel]), "ld": np.array([5e-9]), "rg": np.array([rg]),
+            "r_drawn": one, "temperature": 300.0,
+            "without": frozenset(("drawn", "block", "feed", "pad", "wiring"))}
+
+
+def test_rg_reaches_the_port_through_the_capacitive_divider():
+    intrinsic, parallel, rg = 66e-15, 280e-15, 10.0
+    model = bare_model(intrinsic, parallel, rg)
+    z_node = explore.solve(model, explore.Settings(), 0.0, 1e-15)["z_node"][0]
+    share = intrinsic / (intrinsic + parallel)
+    assert z_node.real == pytest.approx(rg * share ** 2, rel=0.02)
+    # neither the whole of rg, nor its first power of the share, nor twice the answer
+    assert not z_node.real == pytest.approx(rg * share, rel=0.2)
+    assert not z_node.real == pytest.approx(2 * rg * share ** 2, rel=0.2)
+    assert z_node.imag == pytest.approx(-1 / (explore.W0 * (intrinsic + parallel)), rel=0.01)
+
+
+def test_gate_resistances_at_the_port():
+    settings = explore.Settings()
+    m1 = {"cgg": 0.3e-15, "cgsol": 0.4e-15, "cgdol": 0.3e-15, "gd0": 1e-3}
+    gate = explore.gate_resistances(settings, m1, 200.0, 100e-15)
+    node = 200e-15 + 100e-15 + explore.gate_wire_total(settings)
+    assert gate["rg"] == pytest.approx(1.0)
+    assert gate["rg_port"] == pytest.approx((60e-15 / node) ** 2)
+    assert gate["drawn_port"] == pytest.approx(gate["r_drawn"] * (200e-15 / node) ** 2)
+
+
+@pytest.mark.parametrize("w1, fingers, expected", [
+    (240.0, 48, 113.0 / 48 + 0.165 * 48 / 3 + 4.0),   # 8.99 Ohm
+    (12.0, 3, 113.0 / 3 + 0.165 + 4.0),               # 41.8 Ohm
+    (241.0, 49, 113.0 / 49 + 0.165 * 49 / 3 + 4.0),
+])
+def test_drawn_gate_resistance(w1, fingers, expected):
+    settings = explore.Settings()
+    assert explore.finger_count(w1, settings) == fingers
+    assert explore.drawn_gate_resistance(w1, settings) == pytest.approx(expected, rel=1e-12)
+
+
+def test_drawn_gate_resistance_follows_settings():
+    settings = explore.Settings(r_finger=226.0, r_strap=0.0, r_feed=0.0)
+    assert explore.drawn_gate_resistance(240.0, settings) == pytest.approx(226.0 / 48)
+
+
+def test_sweep_keeps_the_drawn_width():
+    table = square_law_table()
+    settings = explore.Settings(**SMALL)
+    plain, _ = explore.sweep(table, settings)
+    drawn, stats = explore.sweep(table, settings, drawn_w1=120.0)
+    at_drawn = np.abs(drawn["w1"] - 120.0) < 1e-6
+    assert at_drawn.sum() > np.sum(np.abs(plain["w1"] - 120.0) < 1e-6)
+    # the finer VGS1 steps reach the drawn width only
+    off_grid = np.abs(drawn["vgs1"] / 0.05 - np.round(drawn["vgs1"] / 0.05)) > 1e-6
+    assert off_grid.any() and np.all(at_drawn[off_grid])
+    assert stats["drawn_points"] > 0
+
+
 # Choice
 
 def make_front(rows):
-    keys = ("id1", "lg", "s11_db", "gain_db", "nf_db")
-    columns = np.array(rows, dtype=float).T
-    data = dict(zip(keys, columns))
-    front = {"id1": data["id1"], "lg": data["lg"]}
-    solved = {"s11_db": data["s11_db"], "gain_db": data["gain_db"], "nf_db": data["nf_db"]}
+    """Rows of ID1, Lg, S11, gain, NF and, where given, W1 (200 um otherwise)."""
+    keys = ("id1", "lg", "s11_db", "gain_db", "nf_db", "w1")
+    rows = [list(row) + [200.0] * (len(keys) - len(row)) for row in rows]
+    data = dict(zip(keys, np.array(rows, dtype=float).T))
+    front = {"id1": data["id1"], "w1": data["w1"]}
+    solved = {key: data[key] for key in ("lg", "s11_db", "gain_db", "nf_db")}
     return front, solved
 
 
-def chosen_rows(rows):
+def chosen_rows(rows, **options):
     """The rule's choice as an index into rows, with the rows given forwards and reversed."""
-    forward = explore.choose(*make_front(rows))
-    backward = explore.choose(*make_front(rows[::-1]))
+    forward = explore.choose(*make_front(rows), **options)
+    backward = explore.choose(*make_front(rows[::-1]), **options)
     return forward, len(rows) - 1 - backward
 
 
@@ -212,5 +326,95 @@ def test_choice_without_candidate_fails():
 
 
 def test_choice_skips_noisy_low_current_point():
-    rows = [[1e-3, 8e-9, -20.0, 22.0, 2.5], [2e-3, 8e-9, -20.0, 22.0, 2.2]]
+    rows = [[1e-3, 8e-9, -20.0, 22.0, 2.5], [2e-3, 8e-9, -20.0, 22.0, 2.1]]
     assert chosen_rows(rows) == (1, 1)
+
+
+def test_choice_keeps_its_nf_margin():
+    # 2.25 dB is under the rule's 2.3 dB but inside its 0.1 dB margin
+    rows = [[1e-3, 8e-9, -20.0, 22.0, 2.25], [2e-3, 8e-9, -20.0, 22.0, 2.15]]
+    assert chosen_rows(rows) == (1, 1)
+
+
+def test_tie_break_keeps_drawn_point_within_its_saving():
+    rows = [
+        [1.00e-3, 8e-9, -20.0, 22.0, 2.0, 150.0],  # least current, a redraw
+        [1.05e-3, 8e-9, -20.0, 22.0, 2.0, 240.0],  # drawn, 5% more current
+        [1.08e-3, 8e-9, -20.0, 22.0, 1.9, 240.0],  # drawn, more current again
+    ]
+    assert chosen_rows(rows) == (1, 1)
+    assert chosen_rows(rows, keep_drawn=False) == (0, 0)
+
+
+def test_tie_break_gives_way_when_a_redraw_pays():
+    rows = [
+        [1.0e-3, 8e-9, -20.0, 22.0, 2.0, 150.0],  # least current, a redraw
+        [1.2e-3, 8e-9, -20.0, 22.0, 1.5, 240.0],  # drawn, 20% more current
+    ]
+    assert chosen_rows(rows) == (0, 0)
+
+
+def test_tie_break_ignores_drawn_point_outside_the_rule():
+    rows = [
+        [1.0e-3, 8e-9, -20.0, 22.0, 2.0, 150.0],
+        [1.0e-3, 8e-9, -20.0, 22.0, 2.28, 240.0],  # drawn, inside the NF margin
+    ]
+    assert chosen_rows(rows) == (0, 0)
+
+
+# Compare with ngspice
+
+def test_operating_point_parser():
+    op = explore.parse_operating_point((CASES / "explore_operating_point.log").read_text())
+    assert op == pytest.approx({"id1": 1.71257e-3, "vgs1": 0.503699, "vds1": 0.403853, "vg2": 1.2,
+                                "w1": 240e-6, "w2": 20e-6})
+
+
+def test_operating_point_parser_fails_on_missing_line():
+    text = (CASES / "explore_operating_point.log").read_text()
+    cut = "\n".join(line for line in text.splitlines() if not line.startswith("op_vg2"))
+    with pytest.raises(explore.ExploreError, match="printed no op_vg2"):
+        explore.parse_operating_point(cut)
+    with pytest.raises(explore.ExploreError, match="printed no"):
+        explore.parse_operating_point("")
+
+
+@pytest.mark.parametrize("line, message", [
+    ("op_id1 = 1.7e-3x", "reads"),
+    ("op_id1 = nan", "is nan"),
+    ("op_id1 = ", "reads"),
+    ("op_id1 = -1.7e-3", "no working bias"),
+    ("op_id1 = 1.7", "no working bias"),
+])
+def test_operating_point_parser_fails_on_garbled_line(line, message):
+    text = (CASES / "explore_operating_point.log").read_text()
+    garbled = "\n".join(line if row.startswith("op_id1") else row for row in text.splitlines())
+    with pytest.raises(explore.ExploreError, match=message):
+        explore.parse_operating_point(garbled)
+
+
+def test_kit_channel_resistance_subtracts_offsets():
+    omega, capacitance, channel = explore.W0, 150e-15, 1.0
+    reactance = -1 / (omega * capacitance)
+    gate = {"rg_standard": 0.7, "rg_rf": 41.2, "z_standard_re": 0.7, "z_standard_im": reactance,
+            "z_rf_re": 41.2 + channel, "z_rf_im": reactance}
+    outer = 150e-15
+    result = explore.kit_channel_resistance(gate, outer)
+    assert result["kit_terminal"] == pytest.approx(channel)
+    assert result["kit_port"] == pytest.approx(channel * (capacitance / (capacitance + outer)) ** 2, rel=0.01)
+    swapped = dict(gate, z_standard_re=0.7 + channel, z_rf_re=41.2)
+    assert explore.kit_channel_resistance(swapped, outer)["kit_terminal"] == pytest.approx(-channel)
+
+
+def test_table_bias_inversions():
+    table = square_law_table()
+    settings = explore.Settings()
+    # k/2 (0.2 V)^2 (1 + 0.3 * 0.5) at 80 um, per um
+    per_um = 0.04 / 2 * 0.04 * 1.15 / 80
+    assert explore.table_vgs1(table, per_um, 0.5) == pytest.approx(0.6, abs=1e-6)
+    # M2 carries that current at 40 um only where VGS2 = 0.6 V, so VDS1 = VG2 - 0.6 V
+    current = per_um * 40.0
+    vds1 = explore.cascode_vds1(table, settings, current, 40.0, 1.1)
+    stretch = 1 + 0.3 * (settings.vdd - vds1)
+    assert 0.04 / 2 * (1.1 - vds1 - 0.4) ** 2 * stretch / 80 * 40 == pytest.approx(current, rel=0.02)
+    assert vds1 == pytest.approx(0.5, abs=0.01)

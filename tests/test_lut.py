@@ -156,3 +156,11 @@ def test_sweep_with_missing_rows_fails(tmp_path):
     text.write_text(" ".join(names) + "\n" + " ".join(["0"] * len(names)) + "\n")
     with pytest.raises(lut.TableError, match="1 rows, expected 784"):
         lut.parse_sweep(text, 0.05)
+
+
+def test_corners_name_their_passive_sections():
+    for corner in lut.CORNERS.values():
+        assert corner["res"].startswith("res_") and corner["cap"].startswith("cap_")
+    assert lut.CORNERS["tt"]["cap"] == "cap_typ"
+    assert lut.CORNERS["ss_cold"]["res"] == "res_wcs"
+    assert lut.CORNERS["ff_cold"]["cap"] == "cap_bcs"
