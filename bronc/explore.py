@@ -58,6 +58,8 @@ class Settings:
     # (cap_cmim 36 x 36 um) holds at AC ground
     r_bias: float = 24.5e3
     c_replica: float = cmim_capacitance(36.0, 36.0)
+    # The feed's own capacitance to the substrate at its G end (rppd's area and perimeter terms)
+    c_feed: float = 2.3e-15
     # DC block XCB, cap_cmim 45 x 45 um; Lg takes its reactance
     c_block: float = cmim_capacitance(45.0, 45.0)
     # Wire load XWI on the pad side of the DC block
@@ -105,7 +107,8 @@ def drawn_gate_resistance(w1, settings):
 
 
 def gate_wire_total(settings):
-    return settings.c_wire_gate + settings.c_wire_gate_source + settings.c_wire_gate_drain
+    """What the G wiring and the gate feed add to the gate node."""
+    return settings.c_wire_gate + settings.c_wire_gate_source + settings.c_wire_gate_drain + settings.c_feed
 
 
 def span(start, stop, step):
@@ -133,14 +136,10 @@ def grid_size(settings):
 
 # Signed small-signal capacitances
 
-def intrinsic_caps(table, vgs, vds):
+def intrinsic_caps(value):
     """Capacitances C_xy = dQx/dVy per um of width over gate, drain and source, with the
-    junctions but without the overlaps; the bulk is at ground."""
-    unit = table.at_width(1e-6)
-
-    def value(name):
-        return unit.interpolate(name, vgs, vds)
-
+    junctions but without the overlaps; the bulk is at ground.  value(name) gives PSP103's
+    operating-point value per um."""
     return {
         "gg": value("cgg"), "gd": -value("cgd"), "gs": -value("cgs"),
         "dg": -value("cdg"), "dd": value("cdd") + value("cjd"), "ds": -value("cds"),
@@ -161,9 +160,10 @@ def add_overlaps(caps, cgsol, cgdol):
 
 
 def with_gate_wiring(caps, settings):
-    """M1's scaled capacitances with the G wiring of the drawn core added."""
+    """M1's scaled capacitances with the G wiring of the drawn core and the feed's own
+    capacitance added."""
     caps = add_overlaps(caps, settings.c_wire_gate_source, settings.c_wire_gate_drain)
-    caps["gg"] = caps["gg"] + settings.c_wire_gate
+    caps["gg"] = caps["gg"] + settings.c_wire_gate + settings.c_feed
     return caps
 
 
@@ -173,7 +173,7 @@ def small_signal(table, vgs, vds):
     result = {name: unit.interpolate(name, vgs, vds)
               for name in ("id", "gm", "gds", "gmbs", "sid", "cgg", "cgsol", "cgdol")}
     result["gd0"] = unit.interpolate("gds", vgs, 0.0 * np.asarray(vgs))
-    result["intrinsic"] = intrinsic_caps(table, vgs, vds)
+    result["intrinsic"] = intrinsic_caps(lambda name: unit.interpolate(name, vgs, vds))
     result["caps"] = add_overlaps(result["intrinsic"], result["cgsol"], result["cgdol"])
     return result
 
@@ -650,6 +650,7 @@ def solve(model, settings, lg, ls, frequency=F0):
     y_source = 1 / (settings.rs + r_lg + 1j * omega * lg)
     y_block = 1e3 if "block" in without else 1j * omega * settings.c_block
     y_feed = 0.0 if "feed" in without else 1 / (settings.r_bias + 1 / (1j * omega * settings.c_replica))
+    c_feed = 0.0 if "feed" in without else settings.c_feed
     wiring = "wiring" not in without
     z_ls = r_ls + 1j * omega * ls
     z_ld = r_ld + 1j * omega * ld
@@ -659,7 +660,7 @@ def solve(model, settings, lg, ls, frequency=F0):
     if "pad" not in without:
         stamp(node_in, None, 1j * omega * settings.c_pad)
     stamp(node_in, g, y_block)
-    stamp(g, None, y_feed)
+    stamp(g, None, y_feed + 1j * omega * c_feed)
     if wiring:
         stamp(g, None, 1j * omega * settings.c_wire_gate)
         stamp(g, s, 1j * omega * settings.c_wire_gate_source)
@@ -864,18 +865,23 @@ def write_summary(path, choice, stats, seconds, rule=None):
             lines.append(f"  closed {key:<10}{value:.4g}")
 
     point("chosen point", choice)
-    best = choice["without_tie_break"]
-    point("best point without the tie-break", best)
-    if "drawn" in choice:
-        point(f"best point at the drawn W1 of {rule.drawn_w1:g} um", choice["drawn"])
+    best, drawn = choice["without_tie_break"], choice.get("drawn")
+    if any(best[key] != choice[key] for key in ("w1_um", "vgs1_v", "vds1_v", "vg2_v", "qs")):
+        point("best point without the tie-break", best)
+    if drawn is not None and abs(choice["w1_um"] - rule.drawn_w1) > 1e-6:
+        point(f"best point at the drawn W1 of {rule.drawn_w1:g} um", drawn)
+
     lines.append("")
-    if abs(choice["w1_um"] - rule.drawn_w1) > 1e-6:
-        lines.append(f"a redraw would pay: no allowed point at W1 = {rule.drawn_w1:g} um comes within "
-                     f"{rule.redraw_saving:.0%} of the least ID1")
+    if drawn is None:
+        lines.append(f"a redraw would pay: no point at W1 = {rule.drawn_w1:g} um meets the rule")
+    elif abs(choice["w1_um"] - rule.drawn_w1) > 1e-6:
+        excess = drawn["id1_ma"] / best["id1_ma"] - 1
+        lines.append(f"a redraw would pay: the best point at W1 = {rule.drawn_w1:g} um takes {excess:.1%} "
+                     f"more ID1 than the best of all, beyond the {rule.redraw_saving:.0%} that keeps it")
     elif abs(best["w1_um"] - rule.drawn_w1) > 1e-6:
-        saving = 1 - best["id1_ma"] / choice["id1_ma"]
-        lines.append(f"kept W1 = {rule.drawn_w1:g} um: W1 = {best['w1_um']:g} um would save "
-                     f"{saving:.1%} of ID1, under the {rule.redraw_saving:.0%} that pays for a redraw")
+        excess = choice["id1_ma"] / best["id1_ma"] - 1
+        lines.append(f"kept W1 = {rule.drawn_w1:g} um: it takes {excess:.1%} more ID1 than the best of all "
+                     f"(W1 = {best['w1_um']:g} um), within the {rule.redraw_saving:.0%} that keeps it")
     Path(path).write_text("\n".join(lines) + "\n")
     return lines
 
@@ -1046,10 +1052,11 @@ def table_vgs1(table, id1_per_um, vds1):
     return (low + high) / 2
 
 
-def explorer_at(table, settings, choice, op, without=()):
+def explorer_at(table, settings, choice, op, without=(), devices=None):
     """The point's figures from a corner's table, with the point's sizes, Cex, Lg, Ls and Ld,
     biased as the circuit biases it: M1 carries the held current, M2's gate is at the
-    circuit's VG2, and VDS1 and VGS1 follow from the table."""
+    circuit's VG2, and VDS1 and VGS1 follow from the table.  devices may replace the table's
+    M1 or M2 (as small_signal gives them) to tell the table's share of a difference."""
     w1, cex = choice["w1_um"], choice["cex_ff"] * 1e-15
     id1 = held_current(choice, op)
     vds1 = cascode_vds1(table, settings, id1, choice["w2_um"], op["vg2"])
@@ -1058,6 +1065,8 @@ def explorer_at(table, settings, choice, op, without=()):
              "vg2": [op["vg2"]], "cex": [cex], "ld": [choice["ld_nh"] * 1e-9]}
     point = {key: np.asarray(value, dtype=float) for key, value in point.items()}
     model = prepare(table, settings, point, without)
+    for name, device in (devices or {}).items():
+        model[name] = {**model[name], **device}
     lg, ls = choice["lg_nh"] * 1e-9, choice["ls_nh"] * 1e-9
     middle = solve(model, settings, lg, ls)
     band = [solve(model, settings, lg, ls, f)["s11_db"][0]
@@ -1081,6 +1090,22 @@ def explorer_at(table, settings, choice, op, without=()):
 
 COMPARE_NAMES = ("id1", "vgs1", "vds1", "s11_db", "s11_band_db", "gain_db", "zin_re", "zin_im",
                  "noise_total", "noise_source")
+# operating-point values of the deck's M1 and M2
+DEVICE_NAMES = ("ids", "gm", "gds", "gmb", "sid", "cgg", "cgs", "cgd", "cdd", "cdg", "cds", "css", "csg", "csd",
+                "cjs", "cjd", "cgsol", "cgdol")
+DEVICE_VALUES = tuple(f"{device}_{name}" for device in ("m1", "m2") for name in DEVICE_NAMES)
+
+
+def device_from_op(values, device, width_um):
+    """A compare-deck device's operating point in small_signal's per-um form."""
+    def value(name):
+        return np.array([values[f"{device}_{name}"] / width_um])
+
+    result = {"id": value("ids"), "gm": value("gm"), "gds": value("gds"), "gmbs": value("gmb"),
+              "sid": value("sid"), "cgg": value("cgg"), "cgsol": value("cgsol"), "cgdol": value("cgdol"),
+              "intrinsic": intrinsic_caps(value)}
+    result["caps"] = add_overlaps(result["intrinsic"], result["cgsol"], result["cgdol"])
+    return result
 
 
 def compare_deck(choice, settings, corner, op, without=()):
@@ -1155,6 +1180,9 @@ def compare_deck(choice, settings, corner, op, without=()):
         f"meas dc vbias_id1 when i(vprobe)={held_current(choice, op):.6e}",
         "alter vbias dc = vbias_id1",
         "op",
+        *(f"let {device}_{name} = @n.x{device}.nsg13_lv_nmos[{name}]"
+          for device in ("m1", "m2") for name in DEVICE_NAMES),
+        *(f'echo "{name} = $&{name}"' for name in DEVICE_VALUES),
         "let id1 = i(vprobe)",
         f"let vgs1 = v({m1_gate}) - v(s)",
         "let vds1 = v(x) - v(s)",
@@ -1183,15 +1211,17 @@ def compare_deck(choice, settings, corner, op, without=()):
 
 
 def simulate_compare(folder, choice, settings, corner, op, without=()):
+    """The compare deck's figures, and its devices' operating points."""
     source = folder / "compare.log"
     values = printed(run_ngspice(folder, "compare", compare_deck(choice, settings, corner, op, without)),
-                     COMPARE_NAMES, source)
+                     COMPARE_NAMES + DEVICE_VALUES, source)
+    devices = {name: values.pop(name) for name in DEVICE_VALUES}
     target = held_current(choice, op)
     if abs(values["id1"] / target - 1) > 0.01:
         raise ExploreError(f"{source}: the gate bias gives ID1 {values['id1']:.4g} A, not {target:.4g} A")
     temperature = lut.CORNERS[corner]["temp"] + 273.15
     values["nf_db"] = measure.noise_figure_db(values.pop("noise_total"), values.pop("noise_source"), temperature)
-    return values
+    return values, devices
 
 
 # Channel term in the kit's RF mode
@@ -1286,11 +1316,17 @@ def compare(choice_path, folder, settings=None, corners=COMPARE_CORNERS, without
         run_folder = folder / corner
         spice_init(run_folder)
         op = circuit_op(run_folder, corner)
+        spice, devices = simulate_compare(run_folder, choice, corner_settings, corner, op, without)
+        m1 = {"m1": device_from_op(devices, "m1", choice["w1_um"])}
+        m2 = {"m2": device_from_op(devices, "m2", choice["w2_um"])}
         results[corner] = {
             "op": op,
             "explorer": explorer_at(table, corner_settings, choice, op, without),
-            "ngspice": simulate_compare(run_folder, choice, corner_settings, corner, op, without),
+            "ngspice": spice,
             "kit": kit_gate(run_folder, corner, op, choice, corner_settings),
+            "explorer_with_ngspice_m2": explorer_at(table, corner_settings, choice, op, without, m2),
+            "explorer_with_ngspice_m1_m2": explorer_at(table, corner_settings, choice, op, without, {**m1, **m2}),
+            "ngspice_devices": devices,
         }
     (folder / "compare.json").write_text(json.dumps({"point": point, "without": sorted(without),
                                                      "corners": results}, indent=2) + "\n")
@@ -1335,7 +1371,12 @@ def print_comparison(choice, results, without=()):
             f"{kit['kit_port'] - explorer['rg_port']:12.2f}",
             f"rg = 1/(5 gd0) is {explorer['rg']:.2f} Ohm; the drawn gate's {explorer['r_drawn']:.2f} Ohm "
             f"reaches the port as {explorer['drawn_port']:.2f} Ohm",
+            f"{'explorer with ngspice devices':36}{'gain':>10}{'NF':>10}{'Re Zin':>10}{'Im Zin':>10}",
         ]
+        for title, key in (("M2", "explorer_with_ngspice_m2"), ("M1 and M2", "explorer_with_ngspice_m1_m2")):
+            row = result[key]
+            lines.append(f"{'  ' + title:36}{row['gain_db']:10.2f}{row['nf_db']:10.2f}"
+                         f"{row['zin_re']:10.2f}{row['zin_im']:10.2f}")
     print("\n".join(lines))
     return lines
 
