@@ -1348,7 +1348,9 @@ COMPARE_ROWS = (
 
 def print_comparison(choice, results, without=()):
     lines = [f"point: W1 {choice['w1_um']:g} um, W2 {choice['w2_um']:.2f} um, Cex {choice['cex_ff']:.1f} fF, "
-             f"Lg {choice['lg_nh']:.3f} nH, Ls {choice['ls_nh']:.3f} nH, Ld {choice['ld_nh']:.3f} nH"]
+             f"Lg {choice['lg_nh']:.3f} nH, Ls {choice['ls_nh']:.3f} nH, Ld {choice['ld_nh']:.3f} nH",
+             "MOS models and temperature of each corner with typical passives in both models; the circuit's "
+             "operating point has the corner's passives too"]
     if without:
         lines.append(f"switched off in both: {', '.join(sorted(without))}")
     for corner, result in results.items():
