@@ -60,11 +60,11 @@ class Settings:
     c_replica: float = cmim_capacitance(36.0, 36.0)
     # The feed's own capacitance to the substrate at its G end (rppd's area and perimeter terms)
     c_feed: float = 2.3e-15
-    # DC block XCB, cap_cmim 45 x 45 um; Lg takes its reactance
+    # DC block XCB, cap_cmim 45 x 45 um, whose reactance Lg takes
     c_block: float = cmim_capacitance(45.0, 45.0)
     # Wire load XWI on the pad side of the DC block
     c_pad: float = 10e-15
-    # Wiring on G in the extracted core, to VSS, S and D1; held for every W1
+    # Wiring on G in the extracted core (to VSS, S and D1), held for every W1
     c_wire_gate: float = 10.0e-15
     c_wire_gate_source: float = 5.3e-15
     c_wire_gate_drain: float = 3.1e-15
@@ -93,6 +93,7 @@ class Settings:
     # and 1.08 V, where both thresholds rise.
     vds1_min: float = 0.45
     vg2_min: float = 1.2
+    # VGS1 step of the extra pass at the drawn W1
     drawn_vgs1_step: float = 0.01
 
 
@@ -485,8 +486,8 @@ def pick(model, index):
 
 
 def evaluate(table, settings, vgs1, vds1, vg2, w1, qs, temperature):
-    """Closed forms over (VGS1, W1) pairs, VG2 and Qs at one VDS1; the feasible points and
-    the number evaluated."""
+    """Closed forms over (VGS1, W1) pairs, VG2 and Qs at one VDS1, giving the feasible points
+    and the number evaluated."""
     levels, level = np.unique(vgs1, return_inverse=True)
     m1 = small_signal(table, levels, vds1)
     m2 = small_signal(table, vg2 - vds1, settings.vdd - vds1)
@@ -606,10 +607,10 @@ def prepare(table, settings, points, without=()):
 def solve(model, settings, lg, ls, frequency=F0):
     """Input impedance, S11, gain and NF of the small-signal network at one frequency.
 
-    M1 has three gate nodes: g carries Cex, the G wiring, the gate feed and the DC block;
-    ge, behind the drawn gate resistance, carries M1's overlaps; gi, behind rg, carries the
-    intrinsic capacitances, and gm acts on v(gi) - v(s).  The source and Lg drive node in,
-    the pad side of the DC block."""
+    M1 has three gate nodes.  The outer node g carries Cex, the G wiring, the gate feed and
+    the DC block.  Behind the drawn gate resistance, ge carries M1's overlaps, and behind rg,
+    gi carries the intrinsic capacitances, with gm acting on v(gi) - v(s).  The source and Lg
+    drive node in, the pad side of the DC block."""
     without = model["without"]
     thermal = 4 * BOLTZMANN * model["temperature"]
     omega = 2 * math.pi * frequency
@@ -717,7 +718,7 @@ def exact(table, settings, front, frequency=F0):
 
 
 def match_nodal(model, settings, ls_start, steps=8, tolerance=1e-3):
-    """Lg and Ls that match the nodal network to Rs at 2.44 GHz; NaN where Newton fails.
+    """Lg and Ls that match the nodal network to Rs at 2.44 GHz, NaN where Newton fails.
 
     Lg and its loss are in series with the rest of the input, so Im(Zin) = 0 gives Lg from
     the impedance behind it, which leaves Re(Zin) = Rs as one equation in Ls."""
@@ -928,7 +929,7 @@ def run_ngspice(folder, name, deck):
 
 
 def printed(text, names, source):
-    """Figures that ngspice echoed as `name = value`; a missing or unreadable one raises."""
+    """Figures that ngspice echoed as `name = value`.  A missing or unreadable one raises."""
     found = {}
     for line in text.splitlines():
         key, equals, rest = line.partition("=")
@@ -982,7 +983,8 @@ def circuit_op_deck(corner, code=OP_CODE):
         "VOFF off 0 0",
         "RS rfin 0 50",
     ]
-    lines += [f"V{name.upper()} {name} 0 {{vdd*{bit}}}" for name, bit in zip(("b0", "b1", "b2", "b3", "bh"), bits)]
+    lines += [f"V{name.upper()} {name} 0 {{vdd*{bit}}}"
+              for name, bit in zip(("b0", "b1", "b2", "b3", "bh"), bits)]
     lines += [
         ".control",
         "op",
@@ -1091,8 +1093,8 @@ def explorer_at(table, settings, choice, op, without=(), devices=None):
 COMPARE_NAMES = ("id1", "vgs1", "vds1", "s11_db", "s11_band_db", "gain_db", "zin_re", "zin_im",
                  "noise_total", "noise_source")
 # operating-point values of the deck's M1 and M2
-DEVICE_NAMES = ("ids", "gm", "gds", "gmb", "sid", "cgg", "cgs", "cgd", "cdd", "cdg", "cds", "css", "csg", "csd",
-                "cjs", "cjd", "cgsol", "cgdol")
+DEVICE_NAMES = ("ids", "gm", "gds", "gmb", "sid", "cgg", "cgs", "cgd", "cdd", "cdg", "cds", "css", "csg",
+                "csd", "cjs", "cjd", "cgsol", "cgdol")
 DEVICE_VALUES = tuple(f"{device}_{name}" for device in ("m1", "m2") for name in DEVICE_NAMES)
 
 
@@ -1137,7 +1139,7 @@ def compare_deck(choice, settings, corner, op, without=()):
     else:
         lines.append(f"xcb in g cap_cmim w={block_side:.3f}u l={block_side:.3f}u")
 
-    # The 1 kOhm stands for the replica's own impedance; its noise is filtered by the 2 pF.
+    # The 1 kOhm stands for the replica's own impedance, and the 2 pF filters its noise.
     lines += ["", "* gate feed from the replica gate", f"vbias bias 0 dc {op['vgs1']:.4f}",
               "rrep bias rep 1k noisy=0", f"xcr rep 0 cap_cmim w={replica_side:.3f}u l={replica_side:.3f}u"]
     if "feed" in without:
@@ -1151,6 +1153,7 @@ def compare_deck(choice, settings, corner, op, without=()):
                   f"xws g s cparasitic c={settings.c_wire_gate_source:.4e}",
                   f"xwd g x cparasitic c={settings.c_wire_gate_drain:.4e}"]
 
+    # The drawn gate is held at its 27 C value, as the explorer holds it.
     lines += ["", "* Cex on G, M1 behind its drawn gate, cascode pair in fingers of at most 5 um",
               f"xcex g s cap_cmim w={cex_side:.4f}u l={cex_side:.4f}u"]
     if "drawn" not in without:
@@ -1220,7 +1223,8 @@ def simulate_compare(folder, choice, settings, corner, op, without=()):
     if abs(values["id1"] / target - 1) > 0.01:
         raise ExploreError(f"{source}: the gate bias gives ID1 {values['id1']:.4g} A, not {target:.4g} A")
     temperature = lut.CORNERS[corner]["temp"] + 273.15
-    values["nf_db"] = measure.noise_figure_db(values.pop("noise_total"), values.pop("noise_source"), temperature)
+    values["nf_db"] = measure.noise_figure_db(values.pop("noise_total"), values.pop("noise_source"),
+                                              temperature)
     return values, devices
 
 
@@ -1325,7 +1329,8 @@ def compare(choice_path, folder, settings=None, corners=COMPARE_CORNERS, without
             "ngspice": spice,
             "kit": kit_gate(run_folder, corner, op, choice, corner_settings),
             "explorer_with_ngspice_m2": explorer_at(table, corner_settings, choice, op, without, m2),
-            "explorer_with_ngspice_m1_m2": explorer_at(table, corner_settings, choice, op, without, {**m1, **m2}),
+            "explorer_with_ngspice_m1_m2": explorer_at(table, corner_settings, choice, op, without,
+                                                       {**m1, **m2}),
             "ngspice_devices": devices,
         }
     (folder / "compare.json").write_text(json.dumps({"point": point, "without": sorted(without),
@@ -1349,8 +1354,8 @@ COMPARE_ROWS = (
 def print_comparison(choice, results, without=()):
     lines = [f"point: W1 {choice['w1_um']:g} um, W2 {choice['w2_um']:.2f} um, Cex {choice['cex_ff']:.1f} fF, "
              f"Lg {choice['lg_nh']:.3f} nH, Ls {choice['ls_nh']:.3f} nH, Ld {choice['ld_nh']:.3f} nH",
-             "MOS models and temperature of each corner with typical passives in both models; the circuit's "
-             "operating point has the corner's passives too"]
+             "MOS models and temperature of each corner with typical passives in both models "
+             "(the circuit's operating point has the corner's passives too)"]
     if without:
         lines.append(f"switched off in both: {', '.join(sorted(without))}")
     for corner, result in results.items():
@@ -1359,7 +1364,8 @@ def print_comparison(choice, results, without=()):
         lines += [
             "",
             f"{corner} ({setting['vdd']:g} V, {setting['temp']:g} C): circuit ID1 {op['id1'] * 1e3:.3f} mA "
-            f"at W1 {op['w1'] * 1e6:g} um, VGS1 {op['vgs1']:.3f} V, VDS1 {op['vds1']:.3f} V, VG2 {op['vg2']:.3f} V",
+            f"at W1 {op['w1'] * 1e6:g} um, VGS1 {op['vgs1']:.3f} V, VDS1 {op['vds1']:.3f} V, "
+            f"VG2 {op['vg2']:.3f} V",
             f"{'':36}{'explorer':>10}{'ngspice':>10}{'difference':>12}",
         ]
         for title, key, scale in COMPARE_ROWS:
@@ -1371,8 +1377,8 @@ def print_comparison(choice, results, without=()):
             f"{kit['kit_terminal'] - explorer['rg_terminal']:12.2f}",
             f"{'rg at the port (Ohm)':36}{explorer['rg_port']:10.2f}{kit['kit_port']:10.2f}"
             f"{kit['kit_port'] - explorer['rg_port']:12.2f}",
-            f"rg = 1/(5 gd0) is {explorer['rg']:.2f} Ohm; the drawn gate's {explorer['r_drawn']:.2f} Ohm "
-            f"reaches the port as {explorer['drawn_port']:.2f} Ohm",
+            f"rg = 1/(5 gd0) is {explorer['rg']:.2f} Ohm, and the drawn gate's {explorer['r_drawn']:.2f} "
+            f"Ohm reaches the port as {explorer['drawn_port']:.2f} Ohm",
             f"{'explorer with ngspice devices':36}{'gain':>10}{'NF':>10}{'Re Zin':>10}{'Im Zin':>10}",
         ]
         for title, key in (("M2", "explorer_with_ngspice_m2"), ("M1 and M2", "explorer_with_ngspice_m1_m2")):
