@@ -624,7 +624,7 @@ def solve(model, settings, lg, ls, frequency=F0):
     r_ls = W0 * ls / settings.q_ls
     r_ld = W0 * ld / settings.q_ld
     rg = np.full(n, R_SHORT) if "rg" in without else model["rg"]
-    r_drawn = np.full(n, R_SHORT) if "drawn" in without else model["r_drawn"]
+    r_drawn = np.full(n, R_SHORT) if "drawn" in without else np.maximum(model["r_drawn"], R_SHORT)
 
     y = np.zeros((n, len(NODES), len(NODES)), dtype=complex)
 

@@ -243,6 +243,15 @@ def test_rg_reaches_the_port_through_the_capacitive_divider():
     assert z_node.imag == pytest.approx(-1 / (explore.W0 * (intrinsic + parallel)), rel=0.01)
 
 
+def test_drawn_gate_of_zero_ohm_is_a_short():
+    model = dict(bare_model(66e-15, 280e-15, 10.0), without=frozenset(("block", "feed", "pad", "wiring")))
+    shorted = dict(model, r_drawn=np.array([0.0]))
+    switched = dict(model, without=model["without"] | {"drawn"})
+    settings = explore.Settings()
+    assert (explore.solve(shorted, settings, 0.0, 1e-15)["z_node"][0]
+            == pytest.approx(explore.solve(switched, settings, 0.0, 1e-15)["z_node"][0], rel=1e-9))
+
+
 def test_gate_resistances_at_the_port():
     settings = explore.Settings()
     m1 = {"cgg": 0.3e-15, "cgsol": 0.4e-15, "cgdol": 0.3e-15, "gd0": 1e-3}
