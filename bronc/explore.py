@@ -65,16 +65,18 @@ class Settings:
     # Wire load XWI on the pad side of the DC block
     c_pad: float = 10e-15
     # Wiring on G in the extracted core (to VSS, S and D1), held for every W1
-    c_wire_gate: float = 10.0e-15
-    c_wire_gate_source: float = 5.3e-15
-    c_wire_gate_drain: float = 3.1e-15
+    c_wire_gate: float = 13.9e-15
+    c_wire_gate_source: float = 9.5e-15
+    c_wire_gate_drain: float = 3.2e-15
     # Drawn gate of M1 in fingers of finger_width (um): one finger's poly and contacts, the strap
     # per finger pitch fed from one end, and the feed from the G pin to the strap. The three
     # values are estimates from the layout, kept in step with doc/gate_resistance.rst.
     finger_width: float = 5.0
-    r_finger: float = 113.0
-    r_strap: float = 0.165
-    r_feed: float = 4.0
+    r_finger: float = 117.7
+    r_strap: float = 0.030
+    r_feed: float = 0.40
+    # Cex's via arrays to G and to the S bus
+    r_cex: float = 4.8
     q_lg: float = 15.0
     q_ls: float = 10.0
     q_ld: float = 10.0
@@ -93,8 +95,6 @@ class Settings:
     # and 1.08 V, where both thresholds rise.
     vds1_min: float = 0.45
     vg2_min: float = 1.2
-    # VGS1 step of the extra pass at the drawn W1
-    drawn_vgs1_step: float = 0.01
 
 
 def finger_count(w1, settings):
@@ -184,14 +184,16 @@ def gate_resistances(settings, m1, w1, cex):
 
     rg sits behind M1's intrinsic gate capacitance and the drawn resistance behind the whole
     of M1, while Cex and the wiring load the outer gate node, so each reaches the port
-    scaled by the square of its capacitance's share of the gate node."""
+    scaled by the square of its capacitance's share of the gate node.  drawn_port also holds
+    Cex's own connections, scaled by Cex's share."""
     intrinsic = m1["cgg"] * w1
     device = intrinsic + (m1["cgsol"] + m1["cgdol"]) * w1
     node = device + cex + gate_wire_total(settings)
     rg = 1 / (5 * m1["gd0"] * w1)
     drawn = drawn_gate_resistance(w1, settings)
     return {"rg": rg, "rg_terminal": rg * (intrinsic / device) ** 2, "rg_port": rg * (intrinsic / node) ** 2,
-            "r_drawn": drawn, "drawn_port": drawn * (device / node) ** 2}
+            "r_drawn": drawn, "drawn_port": (drawn * (device / node) ** 2
+                                             + settings.r_cex * (np.asarray(cex) / node) ** 2)}
 
 
 # Cubic for Ls
@@ -468,15 +470,8 @@ RESULT_KEYS = ("cex", "rg", "rg_port", "ls", "lg", "ld", "s11_db", "gain_db", "n
 FEASIBLE_KEYS = ("w1", "vgs1", "vds1", "vg2", "qs", "id1", "w2") + RESULT_KEYS
 
 
-def front_mask(points, settings, drawn_w1=None):
-    """Non-dominated points, and with drawn_w1 also those that none at that W1 dominates."""
-    keep = non_dominated(points["nf_db"], -gain_distance(points["gain_db"], settings), points["id1"])
-    if drawn_w1 is not None:
-        drawn = np.flatnonzero(np.abs(points["w1"] - drawn_w1) < 1e-6)
-        inner = non_dominated(points["nf_db"][drawn], -gain_distance(points["gain_db"][drawn], settings),
-                              points["id1"][drawn])
-        keep[drawn[inner]] = True
-    return keep
+def front_mask(points, settings):
+    return non_dominated(points["nf_db"], -gain_distance(points["gain_db"], settings), points["id1"])
 
 
 def pick(model, index):
@@ -528,12 +523,8 @@ def evaluate(table, settings, vgs1, vds1, vg2, w1, qs, temperature):
     return points, int(np.prod(shape))
 
 
-def sweep(table, settings=None, drawn_w1=None):
-    """Run the closed forms over the whole grid; return the non-dominated feasible points,
-    together with the front at drawn_w1 where one is given.
-
-    At the drawn W1 only VGS1 sets the current, and the grid's VGS1 step would move ID1 by
-    up to 70%, so a second pass runs there at the finer drawn_vgs1_step."""
+def sweep(table, settings=None):
+    """Run the closed forms over the whole grid; return the non-dominated feasible points."""
     settings = settings or Settings()
     temperature = float(table.meta["temp"]) + 273.15
     w1 = span(*settings.w1)
@@ -542,37 +533,28 @@ def sweep(table, settings=None, drawn_w1=None):
     for vds1, vg2 in bias_pairs(settings):
         by_vds1.setdefault(vds1, []).append(vg2)
 
-    # (VGS1, W1) pairs of each pass
-    passes = [[(np.full(w1.size, vgs1), w1) for vgs1 in span(*settings.vgs1)]]
-    if drawn_w1 is not None:
-        fine = span(settings.vgs1[0], settings.vgs1[1], settings.drawn_vgs1_step)
-        passes.append([(fine, np.full(fine.size, float(drawn_w1)))])
-
-    counts = [0, 0]
+    evaluated = 0
     feasible_count = 0
     fronts = []
-    for number, pairs in enumerate(passes):
-        for vgs1, w1_values in pairs:
-            for vds1, vg2_list in by_vds1.items():
-                points, count = evaluate(table, settings, vgs1, vds1, np.array(vg2_list), w1_values, qs,
-                                         temperature)
-                counts[number] += count
-                if points["w1"].size == 0:
-                    continue
-                feasible_count += points["w1"].size
-                keep = front_mask(points, settings, drawn_w1)
-                fronts.append({key: value[keep] for key, value in points.items()})
-    evaluated, drawn_evaluated = counts
+    for vgs1 in span(*settings.vgs1):
+        for vds1, vg2_list in by_vds1.items():
+            points, count = evaluate(table, settings, np.full(w1.size, vgs1), vds1, np.array(vg2_list), w1,
+                                     qs, temperature)
+            evaluated += count
+            if points["w1"].size == 0:
+                continue
+            feasible_count += points["w1"].size
+            keep = front_mask(points, settings)
+            fronts.append({key: value[keep] for key, value in points.items()})
 
     if not fronts:
         raise NoFeasiblePoint(
             f"none of the {evaluated} grid points is feasible (S11 < {settings.s11_max_db} dB, "
             f"NF < {settings.nf_max_db} dB, ID1 <= {settings.id_max * 1e3:g} mA, Cex, Ls and Lg >= 0)")
     merged = {key: np.concatenate([front[key] for front in fronts]) for key in FEASIBLE_KEYS}
-    keep = front_mask(merged, settings, drawn_w1)
+    keep = front_mask(merged, settings)
     front = {key: value[keep] for key, value in merged.items()}
-    return front, {"points": evaluated, "drawn_points": drawn_evaluated, "feasible": feasible_count,
-                   "non_dominated": int(keep.sum())}
+    return front, {"points": evaluated, "feasible": feasible_count, "non_dominated": int(keep.sum())}
 
 
 # Exact nodal solution
@@ -666,7 +648,9 @@ def solve(model, settings, lg, ls, frequency=F0):
         stamp(g, None, 1j * omega * settings.c_wire_gate)
         stamp(g, s, 1j * omega * settings.c_wire_gate_source)
         stamp(g, x, 1j * omega * settings.c_wire_gate_drain)
-    stamp(g, s, 1j * omega * model["cex"])
+    r_cex = 0.0 if "drawn" in without else settings.r_cex
+    y_cex = 1 / (r_cex + 1 / (1j * omega * model["cex"]))
+    stamp(g, s, y_cex)
 
     # M1 behind its drawn gate and its channel
     stamp(g, ge, 1 / r_drawn)
@@ -696,6 +680,7 @@ def solve(model, settings, lg, ls, frequency=F0):
         output(node_in, None, thermal * r_lg * np.abs(y_source) ** 2)
         + output(g, None, thermal * np.real(y_feed))
         + output(g, ge, thermal / r_drawn)
+        + output(g, s, thermal * r_cex * np.abs(y_cex) ** 2)
         + output(ge, gi, thermal / rg)
         + output(x, s, m1["sid"] * w1)
         + output(s, None, thermal * r_ls / np.abs(z_ls) ** 2)
@@ -755,10 +740,16 @@ class Rule:
     # The least current sits on the NF limit, so the choice keeps this much under it for a
     # loss term that the model still lacks.
     nf_margin_db: float = 0.1
-    # M1 as drawn, 48 fingers of 5 um. A new W1 means a new replica ratio and a new core layout,
-    # which pays only for a current saving beyond redraw_saving.
+    # The core as drawn: M1 in 48 fingers of 5 um, M2 in 4, Cex a 7.3 um cap_cmim, at the
+    # VGS1 that the replica sets at tt and with the cascode gate at VDD
     drawn_w1: float = 240.0
-    redraw_saving: float = 0.10
+    drawn_w2: float = 20.0
+    drawn_cex: float = cmim_capacitance(7.3, 7.3)
+    drawn_vgs1: float = 0.50
+    # A redraw means a new core layout and replica, the bank re-centred on the extraction and
+    # every row run again. It pays for a point that saves this much receive power at tt, an
+    # eighth of the specification's 8 mW.
+    redraw_power: float = 1.0e-3
 
 
 def allowed_points(front, solved, rule):
@@ -774,22 +765,49 @@ def least_current(front, solved, mask):
     return int(candidates[order[0]])
 
 
-def choose(front, solved, rule=None, keep_drawn=True):
-    """Lowest ID1 inside the rule's window of match, gain, Lg and NF; ties go to the lower NF.
-    With keep_drawn, the best point at the drawn W1 wins unless the best of all saves more
-    than the rule's redraw_saving of current."""
+def choose(front, solved, rule=None):
+    """Lowest ID1 inside the rule's window of match, gain, Lg and NF; ties go to the lower NF."""
     rule = rule or Rule()
     allowed = allowed_points(front, solved, rule)
     if not np.any(allowed):
         raise NoFeasiblePoint(f"no non-dominated point meets the choice rule {asdict(rule)}")
-    best = least_current(front, solved, allowed)
-    drawn = allowed & (np.abs(front["w1"] - rule.drawn_w1) < 1e-6)
-    if not keep_drawn or not np.any(drawn):
-        return best
-    index = least_current(front, solved, drawn)
-    if front["id1"][index] <= (1 + rule.redraw_saving) * front["id1"][best]:
-        return index
-    return best
+    return least_current(front, solved, allowed)
+
+
+def keeps_drawn(best_id1, drawn_id1, drawn_allowed, rule, vdd):
+    """The drawn core stays while it meets the rule and the best point saves less than the
+    rule's redraw_power."""
+    return bool(drawn_allowed) and (drawn_id1 - best_id1) * vdd < rule.redraw_power
+
+
+def drawn_point(table, settings, rule):
+    """The drawn core as one point with the front's keys.  VDS1 is where M2 carries M1's
+    current, and Qs is the one that gives the drawn Cex."""
+    temperature = float(table.meta["temp"]) + 273.15
+    unit = table.at_width(1e-6)
+    w1, w2, vgs1, vg2 = rule.drawn_w1, rule.drawn_w2, rule.drawn_vgs1, settings.vdd
+    vds1 = settings.vds1_min
+    for _ in range(8):
+        id1 = float(unit.interpolate("id", vgs1, vds1)) * w1
+        vds1 = cascode_vds1(table, settings, id1, w2, vg2)
+    m1 = small_signal(table, np.array([vgs1]), np.array([vds1]))
+    m2 = small_signal(table, np.array([vg2 - vds1]), np.array([settings.vdd - vds1]))
+    caps1 = with_gate_wiring({key: value * w1 for key, value in m1["caps"].items()}, settings)
+    qs = 1 / (2 * W0 * settings.rs * (rule.drawn_cex - caps1["gs"]))
+    result = closed_forms(settings, m1, m2, np.array([w1]), np.array([w2]), qs, temperature)
+    point = {"w1": [w1], "vgs1": [vgs1], "vds1": [vds1], "vg2": [vg2], "qs": qs,
+             "id1": [float(m1["id"][0]) * w1], "w2": [w2]}
+    point.update({key: result[key] for key in RESULT_KEYS})
+    return {key: np.asarray(value, dtype=float) for key, value in point.items()}
+
+
+def solve_points(table, settings, points):
+    """Nodal Lg and Ls of each point, its figures at 2.44 GHz and its worst band-edge S11."""
+    model = prepare(table, settings, points)
+    lg, ls = match_nodal(model, settings, points["ls"])
+    solved = dict(solve(model, settings, lg, ls), lg=lg, ls=ls)
+    band = np.max([solve(model, settings, lg, ls, f)["s11_db"] for f in BAND_EDGES], axis=0)
+    return solved, band
 
 
 def describe(front, solved, index, settings, band=None):
@@ -831,23 +849,25 @@ def describe(front, solved, index, settings, band=None):
 def run(table, settings=None, rule=None):
     settings = settings or Settings()
     rule = rule or Rule()
-    front, stats = sweep(table, settings, rule.drawn_w1)
-    model = prepare(table, settings, front)
-    lg, ls = match_nodal(model, settings, front["ls"])
-    solved = dict(solve(model, settings, lg, ls), lg=lg, ls=ls)
-    band = np.max([solve(model, settings, lg, ls, f)["s11_db"] for f in BAND_EDGES], axis=0)
-    index = choose(front, solved, rule)
-    best = choose(front, solved, rule, keep_drawn=False)
-    choice = describe(front, solved, index, settings, band)
-    choice["without_tie_break"] = describe(front, solved, best, settings, band)
-    drawn = allowed_points(front, solved, rule) & (np.abs(front["w1"] - rule.drawn_w1) < 1e-6)
-    if np.any(drawn):
-        choice["drawn"] = describe(front, solved, least_current(front, solved, drawn), settings, band)
-    stats["nodal_matched"] = int(np.isfinite(ls).sum())
+    front, stats = sweep(table, settings)
+    solved, band = solve_points(table, settings, front)
+    best = describe(front, solved, choose(front, solved, rule), settings, band)
+
+    drawn_front = drawn_point(table, settings, rule)
+    drawn_solved, drawn_band = solve_points(table, settings, drawn_front)
+    drawn = describe(drawn_front, drawn_solved, 0, settings, drawn_band)
+    drawn["allowed"] = bool(allowed_points(drawn_front, drawn_solved, rule)[0])
+
+    kept = keeps_drawn(best["id1_ma"] * 1e-3, drawn["id1_ma"] * 1e-3, drawn["allowed"], rule, settings.vdd)
+    choice = dict(drawn if kept else best)
+    choice["without_tie_break"] = best
+    choice["drawn"] = drawn
+    choice["kept_drawn"] = kept
+    stats["nodal_matched"] = int(np.isfinite(solved["ls"]).sum())
     return choice, stats, front, solved
 
 
-def write_summary(path, choice, stats, seconds, rule=None):
+def write_summary(path, choice, stats, seconds, rule=None, vdd=1.2):
     rule = rule or Rule()
     lines = [
         f"grid points        {stats['points']}",
@@ -860,29 +880,27 @@ def write_summary(path, choice, stats, seconds, rule=None):
     def point(title, values):
         lines.extend(["", title])
         for key, value in values.items():
-            if not isinstance(value, dict):
+            if not isinstance(value, (dict, bool)):
                 lines.append(f"  {key:<17}{value:.4g}")
         for key, value in values["closed_form"].items():
             lines.append(f"  closed {key:<10}{value:.4g}")
 
-    point("chosen point", choice)
-    best, drawn = choice["without_tie_break"], choice.get("drawn")
-    if any(best[key] != choice[key] for key in ("w1_um", "vgs1_v", "vds1_v", "vg2_v", "qs")):
-        point("best point without the tie-break", best)
-    if drawn is not None and abs(choice["w1_um"] - rule.drawn_w1) > 1e-6:
-        point(f"best point at the drawn W1 of {rule.drawn_w1:g} um", drawn)
+    best, drawn = choice["without_tie_break"], choice["drawn"]
+    point("chosen point" + (", the drawn core" if choice["kept_drawn"] else ""), choice)
+    point("best point of the sweep", best)
+    if not choice["kept_drawn"]:
+        point("drawn core", drawn)
 
+    saving = (drawn["id1_ma"] - best["id1_ma"]) * vdd
     lines.append("")
-    if drawn is None:
-        lines.append(f"a redraw would pay: no point at W1 = {rule.drawn_w1:g} um meets the rule")
-    elif abs(choice["w1_um"] - rule.drawn_w1) > 1e-6:
-        excess = drawn["id1_ma"] / best["id1_ma"] - 1
-        lines.append(f"a redraw would pay: the best point at W1 = {rule.drawn_w1:g} um takes {excess:.1%} "
-                     f"more ID1 than the best of all, beyond the {rule.redraw_saving:.0%} that keeps it")
-    elif abs(best["w1_um"] - rule.drawn_w1) > 1e-6:
-        excess = choice["id1_ma"] / best["id1_ma"] - 1
-        lines.append(f"kept W1 = {rule.drawn_w1:g} um: it takes {excess:.1%} more ID1 than the best of all "
-                     f"(W1 = {best['w1_um']:g} um), within the {rule.redraw_saving:.0%} that keeps it")
+    if not drawn["allowed"]:
+        lines.append("a redraw would pay: the drawn core misses the rule")
+    elif not choice["kept_drawn"]:
+        lines.append(f"a redraw would pay: the best point saves {saving:.2f} mW at tt, "
+                     f"at least the {rule.redraw_power * 1e3:g} mW that keeps the drawn core")
+    else:
+        lines.append(f"kept the drawn core: the best point (W1 = {best['w1_um']:g} um) saves {saving:.2f} mW "
+                     f"at tt, under the {rule.redraw_power * 1e3:g} mW that a redraw must pay")
     Path(path).write_text("\n".join(lines) + "\n")
     return lines
 
@@ -1154,10 +1172,12 @@ def compare_deck(choice, settings, corner, op, without=()):
                   f"xwd g x cparasitic c={settings.c_wire_gate_drain:.4e}"]
 
     # The drawn gate is held at its 27 C value, as the explorer holds it.
+    cex_plate = "g" if "drawn" in without else "cexg"
     lines += ["", "* Cex on G, M1 behind its drawn gate, cascode pair in fingers of at most 5 um",
-              f"xcex g s cap_cmim w={cex_side:.4f}u l={cex_side:.4f}u"]
+              f"xcex {cex_plate} s cap_cmim w={cex_side:.4f}u l={cex_side:.4f}u"]
     if "drawn" not in without:
         lines.append(f"xrd g gate Rparasitic r={r_drawn:.4f} tc1=0")
+        lines.append(f"xrc g cexg Rparasitic r={settings.r_cex:.4f} tc1=0")
     lines += [
         f"xm1 x {m1_gate} s 0 sg13_lv_nmos w={choice['w1_um']:.4f}u l=0.13u "
         f"ng={int(finger_count(choice['w1_um'], settings))}",
@@ -1427,7 +1447,7 @@ def main(argv=None):
         return 0
     args.output.mkdir(parents=True, exist_ok=True)
     (args.output / "choice.json").write_text(json.dumps(choice, indent=2) + "\n")
-    for line in write_summary(args.output / "summary.txt", choice, stats, seconds):
+    for line in write_summary(args.output / "summary.txt", choice, stats, seconds, vdd=settings.vdd):
         print(line)
     return 0
 

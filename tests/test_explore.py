@@ -247,9 +247,19 @@ def test_drawn_gate_of_zero_ohm_is_a_short():
     model = dict(bare_model(66e-15, 280e-15, 10.0), without=frozenset(("block", "feed", "pad", "wiring")))
     shorted = dict(model, r_drawn=np.array([0.0]))
     switched = dict(model, without=model["without"] | {"drawn"})
-    settings = explore.Settings()
+    settings = explore.Settings(r_cex=0.0)
     assert (explore.solve(shorted, settings, 0.0, 1e-15)["z_node"][0]
             == pytest.approx(explore.solve(switched, settings, 0.0, 1e-15)["z_node"][0], rel=1e-9))
+
+
+def test_cex_connection_reaches_the_port_by_its_share():
+    intrinsic, parallel, r_cex = 266e-15, 80e-15, 20.0
+    model = dict(bare_model(intrinsic, parallel, 1e-6), without=frozenset(("block", "feed", "pad", "wiring")),
+                 r_drawn=np.array([0.0]))
+    z_node = explore.solve(model, explore.Settings(r_cex=r_cex), 0.0, 1e-15)["z_node"][0]
+    share = parallel / (intrinsic + parallel)
+    assert z_node.real == pytest.approx(r_cex * share ** 2, rel=0.02)
+    assert not z_node.real == pytest.approx(r_cex * (1 - share) ** 2, rel=0.2)
 
 
 def test_gate_resistances_at_the_port():
@@ -259,7 +269,8 @@ def test_gate_resistances_at_the_port():
     node = 200e-15 + 100e-15 + explore.gate_wire_total(settings)
     assert gate["rg"] == pytest.approx(1.0)
     assert gate["rg_port"] == pytest.approx((60e-15 / node) ** 2)
-    assert gate["drawn_port"] == pytest.approx(gate["r_drawn"] * (200e-15 / node) ** 2)
+    assert gate["drawn_port"] == pytest.approx(gate["r_drawn"] * (200e-15 / node) ** 2
+                                               + settings.r_cex * (100e-15 / node) ** 2)
 
 
 @pytest.mark.parametrize("w1, fingers, expected", [
@@ -268,7 +279,7 @@ def test_gate_resistances_at_the_port():
     (241.0, 49, 113.0 / 49 + 0.165 * 49 / 3 + 4.0),
 ])
 def test_drawn_gate_resistance(w1, fingers, expected):
-    settings = explore.Settings()
+    settings = explore.Settings(r_finger=113.0, r_strap=0.165, r_feed=4.0)
     assert explore.finger_count(w1, settings) == fingers
     assert explore.drawn_gate_resistance(w1, settings) == pytest.approx(expected, rel=1e-12)
 
@@ -278,17 +289,18 @@ def test_drawn_gate_resistance_follows_settings():
     assert explore.drawn_gate_resistance(240.0, settings) == pytest.approx(226.0 / 48)
 
 
-def test_sweep_keeps_the_drawn_width():
+def test_drawn_point_holds_the_drawn_sizes():
     table = square_law_table()
     settings = explore.Settings(**SMALL)
-    plain, _ = explore.sweep(table, settings)
-    drawn, stats = explore.sweep(table, settings, drawn_w1=120.0)
-    at_drawn = np.abs(drawn["w1"] - 120.0) < 1e-6
-    assert at_drawn.sum() > np.sum(np.abs(plain["w1"] - 120.0) < 1e-6)
-    # the finer VGS1 steps reach the drawn width only
-    off_grid = np.abs(drawn["vgs1"] / 0.05 - np.round(drawn["vgs1"] / 0.05)) > 1e-6
-    assert off_grid.any() and np.all(at_drawn[off_grid])
-    assert stats["drawn_points"] > 0
+    rule = explore.Rule(drawn_w1=120.0, drawn_w2=40.0, drawn_cex=90e-15, drawn_vgs1=0.65)
+    point = explore.drawn_point(table, settings, rule)
+    assert point["w1"][0] == 120.0 and point["w2"][0] == 40.0 and point["vgs1"][0] == 0.65
+    assert point["cex"][0] == pytest.approx(90e-15, rel=1e-9)
+    unit = table.at_width(1e-6)
+    assert point["id1"][0] == pytest.approx(unit.interpolate("id", 0.65, point["vds1"][0]) * 120.0, rel=1e-9)
+    # M2 carries M1's current at that VDS1
+    m2_current = unit.interpolate("id", settings.vdd - point["vds1"][0], settings.vdd - point["vds1"][0]) * 40.0
+    assert m2_current == pytest.approx(point["id1"][0], rel=1e-3)
 
 
 # Choice
@@ -345,30 +357,17 @@ def test_choice_keeps_its_nf_margin():
     assert chosen_rows(rows) == (1, 1)
 
 
-def test_tie_break_keeps_drawn_point_within_its_saving():
-    rows = [
-        [1.00e-3, 8e-9, -20.0, 22.0, 2.0, 150.0],  # least current, a redraw
-        [1.05e-3, 8e-9, -20.0, 22.0, 2.0, 240.0],  # drawn, 5% more current
-        [1.08e-3, 8e-9, -20.0, 22.0, 1.9, 240.0],  # drawn, more current again
-    ]
-    assert chosen_rows(rows) == (1, 1)
-    assert chosen_rows(rows, keep_drawn=False) == (0, 0)
+def test_drawn_core_kept_under_the_redraw_saving():
+    rule = explore.Rule(redraw_power=1e-3)
+    # 0.6 mW saved at 1.2 V keeps the drawn core, 1.2 mW does not
+    assert explore.keeps_drawn(1.0e-3, 1.5e-3, True, rule, 1.2)
+    assert not explore.keeps_drawn(1.0e-3, 2.0e-3, True, rule, 1.2)
+    # a drawn core that takes less current than the best point stays
+    assert explore.keeps_drawn(2.0e-3, 1.0e-3, True, rule, 1.2)
 
 
-def test_tie_break_gives_way_when_a_redraw_pays():
-    rows = [
-        [1.0e-3, 8e-9, -20.0, 22.0, 2.0, 150.0],  # least current, a redraw
-        [1.2e-3, 8e-9, -20.0, 22.0, 1.5, 240.0],  # drawn, 20% more current
-    ]
-    assert chosen_rows(rows) == (0, 0)
-
-
-def test_tie_break_ignores_drawn_point_outside_the_rule():
-    rows = [
-        [1.0e-3, 8e-9, -20.0, 22.0, 2.0, 150.0],
-        [1.0e-3, 8e-9, -20.0, 22.0, 2.28, 240.0],  # drawn, inside the NF margin
-    ]
-    assert chosen_rows(rows) == (0, 0)
+def test_drawn_core_outside_the_rule_is_not_kept():
+    assert not explore.keeps_drawn(1.0e-3, 1.0e-3, False, explore.Rule(), 1.2)
 
 
 # Compare with ngspice
