@@ -39,6 +39,7 @@ VIA = {1: (19, 0), 2: (29, 0), 3: (49, 0), 4: (66, 0), 5: (125, 0)}
 FINGER = 0.51
 BANK_PITCH = 5.0
 TANK_BAR = (10.6, 12.6)
+VSS_RAIL = (-1.5, -1.0)
 BUS_TOP, BUS_PITCH, BUS_WIDTH = -37.5, 0.9, 0.4
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
@@ -53,19 +54,6 @@ def square(layer, x, y, side):
     rect(layer, x - side / 2, y - side / 2, x + side / 2, y + side / 2)
 
 
-def stack(x, y, bottom, upper):
-    """Single vias from metal `bottom` up to metal `upper` (6 is TopMetal1), 0.5 um pads."""
-    for level in range(bottom, upper):
-        if level == 5:
-            square(METAL[5], x, y, 0.9)
-            square(VIA[5], x, y, 0.42)
-            square(METAL[6], x, y, 1.7)
-        else:
-            square(METAL[level], x, y, 0.5)
-            square(VIA[level], x, y, 0.19)
-            square(METAL[level + 1], x, y, 0.5)
-
-
 def vias(level, x0, y0, x1, y1):
     """Array of vias from metal `level` up (5 is TopVia1), centred in a box whose metals the caller
     draws.
@@ -77,10 +65,14 @@ def vias(level, x0, y0, x1, y1):
     pitch = size + space
     columns = int((x1 - x0 - 2 * margin - size) / pitch + 1e-6) + 1
     rows = int((y1 - y0 - 2 * margin - size) / pitch + 1e-6) + 1
+
+    # centre on the 5 nm grid, or a box with an odd middle gives 0.195 um vias
+    x_mid = round((x0 + x1) / 2 / 0.005) * 0.005
+    y_mid = round((y0 + y1) / 2 / 0.005) * 0.005
     for i in range(columns):
         for j in range(rows):
-            square(VIA[level], (x0 + x1) / 2 + (i - (columns - 1) / 2) * pitch,
-                   (y0 + y1) / 2 + (j - (rows - 1) / 2) * pitch, size)
+            square(VIA[level], x_mid + (i - (columns - 1) / 2) * pitch,
+                   y_mid + (j - (rows - 1) / 2) * pitch, size)
 
 
 def plate(x0, y0, x1, y1, bottom, upper):
@@ -148,9 +140,10 @@ def strip_x(xo, k):
     return xo + 0.15 + FINGER * k
 
 
-def strip(xo, yo, k, height, upper, low):
+def strip(xo, yo, k, height, upper, low, dense=False):
     """Vias from source/drain strip k up to metal `upper` on the lower or upper two fifths of
-    the finger, where its Metal1 is widened.
+    the finger, where its Metal1 is widened. `dense` packs the vias at the array pitch instead
+    of one a micron.
 
     Sources and drains take their vias at opposite ends, so the straps above Metal1 never run
     side by side and add little drain-source capacitance.
@@ -160,10 +153,12 @@ def strip(xo, yo, k, height, upper, low):
     rect(METAL[1], x - 0.125, y0, x + 0.125, y1)
     for level in range(2, upper + 1):
         rect(METAL[level], x - 0.145, y0, x + 0.145, y1)
-    for i in range(int(0.4 * height)):
-        y = y0 + 0.5 + i
-        for level in range(1, upper):
-            square(VIA[level], x, y, 0.19)
+    for level in range(1, upper):
+        if dense:
+            vias(level, x - 0.145, y0, x + 0.145, y1)
+            continue
+        for i in range(int(0.4 * height)):
+            square(VIA[level], x, y0 + 0.5 + i, 0.19)
 
 
 def build(out):
@@ -201,11 +196,11 @@ def build(out):
             strip(m2_x, m2_y, k, 5.0, 3, low=True)
             rect(METAL[3], x - 0.145, 0.6, x + 0.145, m2_y)
         else:
-            strip(m2_x, m2_y, k, 5.0, 2, low=False)
-            rect(METAL[2], x - 0.145, m2_y + 3.0, x + 0.145, 11.9)
-    m2_centre = m2_x + (FINGER * m2_ng + 0.3) / 2
-    rect(METAL[2], m2_x + 0.1, 10.9, m2_x + FINGER * m2_ng + 0.2, 11.9)
-    stack(m2_centre, 11.4, 2, 6)
+            strip(m2_x, m2_y, k, 5.0, 2, low=False, dense=True)
+            rect(METAL[2], x - 0.145, m2_y + 3.0, x + 0.145, TANK_BAR[0])
+
+    # drain risers up into the TANK bar
+    plate(m2_x - 0.5, TANK_BAR[0], m2_x + FINGER * m2_ng + 0.5, TANK_BAR[1], 2, 6)
 
     # VG2 from the left edge
     rect(METAL[1], 0.5, m2_y - 0.55, m2_x + 0.3, m2_y - 0.21)
@@ -257,17 +252,18 @@ def build(out):
     cf_x = cf_left - cf_x0
     cf_y = tank_centre - (cf_y0 + cf_y1) / 2
     place(cf, cf_x, cf_y)
-    cf_mid = cf_x + (cf_x0 + cf_x1) / 2
-    rect(METAL[5], cf_mid - 0.5, cf_y + cf_y0 - 1.0, cf_mid + 0.5, cf_y + cf_y0 + 0.1)
-    stack(cf_mid, cf_y + cf_y0 - 0.5, 1, 5)
-    rect(METAL[1], strap, cf_y + cf_y0 - 0.75, cf_mid + 0.25, cf_y + cf_y0 - 0.25)
     cf_right = cf_x + cf_x1
+
+    # XCF bottom plate onto VSS
+    # Its plate carries the whole fixed part of the tank current, so it takes a full-width
+    # Metal5 tab and arrays on every level down to the rail and the strap.
+    plate(strap, VSS_RAIL[0], cf_right, cf_y + cf_y0 + 0.1, 1, 5)
 
     # bank columns
     bank_x = cf_right + 3.3
     bank_right = bank_x + BANK_PITCH * len(BANK)
-    rect(METAL[1], strap, -1.5, bank_right, -1.0)
-    label("VSS", 1, bank_right - 1.0, -1.5, bank_right, -1.0)
+    rect(METAL[1], strap, VSS_RAIL[0], bank_right, VSS_RAIL[1])
+    label("VSS", 1, bank_right - 1.0, VSS_RAIL[0], bank_right, VSS_RAIL[1])
     for index, net in enumerate(BUSES):
         y1 = BUS_TOP - BUS_PITCH * index
         rect(METAL[3], bank_x - 0.5, y1 - BUS_WIDTH, bank_right + 1.0, y1)
@@ -297,18 +293,20 @@ def build(out):
         switch = cells["half_switch" if half else "unit_switch"]
         (c_x0, c_y0), (c_x1, c_y1) = boxes(cap, (36, 0))[0]
         place(cap, x0 + cap_cx - (c_x0 + c_x1) / 2, cap_cy - (c_y0 + c_y1) / 2)
-        if half:
-            rect(METAL[5], x0 + 1.9, 5.2, x0 + 2.4, cap_cy - (c_y1 - c_y0) / 2 - 0.5)
 
-        # switch, tie and drain stack
+        # switch and tie
         switch_y = 5.0 - (2.5 if half else 5.0)
         sx = x0 + 1.45
         place(switch, sx, switch_y)
         gate_bar(sx, switch_y, 1)
         place(cells["bank_tie"], x0 + 0.3, -1.6)
         rect(METAL[1], x0 + 0.44, 3.0, sx + 0.23, 3.4)
-        rect(METAL[1], x0 + 1.9, 4.9, x0 + 2.4, 5.7)
-        stack(x0 + 2.15, 5.45, 1, 5)
+
+        # drain up to the bottom plate through arrays under its lower edge
+        # Every column gets the same plate, the half unit's Metal5 included, so each drain sees
+        # the same wiring whatever its capacitor.
+        rect(METAL[1], x0 + 1.9, 4.9, x0 + 2.4, 5.3)
+        plate(x0 + 1.3, 5.2, x0 + 3.8, 6.8, 1, 5)
 
         if kind == "dummy":
             # dummy unit, all on VSS
