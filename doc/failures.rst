@@ -166,6 +166,17 @@ Calibration probes on the extracted core
 netgen could not name symmetric nets, so the unit drains probed by the calibration bench were
 missing. The layout now labels each unit drain with its schematic name.
 
+Single vias on the tank's connections
+-------------------------------------
+The first drawn core reached XCF's bottom plate, M2's drain and every bank unit's drain through
+one via a level. The core is extracted for capacitance only, so no row saw it. From the layout,
+XCF's path to the VSS rail was 39 Ohm, mostly its four vias. In series with 0.32 pF that loads
+the tank with about 1.1 kOhm beside its own 550 Ohm. On the schematic at tt the rf bench's gain
+fell from 22.73 to 19.15 dB with that resistor alone, and to 18.97 dB with M2's 32 Ohm and the
+units' 36 Ohm added, so the gain row would have failed on silicon. Every level of the three
+connections now has a via array, which brings them to 0.14, 3.4 and 2.6 Ohm, and the same check
+gives 22.69 dB (doc/tank_connections.rst).
+
 Gain with the LO running at ff_hot_low
 --------------------------------------
 At the ff_hot_low crossing (ff, 1.08 V, 105 C) gain_lo gave 19.93 dB at the worst tone phase on
