@@ -129,6 +129,53 @@ tt, from the runs named in the README's results table.
      - gain_lo at every corner on the extracted core: 20.73, 20.40, 21.91 and 20.23 dB, and
        19.93 to 21.27 dB at the crossings. Under 1 dB of margin at six of the eight
        (signoff/pending, gain_lo_margin).
+   * - R17
+     - With the LO running, the worst-phase gain misses 20 dB at hot and the top supply: 19.50 dB
+       at tt, 1.32 V, 105 C and 19.82 dB at ss, 1.32 V, 105 C on the extracted core. The bias
+       takes (VDD - VGS)/R from the replica, most at hot and the top supply.
+     - high
+     - Not in the design yet. The bias and tank are to be redesigned for a gain that is flat over
+       temperature and supply.
+     - gain_lo at every corner (signoff/pending, gain_lo_margin). No crossing at hot and the top
+       supply has been run in make crossings yet.
+   * - R18
+     - In high gain the kit's 1.6 V rating, not compression, limits the input: TANK reaches
+       1.62 V at -25 dBm of input at tt, where the input P1dB is -18.8 dBm.
+     - high
+     - Not in the design yet. The low-gain step is the protection, and the datasheet has no
+       linearity figures yet.
+     - None yet (signoff/pending, low_gain_step).
+   * - R19
+     - A low-gain step of 18 dB leaves TANK at 1.64 V under a -10 dBm tone at ff_cold, and the
+       detector's powered-down follower at 1.63 V gate to drain.
+     - high
+     - Not in the design yet. The step must leave at most 3 dB of gain at every corner.
+     - None yet (signoff/pending, low_gain_step).
+   * - R20
+     - A blocker that arrives in high gain drives TANK over the rating until the gain changes.
+     - medium
+     - Not in the design yet. The datasheet is to give each mode's rated input and the time
+       over 1.6 V as an open item.
+     - None yet (signoff/pending, low_gain_step).
+   * - R21
+     - Each calibration deck takes about 15 minutes against its 20 minute time-out, so a
+       slowdown of a third fails every calibration row while CI still reads about 23 minutes.
+     - medium
+     - No block has been added to the calibration deck. The README gives the slowest deck's
+       wall time from each CI run on a clean clone.
+     - The slowest calibration deck's wall time in the README.
+   * - R22
+     - Keeping R16's 1 dB margin needs about 22.9 dB with the LO held, while TANK's rating
+       allows about 23.4 dB at 1.32 V, a window of about half a dB.
+     - medium
+     - Not in the design yet, with R17.
+     - gain_lo and peak_tank_v at every corner and crossing.
+   * - R23
+     - The case behind R17 (1.32 V and 105 C) is at none of the four corners, so it never
+       reaches CI.
+     - medium
+     - Not in the design yet. The gain_lo rows come with the redesign that meets them.
+     - None yet (signoff/pending, gain_lo_margin).
    * - R24
      - The explorer put rg = 1/(5 gd0), 8.3 to 9.7 Ohm, in series with the whole gate node. The
        channel's resistance sits behind M1's intrinsic gate capacitance alone (66 of the 345 fF
@@ -273,7 +320,8 @@ tt, from the runs named in the README's results table.
      - Left as it is. The registers hold their values, so no output moves.
      - The controller bench checks that no output changes for 400 cycles after cal_done.
 
-R11 to R16 came from a review of the first whole circuit, R24 to R28 from a review of the input
+R11 to R16 came from a review of the first whole circuit, R17 to R23 from a review of the
+signed-off design and its plan for the next work, R24 to R28 from a review of the input
 device's model that compared the explorer with ngspice term by term, S1 and S2 from a second reading
 of the plan, F1 to F5 from a review of the core's floorplan before it was drawn, C1 and C2 from a
 review of the redesigned comparator, and P1 to P5 from a review of the controller's sequence. Each
