@@ -25,7 +25,7 @@ Pins
      - Function
    * - RFIN
      - in
-     - RF input from a 50 Ohm source, through Lg (8.15 nH) and the on-chip DC block
+     - RF input from a 50 Ohm source, through Lg (8.03 nH) and the on-chip DC block
    * - TANK
      - out
      - Output tank at VDD, to the mixer's switching quad
@@ -137,10 +137,10 @@ Sensitivity to M1's model
 -------------------------
 
 The rows simulate M1 with the kit's standard sg13_lv_nmos card, as Magic extracts it from the
-drawn core (48 one-finger devices), and add the drawn gate's own resistance (poly fingers,
-contacts and straps) as XRGATE above the core, {{FIGURE: drawn gate resistance of M1 from the
-layout, scaled to M1's gate}}. The standard card is quasi-static, holds the channel's induced
-gate noise, and gives about 0.43 Ohm of electrode resistance for the whole 240 um device. The
+drawn core (48 one-finger devices), and add the resistance of the drawn gate (poly fingers,
+contacts and straps) and of Cex's connections as XRGATE above the core. That is 2.3 Ohm at tt
+as the port sees it past Cex and the wiring on G (doc/gate_resistance.rst). The standard card
+is quasi-static, holds the channel's induced gate noise, and gives about 0.43 Ohm of electrode resistance for the whole 240 um device. The
 kit's RF mode (``rfmode=1``) is the model of its rfnmos device instead. It is non-quasi-static,
 has a gate ring and a substrate network, and adds a gate offset of 40 Ohm to every instance,
 not divided among the instance's fingers.
@@ -154,16 +154,16 @@ from ``make sensitivity`` (run folder build/sensitivity).
 =============================================  =========  ====  =========  =======  ========
 Form of M1                                     Core       Code  Gain (dB)  NF (dB)  S11 (dB)
 =============================================  =========  ====  =========  =======  ========
-Standard card, drawn gate resistor (the rows)  extracted  6     21.65      2.08     -17.4
-Standard card, drawn gate resistor             schematic  9     22.67      1.98     -23.9
-Standard card, no drawn gate resistor          schematic  9     22.92      1.78     -22.3
-RF mode, one instance of 48 fingers            schematic  9     20.06      3.70     -13.9
-RF mode, eight instances of 6 fingers          schematic  9     22.16      2.11     -21.9
-RF mode, 48 instances of one finger            schematic  8     21.24      1.96     -13.3
+Standard card, drawn gate resistor (the rows)  extracted  6     21.61      2.04     -17.8
+Standard card, drawn gate resistor             schematic  9     22.58      1.94     -22.0
+Standard card, no drawn gate resistor          schematic  9     22.77      1.79     -21.4
+RF mode, one instance of 48 fingers            schematic  9     19.95      3.71     -13.5
+RF mode, eight instances of 6 fingers          schematic  9     22.02      2.11     -23.0
+RF mode, 48 instances of one finger            schematic  9     21.27      1.96     -14.3
 =============================================  =========  ====  =========  =======  ========
 
 The rows themselves take NF and S11 as the worst of the trim code and its two neighbours, which
-gave 2.085 dB and -17.36 dB in the same run. The extracted core trims three codes lower than the
+gave 2.038 dB and -17.78 dB in the same run. The extracted core trims three codes lower than the
 schematic, because its wiring adds capacitance on TANK.
 
 In RF mode one and the same device gives three different answers, set only by how the netlist

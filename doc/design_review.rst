@@ -184,11 +184,13 @@ tt, from the runs named in the README's results table.
      - medium
      - rg = 1/(5 gd0) stays, in series with the intrinsic capacitance only, in the nodal solution
        and in what the closed forms hand to the cubic. The port sees about rg (Cgs,i/C_G)^2,
-       which the kit's non-quasi-static card puts at 0.69, 0.54, 0.35 and 0.74 Ohm at tt,
-       ss_hot, ss_cold and ff_cold.
+       0.28, 0.25, 0.29 and 0.34 Ohm at tt, ss_hot, ss_cold and ff_cold in the explorer, against
+       0.45, 0.38, 0.32 and 0.49 Ohm from the kit's non-quasi-static card less its electrode
+       and offset terms.
      - ``make compare-explore`` at the four corners prints the port-referred rg beside the
-       kit's figure: {{FIGURE: port-referred rg and the S11, gain and NF differences of
-       make compare-explore at the four corners}}.
+       kit's figure. Gain agrees within 0.18 dB and NF within 0.09 dB at every corner, and the
+       worst S11 in the band within 0.21 dB at three corners and 3.35 dB at ff_cold, where
+       Im Zin differs by 2.3 Ohm, 2.0 Ohm of it from M2's body effect, which the tables lack.
    * - R25
      - Lg and Ls were moved by hand from the explorer's 7.05 and 0.565 nH to 8.15 and 0.85 nH to
        make up for R24. The 3 pF DC block was in neither the explorer nor its compare deck, and
@@ -197,8 +199,8 @@ tt, from the runs named in the README's results table.
      - medium
      - The explorer and its compare deck hold the DC block, the gate feed and the drawn gate's
        resistance per finger, and the netlist takes the explorer's Lg and Ls
-       ({{FIGURE: the explorer's new Lg and Ls}}). The drawn gate's resistance,
-       {{FIGURE: drawn gate resistance of M1 from the layout, scaled to M1's gate}}, sits above
+       (8.03 and 0.91 nH for the drawn core). The drawn gate's resistance, 2.3 Ohm at tt as the
+       port sees it (doc/gate_resistance.rst), sits above
        the core as XRGATE in every row. The kit's RF mode is shown as a sensitivity only.
      - ``make compare-explore`` at the four corners. ``make sensitivity`` at tt over the forms of
        M1's model (datasheet, Sensitivity to M1's model). tests/test_sensitivity.py checks the
@@ -221,7 +223,8 @@ tt, from the runs named in the README's results table.
      - M1's VGS and VDS at each corner come from the circuit's operating point, and the compare
        deck biases M1 by ID1.
      - ``make compare-explore`` at the four corners prints ID1 beside the circuit's:
-       {{FIGURE: ID1 of the compare deck and of the circuit at the four corners}}.
+       1.71, 1.92, 1.80 and 1.51 mA at tt, ss_hot, ss_cold and ff_cold in the circuit, the
+       compare deck and the explorer alike.
    * - R28
      - The chosen point sat 0.005 dB inside its NF rule (2.295 against 2.3 dB). The DC block and
        the gate feed alone take W1 from 232 to 249 um, and 1 or 2 Ohm of drawn gate to 262 or
@@ -229,7 +232,9 @@ tt, from the runs named in the README's results table.
      - low
      - The drawn gate's resistance per finger is in the explorer, the NF rule has margin, and a
        tie-break keeps the drawn W1 unless a new point is worth a redraw:
-       {{FIGURE: the explorer's new choice, its W1 and NF against its rule}}.
+       the rule (NF at most 2.2 dB with its margin) keeps the drawn core, W1 = 240 um at
+       2.03 dB, because the sweep's best point (W1 = 138 um, 2.18 dB, 1.12 mA) saves 0.70 mW at
+       tt, under the 1 mW that a redraw must pay.
      - The choice and its rule in the README.
    * - S1
      - CA and CB were never emptied, so a trial could compare a stale peak.
