@@ -29,22 +29,22 @@ circuit with the controller in Icarus through d_cosim.
 
 | Row | Limit | tt | ss_hot | ss_cold | ff_cold | Bench |
 |---|---|---|---|---|---|---|
-| NF at 2.44 GHz (dB) | at most 4.5 (3.0 stretch at tt) | 1.88 | 2.35 | 1.40 | 1.55 | rf |
-| Worst S11, 2.40 to 2.48 GHz (dB) | at most -8 (-10 stretch) | -16.8 | -15.0 | -13.9 | -18.0 | rf |
-| Least Rollett K, 0.5 to 10 GHz | at least 1 | 8.93 | 10.1 | 10.8 | 8.85 | rf |
+| NF at 2.44 GHz (dB) | at most 4.5 (3.0 stretch at tt) | 2.04 | 2.58 | 1.51 | 1.65 | rf |
+| Worst S11, 2.40 to 2.48 GHz (dB) | at most -8 (-10 stretch) | -17.8 | -15.9 | -14.6 | -19.0 | rf |
+| Least Rollett K, 0.5 to 10 GHz | at least 1 | 9.59 | 10.9 | 11.4 | 9.43 | rf |
 | Trim code from AC gains | | 6 | 3 | 3 | 11 | rf |
-| Gain at 2.44 GHz after calibration (dB) | at least 20 | 21.88 | 21.17 | 22.48 | 22.14 | calibration |
-| Band-edge difference (dB) | at most 1.5 | 0.022 | 0.054 | 0.030 | 0.045 | calibration |
+| Gain at 2.44 GHz after calibration (dB) | at least 20 | 21.58 | 20.82 | 22.23 | 21.86 | calibration |
+| Band-edge difference (dB) | at most 1.5 | 0.044 | 0.138 | 0.120 | 0.080 | calibration |
 | Calibration time (us) | at most 2 | 1.88 | 1.88 | 1.88 | 1.88 | calibration |
 | Calibration done, detector off | 1 | 1 | 1 | 1 | 1 | calibration |
-| Receive power (mW) | at most 8 at tt | 2.36 | | | | calibration |
+| Receive power (mW) | at most 8 at tt | 2.35 | | | | calibration |
 | Code chosen by the loop | | 6 | 3 | 3 | 11 | calibration |
-| Peak of TANK under the loopback tone (V) | 1.6 (kit rating, R4) | 1.43 | 1.29 | 1.33 | 1.56 | calibration |
-| Peak of the off bank switches (V) | 1.6 (kit rating, R4) | 0.77 | 0.70 | 0.72 | 0.82 | calibration |
+| Peak of TANK under the loopback tone (V) | 1.6 (kit rating, R4) | 1.42 | 1.28 | 1.32 | 1.55 | calibration |
+| Peak of the off bank switches (V) | 1.6 (kit rating, R4) | 0.76 | 0.69 | 0.71 | 0.81 | calibration |
 | Largest move of VA - VB at a comparator clock (mV) | 1 (R14) | 0.010 | 0.002 | 0.005 | 0.019 | calibration |
-| Gain of the extracted core alone at its best code (dB) | at least 20 | 22.00 | 21.21 | 22.55 | 22.25 | core (signoff/core.toml) |
-| Model against transistors, worst code at 2.44 GHz (dB) | at most 0.7 | 0.087 | 0.162 | 0.158 | 0.129 | model |
-| Model band-edge difference, worst of 16 samples (dB) | at most 1.5 | 0.035 | 0.173 | 0.201 | 0.147 | model |
+| Gain of the extracted core alone at its best code (dB) | at least 20 | 21.68 | 20.87 | 22.27 | 21.94 | core (signoff/core.toml) |
+| Model against transistors, worst code at 2.44 GHz (dB) | at most 0.7 | 0.093 | 0.185 | 0.181 | 0.144 | model |
+| Model band-edge difference, worst of 16 samples (dB) | at most 1.5 | 0.156 | 0.102 | 0.126 | 0.118 | model |
 | Model calibration time (us) | at most 2 | 1.90 | 1.90 | 1.90 | 1.90 | model |
 | Failed checks of the controller bench | 0 | 0 | | | | controller |
 | Unknown outputs after reset | 0 | 0 | | | | controller |
@@ -63,10 +63,85 @@ output noise is scaled to 290 K.
 
 signoff/core.toml (kind analog) ends in SIGNOFF PASS: the kit's DRC deck finds no violation,
 LVS matches 52 devices and 15 ports, and in the last CI run the core bench on the extracted core
-gave core_gain of 22.00, 21.21, 22.55 and 22.25 dB at tt, ss_hot, ss_cold and ff_cold. The core
-is 149 x 65 um (doc/layout.rst). Its wiring adds 24 fF on TANK, 18 fF on G
-and 40 fF on S (signoff extract), and the fixed capacitor XCF was re-centred from 15 to 14.55 um
-for it.
+gave core_gain of 21.68, 20.87, 22.27 and 21.94 dB at tt, ss_hot, ss_cold and ff_cold. The core
+is 149 x 65 um (doc/layout.rst). Its wiring adds 25.2 fF on TANK, 26.7 fF on G
+and 43.3 fF on S (signoff extract), and the fixed capacitor XCF was re-centred from 15 to 14.55 um
+for the first drawing.
+
+Extraction is of capacitance only, so the wiring's resistance is estimated by hand from the
+layout and the kit's sheet and via resistances. The gate side and the tank side now use via
+arrays and wide straps, where the first drawing had one via a level. On the tank side that
+single via in series with XCF alone had cost 3.5 dB of gain in a schematic run at tt, which no
+row could see (doc/tank_connections.rst). What is left on the gate side is carried into every
+row, as the next section describes.
+
+### Input network and M1's gate
+
+The drawn gate of M1 (48 salicided poly fingers, one contact each, a Metal1 strap and the feed
+from the G pin) and Cex's connections add 3.3 Ohm in series with M1's gate and 4.8 Ohm in series
+with Cex. Cex and the wiring on G bypass part of it, and the port sees about 2.3 Ohm at tt
+(doc/gate_resistance.rst gives the arithmetic and a schematic check of the scaling). That adds
+0.16 dB of NF at tt on the extracted core (rf bench, 2.03 against 1.87 dB), over the 0.1 dB
+that we neglect, so spice/bronc.spice carries it as XRGATE, the kit's Rparasitic of 2.3 Ohm
+between the bias block's G pin and the core. It sits above the drawn core, so LVS and extraction
+are untouched, and it is in every row. The first drawing's thin feed and single vias came to
+about 8 Ohm at the port and would have cost 0.53 dB of NF.
+
+`make sensitivity` prints the rf bench's gain, NF and S11 at tt with M1 in the form that the rows
+use, without the drawn gate resistance, and in the kit's RF mode split three ways. The datasheet
+gives the table (section Sensitivity to M1's model) and the reasons the rows keep the standard
+card with the drawn gate resistance.
+
+### Sizing
+
+`make explore` sweeps 46.5 million points on one core in about 22 s of CPU. The explorer holds
+the input network as drawn: the 3 pF DC block (whose reactance Lg takes), the 24.5 kOhm gate
+feed from the decoupled replica gate with its own capacitance, the 10 fF pad-side wire load,
+the extracted wiring on G, and the drawn gate's resistance per finger (r_finger / nf +
+r_strap nf / 3 + r_feed, with Cex's connection resistance). The channel term rg = 1/(5 gd0)
+sits in series with M1's intrinsic gate capacitance alone, with the overlaps behind the drawn
+gate and Cex on the outer gate node, so the port sees rg (Cgs,i/C_G)^2. The closed forms hand
+that port-referred value to the cubic, and a second solve of Ls on the nodal network then sets
+Re(Zin) to 50 Ohm, with Lg from the remaining reactance.
+
+The choice rule takes the least drain current with S11 under -14 dB across the band, a gain
+from 21.5 to 23 dB at tt, Lg under 12 nH and an NF of at most 2.2 dB. That NF is 0.1 dB inside
+the 2.3 dB that leaves room for ss_hot under the stretch row, because the least current always
+sits on the NF limit and a loss that the model lacks would move the choice. The rule then keeps
+the drawn core (M1 of 48 fingers of 5 um, M2 of 4, Cex of 81 fF, at the replica's VGS1 of 0.5 V)
+unless the best point saves at least 1 mW of receive power at tt. A redraw means a new core
+layout and replica ratio, the bank re-centred on the extraction and every row again, and receive
+power is 2.4 mW against the 8 mW limit. Today the best point (W1 = 138 um, 1.12 mA, NF 2.18 dB)
+saves 0.70 mW, so the drawn core stays, with NF 2.03 dB, gain 21.82 dB and 1.71 mA predicted at
+tt. Its Lg and Ls from the nodal solve, 8.03 and 0.91 nH, are the netlist's, with no move by hand.
+
+`make compare-explore` runs the drawn core at each corner in the explorer and in an ngspice deck
+with the same input network, both biased at the circuit's own ID1 (from an operating point of the
+whole circuit), with each corner's MOS models and temperature and typical passives. Model
+(explorer) against schematic (ngspice):
+
+| Figure | tt | ss_hot | ss_cold | ff_cold |
+|---|---|---|---|---|
+| ID1 of the circuit (mA) | 1.71 | 1.92 | 1.80 | 1.51 |
+| Gain at 2.44 GHz (dB) | 21.83 / 21.69 | 21.21 / 21.15 | 22.36 / 22.32 | 21.85 / 21.67 |
+| NF at 2.44 GHz (dB) | at most 4.5 (3.0 stretch at tt) | 2.04 | 2.58 | 1.51 | 1.65 | rf |
+| Worst S11, 2.40 to 2.48 GHz (dB) | at most -8 (-10 stretch) | -17.8 | -15.9 | -14.6 | -19.0 | rf |
+| S11 at 2.44 GHz (dB) | -89.4 / -43.5 | -48.0 / -44.8 | -25.4 / -25.2 | -38.4 / -29.6 |
+| Zin at 2.44 GHz (Ohm) | 50.00 + j0.00 / 49.97 + j0.67 | 49.82 + j0.36 / 49.68 + j0.47 | 51.63 + j5.21 / 51.57 + j5.34 | 49.21 + j0.90 / 49.24 + j3.19 |
+| VDS1 (V) | 0.45 / 0.40 | 0.27 / 0.24 | 0.25 / 0.22 | 0.62 / 0.56 |
+| rg at the port, explorer / kit's RF card (Ohm) | 0.28 / 0.45 | 0.25 / 0.38 | 0.29 / 0.32 | 0.34 / 0.49 |
+
+Gain agrees within 0.18 dB and NF within 0.09 dB at every corner. S11 at 2.44 GHz sits in a deep
+null at tt and ss_hot, where 0.7 Ohm of reactance moves it by 45 dB, so the input impedance and
+the worst S11 in the band are the figures to compare. The band figure agrees within 0.21 dB at
+three corners and differs by 3.35 dB at ff_cold, where Im(Zin) differs by 2.3 Ohm. Term by term,
+2.0 Ohm of that is M2: the tables tie each device's source to its bulk, while M2's source sits at
+VDS1 in the circuit, so the explorer misses M2's body effect (it also reads VDS1 0.03 to 0.06 V
+high). With ngspice's M2 in its network the explorer gives 49.51 + j2.95 Ohm at ff_cold. Most of
+the rest of the gain and NF differences is the same term, and NF reads 0.04 to 0.09 dB high
+mostly because the explorer counts rg's noise without its correlation to the drain noise, which the
+kit's card holds. The kit's figure for rg at the port is the RF card's gate impedance less its
+electrode and offset terms, referred through Cex and the wiring on G.
 
 ### Model
 
@@ -86,9 +161,10 @@ run `model_trap`).
 
 In the last CI run the fit's worst residual was 0.10 to 0.13 dB. The model chose codes 7, 3, 3 and 11
 at tt, ss_hot, ss_cold and ff_cold, where the calibration bench on transistors chose 6, 3, 3 and
-11. At tt the model's band-edge difference at code 7 is 0.13 dB below the transistors', which is
-enough to cross the boundary between codes 6 and 7. Over the 64 mismatch samples every sample
-ended at its corner's code or one code above it.
+11. At tt the balance lies close to the boundary between codes 6 and 7, and the model's band-edge
+difference at code 7 is 0.16 dB below the transistors' (0.045 against 0.204 dB), which is enough to
+cross it. Over the 64 mismatch samples every sample ended at its corner's code, except one sample
+at tt that ended at code 6.
 
 ### Controller and flow
 
@@ -107,15 +183,15 @@ flow in `$FLOW_HOME` on ihp-sg13g2 at 20 MHz, repairing at the slow and fast Lib
 flow/run_flow.py then times the routed layout one corner at a time with a 5% derate, after an RC
 extraction scaled by an assumed 11% up at slow and down at fast, because the platform has one
 extraction corner. In the last CI run the block had 22 flops on a 110 x 110 um die, and the flow
-took 79 s.
+took 82 s.
 The flow's `make lvs` is not run, because it fails as installed.
 
 ### Faults
 
 | Fault | Kind | Caught by |
 |---|---|---|
-| ls_takes_lg: Ls takes Lg's value | circuit | s11 (-3.84 to -3.62 dB, last CI run) |
-| bank_driver_inverted: bank bit 3's driver typed as an inverter | circuit, model | model_gain (1.61 to 2.68 dB at the four corners, last CI run) |
+| ls_takes_lg: Ls takes Lg's value | circuit | s11 (-3.89 to -3.68 dB, last CI run) |
+| bank_driver_inverted: bank bit 3's driver typed as an inverter | circuit, model | model_gain (1.43 to 2.58 dB at the four corners, last CI run) |
 | comparator_sense_inverted: the bit decision takes comp_out uninverted | logic | controller_bench (43 failed checks, last CI run) |
 | bank_bit3_short: the last bit 3 position of the bank row drawn as bit 2 | layout | lvs (signoff/core.toml) |
 
@@ -144,8 +220,8 @@ lna_core was extracted.
 | Detector offset, mean and sigma of 16 seeds (mV) | 0.010, 0.080 | -0.063, 0.058 | -0.144, 0.087 | 0.052, 0.076 | detector_offset, `deto16` |
 | Detector offset, worst of 16 seeds (mV) | 0.207 | -0.207 | -0.345 | 0.193 | detector_offset, `deto16` |
 | Detector slope, mean of 16 seeds (mV/dB) | 16.8 | 15.9 | 17.5 | 16.7 | detector_offset, `deto16` |
-| Gain with the LO running, worst tone phase (dB) | 20.73 | 20.40 | 21.91 | 20.23 | gain_lo, `gain_lo_ext`, extracted core |
-| Gain with the LO running, tone off the LO frequency (dB) | 21.29 | 20.76 | 22.16 | 21.19 | gain_lo (gain_off_lo_db), `gain_lo_ext`, extracted core |
+| Gain with the LO running, worst tone phase (dB) | 20.42 | 20.06 | 21.66 | 19.93 | gain_lo, `glo2`, extracted core with XRGATE |
+| Gain with the LO running, tone off the LO frequency (dB) | 20.98 | 20.43 | 21.92 | 20.91 | gain_lo (gain_off_lo_db), `glo2`, extracted core with XRGATE |
 
 The comparator's offset limit is 2 mV sigma, and the detector's offset must average below 1 mV.
 The detector_offset runs above are of the detector and comparator schematics, with the trial
@@ -155,9 +231,10 @@ core).
 
 The gain with the LO running is measured on a tone at the LO frequency. Its gain depends on its
 phase to the LO by up to 1.8 dB, so gain_lo prints the worst phase. A tone off the LO frequency
-sees the phase average (gain_off_lo_db). On the extracted core the worst phase has 0.73, 0.40 and
-0.23 dB of margin over 20 dB at tt, ss_hot and ff_cold, under the 1 dB that the design aims for,
-so the row gain_lo_margin stays in signoff/pending.
+sees the phase average (gain_off_lo_db). On the extracted core with XRGATE the worst phase has
+0.42 and 0.06 dB of margin over 20 dB at tt and ss_hot and is 0.07 dB under it at ff_cold, short
+of the 1 dB that the design aims for, so the row gain_lo_margin stays in signoff/pending. Before
+XRGATE these were 0.73, 0.40 and 0.23 dB over (run `gain_lo_ext`).
 
 ### Crossings
 
@@ -173,7 +250,7 @@ at 15 minutes with six runs sharing the machine).
 | rf code, NF (dB), S11 (dB), K | 3, 1.45, -13.9, 8.99 | 11, 2.43, -20.1, 9.77 | 6, 2.30, -16.1, 7.67 | 3, 1.46, -14.3, 10.8 |
 | Calibration code, gain (dB), band-edge difference (dB) | 3, 22.30, 0.076 | 11, 21.14, 0.027 | 6, 21.34, 0.049 | 3, 22.30, 0.033 |
 | TANK peak (V) | 1.564 | 1.288 | 1.293 | 1.564 |
-| Largest move of VA - VB at a comparator clock (mV) | 0.10 | 0.004 | 0.006 | 0.018 |
+| Largest move of VA - VB at a comparator clock (mV) | 1 (R14) | 0.010 | 0.002 | 0.005 | 0.019 | calibration |
 | Detector offset, nominal (mV) | 0.020 | -0.023 | -0.293 | -0.016 |
 | Comparator preamplifier gain (V/V), wrong decisions | 46.8, 0 | 10.9, 0 | 14.0, 0 | 40.8, 0 |
 | Gain with the LO running, worst phase and off the LO frequency (dB) | 20.40, 21.36 | 20.40, 20.75 | 19.93, 20.63 | 21.27, 21.75 |
@@ -197,15 +274,15 @@ of room at each end of the bank. The gain with the LO running at its worst phase
 | Controller benches | benches/controller_tb.sv, benches/controller_reset_tb.sv, benches/controller.py | |
 | Controller flow | flow/run_flow.py, flow/config.mk, flow/constraint.sdc, flow/timing.tcl | |
 
-The core was sized with the look-up-table explorer (`make explore`). It chose W1 = 232 um at
-VGS1 = 0.5 V, VDS1 = 0.45 V with the cascode gate at VDD, Qs = 2.75 (Cex 80 fF), 1.65 mA,
-W2 = 19.3 um and Ld = 6.89 nH. The circuit uses M1 as 48 fingers of 5 um (240 um) and M2 as
-4 fingers of 5 um, with about 1.7 mA set by a replica of three M1 fingers. The replica's current
-falls as the supply rises, so the gain does too, which keeps TANK under the kit's 1.6 V at
-ff_cold. Lg and Ls moved from the
-explorer's 7.05 nH and 0.565 nH to 8.15 nH and 0.85 nH, because ngspice put the input at
-36 - j18 Ohm with the explorer's values (`make compare-explore` shows the same S11 offset). The
-tank's fixed capacitor is centred on the extracted core, with its balance near code 6 at tt.
+The core was first sized with the look-up-table explorer (`make explore`), which then chose
+W1 = 232 um at VGS1 = 0.5 V. The circuit uses M1 as 48 fingers of 5 um (240 um) and M2 as
+4 fingers of 5 um, with Cex of 81 fF and about 1.7 mA set by a replica of three M1 fingers. With
+the input network as drawn, the explorer now keeps this drawn core (see Sizing) and gives its Lg
+and Ls, 8.03 nH and 0.91 nH, which spice/bronc.spice takes as they are. Ld is 6.89 nH. The
+replica's current falls as the supply rises, so the gain does too, which keeps TANK under the
+kit's 1.6 V at ff_cold. The tank's fixed capacitor is centred on the extracted core, with its
+balance near code 6 at tt. XRGATE in spice/bronc.spice carries the drawn gate's resistance
+into every row.
 
 The comparator has a two-stage preamplifier ahead of its StrongARM latch, powered with the
 detector by DET_EN. Its input pair couples each held sample to the other input's swing by 4 to
@@ -224,7 +301,8 @@ make check    # pytest, then signoff run on every configuration in signoff/
 ```
 
 Other targets are `make explore`, `make bench-explore` (point count and seconds on one core),
-`make compare-explore` (the chosen point's predictions beside ngspice's) and
+`make compare-explore` (the chosen point's predictions beside ngspice's at the four corners),
+`make sensitivity` (the rf figures at tt under each form of M1's model),
 `make lut-ss_hot`, `lut-ss_cold`, `lut-ff_cold`, `make crossings`, `make layout-png`,
 `make flow` (the controller through OpenROAD into build/flow), `make plots RUN=FOLDER` and
 `make datasheet-table RUN=FOLDER`.
@@ -239,18 +317,20 @@ CI (`.ci/run`) checks that these tools are on PATH, installs the Python packages
 requirements.txt, builds with `make`, and runs `make check`. Every package named in the
 specification (numpy, scipy, scikit-rf, pytest) was served by PyPI, and so were gdstk for the
 layout and matplotlib with pillow for the plots. The last CI run on a clean clone with an empty
-HOME took 1104 s of wall time on 8 cores. The spec check of signoff/bronc.toml took 936 s,
-bound by the four calibration decks, and its faults 107 s. The datasheet's table and plots come
-from that run, and the two runs before it gave the same values.csv. It ended in SIGNOFF PASS for
-both signoff/bronc.toml, with the two circuit faults and the logic fault caught, and
-signoff/core.toml, with the layout fault caught. The run before, with a model fault of 64
-samples, took 2348 s.
+HOME took 1052 s of wall time on 8 cores. The spec check of signoff/bronc.toml took 879 s,
+bound by the four calibration decks, of which the slowest (ff_cold) took 12 min 41 s against its
+20 minute time-out, and its faults 111 s. The datasheet's table and plots come from that run. It
+ended in SIGNOFF PASS for both signoff/bronc.toml, with the two circuit faults and the logic fault
+caught, and signoff/core.toml, with the layout fault caught.
 
 ## Open items
 
 `signoff/pending` holds two rows of our own, which signoff does not judge. The gain with the
-mixer's LO running has under 1 dB of margin over 20 dB at six of the eight corners and
-crossings, and is 0.07 dB under it at the ff_hot_low crossing (gain_lo_margin). The switchable
-low-gain step for strong blockers, which the specification leaves to later work, is not built
+mixer's LO running, at its worst tone phase, is 20.42, 20.06, 21.66 and 19.93 dB at tt, ss_hot,
+ss_cold and ff_cold on the extracted core with the drawn gate's resistance (gain_lo, run with
+signoff sim at each corner), so it is 0.07 dB under 20 dB at ff_cold and misses the 1 dB margin
+at three corners (gain_lo_margin). The drawn gate's resistance took 0.25 to 0.34 dB from it, and
+the crossings were not run again. The switchable low-gain step for strong blockers, which the
+specification leaves to later work, is not built
 (low_gain_step). See doc/design_review.rst for the review findings and doc/failures.rst for the
 design failures met so far.
