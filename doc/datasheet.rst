@@ -116,8 +116,8 @@ run behind the table above, and ``make plots`` redraws them from a run folder (s
 
 .. image:: plots/gain_nf.png
 
-Gain and NF against frequency at the trim code with BH closed. The gain peaks near 2.45 GHz and
-stays within 0.2 dB of its peak across the band at every corner.
+Gain and NF against frequency at the trim code with BH closed. The gain peaks at 2.42 to
+2.45 GHz and stays within 0.2 dB of its peak across the band at every corner.
 
 .. image:: plots/s11_k.png
 
@@ -209,9 +209,9 @@ Band-edge gains against the code with BH closed, from the model (lines) and from
 (markers), at each corner's nominal run.
 
 In the CI run behind the table above, the fit's worst residual was 0.10 to 0.13 dB over the four
-corners and 64 samples, and the model's gain at 2.44 GHz was within 0.17 dB of the transistors at
+corners and 64 samples, and the model's gain at 2.44 GHz was within 0.19 dB of the transistors at
 every code. Its band-edge difference at the chosen code differs from the transistors' by up to
-0.13 dB, so near a code boundary the model can pick the next code: at tt it chose code 7 where the
+0.16 dB, so near a code boundary the model can pick the next code: at tt it chose code 7 where the
 calibration bench on transistors chose 6.
 
 Calibration over mismatch
@@ -227,11 +227,11 @@ corner, with each sample's own comparator and detector offsets.
 Comparator and detector offsets of the mismatch samples, measured on transistors before
 calibration.
 
-In the same CI run the comparator offset ranged over -1.6 to +1.8 mV (sigma 0.70 to 0.87 mV at
-the four corners) and the detector offset over -0.21 to +0.19 mV (sigma 0.05 to 0.08 mV). The
+In the same CI run the comparator offset ranged over -1.6 to +1.8 mV (sigma 0.68 to 0.84 mV at
+the four corners) and the detector offset over -0.21 to +0.19 mV (sigma 0.05 to 0.07 mV). The
 input coupling was 0.054 at ss_hot to 0.11 at ff_cold. Every sample calibrated to its corner's
-nominal code except one at ff_cold, which ended one code above, and the worst band-edge difference
-was 0.20 dB at ss_cold, against the 1.5 dB limit.
+nominal code except one at tt, which ended one code below, at the transistors' code 6. The worst
+band-edge difference was 0.16 dB at tt, against the 1.5 dB limit.
 
 Controller
 ----------
@@ -251,9 +251,10 @@ at slow and down at fast, because the platform has no max or min RC rules.
 Not run or not met
 ------------------
 
-- The gain with the mixer's LO running has less than 1 dB of margin over 20 dB at six of the
-  eight corners and crossings, and is 0.07 dB under 20 dB at the ff_hot_low crossing (gain_lo
-  bench and ``make crossings``, extracted core, outside CI). It is listed in signoff/pending.
+- The gain with the mixer's LO running, at its worst tone phase, is 20.42, 20.06, 21.66 and
+  19.93 dB at tt, ss_hot, ss_cold and ff_cold (gain_lo bench, extracted core with the drawn
+  gate's resistance, outside CI). It is under 20 dB at ff_cold and has less than 1 dB of margin
+  at the other corners but ss_cold. It is listed in signoff/pending.
 - The switchable low-gain step for strong blockers is not built.
 - Only the core is drawn. The detector, comparator, bias and bank bias have no layout.
 - The flow's own ``make lvs`` is not run, because it fails as installed. The controller has no
