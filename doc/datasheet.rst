@@ -252,9 +252,10 @@ Not run or not met
 ------------------
 
 - The gain with the mixer's LO running, at its worst tone phase, is 20.42, 20.06, 21.66 and
-  19.93 dB at tt, ss_hot, ss_cold and ff_cold (gain_lo bench, extracted core with the drawn
-  gate's resistance, outside CI). It is under 20 dB at ff_cold and has less than 1 dB of margin
-  at the other corners but ss_cold. It is listed in signoff/pending.
+  19.93 dB at tt, ss_hot, ss_cold and ff_cold, and 19.56 to 21.02 dB at the crossings (gain_lo
+  bench and ``make crossings``, extracted core with the drawn gate's resistance, outside CI). It
+  is under 20 dB at ff_cold and ff_hot_low and has less than 1 dB of margin at six of the eight.
+  It is listed in signoff/pending.
 - The switchable low-gain step for strong blockers is not built.
 - Only the core is drawn. The detector, comparator, bias and bank bias have no layout.
 - The flow's own ``make lvs`` is not run, because it fails as installed. The controller has no

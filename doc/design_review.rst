@@ -120,15 +120,15 @@ tt, from the runs named in the README's results table.
      - TANK peaked at 1.61 V at ff_cold.
      - low
      - The bias takes a supply-dependent share from the replica, so the gain falls as VDD rises.
-     - peak_tank_v of the calibration bench: 1.56 V at ff_cold with the extracted core (CI run),
-       1.564 V at the ff_cold_wcs and ss_cold_high crossings (make crossings).
+     - peak_tank_v of the calibration bench: 1.55 V at ff_cold with the extracted core (CI run),
+       1.557 and 1.558 V at the ff_cold_wcs and ss_cold_high crossings (make crossings).
    * - R16
      - The gain row holds the mixer's LO, which runs in a receiver.
      - medium
      - The gain_lo bench runs the LO at 2.44 GHz and reports the worst tone phase.
-     - gain_lo at every corner on the extracted core: 20.73, 20.40, 21.91 and 20.23 dB, and
-       19.93 to 21.27 dB at the crossings. Under 1 dB of margin at six of the eight
-       (signoff/pending, gain_lo_margin).
+     - gain_lo at every corner on the extracted core with XRGATE: 20.42, 20.06, 21.66 and
+       19.93 dB, and 19.56 to 21.02 dB at the crossings. Under 20 dB at ff_cold and ff_hot_low,
+       and under 1 dB of margin at four of the other six (signoff/pending, gain_lo_margin).
    * - R17
      - With the LO running, the worst-phase gain misses 20 dB at hot and the top supply: 19.50 dB
        at tt, 1.32 V, 105 C and 19.82 dB at ss, 1.32 V, 105 C on the extracted core. The bias
@@ -214,7 +214,8 @@ tt, from the runs named in the README's results table.
      - The rows carry only what the layout and the kit's standard card show, and R22's window
        is worked again on the new figures.
      - peak_tank_v of the calibration bench at every corner and crossing after the change:
-       {{FIGURE: peak_tank_v at the four corners and the crossings with XRGATE in the rows}}.
+       1.42, 1.28, 1.32 and 1.55 V at tt, ss_hot, ss_cold and ff_cold (CI run) and at most
+       1.558 V at the crossings (ss_cold_high, make crossings), with XRGATE in the rows.
    * - R27
      - Corner figures read M1 at a fixed VGS of 0.5 V, while the bias holds its current. At
        ss_cold the table then gives 0.24 mA and 1/(5 gd0) = 50 Ohm, where the circuit runs M1 at

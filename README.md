@@ -239,24 +239,26 @@ XRGATE these were 0.73, 0.40 and 0.23 dB over (run `gain_lo_ext`).
 ### Crossings
 
 `make crossings` runs the rf, calibration and short benches at four crossing corners
-(crossings/crossings.toml), outside CI. The figures below are from its run on the extracted core
-with the trial without a decision (`build/crossings`, and `build/crossings_cal` for the
-calibration deck, which was run again with a 25 minute time-out after the first run stopped it
-at 15 minutes with six runs sharing the machine).
+(crossings/crossings.toml), outside CI. The figures below are from its last run on the extracted
+core with XRGATE, the explorer's Lg and Ls and the tank's via arrays (`make crossings
+CROSSING_JOBS=8`, 14 minutes of wall time, run folder build/crossings).
 
 | Figure | ff_cold_wcs | ss_hot_bcs | ff_hot_low | ss_cold_high |
 |---|---|---|---|---|
 | Process, supply, temperature, passives | ff, 1.32 V, -40 C, wcs | ss, 1.08 V, 105 C, bcs | ff, 1.08 V, 105 C, typical | ss, 1.32 V, -40 C, wcs |
-| rf code, NF (dB), S11 (dB), K | 3, 1.45, -13.9, 8.99 | 11, 2.43, -20.1, 9.77 | 6, 2.30, -16.1, 7.67 | 3, 1.46, -14.3, 10.8 |
-| Calibration code, gain (dB), band-edge difference (dB) | 3, 22.30, 0.076 | 11, 21.14, 0.027 | 6, 21.34, 0.049 | 3, 22.30, 0.033 |
-| TANK peak (V) | 1.564 | 1.288 | 1.293 | 1.564 |
-| Largest move of VA - VB at a comparator clock (mV) | 1 (R14) | 0.010 | 0.002 | 0.005 | 0.019 | calibration |
+| rf code, NF (dB), S11 (dB), K | 3, 1.55, -14.6, 9.55 | 11, 2.66, -21.1, 10.6 | 6, 2.54, -17.3, 8.35 | 3, 1.57, -15.0, 11.5 |
+| Calibration code, gain (dB), band-edge difference (dB) | 2, 21.95, 0.119 | 11, 20.76, 0.060 | 6, 20.98, 0.106 | 3, 22.05, 0.127 |
+| TANK peak (V) | 1.557 | 1.279 | 1.284 | 1.558 |
+| Largest move of VA - VB at a comparator clock (mV) | 0.099 | 0.004 | 0.006 | 0.018 |
 | Detector offset, nominal (mV) | 0.020 | -0.023 | -0.293 | -0.016 |
 | Comparator preamplifier gain (V/V), wrong decisions | 46.8, 0 | 10.9, 0 | 14.0, 0 | 40.8, 0 |
-| Gain with the LO running, worst phase and off the LO frequency (dB) | 20.40, 21.36 | 20.40, 20.75 | 19.93, 20.63 | 21.27, 21.75 |
+| Gain with the LO running, worst phase and off the LO frequency (dB) | 20.13, 21.10 | 20.02, 20.37 | 19.56, 20.27 | 21.02, 21.51 |
 
-Every crossing calibrated in 1.88 us, at the code the rf bench found, with at least three codes
-of room at each end of the bank. The gain with the LO running at its worst phase is 0.07 dB under
+Every crossing calibrated in 1.88 us. At ff_cold_wcs the loop chose code 2 where the AC gains
+give code 3. At code 3 the two band-edge gains differ by only 0.05 dB in the AC run, and the loop,
+which reads them with the loopback tone through the detector, cleared that bit. Code 2 leaves
+exactly two codes of room at the low end, the least that the design allows. The other crossings kept the rf bench's code, with at least three
+codes of room at each end. The gain with the LO running at its worst phase is 0.44 dB under
 20 dB at ff_hot_low (signoff/pending, gain_lo_margin).
 
 ## Design
@@ -328,9 +330,9 @@ caught, and signoff/core.toml, with the layout fault caught.
 `signoff/pending` holds two rows of our own, which signoff does not judge. The gain with the
 mixer's LO running, at its worst tone phase, is 20.42, 20.06, 21.66 and 19.93 dB at tt, ss_hot,
 ss_cold and ff_cold on the extracted core with the drawn gate's resistance (gain_lo, run with
-signoff sim at each corner), so it is 0.07 dB under 20 dB at ff_cold and misses the 1 dB margin
-at three corners (gain_lo_margin). The drawn gate's resistance took 0.25 to 0.34 dB from it, and
-the crossings were not run again. The switchable low-gain step for strong blockers, which the
-specification leaves to later work, is not built
+signoff sim at each corner), and 19.56 to 21.02 dB at the crossings. It is under 20 dB at
+ff_cold and ff_hot_low and misses the 1 dB margin at six of the eight (gain_lo_margin). The
+drawn gate's resistance took 0.25 to 0.38 dB from it. The switchable low-gain step for strong
+blockers, which the specification leaves to later work, is not built
 (low_gain_step). See doc/design_review.rst for the review findings and doc/failures.rst for the
 design failures met so far.
