@@ -27,31 +27,33 @@ configurations; see Commands), with the core drawn and extracted (Magic, capacit
 every other block on its schematic. The calibration bench runs the whole
 circuit with the controller in Icarus through d_cosim.
 
-| Row | Limit | tt | ss_hot | ss_cold | ff_cold | Bench |
-|---|---|---|---|---|---|---|
-| NF at 2.44 GHz (dB) | at most 4.5 (3.0 stretch at tt) | 2.04 | 2.58 | 1.51 | 1.65 | rf |
-| Worst S11, 2.40 to 2.48 GHz (dB) | at most -8 (-10 stretch) | -17.8 | -15.9 | -14.6 | -19.0 | rf |
-| Least Rollett K, 0.5 to 10 GHz | at least 1 | 9.59 | 10.9 | 11.4 | 9.43 | rf |
-| Trim code from AC gains | | 6 | 3 | 3 | 11 | rf |
-| Gain at 2.44 GHz after calibration (dB) | at least 20 | 21.58 | 20.82 | 22.23 | 21.86 | calibration |
-| Band-edge difference (dB) | at most 1.5 | 0.044 | 0.138 | 0.120 | 0.080 | calibration |
-| Calibration time (us) | at most 2 | 1.88 | 1.88 | 1.88 | 1.88 | calibration |
-| Calibration done, detector off | 1 | 1 | 1 | 1 | 1 | calibration |
-| Receive power (mW) | at most 8 at tt | 2.35 | | | | calibration |
-| Code chosen by the loop | | 6 | 3 | 3 | 11 | calibration |
-| Peak of TANK under the loopback tone (V) | 1.6 (kit rating, R4) | 1.42 | 1.28 | 1.32 | 1.55 | calibration |
-| Peak of the off bank switches (V) | 1.6 (kit rating, R4) | 0.76 | 0.69 | 0.71 | 0.81 | calibration |
-| Largest move of VA - VB at a comparator clock (mV) | 1 (R14) | 0.010 | 0.002 | 0.005 | 0.019 | calibration |
-| Gain of the extracted core alone at its best code (dB) | at least 20 | 21.68 | 20.87 | 22.27 | 21.94 | core (signoff/core.toml) |
-| Model against transistors, worst code at 2.44 GHz (dB) | at most 0.7 | 0.093 | 0.185 | 0.181 | 0.144 | model |
-| Model band-edge difference, worst of 16 samples (dB) | at most 1.5 | 0.156 | 0.102 | 0.126 | 0.118 | model |
-| Model calibration time (us) | at most 2 | 1.90 | 1.90 | 1.90 | 1.90 | model |
-| Failed checks of the controller bench | 0 | 0 | | | | controller |
-| Unknown outputs after reset | 0 | 0 | | | | controller |
-| Setup and hold slack, slow Liberty corner (ns) | at least 0 | 9.62, 0.568 | | | | controller_flow |
-| Setup and hold slack, fast Liberty corner (ns) | at least 0 | 9.85, 0.195 | | | | controller_flow |
-| Violations after detailed routing | 0 | 0 | | | | controller_flow |
+| Row | Limit | tt | ss_hot | ss_cold | ff_cold | Bench | Worst, margin |
+|---|---|---|---|---|---|---|---|
+| NF at 2.44 GHz (dB) | at most 4.5 (3.0 stretch at tt) | 2.04 | 2.58 | 1.51 | 1.65 | rf | 2.58, 1.92 |
+| Worst S11, 2.40 to 2.48 GHz (dB) | at most -8 (-10 stretch) | -17.8 | -15.9 | -14.6 | -19.0 | rf | -14.6, 6.6 |
+| Least Rollett K, 0.5 to 10 GHz | at least 1 | 9.59 | 10.9 | 11.4 | 9.43 | rf | 9.43, 8.43 |
+| Trim code from AC gains | | 6 | 3 | 3 | 11 | rf |  |
+| Gain at 2.44 GHz after calibration (dB) | at least 20 | 21.58 | 20.82 | 22.23 | 21.86 | calibration | 20.82, 0.82 |
+| Band-edge difference (dB) | at most 1.5 | 0.044 | 0.138 | 0.120 | 0.080 | calibration | 0.138, 1.36 |
+| Calibration time (us) | at most 2 | 1.88 | 1.88 | 1.88 | 1.88 | calibration | 1.88, 0.12 |
+| Calibration done, detector off | 1 | 1 | 1 | 1 | 1 | calibration | 1, met |
+| Receive power (mW) | at most 8 at tt | 2.35 | | | | calibration | 2.35, 5.65 |
+| Code chosen by the loop | | 6 | 3 | 3 | 11 | calibration |  |
+| Peak of TANK under the loopback tone (V) | 1.6 (kit rating, R4) | 1.42 | 1.28 | 1.32 | 1.55 | calibration | 1.55, 0.05 |
+| Peak of the off bank switches (V) | 1.6 (kit rating, R4) | 0.76 | 0.69 | 0.71 | 0.81 | calibration | 0.81, 0.79 |
+| Largest move of VA - VB at a comparator clock (mV) | 1 (R14) | 0.010 | 0.002 | 0.005 | 0.019 | calibration | 0.019, 0.98 |
+| Gain of the extracted core alone at its best code (dB) | at least 20 | 21.68 | 20.87 | 22.27 | 21.94 | core (signoff/core.toml) | 20.87, 0.87 |
+| Model against transistors, worst code at 2.44 GHz (dB) | at most 0.7 | 0.093 | 0.185 | 0.181 | 0.144 | model | 0.185, 0.52 |
+| Model band-edge difference, worst of 16 samples (dB) | at most 1.5 | 0.156 | 0.102 | 0.126 | 0.118 | model | 0.156, 1.34 |
+| Model calibration time (us) | at most 2 | 1.90 | 1.90 | 1.90 | 1.90 | model | 1.90, 0.10 |
+| Failed checks of the controller bench | 0 | 0 | | | | controller | 0, met |
+| Unknown outputs after reset | 0 | 0 | | | | controller | 0, met |
+| Setup and hold slack, slow Liberty corner (ns) | at least 0 | 9.62, 0.568 | | | | controller_flow | 0.568, 0.568 |
+| Setup and hold slack, fast Liberty corner (ns) | at least 0 | 9.85, 0.195 | | | | controller_flow | 0.195, 0.195 |
+| Violations after detailed routing | 0 | 0 | | | | controller_flow | 0, met |
 
+The last column gives the worst corner's figure and its distance from the binding limit. Against
+the stretch rows, NF at tt has 0.96 dB of margin and S11 4.6 dB at its worst corner (ss_cold).
 signoff labels these rows "met on the schematic" because the other blocks are schematics, while
 its notes show that lna_core was simulated from its extracted layout. The controller's rows have
 no analog corner and stand under tt. doc/datasheet.rst holds every row with its margin. The rf bench's NF, S11 and
