@@ -126,38 +126,13 @@ def write_variant(folder, core, top, blocks):
     return folder / "cells.spice", folder / "bronc.spice"
 
 
-# Corner header
+# Corner
 
 def tt_corner():
     corners = {corner["name"]: corner for corner in tomllib.loads(LIMITS.read_text())["corner"]}
     if CORNER not in corners:
         raise ValueError(f"{LIMITS} has no corner {CORNER}")
     return corners[CORNER]
-
-
-def tt_header(path):
-    """The tt header that signoff writes for a run: kit corners, options, temperature, supply, cells."""
-    corner = tt_corner()
-    spice = tomllib.loads(CONFIG.read_text()).get("spice", {})
-    models = rf.PDK_ROOT / "ihp-sg13g2" / "libs.tech" / "ngspice" / "models"
-    libs = [("cornerMOSlv", "mos_tt"), ("cornerMOShv", "mos_tt"), ("cornerRES", "res_typ"),
-            ("cornerCAP", "cap_typ"), ("cornerHBT", "hbt_typ"), ("cornerDIO", "dio_tt")]
-    lines = [f"* {CORNER}"]
-    lines += [f".lib {models / name}.lib {section}" for name, section in libs]
-    lines.append(f".include {models / 'sg13g2_bondpad.lib'}")
-    if spice.get("options"):
-        lines.append(f".option {spice['options']}")
-    lines += [f".temp {corner['temp']:g}", f".param vdd={corner['vdd']:g}"]
-    lines += [f'.include "{include.replace("$PDK_ROOT", str(rf.PDK_ROOT))}"' for include in spice.get("include", [])]
-    path.write_text("\n".join(lines) + "\n")
-    return path
-
-
-def header_statements(text):
-    """The .lib, .include, .temp and .param lines of a header, quotes and spacing aside."""
-    keep = (".lib", ".include", ".temp", ".param")
-    return sorted(" ".join(line.replace('"', "").split()) for line in text.splitlines()
-                  if line.strip().lower().startswith(keep))
 
 
 # Figures
@@ -235,14 +210,13 @@ def main(argv=None):
         return 1
     cells = tomllib.loads(CONFIG.read_text())["library"]["cells"]
     blocks = [ROOT / "spice" / f"{cell}.spice" for cell in cells if cell != "lna_core"]
-    header = tt_header(out / f"header_{CORNER}.spice")
 
-    # rows, extracted core
+    # rows, extracted core; the variants take the same run's tt header
     run = run_rows(out)
     rows = read_rows(run)
-    signoff_header = (run / "spec" / "rf" / CORNER / "header.spice").read_text()
-    if header_statements(signoff_header) != header_statements(header.read_text()):
-        raise RuntimeError(f"{header} differs from the header of {run}")
+    header = run / "spec" / "rf" / CORNER / "header.spice"
+    if not header.is_file():
+        raise FileNotFoundError(f"no tt header {header}")
     extracted = measure_variant(out / "rows_at_code", header, run / "spec" / "rf" / CORNER / "cells.spice",
                                 rf.TOP, rows["code"])
 

@@ -113,13 +113,6 @@ def test_missing_or_garbled_rows_fail(tmp_path):
         sensitivity.read_rows(run)
 
 
-def test_header_matches_a_signoff_header(tmp_path):
-    header = sensitivity.tt_header(tmp_path / "header.spice").read_text()
-    reference = (CASES / "sensitivity_header.spice").read_text().replace("$PDK_ROOT", str(sensitivity.rf.PDK_ROOT))
-    assert sensitivity.header_statements(header) == sensitivity.header_statements(reference)
-    assert sensitivity.header_statements(header) != sensitivity.header_statements(reference.replace(".temp 27", ".temp 105"))
-
-
 def test_spice_numbers():
     assert sensitivity.spice_number("240u") == pytest.approx(240e-6)
     assert sensitivity.spice_number("1.5meg") == pytest.approx(1.5e6)
