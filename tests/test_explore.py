@@ -426,3 +426,18 @@ def test_table_bias_inversions():
     stretch = 1 + 0.3 * (settings.vdd - vds1)
     assert 0.04 / 2 * (1.1 - vds1 - 0.4) ** 2 * stretch / 80 * 40 == pytest.approx(current, rel=0.02)
     assert vds1 == pytest.approx(0.5, abs=0.01)
+
+
+def test_rule_holds_the_drawn_core_of_the_netlist():
+    lines = (explore.lut.ROOT / "spice" / "lna_core.spice").read_text().splitlines()
+
+    def params(name):
+        fields = next(line for line in lines if line.split() and line.split()[0] == name).split(";")[0].split()
+        return dict(field.split("=", 1) for field in fields if "=" in field)
+
+    rule = explore.Rule()
+    m1, m2, cex = params("XM1"), params("XM2"), params("XCEX")
+    assert float(m1["w"].rstrip("u")) == rule.drawn_w1
+    assert float(m2["w"].rstrip("u")) == rule.drawn_w2
+    assert explore.cmim_capacitance(float(cex["w"].rstrip("u")), float(cex["l"].rstrip("u"))) == \
+        pytest.approx(rule.drawn_cex, rel=1e-9)
