@@ -36,8 +36,8 @@ tt, from the runs named in the README's results table.
      - medium
      - The LSB is the switched step, the nominal balance lies between codes 7 and 8, with
        per-unit isolation so that all steps are equal.
-     - The rf bench prints the trim code and the 16 band-edge differences at every corner.
-       The crossing runs are not covered yet.
+     - The rf bench prints the trim code and the 16 band-edge differences at every corner,
+       and make crossings at the four crossings (see R13).
    * - R4
      - Device voltages above the kit's 1.6 V at ff_cold.
      - medium
@@ -104,9 +104,10 @@ tt, from the runs named in the README's results table.
      - Wiring on TANK could pin the bank at code 0 at the slow corners.
      - medium
      - XCF re-centred on the extracted core (15 to 14.55 um).
-     - rf trim codes on the extracted core 6, 3, 3 and 11 at tt, ss_hot, ss_cold and ff_cold,
-       and 3, 11, 6 and 3 at the four crossings (make crossings), each with the loop choosing
-       the same code.
+     - rf trim codes on the extracted core 6, 3, 3 and 11 at tt, ss_hot, ss_cold and ff_cold
+       (CI run), and 3, 11, 6 and 3 at the four crossings (make crossings). The loop chose the
+       same codes, except code 2 at ff_cold_wcs, which leaves two codes of room. The tank's via
+       arrays moved the balance down by 0.3 to 0.4 of a code.
    * - R14
      - comp_clk rose as SMP_B opened, and the latch kicked VA - VB by 3 to 3.5 mV.
      - medium

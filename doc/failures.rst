@@ -62,6 +62,15 @@ the explorer's own comparison deck, whose tank is an ideal capacitor and 2 kOhm,
 and dividers load it with about 1.15 kOhm, not 2 kOhm. The explorer now uses 1.15 kOhm, and its
 choice moved to Qs 2.75 (Cex 80 fF), which gives 22.9 dB at tt on the schematic.
 
+Tie-break on W1 alone
+---------------------
+With the channel term in place, the first new choice rule kept the best point at the drawn
+W1 = 240 um whenever its current was within 10% of the sweep's best. That point had W2 = 193 um and
+Cex = 105 fF, so keeping W1 would still have meant a new core, and at 22.6% more current than the
+best point (W1 = 139 um) the rule asked for a redraw anyway. The rule now keeps the drawn core as a
+whole (M1, M2 and Cex at the replica's bias) unless the best point saves at least 1 mW of receive
+power at tt. The best point saves 0.70 mW, so the drawn core stays.
+
 Lg and Ls moved by hand
 -----------------------
 The explorer chose Lg = 7.05 nH and Ls = 0.565 nH, but with those values ngspice put the input at
@@ -166,6 +175,22 @@ Calibration probes on the extracted core
 netgen could not name symmetric nets, so the unit drains probed by the calibration bench were
 missing. The layout now labels each unit drain with its schematic name.
 
+Thin gate feed and single vias on Cex
+-------------------------------------
+The first drawn core fed M1's gate strap through a 0.3 um Metal1 line about 6 um long, drew the
+strap 0.34 um wide, and reached each of Cex's plates through one via a level. From the layout that
+was 8.8 Ohm in series with M1's gate and 66 Ohm in series with Cex, about 8 Ohm at the port. On
+the extracted core at tt that resistor took 0.53 dB of NF and 0.56 dB of gain (rf bench). The feed
+now runs on Metal1 and Metal2 with via arrays, the strap is 1.89 um wide, and Cex's plates have
+via arrays, which leaves 2.3 Ohm at the port. That remainder is mostly the poly fingers, and
+XRGATE carries it in every row (doc/gate_resistance.rst).
+
+Via arrays off the manufacturing grid
+-------------------------------------
+The first via arrays on the tank side were centred on their boxes, and a box with an odd middle
+put the vias half a grid step off, so they were drawn 0.195 um wide and the kit's DRC failed.
+layout/lna_core.py now rounds every array's centre to the 5 nm grid.
+
 Single vias on the tank's connections
 -------------------------------------
 The first drawn core reached XCF's bottom plate, M2's drain and every bank unit's drain through
@@ -184,6 +209,10 @@ the extracted core, 0.07 dB under 20 dB, while the held-LO gain there is 21.34 d
 LO costs 1.4 dB at that corner, and the hot corners have the least gain. Adding the missing gain
 everywhere would take TANK at ff_cold_wcs to about 1.60 V, so the gain's spread over temperature
 has to shrink first. Not fixed yet, see signoff/pending (gain_lo_margin).
+
+With the drawn gate's resistance in the rows (XRGATE), gain_lo fell by another 0.25 to 0.38 dB,
+to 19.56 dB at ff_hot_low and 19.93 dB at ff_cold (make crossings and signoff sim, extracted
+core). Still not fixed.
 
 Calibration deck past its time-out
 ----------------------------------

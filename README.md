@@ -83,7 +83,8 @@ The drawn gate of M1 (48 salicided poly fingers, one contact each, a Metal1 stra
 from the G pin) and Cex's connections add 3.3 Ohm in series with M1's gate and 4.8 Ohm in series
 with Cex. Cex and the wiring on G bypass part of it, and the port sees about 2.3 Ohm at tt
 (doc/gate_resistance.rst gives the arithmetic and a schematic check of the scaling). That adds
-0.16 dB of NF at tt on the extracted core (rf bench, 2.03 against 1.87 dB), over the 0.1 dB
+0.16 dB of NF at tt on the extracted core (rf bench with and without XRGATE, `signoff sim` runs
+named in doc/gate_resistance.rst, 2.03 against 1.87 dB), over the 0.1 dB
 that we neglect, so spice/bronc.spice carries it as XRGATE, the kit's Rparasitic of 2.3 Ohm
 between the bias block's G pin and the core. It sits above the drawn core, so LVS and extraction
 are untouched, and it is in every row. The first drawing's thin feed and single vias came to
@@ -115,12 +116,12 @@ unless the best point saves at least 1 mW of receive power at tt. A redraw means
 layout and replica ratio, the bank re-centred on the extraction and every row again, and receive
 power is 2.4 mW against the 8 mW limit. Today the best point (W1 = 138 um, 1.12 mA, NF 2.18 dB)
 saves 0.70 mW, so the drawn core stays, with NF 2.03 dB, gain 21.82 dB and 1.71 mA predicted at
-tt. Its Lg and Ls from the nodal solve, 8.03 and 0.91 nH, are the netlist's, with no move by hand.
+tt (model, `make explore`, build/explore/summary.txt). Its Lg and Ls from the nodal solve, 8.03 and 0.91 nH, are the netlist's, with no move by hand.
 
 `make compare-explore` runs the drawn core at each corner in the explorer and in an ngspice deck
 with the same input network, both biased at the circuit's own ID1 (from an operating point of the
-whole circuit), with each corner's MOS models and temperature and typical passives. Model
-(explorer) against schematic (ngspice):
+whole circuit), with each corner's MOS models and temperature and typical passives. The table
+gives model (explorer) against schematic (ngspice) from its last run (build/explore/compare):
 
 | Figure | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|
