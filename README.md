@@ -322,11 +322,12 @@ CI (`.ci/run`) checks that these tools are on PATH, installs the Python packages
 requirements.txt, builds with `make`, and runs `make check`. Every package named in the
 specification (numpy, scipy, scikit-rf, pytest) was served by PyPI, and so were gdstk for the
 layout and matplotlib with pillow for the plots. The last CI run on a clean clone with an empty
-HOME took 1052 s of wall time on 8 cores. The spec check of signoff/bronc.toml took 879 s,
-bound by the four calibration decks, of which the slowest (ff_cold) took 12 min 41 s against its
-20 minute time-out, and its faults 111 s. The datasheet's table and plots come from that run. It
-ended in SIGNOFF PASS for both signoff/bronc.toml, with the two circuit faults and the logic fault
-caught, and signoff/core.toml, with the layout fault caught.
+HOME took 1048 s of wall time on 8 cores. The spec check of signoff/bronc.toml took 881 s,
+bound by the four calibration decks, of which the slowest (tt) took 13 min 18 s against its
+20 minute time-out, and its faults 94 s. It ended in SIGNOFF PASS for both signoff/bronc.toml,
+with the two circuit faults and the logic fault caught, and signoff/core.toml, with the layout
+fault caught. The datasheet's table and plots come from the CI run before it (1052 s), whose
+values.csv is identical.
 
 ## Open items
 
