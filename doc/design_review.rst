@@ -37,15 +37,18 @@ tt, from the runs named in the README's results table.
      - The LSB is the switched step, the nominal balance lies between codes 7 and 8, with
        per-unit isolation so that all steps are equal.
      - The rf bench prints the trim code and the 16 band-edge differences at every corner,
-       and make crossings at the four crossings (see R13).
+       and make crossings at its six crossings (see R13). The two hot crossings at 1.32 V
+       chose codes 6 (tt_hot_high) and 3 (ss_hot_high), extracted core (signoff sim, run
+       crossings_hot_high).
    * - R4
      - Device voltages above the kit's 1.6 V at ff_cold.
      - medium
      - Off-switch drains held near VDD/2 by rppd dividers from the complementary bit, gain kept
        near 23 dB.
-     - The calibration bench prints peak_tank_v and peak_sw0_v to peak_swh_v at every corner.
-       At ff_cold TANK peaks at 1.61 V (switches 0.87 V); that excess stands in signoff/pending
-       as tank_peak_ff_cold.
+     - The calibration bench prints peak_tank_v and peak_sw0_v to peak_swh_v at every corner
+       in CI and at every crossing in make crossings. With R15's bias, TANK peaks at 1.55 V at
+       ff_cold (CI run) and at most 1.558 V at the first four crossings (R26). No row judges the
+       peak.
    * - R5
      - The gain row came from a code the loop does not hold.
      - medium
@@ -175,8 +178,12 @@ tt, from the runs named in the README's results table.
      - The case behind R17 (1.32 V and 105 C) is at none of the four corners, so it never
        reaches CI.
      - medium
-     - Not in the design yet. The gain_lo rows come with the redesign that meets them.
-     - None yet (signoff/pending, gain_lo_margin).
+     - The rows gain_lo_hot_high and gain_lo_margin_hot_high run the bench with
+       ``at = {vdd = 1.32, temp = 105}`` at every corner, beside gain_lo and gain_lo_margin
+       at the corners' own supply and temperature. A row with ``at`` runs only there.
+     - Those rows in CI. On the extracted core (signoff sim, runs gain_lo_tt to
+       gain_lo_ff_cold) they give 19.14, 19.47, 19.47 and 18.76 dB at tt, ss_hot, ss_cold and
+       ff_cold, all under 20 dB. Both ss corners become the same point at 1.32 V and 105 C.
    * - R24
      - The explorer put rg = 1/(5 gd0), 8.3 to 9.7 Ohm, in series with the whole gate node. The
        channel's resistance sits behind M1's intrinsic gate capacitance alone (66 of the 345 fF

@@ -1,6 +1,6 @@
 # Crossing corners, outside CI
 CROSSING_CONFIG := crossings/crossings.toml
-CROSSING_CORNERS := ff_cold_wcs,ss_hot_bcs,ff_hot_low,ss_cold_high
+CROSSING_CORNERS := ff_cold_wcs,ss_hot_bcs,ff_hot_low,ss_cold_high,tt_hot_high,ss_hot_high
 CROSSING_BENCHES := rf calibration detector detector_offset comparator core_current gain_lo
 CROSSING_OUT := build/crossings
 CROSSING_JOBS ?= 2
