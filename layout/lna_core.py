@@ -8,10 +8,10 @@ import subprocess
 import gdstk
 
 # device sizes as in spice/lna_core.spice
-XCF_SIDE = 14.55  # um, re-centres the bank on the extracted netlist (spice/lna_core.spice XCF)
+XCF_SIDE = 14.2  # um, re-centres the bank on the extracted netlist (spice/lna_core.spice XCF)
 DEVICES = {
     "m1": ("nmos", {"w": "240u", "l": "0.13u", "ng": "48"}),
-    "m2": ("nmos", {"w": "20u", "l": "0.13u", "ng": "4"}),
+    "m2": ("nmos", {"w": "40u", "l": "0.13u", "ng": "8"}),
     "cex": ("cmim", {"w": "7.3u", "l": "7.3u"}),
     "cf": ("cmim", {"w": f"{XCF_SIDE:g}u", "l": f"{XCF_SIDE:g}u"}),
     "unit_cap": ("cmim", {"w": "3.35u", "l": "3.35u"}),

@@ -1,27 +1,41 @@
 * Bronc bias: replica mirror for M1, cascode gate and input DC block
 .subckt bias IREF IN G VG2 VDD VSS
-* PMOS 1:8 mirror of IREF
+* constant share, two copies of IREF
 XPD IREF IREF VDD VDD sg13_lv_pmos w=4u l=1u ng=1  ; long L for matching, 0.25 V overdrive at 20 uA
-XP1 REP IREF VDD VDD sg13_lv_pmos w=4u l=1u ng=1  ; eight copies of the diode give 160 uA
-XP2 REP IREF VDD VDD sg13_lv_pmos w=4u l=1u ng=1
-XP3 REP IREF VDD VDD sg13_lv_pmos w=4u l=1u ng=1
-XP4 REP IREF VDD VDD sg13_lv_pmos w=4u l=1u ng=1
-XP5 REP IREF VDD VDD sg13_lv_pmos w=4u l=1u ng=1
-XP6 REP IREF VDD VDD sg13_lv_pmos w=4u l=1u ng=1
-XP7 REP IREF VDD VDD sg13_lv_pmos w=4u l=1u ng=1
-XP8 REP IREF VDD VDD sg13_lv_pmos w=4u l=1u ng=1
+XPR1 REP IREF VDD VDD sg13_lv_pmos w=4u l=1u ng=1
+XPR2 REP IREF VDD VDD sg13_lv_pmos w=4u l=1u ng=1
 
-* supply tracking
-* We take (VDD - VGS)/R off the replica's 160 uA (44 uA at 1.08 V and 105 C, 79 uA at
-* 1.32 V and -40 C), because TANK swings about VDD and its peak under the loopback tone
-* rises with the supply. This trims the gain spread over corners from 2.0 dB to 0.9 dB.
-XRS VDD NS VSS rppd w=0.5u l=23u  ; about 12 kOhm, sets the slope of 85 uA/V
-XNS NS NS VSS VSS sg13_lv_nmos w=8u l=2u ng=1  ; 16 um2 pair, 1% of the replica current per sigma
-XNO REP NS VSS VSS sg13_lv_nmos w=8u l=2u ng=1  ; as XNS, saturated down to REP at 0.45 V
+* rising share, a beta multiplier
+* Its NMOS pair runs in weak inversion, so the loop sets n*UT*ln(8) across XBR and the current
+* rises with absolute temperature, about 1.6 times from -40 C to 105 C. That makes up for the
+* mobility that M1 loses at hot, where the LO's worst phase also costs the most.
+XBP1 PG PG VDD VDD sg13_lv_pmos w=16u l=4u ng=1  ; long L for matching and output resistance, the loop still moves 9% from 1.08 to 1.32 V
+XBP2 NG PG VDD VDD sg13_lv_pmos w=16u l=4u ng=1
+XBN1 NG NG VSS VSS sg13_lv_nmos w=20u l=1u ng=1  ; about 1 uA per square, weak inversion at 23 uA
+XBN2A PG NG NR VSS sg13_lv_nmos w=20u l=1u ng=1  ; eight copies of XBN1
+XBN2B PG NG NR VSS sg13_lv_nmos w=20u l=1u ng=1
+XBN2C PG NG NR VSS sg13_lv_nmos w=20u l=1u ng=1
+XBN2D PG NG NR VSS sg13_lv_nmos w=20u l=1u ng=1
+XBN2E PG NG NR VSS sg13_lv_nmos w=20u l=1u ng=1
+XBN2F PG NG NR VSS sg13_lv_nmos w=20u l=1u ng=1
+XBN2G PG NG NR VSS sg13_lv_nmos w=20u l=1u ng=1
+XBN2H PG NG NR VSS sg13_lv_nmos w=20u l=1u ng=1
+XBR NR VSS VSS rppd w=1u l=14.4u  ; about 3.7 kOhm, 23 uA in the loop at 27 C
+XPB1 REP PG VDD VDD sg13_lv_pmos w=16u l=4u ng=1  ; four copies of the loop, 92 uA at 27 C
+XPB2 REP PG VDD VDD sg13_lv_pmos w=16u l=4u ng=1
+XPB3 REP PG VDD VDD sg13_lv_pmos w=16u l=4u ng=1
+XPB4 REP PG VDD VDD sg13_lv_pmos w=16u l=4u ng=1
+
+* start-up
+* The loop also rests with no current. XS1 holds SU high until XS2, a copy of XBN1, carries more
+* than XS1's couple of microamps, and while SU is high XS3 pulls current from PG into NG.
+XS1 SU VSS VDD VDD sg13_lv_pmos w=0.3u l=3u ng=1
+XS2 SU NG VSS VSS sg13_lv_nmos w=20u l=1u ng=1
+XS3 PG SU NG VSS sg13_lv_nmos w=4u l=0.5u ng=1
 
 * M1 and M2 replica, ratio 16
-XM2R REP VG2 DR VSS sg13_lv_nmos w=1.25u l=0.13u ng=1  ; 1/16 of M2, holds the replica drain near M1's
-XM1R DR REP VSS VSS sg13_lv_nmos w=15u l=0.13u ng=3  ; three of M1's 48 fingers, about 100 uA sets 1.7 mA in the core
+XM2R REP VG2 DR VSS sg13_lv_nmos w=2.5u l=0.13u ng=1  ; 1/16 of M2, holds the replica drain near M1's
+XM1R DR REP VSS VSS sg13_lv_nmos w=15u l=0.13u ng=3  ; three of M1's 48 fingers, 130 uA sets 2.2 mA in the core at tt
 XCR REP VSS cap_cmim w=36u l=36u  ; 2 pF, grounds the replica gate so only the feed resistor's noise reaches G
 
 * M1 gate feed

@@ -2,11 +2,11 @@
 .subckt lna_core G S TANK VG2 B0 B1 B2 B3 BH MID0 MID1 MID2 MID3 MIDH VSS
 * cascode pair
 XM1 D1 G S VSS sg13_lv_nmos w=240u l=0.13u ng=48  ; 5 um fingers as in the tables, 1.7 mA at VGS 0.5 V, kept by the explorer's rule
-XM2 TANK VG2 D1 VSS sg13_lv_nmos w=20u l=0.13u ng=4  ; first explorer's 19.3 um, light on the tank, VDS1 near 0.4 V with its gate at VDD
+XM2 TANK VG2 D1 VSS sg13_lv_nmos w=40u l=0.13u ng=8  ; with 20 um M1 kept only 0.13 to 0.2 V at 1.08 V and the gain fell above 2.4 mA
 XCEX G S cap_cmim w=7.3u l=7.3u  ; 81 fF, Qs 2.6 with M1's gate-source capacitance
 
 * fixed tank capacitance
-XCF TANK VSS cap_cmim w=14.55u l=14.55u  ; 0.32 pF, rest of the tank, centred on the extracted core (layout/lna_core.py XCF_SIDE)
+XCF TANK VSS cap_cmim w=14.2u l=14.2u  ; 0.31 pF, rest of the tank, centred on the extracted core (layout/lna_core.py XCF_SIDE)
 
 * bank bit 0
 XC0 TANK D0 cap_cmim w=3.35u l=3.35u  ; unit cap, about 12 fF switched step at tt
