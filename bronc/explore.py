@@ -740,10 +740,10 @@ class Rule:
     # The least current sits on the NF limit, so the choice keeps this much under it for a
     # loss term that the model still lacks.
     nf_margin_db: float = 0.1
-    # The core as drawn: M1 in 48 fingers of 5 um, M2 in 4, Cex a 7.3 um cap_cmim, at the
+    # The core as drawn: M1 in 48 fingers of 5 um, M2 in 8, Cex a 7.3 um cap_cmim, at the
     # VGS1 that the replica sets at tt and with the cascode gate at VDD
     drawn_w1: float = 240.0
-    drawn_w2: float = 20.0
+    drawn_w2: float = 40.0
     drawn_cex: float = cmim_capacitance(7.3, 7.3)
     drawn_vgs1: float = 0.50
     # A redraw means a new core layout and replica, the bank re-centred on the extraction and
