@@ -28,10 +28,11 @@ Pins
      - RF input from a 50 Ohm source, through Lg (8.03 nH) and the on-chip DC block
    * - TANK
      - out
-     - Output tank at VDD, to the mixer's switching quad
+     - Output tank, about 0.1 V below VDD at DC, to the mixer's switching quad through its
+       coupling capacitor
    * - IREF
      - in
-     - 20 uA reference current into the bias block
+     - 20 uA reference current into the bias block, constant over temperature
    * - VDD
      - supply
      - 1.08 to 1.32 V
@@ -63,6 +64,25 @@ SMP_A, SMP_B and COMP_CLK, and reads COMP_OUT. These lines stay inside the IP.
 
 Operation
 ---------
+
+Bias and start-up
+~~~~~~~~~~~~~~~~~
+
+A replica of three of M1's 48 fingers, under a copy of M2 at the same ratio, sets the core
+current at 16 times its own. The replica takes two copies of IREF and four copies of a beta
+multiplier's loop current. The multiplier's NMOS pair runs in weak inversion, so its current goes
+as absolute temperature over its resistor and rises about 1.6 times from -40 C to 105 C. That
+share makes up for the mobility that M1 loses at hot, where the mixer's running LO also costs the
+most gain. The core draws about 2.2 mA at tt. Ld is fed from VDD through about 40 Ohm with 19 pF
+of decoupling, which lowers TANK's DC level by about 0.1 V and leaves room under the kit's 1.6 V
+for the loopback tone's swing at 1.32 V.
+
+The beta multiplier also rests with no current, so a start-up circuit pulls current into its loop
+until the loop carries a few microamps and then lets go. The startup row ramps VDD and IREF from
+0 V in 100 ns and takes the time until the core current stays within 5% of its operating point.
+
+Calibration
+~~~~~~~~~~~
 
 Calibration starts when rst_n is released with the clock running. Two flops synchronise the
 release, and the controller then runs 36 cycles.
@@ -232,6 +252,77 @@ the four corners) and the detector offset over -0.21 to +0.19 mV (sigma 0.05 to 
 input coupling was 0.054 at ss_hot to 0.11 at ff_cold. Every sample calibrated to its corner's
 nominal code except one at tt, which ended one code below, at the transistors' code 6. The worst
 band-edge difference was 0.16 dB at tt, against the 1.5 dB limit.
+
+Linearity
+---------
+
+The linearity bench drives the amplifier at its trim code with BH closed and the mixer's LO held,
+as the rf bench does. A 2.44 GHz tone is stepped up from -40 dBm of available input, and the
+input P1dB is interpolated where the gain has fallen 1 dB from the small-signal gain at -40 dBm.
+The IIP3 comes from two tones at 2.44 and 2.46 GHz, 25 and 20 dB under the P1dB, from the
+worse of the IM3 products at 2.42 and 2.48 GHz. The bench prints the IM3 slope between the two
+levels, and drops the IIP3 where the slope is more than 0.3 from 3. The rated input is the level at
+which any terminal pair of an sg13_lv device that TANK's swing reaches passes the kit's 1.6 V.
+The figures are from the CI run, schematic with the extracted core.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 15 15 15 15
+
+   * - Figure
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_cold
+   * - Small-signal gain at the trim code (dB)
+     - 22.93
+     - 22.08
+     - 22.35
+     - 23.59
+   * - Input P1dB (dBm)
+     - -21.81
+     - -20.56
+     - -19.15
+     - -23.20
+   * - IIP3 (dBm)
+     - -8.76
+     - -8.20
+     - -2.66
+     - -9.49
+   * - IM3 slope
+     - 3.07
+     - 3.07
+     - 2.95
+     - 3.07
+   * - Rated input, any device (dBm)
+     - -26.44
+     - -22.99
+     - -23.76
+     - -30.35
+   * - Input at which TANK reaches 1.6 V (dBm)
+     - -24.3
+     - -21.2
+     - -22.6
+     - -27.7
+
+In high gain the rating, not compression, sets the largest input. At every corner the first
+device to reach 1.6 V is the detector's follower, which is powered down after calibration with its
+gate on the tap and its drain at VDD_DET, so it sees the tap's swing below VDD_DET. TANK itself
+reaches 1.6 V 2 to 3 dB later (read between the bench's 3 dB steps). The stretch rows ask for a
+P1dB of at least -15 dBm and an IIP3 of at least -5 dBm, and both are missed. The tank feed that
+keeps the loopback tone under the rating at 1.32 V also lowers TANK's DC level by about 0.1 V,
+and the gain at tt is 1.3 dB higher than with the previous bias. Together they cost 3.6 dB of
+P1dB at tt against the previous design (-18.21 dBm, signoff sim on its extracted core).
+
+Gain with the mixer running
+---------------------------
+
+In a receiver the mixer's LO runs, and its switching quad loads the tank during each LO edge.
+The gain_lo bench runs the LO at 2.44 GHz with 40 ps edges and a tone at the LO frequency at two
+phases 90 degrees apart, and prints the gain at the worst tone phase. A tone off the LO frequency
+sees the average over phase. The rows gain_lo and gain_lo_margin (20 and 21 dB) run at the four
+corners, and gain_lo_hot_high and gain_lo_margin_hot_high again at 1.32 V and 105 C at each
+process corner, the case that none of the corners holds.
 
 Controller
 ----------

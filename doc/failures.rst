@@ -207,12 +207,42 @@ Gain with the LO running at ff_hot_low
 At the ff_hot_low crossing (ff, 1.08 V, 105 C) gain_lo gave 19.93 dB at the worst tone phase on
 the extracted core, 0.07 dB under 20 dB, while the held-LO gain there is 21.34 dB. The running
 LO costs 1.4 dB at that corner, and the hot corners have the least gain. Adding the missing gain
-everywhere would take TANK at ff_cold_wcs to about 1.60 V, so the gain's spread over temperature
-has to shrink first. Not fixed yet, see signoff/pending (gain_lo_margin).
+everywhere would have taken TANK at ff_cold_wcs to about 1.60 V. With the drawn gate's
+resistance in the rows (XRGATE), gain_lo fell by another 0.25 to 0.38 dB, to 19.56 dB at
+ff_hot_low and 19.93 dB at ff_cold.
 
-With the drawn gate's resistance in the rows (XRGATE), gain_lo fell by another 0.25 to 0.38 dB,
-to 19.56 dB at ff_hot_low and 19.93 dB at ff_cold (make crossings and signoff sim, extracted
-core). Still not fixed.
+We then made three attempts at 21 dB, R16's margin, judged at twelve points: the four corners,
+the six crossings, ff at 1.32 V and 105 C with bcs passives, and tt at 1.32 V and -40 C. Each
+was run with signoff sim on the extracted core.
+
+1. A replica current flat over temperature and supply. An ideal source in place of the mirror,
+   swept over 90, 110, 130 and 150 uA, showed that the LO's cost (held gain less worst phase)
+   hardly moves with current, 0.6 dB at ss_cold to 2.4 dB at ff, 1.32 V and 105 C. With the
+   old 20 um M2 the gain collapsed above about 2.4 mA at 1.08 V, because M2's VGS left M1 only
+   0.13 to 0.2 V. With M2 at 40 um it did not, but TANK's rating at 1.32 V then capped the cold
+   ff points at about 106 uA (TANK's peak taken as its DC level plus the loopback tone's swing at
+   the held gain, which gives the 1.55 V of the earlier CI run at ff_cold) while the hot ff points needed 139 uA, so no flat current could
+   hold 21 dB. Interpolated between the swept runs, the best flat current (105 uA) gave about
+   20.2 dB at its worst point.
+2. A beta multiplier in strong inversion (1 um by 1 um NMOS) as the rising share. Its current
+   goes as 1/R^2, so the wcs passives took 17% from it, and ff_cold_wcs fell to 78 uA of
+   replica current where it needed 95 uA. The best mix of IREF and this share, fitted to the
+   twelve points by the same interpolation, gave about 20.9 dB at its worst point.
+3. The design now in the sources. The beta multiplier's NMOS pair runs in weak inversion, so its
+   current goes as T/R and rises 1.6 times from -40 C to 105 C, with two copies of IREF beside
+   it. A feed of about 40 Ohm with 19 pF of decoupling lowers TANK's DC level by about 0.1 V,
+   so TANK's rating no longer caps the cold points at 1.32 V. gain_lo is now at least 21.17 dB
+   at all twelve points. The results table of the README gives the CI run and make crossings.
+
+Start-up that never let go
+--------------------------
+The beta multiplier's first start-up sensed the loop with a 1 by 0.5 um NMOS on NG. In weak
+inversion NG sits at only 0.26 V, so that device never overcame the pull-up, SU stayed at 0.6 to
+0.9 V and XS3 kept pulling current into the loop. The replica current then rose 27% from 1.08 to
+1.32 V and was highest at -40 C (DC sweep of the bias alone at tt). A sense device one tenth of
+XBN1 let go too late at cold, where the loop ran at 19.5 uA against 14.8 uA. XS2 is now a copy of
+XBN1 and the pull-up a 0.3 by 3 um PMOS, so the start-up lets go once the loop carries a few
+microamps, and the start-up bench settles within 0.64 us at every corner.
 
 Calibration deck past its time-out
 ----------------------------------
