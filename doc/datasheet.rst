@@ -80,6 +80,8 @@ for the loopback tone's swing at 1.32 V.
 The beta multiplier also rests with no current, so a start-up circuit pulls current into its loop
 until the loop carries a few microamps and then lets go. The startup row ramps VDD and IREF from
 0 V in 100 ns and takes the time until the core current stays within 5% of its operating point.
+In the CI run (a row of our own, limit 1 us) that took 0.53, 0.63, 0.64 and 0.44 us at tt,
+ss_hot, ss_cold and ff_cold.
 
 Calibration
 ~~~~~~~~~~~
@@ -151,7 +153,7 @@ the last code at which the 2.40 GHz gain is not above the 2.48 GHz gain.
 .. image:: plots/calibration.png
 
 A calibration at tt with the whole circuit on transistors and the controller in Icarus. The held
-levels VA and VB move with each trial, and the bank code settles at 6 with BH closed.
+levels VA and VB move with each trial, and the bank code settles at 7 with BH closed.
 
 Sensitivity to M1's model
 -------------------------
@@ -174,16 +176,16 @@ from ``make sensitivity`` (run folder build/sensitivity).
 =============================================  =========  ====  =========  =======  ========
 Form of M1                                     Core       Code  Gain (dB)  NF (dB)  S11 (dB)
 =============================================  =========  ====  =========  =======  ========
-Standard card, drawn gate resistor (the rows)  extracted  6     21.61      2.04     -17.8
-Standard card, drawn gate resistor             schematic  9     22.58      1.94     -22.0
-Standard card, no drawn gate resistor          schematic  9     22.77      1.79     -21.4
-RF mode, one instance of 48 fingers            schematic  9     19.95      3.71     -13.5
-RF mode, eight instances of 6 fingers          schematic  9     22.02      2.11     -23.0
-RF mode, 48 instances of one finger            schematic  9     21.27      1.96     -14.3
+Standard card, drawn gate resistor (the rows)  extracted  7     22.95      1.78     -20.0
+Standard card, drawn gate resistor             schematic  10    23.72      1.74     -17.9
+Standard card, no drawn gate resistor          schematic  10    23.91      1.58     -17.7
+RF mode, one instance of 48 fingers            schematic  11    21.28      3.47     -12.5
+RF mode, eight instances of 6 fingers          schematic  10    23.24      1.89     -21.8
+RF mode, 48 instances of one finger            schematic  10    22.55      1.69     -15.5
 =============================================  =========  ====  =========  =======  ========
 
 The rows themselves take NF and S11 as the worst of the trim code and its two neighbours, which
-gave 2.038 dB and -17.78 dB in the same run. The extracted core trims three codes lower than the
+gave 1.779 dB and -19.86 dB in the same run. The extracted core trims three codes lower than the
 schematic, because its wiring adds capacitance on TANK.
 
 In RF mode one and the same device gives three different answers, set only by how the netlist
@@ -228,11 +230,12 @@ sweep.txt, the model's gain and NF from 2.0 to 2.9 GHz at every code with and wi
 Band-edge gains against the code with BH closed, from the model (lines) and from the transistors
 (markers), at each corner's nominal run.
 
-In the CI run behind the table above, the fit's worst residual was 0.10 to 0.13 dB over the four
-corners and 64 samples, and the model's gain at 2.44 GHz was within 0.19 dB of the transistors at
+In the CI run behind the table above, the fit's worst residual was 0.10 to 0.15 dB over the four
+corners and 64 samples, and the model's gain at 2.44 GHz was within 0.16 dB of the transistors at
 every code. Its band-edge difference at the chosen code differs from the transistors' by up to
-0.16 dB, so near a code boundary the model can pick the next code: at tt it chose code 7 where the
-calibration bench on transistors chose 6.
+0.14 dB, so near a code boundary the model can pick the next code: at ss_hot it chose code 4
+(0.006 dB, against 0.077 dB on the transistors at that code) where the calibration bench on
+transistors chose 3.
 
 Calibration over mismatch
 -------------------------
@@ -249,9 +252,10 @@ calibration.
 
 In the same CI run the comparator offset ranged over -1.6 to +1.8 mV (sigma 0.68 to 0.84 mV at
 the four corners) and the detector offset over -0.21 to +0.19 mV (sigma 0.05 to 0.07 mV). The
-input coupling was 0.054 at ss_hot to 0.11 at ff_cold. Every sample calibrated to its corner's
-nominal code except one at tt, which ended one code below, at the transistors' code 6. The worst
-band-edge difference was 0.16 dB at tt, against the 1.5 dB limit.
+input coupling was 0.054 at ss_hot to 0.11 at ff_cold. The balance lies close to a code boundary
+at every corner, so 19 of the 64 samples ended one code from their corner's nominal model code
+(8 instead of 7 at tt, 3 instead of 4 at ss_hot, 5 instead of 4 at ss_cold, 13 instead of 12 at
+ff_cold). The worst band-edge difference was 0.30 dB at ss_hot, against the 1.5 dB limit.
 
 Linearity
 ---------
@@ -322,7 +326,37 @@ The gain_lo bench runs the LO at 2.44 GHz with 40 ps edges and a tone at the LO 
 phases 90 degrees apart, and prints the gain at the worst tone phase. A tone off the LO frequency
 sees the average over phase. The rows gain_lo and gain_lo_margin (20 and 21 dB) run at the four
 corners, and gain_lo_hot_high and gain_lo_margin_hot_high again at 1.32 V and 105 C at each
-process corner, the case that none of the corners holds.
+process corner, the case that none of the corners holds. They are rows of our own, so the
+table under Characteristics, which holds the specification's rows, leaves them out. From the CI
+run, schematic with the extracted core:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 15 15 15 15
+
+   * - Worst-phase gain with the LO running (dB)
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_cold
+   * - At the corner's supply and temperature
+     - 21.85
+     - 21.37
+     - 21.79
+     - 21.82
+   * - At 1.32 V and 105 C
+     - 21.37
+     - 21.37
+     - 21.37
+     - 21.25
+
+Both ss corners become the same point at 1.32 V and 105 C. At the six crossings of ``make crossings`` the worst phase gives 21.14
+to 21.91 dB, ff_hot_low the least, and the phase average 21.78 to 22.32 dB (README, Crossings).
+
+Against the rf bench's gain with the LO held, the running LO costs 0.56 dB at ss_cold and up to
+2.17 dB with ff devices at 1.32 V and 105 C (signoff sim). The cost
+hardly moves with the core current, so the bias's share that rises with temperature is what keeps
+the hot corners over 21 dB.
 
 Controller
 ----------
@@ -342,15 +376,15 @@ at slow and down at fast, because the platform has no max or min RC rules.
 Not run or not met
 ------------------
 
-- The gain with the mixer's LO running, at its worst tone phase, is 20.42, 20.06, 21.66 and
-  19.93 dB at tt, ss_hot, ss_cold and ff_cold, and 19.56 to 21.02 dB at the crossings (gain_lo
-  bench and ``make crossings``, extracted core with the drawn gate's resistance, outside CI). It
-  is under 20 dB at ff_cold and ff_hot_low and has less than 1 dB of margin at six of the eight.
-  It is listed in signoff/pending.
-- The switchable low-gain step for strong blockers is not built.
+- The switchable low-gain step for strong blockers is not built, so in high gain the detector's
+  follower reaches the kit's 1.6 V at -30.35 dBm of input at ff_cold (see Linearity).
+- The stretch rows for linearity are missed: the input P1dB is under -15 dBm at every corner,
+  and the IIP3 is under -5 dBm at tt, ss_hot and ff_cold. Blocking, a strong tone beside a
+  wanted one, was not simulated.
 - Only the core is drawn. The detector, comparator, bias and bank bias have no layout.
+- The start-up bench ramps the supply in 100 ns only. Slower ramps and a supply that dips and
+  returns were not run.
 - The flow's own ``make lvs`` is not run, because it fails as installed. The controller has no
   LVS.
 - NF is from .noise with the detector and comparator off. The detector and comparator are
   clocked only during calibration, and ngspice has no periodic noise analysis.
-- Linearity and blocking were not simulated.

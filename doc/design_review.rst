@@ -36,19 +36,19 @@ tt, from the runs named in the README's results table.
      - medium
      - The LSB is the switched step, the nominal balance lies between codes 7 and 8, with
        per-unit isolation so that all steps are equal.
-     - The rf bench prints the trim code and the 16 band-edge differences at every corner,
-       and make crossings at its six crossings (see R13). The two hot crossings at 1.32 V
-       chose codes 6 (tt_hot_high) and 3 (ss_hot_high), extracted core (signoff sim, run
-       crossings_hot_high).
+     - The rf bench prints the trim code and the 16 band-edge differences at every corner in
+       CI, and make crossings at its six crossings (see R13). With the wide M2 and the tank
+       feed, the loop chose codes 3 to 12 over the four corners and six crossings, which leaves
+       three codes of room at each end.
    * - R4
      - Device voltages above the kit's 1.6 V at ff_cold.
      - medium
      - Off-switch drains held near VDD/2 by rppd dividers from the complementary bit, gain kept
        near 23 dB.
      - The calibration bench prints peak_tank_v and peak_sw0_v to peak_swh_v at every corner
-       in CI and at every crossing in make crossings. With R15's bias, TANK peaks at 1.55 V at
-       ff_cold (CI run) and at most 1.558 V at the first four crossings (R26). No row judges the
-       peak.
+       in CI and at every crossing in make crossings. With the tank feed of R15, TANK peaks at
+       1.52 V at ff_cold (CI run) and at most 1.50 V at the six crossings (ss_cold_high, make
+       crossings). No row judges the peak.
    * - R5
      - The gain row came from a code the loop does not hold.
      - medium
@@ -58,8 +58,11 @@ tt, from the runs named in the README's results table.
    * - R6
      - A 250:1 mirror spread the core current by 11 to 14%.
      - medium
-     - PMOS mirror and a cascoded replica of three whole M1 fingers, ratio 16.
-     - core_current bench over 16 seeds at tt with the extracted core: 1.71 mA, sigma 4.2%.
+     - Two copies of IREF and four of the beta multiplier's loop into a replica of three whole
+       M1 fingers under a sixteenth of M2, ratio 16.
+     - core_current bench over 16 seeds at tt with the extracted core: 2.17 mA nominal, sigma
+       0.075 mA (3.4%), of which the replica's own current moves only 0.5% (signoff sim, run
+       cc_mc).
    * - R7
      - The CPU budget left out faults and the build.
      - medium
@@ -123,57 +126,72 @@ tt, from the runs named in the README's results table.
    * - R15
      - TANK peaked at 1.61 V at ff_cold.
      - low
-     - The bias takes a supply-dependent share from the replica, so the gain falls as VDD rises.
-     - peak_tank_v of the calibration bench: 1.55 V at ff_cold with the extracted core (CI run),
-       1.557 and 1.558 V at the ff_cold_wcs and ss_cold_high crossings (make crossings).
+     - Ld is fed through about 40 Ohm with 19 pF of decoupling, which lowers TANK's DC level by
+       about 0.1 V at 2.2 mA. This replaced a bias whose share fell with the supply, which cost
+       gain at hot and the top supply (R17).
+     - peak_tank_v of the calibration bench: 1.52 V at ff_cold with the extracted core (CI
+       run), 1.488 and 1.498 V at the ff_cold_wcs and ss_cold_high crossings (make crossings).
    * - R16
      - The gain row holds the mixer's LO, which runs in a receiver.
      - medium
      - The gain_lo bench runs the LO at 2.44 GHz and reports the worst tone phase.
-     - gain_lo at every corner on the extracted core with XRGATE: 20.42, 20.06, 21.66 and
-       19.93 dB, and 19.56 to 21.02 dB at the crossings. Under 20 dB at ff_cold and ff_hot_low,
-       and under 1 dB of margin at four of the other six (signoff/pending, gain_lo_margin).
+     - The rows gain_lo and gain_lo_margin (20 and 21 dB) in CI, and gain_lo at every crossing
+       in make crossings. See R17 for the figures.
    * - R17
      - With the LO running, the worst-phase gain misses 20 dB at hot and the top supply: 19.50 dB
        at tt, 1.32 V, 105 C and 19.82 dB at ss, 1.32 V, 105 C on the extracted core. The bias
        takes (VDD - VGS)/R from the replica, most at hot and the top supply.
      - high
-     - Not in the design yet. The bias and tank are to be redesigned for a gain that is flat over
-       temperature and supply.
-     - gain_lo at every corner (signoff/pending, gain_lo_margin). No crossing at hot and the top
-       supply has been run in make crossings yet.
+     - The replica takes a share from a beta multiplier in weak inversion, whose current rises
+       1.6 times from -40 C to 105 C, beside two copies of IREF, and nothing is taken away at
+       the top supply. M2 is 40 um wide, so M1 keeps its headroom at 1.08 V, and the tank feed
+       of R15 keeps TANK under 1.6 V with the higher gain.
+     - gain_lo at the worst phase on the extracted core: 21.85, 21.37, 21.79 and 21.82 dB at tt,
+       ss_hot, ss_cold and ff_cold, 21.37, 21.37 and 21.25 dB at 1.32 V and 105 C with tt, ss
+       and ff devices (CI run), and 21.14 to 21.91 dB at the six crossings (ff_hot_low the
+       least, make crossings). Every figure holds R16's 1 dB margin.
    * - R18
      - In high gain the kit's 1.6 V rating, not compression, limits the input: TANK reaches
        1.62 V at -25 dBm of input at tt, where the input P1dB is -18.8 dBm.
      - high
-     - Not in the design yet. The low-gain step is the protection, and the datasheet has no
-       linearity figures yet.
-     - None yet (signoff/pending, low_gain_step).
+     - The datasheet gives the input P1dB, the IIP3 and the rated input at every corner. The
+       low-gain step, the protection, is not built yet (signoff/pending, low_gain_step).
+     - linearity bench in CI with the stretch rows ip1db and iip3: P1dB -21.81, -20.56, -19.15
+       and -23.20 dBm, rated input -26.44, -22.99, -23.76 and -30.35 dBm at tt, ss_hot, ss_cold
+       and ff_cold, set by the detector's powered-down follower (CI run).
    * - R19
      - A low-gain step of 18 dB leaves TANK at 1.64 V under a -10 dBm tone at ff_cold, and the
        detector's powered-down follower at 1.63 V gate to drain.
      - high
-     - Not in the design yet. The step must leave at most 3 dB of gain at every corner.
-     - None yet (signoff/pending, low_gain_step).
+     - Not built yet. The low-gain step (signoff/pending, low_gain_step) will build it, with
+       at most 3 dB of gain at every corner.
+     - Not built yet. The linearity bench already names the detector's follower as the first
+       device to reach 1.6 V in high gain at every corner.
    * - R20
      - A blocker that arrives in high gain drives TANK over the rating until the gain changes.
      - medium
-     - Not in the design yet. The datasheet is to give each mode's rated input and the time
-       over 1.6 V as an open item.
-     - None yet (signoff/pending, low_gain_step).
+     - The datasheet gives the high-gain rated input at every corner. The low-gain mode, its
+       rated input and the time over 1.6 V are not built yet (signoff/pending, low_gain_step).
+     - linearity bench in CI for the high-gain rated input. The mode-change bench is not built
+       yet.
    * - R21
      - Each calibration deck takes about 15 minutes against its 20 minute time-out, so a
        slowdown of a third fails every calibration row while CI still reads about 23 minutes.
      - medium
-     - No block has been added to the calibration deck. The README gives the slowest deck's
-       wall time from each CI run on a clean clone.
-     - The slowest calibration deck's wall time in the README.
+     - No block has been added to the calibration deck, and the gain_lo, linearity and startup
+       benches run beside it. The README gives the slowest deck's wall time from each CI run on
+       a clean clone.
+     - The slowest calibration deck's wall time in the README: 937 s (ss_cold) in the last CI run.
    * - R22
      - Keeping R16's 1 dB margin needs about 22.9 dB with the LO held, while TANK's rating
        allows about 23.4 dB at 1.32 V, a window of about half a dB.
      - medium
-     - Not in the design yet, with R17.
-     - gain_lo and peak_tank_v at every corner and crossing.
+     - The tank feed of R15 moves TANK's DC level down by about 0.1 V, which widens the window
+       at 1.32 V by about 2.5 dB, and the beta multiplier's share narrows the gain's spread over
+       temperature. The calibrated gain now runs from 22.06 to 23.58 dB over the corners and
+       crossings, and TANK peaks at most at 1.50 V.
+     - gain_lo and peak_tank_v at every corner in CI and at every crossing in make crossings
+       (R17 and R4).
    * - R23
      - The case behind R17 (1.32 V and 105 C) is at none of the four corners, so it never
        reaches CI.
@@ -181,9 +199,9 @@ tt, from the runs named in the README's results table.
      - The rows gain_lo_hot_high and gain_lo_margin_hot_high run the bench with
        ``at = {vdd = 1.32, temp = 105}`` at every corner, beside gain_lo and gain_lo_margin
        at the corners' own supply and temperature. A row with ``at`` runs only there.
-     - Those rows in CI. On the extracted core (signoff sim, runs gain_lo_tt to
-       gain_lo_ff_cold) they give 19.14, 19.47, 19.47 and 18.76 dB at tt, ss_hot, ss_cold and
-       ff_cold, all under 20 dB. Both ss corners become the same point at 1.32 V and 105 C.
+     - Those rows in CI: 21.37, 21.37, 21.37 and 21.25 dB at tt, ss_hot, ss_cold and ff_cold
+       (CI run), against 19.14, 19.47, 19.47 and 18.76 dB with the previous bias. Both ss
+       corners become the same point at 1.32 V and 105 C.
    * - R24
      - The explorer put rg = 1/(5 gd0), 8.3 to 9.7 Ohm, in series with the whole gate node. The
        channel's resistance sits behind M1's intrinsic gate capacitance alone (66 of the 345 fF
@@ -206,8 +224,13 @@ tt, from the runs named in the README's results table.
        the whole device and an extraction of capacitance adds none.
      - medium
      - The explorer and its compare deck hold the DC block, the gate feed and the drawn gate's
-       resistance per finger, and the netlist takes the explorer's Lg and Ls
-       (8.03 and 0.91 nH for the drawn core). The drawn gate's resistance, 2.3 Ohm at tt as the
+       resistance per finger, and the netlist takes the explorer's Lg and Ls for the drawn core
+       with the 20 um M2 (8.03 and 0.91 nH). With M2 at 40 um the explorer gives 8.53 and
+       0.85 nH, which put the worst S11 at -12.9 to -15.1 dB on the extracted core against
+       -16.7 to -19.9 dB (signoff sim at the four corners and two crossings). The explorer
+       misses M2's body effect, which the compare deck showed with the 20 um M2, and a wider M2
+       has more of it, so the netlist keeps 8.03 and 0.91 nH. The drawn
+       gate's resistance, 2.3 Ohm at tt as the
        port sees it (doc/gate_resistance.rst), sits above
        the core as XRGATE in every row. The kit's RF mode is shown as a sensitivity only.
      - ``make compare-explore`` at the four corners. ``make sensitivity`` at tt over the forms of

@@ -31,9 +31,9 @@ the top, from M2's drain over XCF's top plate to the last bank unit.
        fifths of the finger and drop on Metal2 to the S bus below, drains take theirs on the upper
        two fifths and rise on Metal3 to the D1 bus, so the two straps never run side by side.
    * - M2
-     - 4 fingers of 5 um above the middle of M1. Its outer and middle strips are D1 and go down
-       on Metal3 to the D1 bus, its two inner strips are TANK and rise on Metal2 into a 3 x 2 um
-       plate of via arrays under the TANK bar. VG2 runs on Metal1 to the left edge.
+     - 8 fingers of 5 um above the middle of M1. Its five even strips are D1 and go down on
+       Metal3 to the D1 bus, its four odd strips are TANK and rise on Metal2 into a plate of via
+       arrays under the TANK bar. VG2 runs on Metal1 to the left edge.
    * - Cex
      - cap_cmim 7.3 um left of M1. The top plate (G) comes down from its TopMetal1 pad through a
        3 x 3 um plate of via arrays beside the G pin, and the G feed runs from there on Metal1 and
@@ -122,14 +122,15 @@ wiring adds the same off capacitance to every unit.
 G and D1 never cross, because any overlap adds to M1's gate-drain capacitance, which lowers K and
 the gain. The S bus is wide and short, because its resistance adds to the loss of Ls.
 
-The extraction (``signoff extract signoff/core.toml lna_core``) gives about 25 fF of wiring on
+The extraction (``signoff extract signoff/core.toml lna_core``) gives about 29 fF of wiring on
 TANK, 27 fF on G and 43 fF on S, of which 30 fF is to D1 between M1's strips. The G side is drawn
 wide because its resistance is in series with the input. Its estimate, and the resistor that
 carries it into the rows, are in doc/gate_resistance.rst. The tank's connections use via arrays
 on every level because their resistance loads the tank, XCF's most of all. Their estimates are in
 doc/tank_connections.rst. On the first drawn core the balance moved down by about three codes at
 every corner, so XCF was made smaller (14.55 um instead of 15 um) to bring it back (design review
-R13).
+R13). The 40 um M2 and the tank feed moved it again, and XCF is now 14.2 um, with the loop's codes
+from 3 to 12 over the corners and crossings.
 
 Note that Magic extracts M1 as 48 transistors of one finger each. The kit's model gives these
 more capacitance than one transistor of 48 fingers, and at ss_hot that costs about 0.7 dB of the

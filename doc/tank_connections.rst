@@ -260,3 +260,8 @@ shows.
 
 Every corner keeps at least three codes of room at each end. Note that ss_hot's balance now sits
 0.19 of a code above its code, so a further 0.2 of a code down would take it to code 2.
+
+M2 is now 40 um in 8 fingers, so four TANK strips instead of two rise into a wider via plate,
+each drawn as above. Its drain connection is therefore about half the resistance estimated here.
+The estimate was not worked again, and the figures above are from the 20 um M2 and the previous
+bias.

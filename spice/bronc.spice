@@ -1,6 +1,6 @@
 * Bronc top level: lumped inductors, control buffers and the five leaf blocks
 .subckt bronc RFIN TANK IREF B0 B1 B2 B3 BH DET_EN DET_RST SMP_A SMP_B COMP_CLK COMP_OUT VDD VDD_DET VSS
-.param lg=8.03n ls=0.91n ld=6.89n  ; Lg and Ls as the explorer matched them to the drawn core (make explore)
+.param lg=8.03n ls=0.91n ld=6.89n  ; Lg and Ls as the explorer matched them to the drawn core with the 20 um M2, kept for the 40 um M2 (doc/design_review.rst R25)
 .param rgate=2.3  ; drawn gate and Cex connection resistance as the port sees it past Cex and the G wiring, at tt
 * w0 = 2 pi 2.44 GHz = 15.331e9 rad/s
 * inductors, series R for Q 15 (Lg) and 10 (Ls, Ld) at 2.44 GHz

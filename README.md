@@ -29,22 +29,28 @@ circuit with the controller in Icarus through d_cosim.
 
 | Row | Limit | tt | ss_hot | ss_cold | ff_cold | Bench | Worst, margin |
 |---|---|---|---|---|---|---|---|
-| NF at 2.44 GHz (dB) | at most 4.5 (3.0 stretch at tt) | 2.04 | 2.58 | 1.51 | 1.65 | rf | 2.58, 1.92 |
-| Worst S11, 2.40 to 2.48 GHz (dB) | at most -8 (-10 stretch) | -17.8 | -15.9 | -14.6 | -19.0 | rf | -14.6, 6.6 |
-| Least Rollett K, 0.5 to 10 GHz | at least 1 | 9.59 | 10.9 | 11.4 | 9.43 | rf | 9.43, 8.43 |
-| Trim code from AC gains | | 6 | 3 | 3 | 11 | rf |  |
-| Gain at 2.44 GHz after calibration (dB) | at least 20 | 21.58 | 20.82 | 22.23 | 21.86 | calibration | 20.82, 0.82 |
-| Band-edge difference (dB) | at most 1.5 | 0.044 | 0.138 | 0.120 | 0.080 | calibration | 0.138, 1.36 |
+| NF at 2.44 GHz (dB) | at most 4.5 (3.0 stretch at tt) | 1.78 | 2.28 | 1.47 | 1.37 | rf | 2.28, 2.22 |
+| Worst S11, 2.40 to 2.48 GHz (dB) | at most -8 (-10 stretch) | -19.9 | -18.9 | -18.7 | -19.7 | rf | -18.7, 10.7 |
+| Least Rollett K, 0.5 to 10 GHz | at least 1 | 6.06 | 6.64 | 8.28 | 5.73 | rf | 5.73, 4.73 |
+| Trim code from AC gains | | 7 | 4 | 4 | 12 | rf |  |
+| Gain at 2.44 GHz after calibration (dB) | at least 20 | 22.92 | 22.06 | 22.34 | 23.58 | calibration | 22.06, 2.06 |
+| Band-edge difference (dB) | at most 1.5 | 0.050 | 0.085 | 0.049 | 0.026 | calibration | 0.085, 1.42 |
 | Calibration time (us) | at most 2 | 1.88 | 1.88 | 1.88 | 1.88 | calibration | 1.88, 0.12 |
 | Calibration done, detector off | 1 | 1 | 1 | 1 | 1 | calibration | 1, met |
-| Receive power (mW) | at most 8 at tt | 2.35 | | | | calibration | 2.35, 5.65 |
-| Code chosen by the loop | | 6 | 3 | 3 | 11 | calibration |  |
-| Peak of TANK under the loopback tone (V) | 1.6 (kit rating, R4) | 1.42 | 1.28 | 1.32 | 1.55 | calibration | 1.55, 0.05 |
-| Peak of the off bank switches (V) | 1.6 (kit rating, R4) | 0.76 | 0.69 | 0.71 | 0.81 | calibration | 0.81, 0.79 |
-| Largest move of VA - VB at a comparator clock (mV) | 1 (R14) | 0.010 | 0.002 | 0.005 | 0.019 | calibration | 0.019, 0.98 |
-| Gain of the extracted core alone at its best code (dB) | at least 20 | 21.68 | 20.87 | 22.27 | 21.94 | core (signoff/core.toml) | 20.87, 0.87 |
-| Model against transistors, worst code at 2.44 GHz (dB) | at most 0.7 | 0.093 | 0.185 | 0.181 | 0.144 | model | 0.185, 0.52 |
-| Model band-edge difference, worst of 16 samples (dB) | at most 1.5 | 0.156 | 0.102 | 0.126 | 0.118 | model | 0.156, 1.34 |
+| Receive power (mW) | at most 8 at tt (3 aimed) | 2.85 | | | | calibration | 2.85, 5.15 |
+| Code chosen by the loop | | 7 | 3 | 4 | 12 | calibration |  |
+| Peak of TANK under the loopback tone (V) | 1.6 (kit rating, R4) | 1.36 | 1.21 | 1.26 | 1.52 | calibration | 1.52, 0.08 |
+| Peak of the off bank switches (V) | 1.6 (kit rating, R4) | 0.78 | 0.71 | 0.72 | 0.85 | calibration | 0.85, 0.75 |
+| Largest move of VA - VB at a comparator clock (mV) | 1 (R14) | 0.009 | 0.002 | 0.002 | 0.016 | calibration | 0.016, 0.98 |
+| Gain with the LO running, worst tone phase (dB) | at least 20 (21 with margin), own rows | 21.85 | 21.37 | 21.79 | 21.82 | gain_lo | 21.37, 0.37 |
+| Same at 1.32 V and 105 C (dB) | at least 20 (21 with margin), own rows | 21.37 | 21.37 | 21.37 | 21.25 | gain_lo | 21.25, 0.25 |
+| Start-up to within 5% of the core current (us) | at most 1, own row | 0.53 | 0.63 | 0.64 | 0.44 | startup | 0.64, 0.36 |
+| Input P1dB at 2.44 GHz (dBm) | at least -15, own stretch row | -21.81 | -20.56 | -19.15 | -23.20 | linearity | -23.20, missed |
+| Two-tone IIP3 (dBm) | at least -5, own stretch row | -8.76 | -8.20 | -2.66 | -9.49 | linearity | -9.49, missed |
+| Rated input, first device at 1.6 V (dBm) | | -26.44 | -22.99 | -23.76 | -30.35 | linearity |  |
+| Gain of the extracted core alone at its best code (dB) | at least 20 | 22.95 | 22.11 | 22.39 | 23.68 | core (signoff/core.toml) | 22.11, 2.11 |
+| Model against transistors, worst code at 2.44 GHz (dB) | at most 0.7 | 0.098 | 0.130 | 0.125 | 0.150 | model | 0.150, 0.55 |
+| Model band-edge difference, worst of 16 samples (dB) | at most 1.5 | 0.204 | 0.300 | 0.141 | 0.123 | model | 0.300, 1.20 |
 | Model calibration time (us) | at most 2 | 1.90 | 1.90 | 1.90 | 1.90 | model | 1.90, 0.10 |
 | Failed checks of the controller bench | 0 | 0 | | | | controller | 0, met |
 | Unknown outputs after reset | 0 | 0 | | | | controller | 0, met |
@@ -52,8 +58,12 @@ circuit with the controller in Icarus through d_cosim.
 | Setup and hold slack, fast Liberty corner (ns) | at least 0 | 9.85, 0.195 | | | | controller_flow | 0.195, 0.195 |
 | Violations after detailed routing | 0 | 0 | | | | controller_flow | 0, met |
 
-The last column gives the worst corner's figure and its distance from the binding limit. Against
-the stretch rows, NF at tt has 0.96 dB of margin and S11 4.6 dB at its worst corner (ss_cold).
+The last column gives the worst corner's figure and its distance from the binding limit, for the
+gain with the LO running from the 21 dB of the margin rows. Against the stretch rows, NF at tt
+has 1.22 dB of margin and S11 8.7 dB at its worst corner (ss_cold). Rows of our own (gain_lo,
+gain_lo_margin, their hot top-supply twins, startup, ip1db and iip3) are in signoff/bronc.toml,
+beside the specification's rows that signoff/bronc.limits.toml locks. The rated input is the
+linearity bench's, not a row.
 signoff labels these rows "met on the schematic" because the other blocks are schematics, while
 its notes show that lna_core was simulated from its extracted layout. The controller's rows have
 no analog corner and stand under tt. doc/datasheet.rst holds every row with its margin. The rf bench's NF, S11 and
@@ -65,10 +75,11 @@ output noise is scaled to 290 K.
 
 signoff/core.toml (kind analog) ends in SIGNOFF PASS: the kit's DRC deck finds no violation,
 LVS matches 52 devices and 15 ports, and in the last CI run the core bench on the extracted core
-gave core_gain of 21.68, 20.87, 22.27 and 21.94 dB at tt, ss_hot, ss_cold and ff_cold. The core
-is 149 x 65 um (doc/layout.rst). Its wiring adds 25.2 fF on TANK, 26.7 fF on G
-and 43.3 fF on S (signoff extract), and the fixed capacitor XCF was re-centred from 15 to 14.55 um
-for the first drawing.
+gave core_gain of 22.95, 22.11, 22.39 and 23.68 dB at tt, ss_hot, ss_cold and ff_cold. The
+core is 149 x 65 um (doc/layout.rst), with M2 now in 8 fingers of 5 um. Its wiring adds 28.6 fF on
+TANK, 26.7 fF on G and 43.4 fF on S (signoff extract). The fixed capacitor XCF went from 15 to
+14.55 um for the first drawing, and to 14.2 um with the wider M2 and the tank feed, which moved
+the balance by about one code.
 
 Extraction is of capacitance only, so the wiring's resistance is estimated by hand from the
 layout and the kit's sheet and via resistances. The gate side and the tank side now use via
@@ -83,9 +94,10 @@ The drawn gate of M1 (48 salicided poly fingers, one contact each, a Metal1 stra
 from the G pin) and Cex's connections add 3.3 Ohm in series with M1's gate and 4.8 Ohm in series
 with Cex. Cex and the wiring on G bypass part of it, and the port sees about 2.3 Ohm at tt
 (doc/gate_resistance.rst gives the arithmetic and a schematic check of the scaling). That adds
-0.16 dB of NF at tt on the extracted core (rf bench with and without XRGATE, `signoff sim` runs
-named in doc/gate_resistance.rst, 2.03 against 1.87 dB), over the 0.1 dB
-that we neglect, so spice/bronc.spice carries it as XRGATE, the kit's Rparasitic of 2.3 Ohm
+0.16 dB of NF at tt on the extracted core with the previous bias and M2 (rf bench with and
+without XRGATE, `signoff sim` runs named in doc/gate_resistance.rst, 2.03 against 1.87 dB), and
+0.16 dB on the schematic core of the present design (`make sensitivity`, 1.74 against 1.58 dB),
+over the 0.1 dB that we neglect, so spice/bronc.spice carries it as XRGATE, the kit's Rparasitic of 2.3 Ohm
 between the bias block's G pin and the core. It sits above the drawn core, so LVS and extraction
 are untouched, and it is in every row. The first drawing's thin feed and single vias came to
 about 8 Ohm at the port and would have cost 0.53 dB of NF.
@@ -111,17 +123,24 @@ The choice rule takes the least drain current with S11 under -14 dB across the b
 from 21.5 to 23 dB at tt, Lg under 12 nH and an NF of at most 2.2 dB. That NF is 0.1 dB inside
 the 2.3 dB that leaves room for ss_hot under the stretch row, because the least current always
 sits on the NF limit and a loss that the model lacks would move the choice. The rule then keeps
-the drawn core (M1 of 48 fingers of 5 um, M2 of 4, Cex of 81 fF, at the replica's VGS1 of 0.5 V)
-unless the best point saves at least 1 mW of receive power at tt. A redraw means a new core
-layout and replica ratio, the bank re-centred on the extraction and every row again, and receive
-power is 2.4 mW against the 8 mW limit. Today the best point (W1 = 138 um, 1.12 mA, NF 2.18 dB)
-saves 0.70 mW, so the drawn core stays, with NF 2.03 dB, gain 21.82 dB and 1.71 mA predicted at
-tt (model, `make explore`, build/explore/summary.txt). Its Lg and Ls from the nodal solve, 8.03 and 0.91 nH, are the netlist's, with no move by hand.
+the drawn core (M1 of 48 fingers of 5 um, M2 of 8, Cex of 81 fF, at VGS1 of 0.5 V) unless the
+best point saves at least 1 mW of receive power at tt. A redraw means a new core layout and
+replica ratio, the bank re-centred on the extraction and every row again, and receive power is
+2.85 mW against the 8 mW limit. Today the best point (W1 = 138 um, 1.12 mA, NF 2.18 dB) saves
+0.87 mW, so the drawn core stays, with NF 1.89 dB, gain 23.0 dB and 1.85 mA predicted at tt at
+that VGS1 (model, `make explore`, build/explore/summary.txt). The bias runs it at 2.17 mA at tt.
+
+For the 40 um M2 the nodal solve gives Lg = 8.53 nH and Ls = 0.85 nH. On the extracted core
+those put the worst S11 in the band at -12.9 to -15.1 dB, against -16.7 to -19.9 dB with the
+8.03 and 0.91 nH that it gave for the 20 um M2, with gain and NF within 0.1 dB (signoff sim at
+the four corners and the ff_cold_wcs and ff_hot_low crossings). The explorer misses M2's body
+effect (see below), and a wider M2 has more of it, so the netlist keeps 8.03 and 0.91 nH.
 
 `make compare-explore` runs the drawn core at each corner in the explorer and in an ngspice deck
 with the same input network, both biased at the circuit's own ID1 (from an operating point of the
 whole circuit), with each corner's MOS models and temperature and typical passives. The table
-gives model (explorer) against schematic (ngspice) from its last run (build/explore/compare):
+gives model (explorer) against schematic (ngspice) from its last run (build/explore/compare),
+which had the 20 um M2 and the previous bias and was not run again for this design:
 
 | Figure | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|
@@ -162,12 +181,12 @@ those figures. Each run leaves sweep.txt, the model's gain and NF from 2.0 to 2.
 code with and without BH. One sample took 49 s of CPU at tt (`signoff sim ... model --corner tt`,
 run `model_trap`).
 
-In the last CI run the fit's worst residual was 0.10 to 0.13 dB. The model chose codes 7, 3, 3 and 11
-at tt, ss_hot, ss_cold and ff_cold, where the calibration bench on transistors chose 6, 3, 3 and
-11. At tt the balance lies close to the boundary between codes 6 and 7, and the model's band-edge
-difference at code 7 is 0.16 dB below the transistors' (0.045 against 0.204 dB), which is enough to
-cross it. Over the 64 mismatch samples every sample ended at its corner's code, except one sample
-at tt that ended at code 6.
+In the last CI run the fit's worst residual was 0.10 to 0.15 dB. The model chose codes 7, 4, 4
+and 12 at tt, ss_hot, ss_cold and ff_cold, where the calibration bench on transistors chose 7, 3,
+4 and 12. At ss_hot the balance lies close to the boundary between codes 3 and 4, and the model's
+band-edge difference at code 4 is 0.07 dB below the transistors' (0.006 against 0.077 dB), which
+is enough to cross it. Over the 64 mismatch samples 19 ended one code from their corner's nominal
+model code, and the worst band-edge difference was 0.30 dB (ss_hot).
 
 ### Controller and flow
 
@@ -186,7 +205,7 @@ flow in `$FLOW_HOME` on ihp-sg13g2 at 20 MHz, repairing at the slow and fast Lib
 flow/run_flow.py then times the routed layout one corner at a time with a 5% derate, after an RC
 extraction scaled by an assumed 11% up at slow and down at fast, because the platform has one
 extraction corner. In the last CI run the block had 22 flops on a 110 x 110 um die, and the flow
-took 82 s.
+took 59 s.
 The flow's `make lvs` is not run, because it fails as installed.
 
 ### Faults
@@ -223,46 +242,48 @@ lna_core was extracted.
 | Detector offset, mean and sigma of 16 seeds (mV) | 0.010, 0.080 | -0.063, 0.058 | -0.144, 0.087 | 0.052, 0.076 | detector_offset, `deto16` |
 | Detector offset, worst of 16 seeds (mV) | 0.207 | -0.207 | -0.345 | 0.193 | detector_offset, `deto16` |
 | Detector slope, mean of 16 seeds (mV/dB) | 16.8 | 15.9 | 17.5 | 16.7 | detector_offset, `deto16` |
-| Gain with the LO running, worst tone phase (dB) | 20.42 | 20.06 | 21.66 | 19.93 | gain_lo, `glo2`, extracted core with XRGATE |
-| Gain with the LO running, tone off the LO frequency (dB) | 20.98 | 20.43 | 21.92 | 20.91 | gain_lo (gain_off_lo_db), `glo2`, extracted core with XRGATE |
+| Gain with the LO running, tone off the LO frequency (dB) | 22.38 | 21.70 | 22.02 | 22.71 | gain_lo (gain_off_lo_db), `glo`, extracted core |
+| Same at 1.32 V and 105 C (dB) | 22.23 | 22.01 | 22.01 | 22.37 | gain_lo (gain_off_lo_db), `glo`, extracted core |
+| Input P1dB, IIP3 (dBm) | -21.81, -8.76 | -20.56, -8.20 | -19.15, -2.66 | -23.20, -9.49 | linearity, `lin_tt` and `lin3`, extracted core |
+| Start-up to within 5% of the core current (us) | 0.53 | 0.63 | 0.65 | 0.44 | startup, `s1`, extracted core |
 
 The comparator's offset limit is 2 mV sigma, and the detector's offset must average below 1 mV.
 The detector_offset runs above are of the detector and comparator schematics, with the trial
 without a decision and the long pull-downs in the switch drivers. The core current over 16
-seeds at tt is 1.71 mA with a sigma of 0.072 mA, or 4.2% (core_current, `core16`, extracted
-core).
+seeds at tt is 2.17 mA nominal with a sigma of 0.075 mA, or 3.4% (core_current, `cc_mc`,
+extracted core). The replica's own current moves by only 0.71 uA (0.5%), so the spread is the
+mirror between the replica and M1. The start-up time over the same seeds stays within 0.526 to
+0.532 us.
 
 The gain with the LO running is measured on a tone at the LO frequency. Its gain depends on its
-phase to the LO by up to 1.8 dB, so gain_lo prints the worst phase. A tone off the LO frequency
-sees the phase average (gain_off_lo_db). On the extracted core with XRGATE the worst phase has
-0.42 and 0.06 dB of margin over 20 dB at tt and ss_hot and is 0.07 dB under it at ff_cold, short
-of the 1 dB that the design aims for, so the row gain_lo_margin stays in signoff/pending. Before
-XRGATE these were 0.73, 0.40 and 0.23 dB over (run `gain_lo_ext`).
+phase to the LO by up to 2.1 dB, so gain_lo prints the worst phase, which the rows judge. A tone
+off the LO frequency sees the phase average (gain_off_lo_db), in the table above.
 
 ### Crossings
 
-`make crossings` runs the rf, calibration and short benches at four crossing corners
+`make crossings` runs the rf, calibration, gain_lo and short benches at six crossing corners
 (crossings/crossings.toml), outside CI. The figures below are from its last run on the extracted
-core with XRGATE, the explorer's Lg and Ls and the tank's via arrays (`make crossings
-CROSSING_JOBS=8`, 14 minutes of wall time, run folder build/crossings).
+core with the present bias, M2 and tank feed (`make crossings CROSSING_JOBS=5`, 26 minutes of
+wall time beside other runs, run folder build/crossings).
 
-| Figure | ff_cold_wcs | ss_hot_bcs | ff_hot_low | ss_cold_high |
-|---|---|---|---|---|
-| Process, supply, temperature, passives | ff, 1.32 V, -40 C, wcs | ss, 1.08 V, 105 C, bcs | ff, 1.08 V, 105 C, typical | ss, 1.32 V, -40 C, wcs |
-| rf code, NF (dB), S11 (dB), K | 3, 1.55, -14.6, 9.55 | 11, 2.66, -21.1, 10.6 | 6, 2.54, -17.3, 8.35 | 3, 1.57, -15.0, 11.5 |
-| Calibration code, gain (dB), band-edge difference (dB) | 2, 21.95, 0.119 | 11, 20.76, 0.060 | 6, 20.98, 0.106 | 3, 22.05, 0.127 |
-| TANK peak (V) | 1.557 | 1.279 | 1.284 | 1.558 |
-| Largest move of VA - VB at a comparator clock (mV) | 0.099 | 0.004 | 0.006 | 0.018 |
-| Detector offset, nominal (mV) | 0.020 | -0.023 | -0.293 | -0.016 |
-| Comparator preamplifier gain (V/V), wrong decisions | 46.8, 0 | 10.9, 0 | 14.0, 0 | 40.8, 0 |
-| Gain with the LO running, worst phase and off the LO frequency (dB) | 20.13, 21.10 | 20.02, 20.37 | 19.56, 20.27 | 21.02, 21.51 |
+| Figure | ff_cold_wcs | ss_hot_bcs | ff_hot_low | ss_cold_high | tt_hot_high | ss_hot_high |
+|---|---|---|---|---|---|---|
+| Process, supply, temperature, passives | ff, 1.32 V, -40 C, wcs | ss, 1.08 V, 105 C, bcs | ff, 1.08 V, 105 C, typical | ss, 1.32 V, -40 C, wcs | tt, 1.32 V, 105 C, typical | ss, 1.32 V, 105 C, wcs |
+| rf code, NF (dB), S11 (dB), K | 4, 1.40, -16.7, 6.39 | 12, 2.23, -22.5, 6.10 | 6, 2.17, -17.8, 5.08 | 4, 1.45, -18.5, 7.70 | 7, 2.15, -18.0, 5.14 | 3, 2.22, -17.8, 6.12 |
+| Calibration code, gain (dB), band-edge difference (dB) | 3, 22.92, 0.097 | 12, 22.57, 0.024 | 6, 22.41, 0.017 | 3, 22.77, 0.193 | 6, 22.98, 0.040 | 3, 22.66, 0.034 |
+| TANK peak (V) | 1.488 | 1.225 | 1.202 | 1.498 | 1.449 | 1.449 |
+| Core current (mA), receive power (mW) | 1.95, 2.82 | 2.53, 3.01 | 2.61, 3.08 | 1.71, 2.49 | 2.84, 4.10 | 2.47, 3.57 |
+| Largest move of VA - VB at a comparator clock (mV) | 0.087 | 0.004 | 0.006 | 0.012 | 0.011 | 0.007 |
+| Detector offset, nominal (mV) | 0.020 | -0.023 | -0.293 | -0.016 | -0.067 | -0.015 |
+| Comparator preamplifier gain (V/V), wrong decisions | 46.8, 0 | 10.9, 0 | 14.0, 0 | 40.8, 0 | 20.2, 0 | 19.7, 0 |
+| Gain with the LO running, worst phase and off the LO frequency (dB) | 21.18, 22.09 | 21.91, 22.22 | 21.14, 21.78 | 21.86, 22.32 | 21.37, 22.23 | 21.37, 22.01 |
 
-Every crossing calibrated in 1.88 us. At ff_cold_wcs the loop chose code 2 where the AC gains
-give code 3. At code 3 the two band-edge gains differ by only 0.05 dB in the AC run, and the loop,
-which reads them with the loopback tone through the detector, cleared that bit. Code 2 leaves
-exactly two codes of room at the low end, the least that the design allows. The other crossings kept the rf bench's code, with at least three
-codes of room at each end. The gain with the LO running at its worst phase is 0.44 dB under
-20 dB at ff_hot_low (signoff/pending, gain_lo_margin).
+Every crossing calibrated in 1.88 us, and every one holds 21 dB with the LO running at its
+worst phase, ff_hot_low with the least margin (0.14 dB). The loop chose one code below the rf bench's at ff_cold_wcs,
+ss_cold_high and tt_hot_high and the rf bench's code elsewhere. Its codes run from 3 to 12, which
+leaves three codes of room at each end. TANK peaks at 1.50 V at most. The receive power limit of the specification applies at tt only. Hot at the top
+supply draws the most, 4.10 mW at tt_hot_high, because the bias's rising share adds current
+where the gain needs it.
 
 ## Design
 
@@ -281,12 +302,16 @@ codes of room at each end. The gain with the LO running at its worst phase is 0.
 
 The core was first sized with the look-up-table explorer (`make explore`), which then chose
 W1 = 232 um at VGS1 = 0.5 V. The circuit uses M1 as 48 fingers of 5 um (240 um) and M2 as
-4 fingers of 5 um, with Cex of 81 fF and about 1.7 mA set by a replica of three M1 fingers. With
-the input network as drawn, the explorer now keeps this drawn core (see Sizing) and gives its Lg
-and Ls, 8.03 nH and 0.91 nH, which spice/bronc.spice takes as they are. Ld is 6.89 nH. The
-replica's current falls as the supply rises, so the gain does too, which keeps TANK under the
-kit's 1.6 V at ff_cold. The tank's fixed capacitor is centred on the extracted core, with its
-balance near code 6 at tt. XRGATE in spice/bronc.spice carries the drawn gate's resistance
+8 fingers of 5 um, with Cex of 81 fF. With the input network as drawn, the explorer keeps this
+drawn core (see Sizing). Lg and Ls are 8.03 nH and 0.91 nH, which the explorer gave for the core
+with a 20 um M2, and Ld is 6.89 nH. A replica of three M1 fingers under a sixteenth of M2 sets
+about 2.2 mA at tt. It takes two copies of IREF and four copies of a beta multiplier's loop,
+whose NMOS pair runs in weak inversion, so that share rises about 1.6 times from -40 C to 105 C
+and the gain with the LO running stays within 0.8 dB over the corners and crossings. A start-up
+circuit pulls the multiplier out of its zero-current state. Ld is fed through about 40 Ohm with
+19 pF of decoupling, which lowers TANK's DC level by about 0.1 V and keeps the loopback tone's
+peak under the kit's 1.6 V at 1.32 V. The tank's fixed capacitor is centred on the extracted
+core, with its balance at code 7 at tt. XRGATE in spice/bronc.spice carries the drawn gate's resistance
 into every row.
 
 The comparator has a two-stage preamplifier ahead of its StrongARM latch, powered with the
@@ -322,21 +347,18 @@ CI (`.ci/run`) checks that these tools are on PATH, installs the Python packages
 requirements.txt, builds with `make`, and runs `make check`. Every package named in the
 specification (numpy, scipy, scikit-rf, pytest) was served by PyPI, and so were gdstk for the
 layout and matplotlib with pillow for the plots. The last CI run on a clean clone with an empty
-HOME took 1048 s of wall time on 8 cores. The spec check of signoff/bronc.toml took 881 s,
-bound by the four calibration decks, of which the slowest (tt) took 13 min 18 s against its
-20 minute time-out, and its faults 94 s. It ended in SIGNOFF PASS for both signoff/bronc.toml,
-with the two circuit faults and the logic fault caught, and signoff/core.toml, with the layout
-fault caught. The datasheet's table and plots come from the CI run before it (1052 s), whose
-values.csv is identical.
+HOME took 1288 s of wall time on 8 cores (21 min 28 s). The spec check of signoff/bronc.toml
+took 1153 s, bound by the four calibration decks, of which the slowest (ss_cold) took 937 s
+(15 min 37 s) against its 20 minute time-out, and its faults 84 s. It ended in SIGNOFF PASS for
+both signoff/bronc.toml, with the two circuit faults and the logic fault caught, and
+signoff/core.toml, with the layout fault caught. The datasheet's table and plots come from that
+run.
 
 ## Open items
 
-`signoff/pending` holds two rows of our own, which signoff does not judge. The gain with the
-mixer's LO running, at its worst tone phase, is 20.42, 20.06, 21.66 and 19.93 dB at tt, ss_hot,
-ss_cold and ff_cold on the extracted core with the drawn gate's resistance (gain_lo, run with
-signoff sim at each corner), and 19.56 to 21.02 dB at the crossings. It is under 20 dB at
-ff_cold and ff_hot_low and misses the 1 dB margin at six of the eight (gain_lo_margin). The
-drawn gate's resistance took 0.25 to 0.38 dB from it. The switchable low-gain step for strong
-blockers, which the specification leaves to later work, is not built
-(low_gain_step). See doc/design_review.rst for the review findings and doc/failures.rst for the
-design failures met so far.
+`signoff/pending` holds one row of our own, which signoff does not judge. The switchable
+low-gain step for strong blockers, which the specification leaves to later work, is not built
+(low_gain_step). Until it is, the detector's powered-down follower reaches the kit's 1.6 V at
+-26.44 dBm of input at tt and -30.35 dBm at ff_cold in high gain (linearity bench), and the
+stretch rows for P1dB and IIP3 are missed at most corners. See doc/design_review.rst for the
+review findings and doc/failures.rst for the design failures met so far.
