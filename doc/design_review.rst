@@ -70,8 +70,8 @@ tt, from the runs named in the README's results table.
        sample simulates only what mismatch changes: the detector's A/B transient at a 50 ps
        step, one trip-point search, 104 AC points and one noise point, 49 s of CPU at tt (run
        ``model_trap``).
-     - One calibration run took 817 to 989 s in the last two CI runs, with four corners at
-       once, under a 20 minute time-out. CI's wall time is in the README. The circuit fault
+     - One calibration run took 767 to 937 s in the last CI run, with four corners at once,
+       under a 20 minute time-out. CI's wall time is in the README. The circuit fault
        ls_takes_lg reruns only the rf bench (32 s), and bank_driver_inverted only the model
        bench's four nominal runs.
    * - R8
@@ -109,11 +109,12 @@ tt, from the runs named in the README's results table.
    * - R13
      - Wiring on TANK could pin the bank at code 0 at the slow corners.
      - medium
-     - XCF re-centred on the extracted core (15 to 14.55 um).
-     - rf trim codes on the extracted core 6, 3, 3 and 11 at tt, ss_hot, ss_cold and ff_cold
-       (CI run), and 3, 11, 6 and 3 at the four crossings (make crossings). The loop chose the
-       same codes, except code 2 at ff_cold_wcs, which leaves two codes of room. The tank's via
-       arrays moved the balance down by 0.3 to 0.4 of a code.
+     - XCF re-centred on the extracted core (15 to 14.55 um, and 14.2 um with the 40 um M2 and
+       the tank feed).
+     - rf trim codes on the extracted core 7, 4, 4 and 12 at tt, ss_hot, ss_cold and ff_cold
+       (CI run), and 4, 12, 6, 4, 7 and 3 at the six crossings (make crossings). The loop chose
+       7, 3, 4 and 12 at the corners and 3, 12, 6, 3, 6 and 3 at the crossings, three codes
+       from each end at the least.
    * - R14
      - comp_clk rose as SMP_B opened, and the latch kicked VA - VB by 3 to 3.5 mV.
      - medium

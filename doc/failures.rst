@@ -231,8 +231,9 @@ was run with signoff sim on the extracted core.
 3. The design now in the sources. The beta multiplier's NMOS pair runs in weak inversion, so its
    current goes as T/R and rises 1.6 times from -40 C to 105 C, with two copies of IREF beside
    it. A feed of about 40 Ohm with 19 pF of decoupling lowers TANK's DC level by about 0.1 V,
-   so TANK's rating no longer caps the cold points at 1.32 V. gain_lo is now at least 21.17 dB
-   at all twelve points. The results table of the README gives the CI run and make crossings.
+   so TANK's rating no longer caps the cold points at 1.32 V. gain_lo is now 21.14 to 21.91 dB
+   at the four corners, at 1.32 V and 105 C with each process (CI run) and at the six crossings
+   (make crossings), with ff_hot_low the least.
 
 Start-up that never let go
 --------------------------
@@ -242,7 +243,7 @@ inversion NG sits at only 0.26 V, so that device never overcame the pull-up, SU 
 1.32 V and was highest at -40 C (DC sweep of the bias alone at tt). A sense device one tenth of
 XBN1 let go too late at cold, where the loop ran at 19.5 uA against 14.8 uA. XS2 is now a copy of
 XBN1 and the pull-up a 0.3 by 3 um PMOS, so the start-up lets go once the loop carries a few
-microamps, and the start-up bench settles within 0.64 us at every corner.
+microamps, and the start-up bench settles within 0.65 us at every corner (CI run).
 
 Calibration deck past its time-out
 ----------------------------------

@@ -212,8 +212,8 @@ The flow's `make lvs` is not run, because it fails as installed.
 
 | Fault | Kind | Caught by |
 |---|---|---|
-| ls_takes_lg: Ls takes Lg's value | circuit | s11 (-3.89 to -3.68 dB, last CI run) |
-| bank_driver_inverted: bank bit 3's driver typed as an inverter | circuit, model | model_gain (1.43 to 2.58 dB at the four corners, last CI run) |
+| ls_takes_lg: Ls takes Lg's value | circuit | s11 (-3.57 to -3.20 dB, last CI run) |
+| bank_driver_inverted: bank bit 3's driver typed as an inverter | circuit, model | model_gain (1.54 to 2.41 dB at the four corners, last CI run) |
 | comparator_sense_inverted: the bit decision takes comp_out uninverted | logic | controller_bench (43 failed checks, last CI run) |
 | bank_bit3_short: the last bit 3 position of the bank row drawn as bit 2 | layout | lvs (signoff/core.toml) |
 
