@@ -244,8 +244,6 @@ lna_core was extracted.
 | Detector slope, mean of 16 seeds (mV/dB) | 16.8 | 15.9 | 17.5 | 16.7 | detector_offset, `deto16` |
 | Gain with the LO running, tone off the LO frequency (dB) | 22.38 | 21.70 | 22.02 | 22.71 | gain_lo (gain_off_lo_db), `glo`, extracted core |
 | Same at 1.32 V and 105 C (dB) | 22.23 | 22.01 | 22.01 | 22.37 | gain_lo (gain_off_lo_db), `glo`, extracted core |
-| Input P1dB, IIP3 (dBm) | -21.81, -8.76 | -20.56, -8.20 | -19.15, -2.66 | -23.20, -9.49 | linearity, `lin_tt` and `lin3`, extracted core |
-| Start-up to within 5% of the core current (us) | 0.53 | 0.63 | 0.65 | 0.44 | startup, `s1`, extracted core |
 
 The comparator's offset limit is 2 mV sigma, and the detector's offset must average below 1 mV.
 The detector_offset runs above are of the detector and comparator schematics, with the trial
