@@ -1,5 +1,4 @@
 """Gain at 2.44 GHz at the trim code, with the mixer quad's LO running."""
-import os
 import sys
 from pathlib import Path
 
@@ -10,7 +9,7 @@ sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
 
 import rf  # noqa: E402
-from bronc import measure, sar  # noqa: E402
+from bronc import measure  # noqa: E402
 
 F_LO = 2.44e9
 TONE_V = 0.002          # -50 dBm available, peak open-circuit
@@ -50,14 +49,8 @@ def tank_phasor(run_dir, header, netlist, code, tone_v, tone_phase_deg, name):
 
 
 def main():
-    run_dir = Path(os.environ["SIGNOFF_DIR"])
-    header = os.environ["SIGNOFF_HEADER"]
-    netlist = os.environ["SIGNOFF_NETLIST"]
-    rf.spice_init(run_dir)
-
-    # trim code as in the rf bench
-    gains = rf.band_edge_gains(run_dir, header, netlist)
-    code = sar.trim_code_from_tables(gains[:, 0], gains[:, 1])
+    run_dir, header, netlist = rf.bench_inputs()
+    code = rf.trim_code(run_dir, header, netlist)
 
     # The LO leaks onto TANK at the tone's frequency, so each tone's share is the difference
     # from a run on the same LO without the tone.

@@ -1,5 +1,4 @@
 """Input P1dB, two-tone IIP3 and the rated input at the trim code."""
-import os
 import sys
 from pathlib import Path
 
@@ -10,7 +9,7 @@ sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
 
 import rf  # noqa: E402
-from bronc import linearity, netlist as netlists, sar  # noqa: E402
+from bronc import linearity, netlist as netlists  # noqa: E402
 
 F1 = 2.44e9
 F2 = 2.46e9
@@ -142,14 +141,8 @@ def refine(tones, estimate, count):
 
 
 def main():
-    run_dir = Path(os.environ["SIGNOFF_DIR"])
-    header = os.environ["SIGNOFF_HEADER"]
-    netlist = os.environ["SIGNOFF_NETLIST"]
-    rf.spice_init(run_dir)
-
-    # trim code as in the rf bench
-    gains = rf.band_edge_gains(run_dir, header, netlist)
-    code = sar.trim_code_from_tables(gains[:, 0], gains[:, 1])
+    run_dir, header, netlist = rf.bench_inputs()
+    code = rf.trim_code(run_dir, header, netlist)
 
     # single tone, stepped until it compresses by 1 dB and some device reaches the rating
     tones = SingleTone(run_dir, header, netlist, code)

@@ -106,6 +106,20 @@ def band_edge_gains(run_dir, header, netlist, top=TOP):
     return np.array(gains)
 
 
+def bench_inputs():
+    """The run folder, corner header and netlist that signoff hands a command bench, with the
+    folder's .spiceinit written."""
+    run_dir = Path(os.environ["SIGNOFF_DIR"])
+    spice_init(run_dir)
+    return run_dir, os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
+
+
+def trim_code(run_dir, header, netlist):
+    """The code that the rf bench trims to, from the band-edge search with BH open."""
+    gains = band_edge_gains(run_dir, header, netlist)
+    return sar.trim_code_from_tables(gains[:, 0], gains[:, 1])
+
+
 def check_source_noise(source, gain, source_temp):
     """The source resistor's output noise must be that of 50 Ohm at the corner's temperature."""
     expected = 4 * BOLTZMANN * source_temp * 50.0 * abs(gain) ** 2
@@ -185,11 +199,8 @@ def two_port(run_dir, header, netlist, code):
 
 
 def main():
-    run_dir = Path(os.environ["SIGNOFF_DIR"])
-    header = os.environ["SIGNOFF_HEADER"]
-    netlist = os.environ["SIGNOFF_NETLIST"]
+    run_dir, header, netlist = bench_inputs()
     source_temp = float(os.environ["SIGNOFF_TEMP"]) + 273.15
-    spice_init(run_dir)
 
     gains = band_edge_gains(run_dir, header, netlist)
     code = sar.trim_code_from_tables(gains[:, 0], gains[:, 1])
