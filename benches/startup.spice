@@ -20,8 +20,8 @@ XLNA rfin tank iref b0 b1 b2 b3 bh off off off off off comp_out vdd vddd 0 bronc
 XMIX tank vdd 0 ifp ifn 0 mixer_quad
 
 .control
-* The operating point at the full supply (the sources' DC values) is the value the ramp must reach.
-* off never enters the 5% band, and then reads as the whole 3 us.
+* The operating point at the full supply (the sources' DC values) is the value the ramp must
+* reach. A loop that stays off never enters the 5% band, and then reads as the whole 3 us.
 op
 let final = @l.xlna.ld[i]
 let final_loop = @n.xlna.xbias.xbn1.nsg13_lv_nmos[ids]

@@ -68,20 +68,22 @@ Operation
 Bias and start-up
 ~~~~~~~~~~~~~~~~~
 
-A replica of three of M1's 48 fingers, under a copy of M2 at the same ratio, sets the core
-current at 16 times its own. The replica takes two copies of IREF and four copies of a beta
-multiplier's loop current. The multiplier's NMOS pair runs in weak inversion, so its current goes
-as absolute temperature over its resistor and rises about 1.6 times from -40 C to 105 C. That
-share makes up for the mobility that M1 loses at hot, where the mixer's running LO also costs the
-most gain. The core draws about 2.2 mA at tt. Ld is fed from VDD through about 40 Ohm with 19 pF
-of decoupling, which lowers TANK's DC level by about 0.1 V and leaves room under the kit's 1.6 V
-for the loopback tone's swing at 1.32 V.
+A replica of three of M1's 48 fingers, under a copy of M2 at the same ratio, sets the core current
+at 16 times its own. The replica takes two copies of IREF and four copies of a beta multiplier's
+loop current. The multiplier's NMOS pair runs in weak inversion, so its current goes as absolute
+temperature over its resistor and rises about 1.6 times from -40 C to 105 C. That share makes up
+for the mobility that M1 loses at hot, where the mixer's running LO also costs the most gain. The
+core draws 2.17 mA at tt (core_current, signoff sim, extracted core). Ld is fed from VDD through
+about 40 Ohm with 19 pF of decoupling, which lowers TANK's DC level by about 0.1 V and leaves room
+under the kit's 1.6 V for the loopback tone's swing at 1.32 V.
 
 The beta multiplier also rests with no current, so a start-up circuit pulls current into its loop
 until the loop carries a few microamps and then lets go. The startup row ramps VDD and IREF from
 0 V in 100 ns and takes the time until the core current stays within 5% of its operating point.
 In the CI run (a row of our own, limit 1 us) that took 0.53, 0.63, 0.64 and 0.44 us at tt,
-ss_hot, ss_cold and ff_cold.
+ss_hot, ss_cold and ff_cold. At ss_cold the start-up pulls up to 8 uA into the loop during the
+ramp, and the loop reaches 90% of its current in 0.33 us, against 0.98 us with the start-up
+device removed (the startup deck run by hand from its signoff sim folder, extracted core).
 
 Calibration
 ~~~~~~~~~~~
@@ -354,7 +356,7 @@ Both ss corners become the same point at 1.32 V and 105 C. At the six crossings 
 to 21.91 dB, ff_hot_low the least, and the phase average 21.78 to 22.32 dB (README, Crossings).
 
 Against the rf bench's gain with the LO held, the running LO costs 0.56 dB at ss_cold and up to
-2.17 dB with ff devices at 1.32 V and 105 C (signoff sim). The cost
+2.17 dB with ff devices at 1.32 V and 105 C (signoff sim, extracted core). The cost
 hardly moves with the core current, so the bias's share that rises with temperature is what keeps
 the hot corners over 21 dB.
 

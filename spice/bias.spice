@@ -2,7 +2,7 @@
 .subckt bias IREF IN G VG2 VDD VSS
 * constant share, two copies of IREF
 XPD IREF IREF VDD VDD sg13_lv_pmos w=4u l=1u ng=1  ; long L for matching, 0.25 V overdrive at 20 uA
-XPR1 REP IREF VDD VDD sg13_lv_pmos w=4u l=1u ng=1
+XPR1 REP IREF VDD VDD sg13_lv_pmos w=4u l=1u ng=1  ; two copies, 40 uA that holds the cold corners' gain
 XPR2 REP IREF VDD VDD sg13_lv_pmos w=4u l=1u ng=1
 
 * rising share, a beta multiplier
@@ -10,9 +10,9 @@ XPR2 REP IREF VDD VDD sg13_lv_pmos w=4u l=1u ng=1
 * rises with absolute temperature, about 1.6 times from -40 C to 105 C. That makes up for the
 * mobility that M1 loses at hot, where the LO's worst phase also costs the most.
 XBP1 PG PG VDD VDD sg13_lv_pmos w=16u l=4u ng=1  ; long L for matching and output resistance, the loop still moves 9% from 1.08 to 1.32 V
-XBP2 NG PG VDD VDD sg13_lv_pmos w=16u l=4u ng=1
+XBP2 NG PG VDD VDD sg13_lv_pmos w=16u l=4u ng=1  ; as XBP1, 1:1 into XBN1
 XBN1 NG NG VSS VSS sg13_lv_nmos w=20u l=1u ng=1  ; about 1 uA per square, weak inversion at 23 uA
-XBN2A PG NG NR VSS sg13_lv_nmos w=20u l=1u ng=1  ; eight copies of XBN1
+XBN2A PG NG NR VSS sg13_lv_nmos w=20u l=1u ng=1  ; eight copies of XBN1, so ln(8) sets the voltage across XBR
 XBN2B PG NG NR VSS sg13_lv_nmos w=20u l=1u ng=1
 XBN2C PG NG NR VSS sg13_lv_nmos w=20u l=1u ng=1
 XBN2D PG NG NR VSS sg13_lv_nmos w=20u l=1u ng=1
@@ -27,11 +27,11 @@ XPB3 REP PG VDD VDD sg13_lv_pmos w=16u l=4u ng=1
 XPB4 REP PG VDD VDD sg13_lv_pmos w=16u l=4u ng=1
 
 * start-up
-* The loop also rests with no current. XS1 holds SU high until XS2, a copy of XBN1, carries more
-* than XS1's couple of microamps, and while SU is high XS3 pulls current from PG into NG.
-XS1 SU VSS VDD VDD sg13_lv_pmos w=0.3u l=3u ng=1
-XS2 SU NG VSS VSS sg13_lv_nmos w=20u l=1u ng=1
-XS3 PG SU NG VSS sg13_lv_nmos w=4u l=0.5u ng=1
+* The loop also rests with no current. XS1 holds SU high until XS2 carries more than XS1 can
+* source, and while SU is high XS3 pulls current from PG into NG.
+XS1 SU VSS VDD VDD sg13_lv_pmos w=0.3u l=3u ng=1  ; weak pull-up, 3.6 uA at tt once the loop runs
+XS2 SU NG VSS VSS sg13_lv_nmos w=20u l=1u ng=1  ; a copy of XBN1, it outruns XS1 at a sixth of the loop's current
+XS3 PG SU NG VSS sg13_lv_nmos w=4u l=0.5u ng=1  ; up to 8 uA into NG in the ramp, loop up in 0.33 us at ss_cold against 1 us without it
 
 * M1 and M2 replica, ratio 16
 XM2R REP VG2 DR VSS sg13_lv_nmos w=2.5u l=0.13u ng=1  ; 1/16 of M2, holds the replica drain near M1's

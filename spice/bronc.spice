@@ -14,8 +14,8 @@ RLD LDR TANK {15.331e9*ld/10}
 * tank feed
 * The feed drops TANK's DC level by about 0.1 V at 2.2 mA, so that the swing under the
 * loopback tone stays under 1.6 V at 1.32 V with the current the hot corners need.
-XRFD VDD VDDL VSS rppd w=20u l=3u  ; about 40 Ohm
-XCFD1 VDDL VSS cap_cmim w=80u l=80u  ; two 9.7 pF, 3.4 Ohm at 2.44 GHz, about 0.2 dB of the tank's Q lost in the feed
+XRFD VDD VDDL VSS rppd w=20u l=3u  ; about 42 Ohm at tt, wide for the 3 mA it carries at hot
+XCFD1 VDDL VSS cap_cmim w=80u l=80u  ; two 9.6 pF, 3.4 Ohm at 2.44 GHz, about 0.2 dB of the tank's Q lost in the feed
 XCFD2 VDDL VSS cap_cmim w=80u l=80u
 
 * leaf blocks

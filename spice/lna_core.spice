@@ -1,8 +1,8 @@
 * Bronc core: cascode pair, Cex and the tank's capacitor bank
 .subckt lna_core G S TANK VG2 B0 B1 B2 B3 BH MID0 MID1 MID2 MID3 MIDH VSS
 * cascode pair
-XM1 D1 G S VSS sg13_lv_nmos w=240u l=0.13u ng=48  ; 5 um fingers as in the tables, 1.7 mA at VGS 0.5 V, kept by the explorer's rule
-XM2 TANK VG2 D1 VSS sg13_lv_nmos w=40u l=0.13u ng=8  ; with 20 um M1 kept only 0.13 to 0.2 V at 1.08 V and the gain fell above 2.4 mA
+XM1 D1 G S VSS sg13_lv_nmos w=240u l=0.13u ng=48  ; 5 um fingers as in the tables, kept by the explorer's rule, 2.2 mA at tt from the replica
+XM2 TANK VG2 D1 VSS sg13_lv_nmos w=40u l=0.13u ng=8  ; at 20 um its VGS left M1 only 0.13 to 0.2 V at 1.08 V, and the gain fell above 2.4 mA
 XCEX G S cap_cmim w=7.3u l=7.3u  ; 81 fF, Qs 2.6 with M1's gate-source capacitance
 
 * fixed tank capacitance
