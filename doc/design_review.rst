@@ -211,13 +211,14 @@ tt, from the runs named in the README's results table.
      - medium
      - rg = 1/(5 gd0) stays, in series with the intrinsic capacitance only, in the nodal solution
        and in what the closed forms hand to the cubic. The port sees about rg (Cgs,i/C_G)^2,
-       0.28, 0.25, 0.29 and 0.34 Ohm at tt, ss_hot, ss_cold and ff_cold in the explorer, against
-       0.45, 0.38, 0.32 and 0.49 Ohm from the kit's non-quasi-static card less its electrode
-       and offset terms.
+       0.26, 0.25, 0.32 and 0.29 Ohm at tt, ss_hot, ss_cold and ff_cold in the explorer, against
+       0.42, 0.39, 0.36 and 0.42 Ohm from the kit's non-quasi-static card less its electrode
+       and offset terms (present core and bias).
      - ``make compare-explore`` at the four corners prints the port-referred rg beside the
-       kit's figure. Gain agrees within 0.18 dB and NF within 0.09 dB at every corner, and the
-       worst S11 in the band within 0.21 dB at three corners and 3.35 dB at ff_cold, where
-       Im Zin differs by 2.3 Ohm, 2.0 Ohm of it from M2's body effect, which the tables lack.
+       kit's figure. On the present core and bias, gain agrees within 0.19 dB and NF within
+       0.08 dB at every corner, and the worst S11 in the band within 1.8 dB, where Im Zin
+       differs by up to 2.4 Ohm (ff_cold), nearly all of it from M2's body effect, which the
+       tables lack.
    * - R25
      - Lg and Ls were moved by hand from the explorer's 7.05 and 0.565 nH to 8.15 and 0.85 nH to
        make up for R24. The 3 pF DC block was in neither the explorer nor its compare deck, and
@@ -228,9 +229,10 @@ tt, from the runs named in the README's results table.
        resistance per finger, and the netlist takes the explorer's Lg and Ls for the drawn core
        with the 20 um M2 (8.03 and 0.91 nH). With M2 at 40 um the explorer gives 8.53 and
        0.85 nH, which put the worst S11 at -12.9 to -15.1 dB on the extracted core against
-       -16.7 to -19.9 dB (signoff sim at the four corners and two crossings). The explorer
-       misses M2's body effect, which the compare deck showed with the 20 um M2, and a wider M2
-       has more of it, so the netlist keeps 8.03 and 0.91 nH. The drawn
+       -16.7 to -19.9 dB (signoff sim at the four corners and two crossings). The compare
+       deck agrees with the explorer at 8.53 and 0.85 nH (-18.8 to -25.7 dB), so the
+       difference comes from what the whole extracted circuit adds beyond that deck, which is
+       not traced yet. The netlist keeps 8.03 and 0.91 nH. The drawn
        gate's resistance, 2.3 Ohm at tt as the
        port sees it (doc/gate_resistance.rst), sits above
        the core as XRGATE in every row. The kit's RF mode is shown as a sensitivity only.
@@ -256,8 +258,8 @@ tt, from the runs named in the README's results table.
      - M1's VGS and VDS at each corner come from the circuit's operating point, and the compare
        deck biases M1 by ID1.
      - ``make compare-explore`` at the four corners prints ID1 beside the circuit's:
-       1.71, 1.92, 1.80 and 1.51 mA at tt, ss_hot, ss_cold and ff_cold in the circuit, the
-       compare deck and the explorer alike.
+       2.17, 2.18, 1.56 and 2.21 mA at tt, ss_hot, ss_cold and ff_cold in the circuit, the
+       compare deck and the explorer alike (present bias).
    * - R28
      - The chosen point sat 0.005 dB inside its NF rule (2.295 against 2.3 dB). The DC block and
        the gate feed alone take W1 from 232 to 249 um, and 1 or 2 Ohm of drawn gate to 262 or

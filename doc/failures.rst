@@ -85,7 +85,7 @@ explorer's NF half a dB high, because the standard card already holds the channe
 The explorer now puts the channel term behind the intrinsic capacitance and models the input
 network as drawn, with the DC block, the gate feed and the drawn gate's resistance per finger. The
 netlist takes the explorer's own Lg and Ls, 8.03 and 0.91 nH for the drawn core, and
-``make compare-explore`` agrees with ngspice within 0.18 dB on gain and 0.09 dB on NF at the four
+``make compare-explore`` then agreed with ngspice within 0.18 dB on gain and 0.09 dB on NF at the four
 corners (README, Sizing).
 
 Calibration deck printed nothing

@@ -133,37 +133,39 @@ that VGS1 (model, `make explore`, build/explore/summary.txt). The bias runs it a
 For the 40 um M2 the nodal solve gives Lg = 8.53 nH and Ls = 0.85 nH. On the extracted core
 those put the worst S11 in the band at -12.9 to -15.1 dB, against -16.7 to -19.9 dB with the
 8.03 and 0.91 nH that it gave for the 20 um M2, with gain and NF within 0.1 dB (signoff sim at
-the four corners and the ff_cold_wcs and ff_hot_low crossings). The explorer misses M2's body
-effect (see below), and a wider M2 has more of it, so the netlist keeps 8.03 and 0.91 nH.
+the four corners and the ff_cold_wcs and ff_hot_low crossings). The compare deck below
+agrees with the explorer at 8.53 and 0.85 nH (worst S11 -18.8 to -25.7 dB in ngspice), so the
+difference lies in what the whole extracted circuit adds beyond that deck, which we have not
+traced. The netlist keeps 8.03 and 0.91 nH, the better match on the circuit that the rows judge.
 
 `make compare-explore` runs the drawn core at each corner in the explorer and in an ngspice deck
 with the same input network, both biased at the circuit's own ID1 (from an operating point of the
 whole circuit), with each corner's MOS models and temperature and typical passives. The table
-gives model (explorer) against schematic (ngspice) from its last run (build/explore/compare),
-which had the 20 um M2 and the previous bias and was not run again for this design:
+gives model (explorer) against schematic (ngspice) from its last run (build/explore/compare) on
+the present core and bias, with the explorer's Lg and Ls for the 40 um M2 (8.53 and 0.85 nH):
 
 | Figure | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|
-| ID1 of the circuit (mA) | 1.71 | 1.92 | 1.80 | 1.51 |
-| Gain at 2.44 GHz (dB) | 21.83 / 21.69 | 21.21 / 21.15 | 22.36 / 22.32 | 21.85 / 21.67 |
-| NF at 2.44 GHz (dB) | at most 4.5 (3.0 stretch at tt) | 2.04 | 2.58 | 1.51 | 1.65 | rf |
-| Worst S11, 2.40 to 2.48 GHz (dB) | at most -8 (-10 stretch) | -17.8 | -15.9 | -14.6 | -19.0 | rf |
-| S11 at 2.44 GHz (dB) | -89.4 / -43.5 | -48.0 / -44.8 | -25.4 / -25.2 | -38.4 / -29.6 |
-| Zin at 2.44 GHz (Ohm) | 50.00 + j0.00 / 49.97 + j0.67 | 49.82 + j0.36 / 49.68 + j0.47 | 51.63 + j5.21 / 51.57 + j5.34 | 49.21 + j0.90 / 49.24 + j3.19 |
-| VDS1 (V) | 0.45 / 0.40 | 0.27 / 0.24 | 0.25 / 0.22 | 0.62 / 0.56 |
-| rg at the port, explorer / kit's RF card (Ohm) | 0.28 / 0.45 | 0.25 / 0.38 | 0.29 / 0.32 | 0.34 / 0.49 |
+| ID1 of the circuit (mA) | 2.17 | 2.18 | 1.56 | 2.21 |
+| Gain at 2.44 GHz (dB) | 23.57 / 23.43 | 22.90 / 22.82 | 22.85 / 22.83 | 24.07 / 23.88 |
+| NF at 2.44 GHz (dB) | 1.79 / 1.72 | 2.24 / 2.16 | 1.52 / 1.46 | 1.40 / 1.34 |
+| Worst S11, 2.40 to 2.48 GHz (dB) | -24.07 / -22.30 | -25.70 / -25.67 | -24.13 / -23.09 | -20.53 / -18.84 |
+| S11 at 2.44 GHz (dB) | -33.53 / -29.50 | -40.95 / -40.44 | -33.31 / -30.68 | -25.58 / -22.74 |
+| Zin at 2.44 GHz (Ohm) | 51.68 + j1.33 / 51.70 + j2.96 | 50.84 + j-0.32 / 50.83 + j0.48 | 49.64 + j2.12 / 49.74 + j2.91 | 52.74 + j4.66 / 52.64 + j7.03 |
+| VDS1 (V) | 0.52 / 0.46 | 0.37 / 0.33 | 0.36 / 0.32 | 0.66 / 0.60 |
+| rg at the port, explorer / kit's RF card (Ohm) | 0.26 / 0.42 | 0.25 / 0.39 | 0.32 / 0.36 | 0.29 / 0.42 |
 
-Gain agrees within 0.18 dB and NF within 0.09 dB at every corner. S11 at 2.44 GHz sits in a deep
-null at tt and ss_hot, where 0.7 Ohm of reactance moves it by 45 dB, so the input impedance and
-the worst S11 in the band are the figures to compare. The band figure agrees within 0.21 dB at
-three corners and differs by 3.35 dB at ff_cold, where Im(Zin) differs by 2.3 Ohm. Term by term,
-2.0 Ohm of that is M2: the tables tie each device's source to its bulk, while M2's source sits at
-VDS1 in the circuit, so the explorer misses M2's body effect (it also reads VDS1 0.03 to 0.06 V
-high). With ngspice's M2 in its network the explorer gives 49.51 + j2.95 Ohm at ff_cold. Most of
-the rest of the gain and NF differences is the same term, and NF reads 0.04 to 0.09 dB high
-mostly because the explorer counts rg's noise without its correlation to the drain noise, which the
-kit's card holds. The kit's figure for rg at the port is the RF card's gate impedance less its
-electrode and offset terms, referred through Cex and the wiring on G.
+Gain agrees within 0.19 dB and NF within 0.08 dB at every corner. S11 at 2.44 GHz sits in a
+null, where a few tenths of an Ohm of reactance move it by several dB, so the input impedance and
+the worst S11 in the band are the figures to compare. The band figure agrees within 1.8 dB at
+every corner, and Im(Zin) differs by 0.8 to 2.4 Ohm, most at ff_cold. Term by term, nearly all of
+that is M2: the tables tie each device's source to its bulk, while M2's source sits at VDS1 in
+the circuit, so the explorer misses M2's body effect (it also reads VDS1 0.04 to 0.06 V high).
+With ngspice's M2 in its network the explorer gives 52.77 + j6.96 Ohm at ff_cold, against
+ngspice's 52.64 + j7.03 Ohm. NF reads 0.05 to 0.08 dB high mostly because the explorer counts
+rg's noise without its correlation to the drain noise, which the kit's card holds. The kit's
+figure for rg at the port is the RF card's gate impedance less its electrode and offset terms,
+referred through Cex and the wiring on G.
 
 ### Model
 
