@@ -247,9 +247,10 @@ tt, from the runs named in the README's results table.
      - medium
      - The rows carry only what the layout and the kit's standard card show, and R22's window
        is worked again on the new figures.
-     - peak_tank_v of the calibration bench at every corner and crossing after the change:
-       1.42, 1.28, 1.32 and 1.55 V at tt, ss_hot, ss_cold and ff_cold (CI run) and at most
-       1.558 V at the crossings (ss_cold_high, make crossings), with XRGATE in the rows.
+     - peak_tank_v of the calibration bench at every corner and crossing: 1.36, 1.21, 1.26
+       and 1.52 V at tt, ss_hot, ss_cold and ff_cold (CI run) and at most 1.50 V at the six
+       crossings (ss_cold_high, make crossings), with XRGATE in the rows and the tank feed of
+       R15.
    * - R27
      - Corner figures read M1 at a fixed VGS of 0.5 V, while the bias holds its current. At
        ss_cold the table then gives 0.24 mA and 1/(5 gd0) = 50 Ohm, where the circuit runs M1 at

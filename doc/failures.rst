@@ -217,13 +217,13 @@ was run with signoff sim on the extracted core.
 
 1. A replica current flat over temperature and supply. An ideal source in place of the mirror,
    swept over 90, 110, 130 and 150 uA, showed that the LO's cost (held gain less worst phase)
-   hardly moves with current, 0.6 dB at ss_cold to 2.4 dB at ff, 1.32 V and 105 C. With the
-   old 20 um M2 the gain collapsed above about 2.4 mA at 1.08 V, because M2's VGS left M1 only
-   0.13 to 0.2 V. With M2 at 40 um it did not, but TANK's rating at 1.32 V then capped the cold
-   ff points at about 106 uA (TANK's peak taken as its DC level plus the loopback tone's swing at
-   the held gain, which gives the 1.55 V of the earlier CI run at ff_cold) while the hot ff points needed 139 uA, so no flat current could
-   hold 21 dB. Interpolated between the swept runs, the best flat current (105 uA) gave about
-   20.2 dB at its worst point.
+   hardly moves with current, 0.6 dB at ss_cold to 2.4 dB at ff, 1.32 V and 105 C. With the old 20
+   um M2 the gain collapsed above about 2.4 mA at 1.08 V, because M2's VGS left M1 only 0.13 to 0.2
+   V. With M2 at 40 um it did not, but TANK's rating at 1.32 V then capped the cold ff points at
+   about 106 uA (TANK's peak taken as its DC level plus the loopback tone's swing at the held gain,
+   which gives the 1.55 V of the earlier CI run at ff_cold) while the hot ff points needed 139 uA,
+   so no flat current could hold 21 dB. Interpolated between the swept runs, the best flat current
+   (105 uA) gave about 20.2 dB at its worst point.
 2. A beta multiplier in strong inversion (1 um by 1 um NMOS) as the rising share. Its current
    goes as 1/R^2, so the wcs passives took 17% from it, and ff_cold_wcs fell to 78 uA of
    replica current where it needed 95 uA. The best mix of IREF and this share, fitted to the
