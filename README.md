@@ -347,12 +347,12 @@ CI (`.ci/run`) checks that these tools are on PATH, installs the Python packages
 requirements.txt, builds with `make`, and runs `make check`. Every package named in the
 specification (numpy, scipy, scikit-rf, pytest) was served by PyPI, and so were gdstk for the
 layout and matplotlib with pillow for the plots. The last CI run on a clean clone with an empty
-HOME took 1288 s of wall time on 8 cores (21 min 28 s). The spec check of signoff/bronc.toml
-took 1153 s, bound by the four calibration decks, of which the slowest (ss_cold) took 937 s
-(15 min 37 s) against its 20 minute time-out, and its faults 84 s. It ended in SIGNOFF PASS for
-both signoff/bronc.toml, with the two circuit faults and the logic fault caught, and
-signoff/core.toml, with the layout fault caught. The datasheet's table and plots come from that
-run.
+HOME took 1260 s of wall time on 8 cores (21 min). The spec check of signoff/bronc.toml took
+1101 s, bound by the four calibration decks, of which the slowest (ss_cold) took 901 s (15 min
+1 s) against its 20 minute time-out, and its faults 89 s. It ended in SIGNOFF PASS for both
+signoff/bronc.toml, with the two circuit faults and the logic fault caught, and
+signoff/core.toml, with the layout fault caught. The datasheet's table and plots come from the
+CI run before it (commit e487ab1, 1288 s), whose values.csv is identical.
 
 ## Open items
 
