@@ -19,7 +19,8 @@ BSRC src 0 V = 0.02*(v(tone_req)/{vdd})*((v(tone_hi)/{vdd})*sin(2*pi*2.48e9*time
 + + 0.002*min(max((time-2.00e-6)/1e-9, 0), 1)*(sin(2*pi*2.40e9*time) + sin(2*pi*2.44e9*time) + sin(2*pi*2.48e9*time))
 RS src rfin 50
 
-XLNA rfin tank iref b0 b1 b2 b3 bh det_en det_rst smp_a smp_b comp_clk comp_out vdd vddd 0 bronc
+XLNA rfin tank iref b0 b1 b2 b3 bh det_en det_rst smp_a smp_b comp_clk comp_out gain_low vdd vddd 0 bronc
+VGAINLOW gain_low 0 0  ; high gain throughout
 XMIX tank vdd 0 ifp ifn 0 mixer_quad
 
 .control

@@ -16,7 +16,7 @@ VB3 b3 0 0
 VBH bh 0 {vdd}
 VOFF off 0 0
 
-XLNA rfin tank iref b0 b1 b2 b3 bh off off off off off comp_out vdd vddd 0 bronc
+XLNA rfin tank iref b0 b1 b2 b3 bh off off off off off comp_out off vdd vddd 0 bronc
 XMIX tank vdd 0 ifp ifn 0 mixer_quad
 
 .control

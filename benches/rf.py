@@ -47,7 +47,7 @@ def lna_at_code(header, netlist, code, half, mixer, top=TOP):
         "VDD vdd 0 {vdd}",
         "VDDD vddd 0 {vdd}",
         "IREF iref 0 20u",
-        "XLNA rfin tank iref b0 b1 b2 b3 bh off off off off off comp_out vdd vddd 0 bronc",
+        "XLNA rfin tank iref b0 b1 b2 b3 bh off off off off off comp_out off vdd vddd 0 bronc",
         mixer,
         "VOFF off 0 0",
     ]

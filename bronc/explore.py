@@ -996,7 +996,7 @@ def circuit_op_deck(corner, code=OP_CODE):
         "VDD vdd 0 {vdd}",
         "VDDD vddd 0 {vdd}",
         "IREF iref 0 20u",
-        "XLNA rfin tank iref b0 b1 b2 b3 bh off off off off off comp_out vdd vddd 0 bronc",
+        "XLNA rfin tank iref b0 b1 b2 b3 bh off off off off off comp_out off vdd vddd 0 bronc",
         "XMIX tank vdd 0 ifp ifn 0 mixer_quad",
         "VOFF off 0 0",
         "RS rfin 0 50",

@@ -1,5 +1,5 @@
-* Bronc core: cascode pair, Cex and the tank's capacitor bank
-.subckt lna_core G S TANK VG2 B0 B1 B2 B3 BH MID0 MID1 MID2 MID3 MIDH VSS
+* Bronc core: cascode pair, Cex, the tank's capacitor bank and the low-gain step
+.subckt lna_core G S TANK VG2 B0 B1 B2 B3 BH MID0 MID1 MID2 MID3 MIDH RFIN IN GL VSS
 * cascode pair
 XM1 D1 G S VSS sg13_lv_nmos w=240u l=0.13u ng=48  ; 5 um fingers as in the tables, kept by the explorer's rule, 2.2 mA at tt from the replica
 XM2 TANK VG2 D1 VSS sg13_lv_nmos w=40u l=0.13u ng=8  ; at 20 um its VGS left M1 only 0.13 to 0.2 V at 1.08 V, and the gain fell above 2.4 mA
@@ -65,4 +65,16 @@ XI3H D3H MID3 VSS rppd w=0.5u l=40u
 XCH TANK DH cap_cmim w=2.37u l=2.37u  ; half-area unit with a half-width switch, half the step
 XSH DH BH VSS VSS sg13_lv_nmos w=2.5u l=0.13u ng=1
 XIH DH MIDH VSS rppd w=0.5u l=26.67u b=2  ; twice the unit's isolation (three 26.67 um stripes) for half its capacitance
+
+* low-gain step, on while GL is high
+* XSA and XRA short IN, so the DC block and the gate see a few Ohm in place of the 50 Ohm
+* source, and less than a tenth of the input current reaches M1's gate: the gate's swing and
+* the gain fall about 23 dB together. IN then looks like Lg alone from the pad, so XSR and XRR
+* take over the match at RFIN.
+XSA NA GA VSS VSS sg13_lv_nmos w=80u l=0.13u ng=16  ; 5 um fingers as M1, a few Ohm on, its 80 fF off at IN is taken into Lg
+XRA IN NA VSS rppd w=20u l=0.5u  ; about 10 Ohm, with XSA sets the step, and less of it moves with the switch's corner
+XRGA GL GA VSS rppd w=0.5u l=15u  ; about 10 kOhm, the off gate follows IN so its overlap loads IN less
+XSR NR GR VSS VSS sg13_lv_nmos w=30u l=0.13u ng=6  ; about 15 Ohm on, off it is 30 fF at the 50 Ohm pad
+XRR RFIN NR VSS rppd w=6u l=1u  ; about 55 Ohm, with XSR matches the pad beside Lg and the shorted IN
+XRGR GL GR VSS rppd w=0.5u l=15u  ; as XRGA, a gate of its own so RFIN and IN do not couple through the gates
 .ends lna_core
