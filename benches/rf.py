@@ -36,9 +36,11 @@ def spice_init(run_dir):
         "set num_threads=1\nset ng_nomodcheck\n" + "".join(f"osdi {osdi / name}\n" for name in OSDI))
 
 
-def lna_at_code(header, netlist, code, half, mixer, top=TOP):
-    """Deck lines of the LNA held at a bank code with its controls off, loaded by the mixer line."""
+def lna_at_code(header, netlist, code, half, mixer, top=TOP, gain_low=False):
+    """Deck lines of the LNA held at a bank code and gain mode with its controls off, loaded by the
+    mixer line."""
     bits = [(code >> k) & 1 for k in range(4)] + [half]
+    mode = "vdd" if gain_low else "off"
     lines = [
         f".include {header}",
         f".include {netlist}",
@@ -47,7 +49,7 @@ def lna_at_code(header, netlist, code, half, mixer, top=TOP):
         "VDD vdd 0 {vdd}",
         "VDDD vddd 0 {vdd}",
         "IREF iref 0 20u",
-        "XLNA rfin tank iref b0 b1 b2 b3 bh off off off off off comp_out off vdd vddd 0 bronc",
+        f"XLNA rfin tank iref b0 b1 b2 b3 bh off off off off off comp_out {mode} vdd vddd 0 bronc",
         mixer,
         "VOFF off 0 0",
     ]
@@ -56,8 +58,8 @@ def lna_at_code(header, netlist, code, half, mixer, top=TOP):
     return lines
 
 
-def circuit(header, netlist, code, half, port2=False, top=TOP):
-    lines = lna_at_code(header, netlist, code, half, "XMIX tank vdd 0 ifp ifn 0 mixer_quad", top)
+def circuit(header, netlist, code, half, port2=False, top=TOP, gain_low=False):
+    lines = lna_at_code(header, netlist, code, half, "XMIX tank vdd 0 ifp ifn 0 mixer_quad", top, gain_low)
     if port2:
         lines += [
             "VP1 rfin 0 dc 0 ac 1 portnum 1 z0 50",
