@@ -1,4 +1,5 @@
-"""Input P1dB, two-tone IIP3 and the rated input at the trim code."""
+"""Input P1dB, two-tone IIP3 and the rated input at the trim code, in either gain mode."""
+import argparse
 import sys
 from pathlib import Path
 
@@ -18,9 +19,12 @@ MODELS = ["sg13_lv_nmos", "sg13_lv_pmos"]
 # Single-tone levels. Compression bends sharply near 1 dB, so the P1dB is run again at its
 # estimate until the bracket is narrow. A line across 3 dB read it 0.06 dB low at tt.
 REFERENCE_DBM = -40
-FIRST_STEP_DBM = -31
+FIRST_STEP_DBM = {False: -31, True: -19}
 STEP_DB = 3
-HIGHEST_DBM = 5
+HIGHEST_DBM = {False: 5, True: 17}
+BLOCKER_DBM = -10
+BAND_EDGES = (2.40e9, 2.48e9)
+FOLLOWER = "xdet.xmf"
 P1DB_REFINEMENTS = 2
 RATED_REFINEMENTS = 1
 
@@ -32,7 +36,6 @@ SLOPE_TOLERANCE = 0.3
 
 # At tt the gain at -19 dBm read 0.02 dB lower from 10 ns than from 190 ns.
 SETTLE = 10e-9
-TONE_WINDOW = 12 / F1
 TWO_TONE_WINDOW = 1 / (F2 - F1)
 
 # The gate side settles at the tones' 20 MHz beat over about 100 ns. In a 300 ns run at tt,
@@ -59,10 +62,11 @@ def level_name(dbm):
     return f"m{-dbm:g}dbm" if dbm < 0 else f"{dbm:g}dbm"
 
 
-def run_tones(run_dir, header, netlist, code, name, dbm, freqs, settle, window, nodes):
+def run_tones(run_dir, header, netlist, code, name, dbm, freqs, settle, window, nodes, gain_low):
     """Time and the named node waveforms over the window, for equal tones of dbm each."""
     amplitude = linearity.source_amplitude(dbm)
-    lines = rf.lna_at_code(header, netlist, code, 1, "XMIX tank vdd 0 ifp ifn 0 mixer_quad")
+    lines = rf.lna_at_code(header, netlist, code, 1, "XMIX tank vdd 0 ifp ifn 0 mixer_quad",
+                           gain_low=gain_low)
 
     # one source a tone, in series
     for index, freq in enumerate(freqs):
@@ -75,7 +79,7 @@ def run_tones(run_dir, header, netlist, code, name, dbm, freqs, settle, window, 
     vectors = " ".join(f"v({node})" for node in nodes)
     control = "\n".join([
         f"save {vectors}",
-        f"tran {STEP} {settle + window} {settle - 4 * STEP} {STEP}",
+        f"tran {STEP} {settle + window + 4 * STEP} {settle - 4 * STEP} {STEP}",
         f"wrdata {name}.txt {vectors}",
     ])
     rf.run_deck(run_dir, name, f"linearity, code {code}, {name}", "\n".join(lines), control)
@@ -85,20 +89,26 @@ def run_tones(run_dir, header, netlist, code, name, dbm, freqs, settle, window, 
 class SingleTone:
     """Gain, TANK's peak and every rated pair's peak at each single-tone level run so far."""
 
-    def __init__(self, run_dir, header, netlist, code):
+    def __init__(self, run_dir, header, netlist, code, gain_low):
         self.run_dir, self.header, self.netlist, self.code = run_dir, header, netlist, code
+        self.gain_low = gain_low
         self.pairs = rated_pairs(header, netlist)
         self.nodes = sorted({node for pair in self.pairs for node in pair if node != "0"} | {"tank"})
         self.results = {}
 
     def run(self, dbm):
         dbm = float(dbm)
-        name = f"tone_{level_name(dbm).replace('.', 'p')}"
-        time, v = run_tones(self.run_dir, self.header, self.netlist, self.code, name, dbm, [F1],
-                            SETTLE, TONE_WINDOW, self.nodes)
-        stop = SETTLE + TONE_WINDOW
-        output = linearity.tone_amplitudes(time, v["tank"], [F1], SETTLE, stop)[0]
-        self.results[dbm] = {
+        self.results[dbm] = self.tone(dbm, F1)
+
+    def tone(self, dbm, freq):
+        """Gain, TANK's peak and the pairs' peaks for one tone."""
+        name = f"tone_{level_name(dbm).replace('.', 'p')}" + ("" if freq == F1 else f"_{freq / 1e6:.0f}mhz")
+        window = 12 / freq
+        time, v = run_tones(self.run_dir, self.header, self.netlist, self.code, name, dbm, [freq],
+                            SETTLE, window, self.nodes, self.gain_low)
+        stop = SETTLE + window
+        output = linearity.tone_amplitudes(time, v["tank"], [freq], SETTLE, stop)[0]
+        return {
             "gain": linearity.gain_db(output, linearity.source_amplitude(dbm)),
             "tank": linearity.window_peak(time, v["tank"], SETTLE, stop),
             "pairs": linearity.pair_peaks(time, v, self.pairs, SETTLE, stop),
@@ -140,18 +150,30 @@ def refine(tones, estimate, count):
         tones.run(level)
 
 
+def follower_peak(tones, pairs):
+    """The largest peak across a terminal pair of the detector's follower."""
+    peaks = [peak for pair, peak in pairs.items() if FOLLOWER in tones.pairs[pair].lower()]
+    if not peaks:
+        raise RuntimeError(f"no rated pair belongs to {FOLLOWER}")
+    return max(peaks)
+
+
 def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--gain-low", action="store_true", help="run with GAIN_LOW high")
+    gain_low = parser.parse_args().gain_low
     run_dir, header, netlist = rf.bench_inputs()
     code = rf.trim_code(run_dir, header, netlist)
 
     # single tone, stepped until it compresses by 1 dB and some device reaches the rating
-    tones = SingleTone(run_dir, header, netlist, code)
+    tones = SingleTone(run_dir, header, netlist, code, gain_low)
     tones.run(REFERENCE_DBM)
     grid = []
-    level = FIRST_STEP_DBM
+    level = FIRST_STEP_DBM[gain_low]
     while True:
-        if level > HIGHEST_DBM:
-            raise RuntimeError(f"no 1 dB compression or no device at {linearity.RATING_V} V up to {HIGHEST_DBM} dBm")
+        if level > HIGHEST_DBM[gain_low]:
+            raise RuntimeError(f"no 1 dB compression or no device at {linearity.RATING_V} V "
+                               f"up to {HIGHEST_DBM[gain_low]} dBm")
         tones.run(level)
         grid.append(level)
         if any(tones.compressed(step) for step in grid) and any(tones.rated(step) for step in grid):
@@ -162,13 +184,20 @@ def main():
     p1db = tones.p1db()
     rated_input = tones.rated_input()
 
+    # the blocker level across the band, in low gain
+    blocker = []
+    if gain_low:
+        if BLOCKER_DBM not in tones.results:
+            tones.run(BLOCKER_DBM)
+        blocker = [tones.results[BLOCKER_DBM]] + [tones.tone(BLOCKER_DBM, freq) for freq in BAND_EDGES]
+
     # two tones
     two_tone_levels = [p1db - backoff for backoff in TWO_TONE_BACKOFF_DB]
     fundamentals, products, two_tone_peaks = [], [], []
     for label, dbm in zip(["low", "high"], two_tone_levels):
         name = f"two_tone_{label}"
         time, v = run_tones(run_dir, header, netlist, code, name, dbm, [F1, F2],
-                            TWO_TONE_SETTLE, TWO_TONE_WINDOW, ["tank"])
+                            TWO_TONE_SETTLE, TWO_TONE_WINDOW, ["tank"], gain_low)
         stop = TWO_TONE_SETTLE + TWO_TONE_WINDOW
         fundamental, product = linearity.two_tone(time, v["tank"], F1, F2, TWO_TONE_SETTLE, stop)
         fundamentals.append(fundamental)
@@ -202,6 +231,14 @@ def main():
         print(f"No IIP3: the IM3 product rose {slope:.2f} dB a dB of the fundamental, "
               f"not 3 within {SLOPE_TOLERANCE}.")
     print(f"rated_input_dbm = {rated_input:.2f}")
+    for freq, result in zip((F1,) + BAND_EDGES, blocker):
+        tag = f"{freq / 1e6:.0f}mhz"
+        print(f"blocker_tank_peak_v_{tag} = {result['tank']:.4f}")
+        print(f"blocker_device_peak_v_{tag} = {max(result['pairs'].values()):.4f}")
+        print(f"blocker_follower_peak_v_{tag} = {follower_peak(tones, result['pairs']):.4f}")
+    if blocker:
+        highest = max(max(result["tank"], max(result["pairs"].values())) for result in blocker)
+        print(f"blocker_peak_v = {highest:.4f}")
     (low, high), _ = tones.largest(min(level for level in tones.levels() if tones.rated(level)))
     print(f"Rated input set by {tones.pairs[(low, high)]}, across {low} and {high}.")
     return 0

@@ -1,4 +1,5 @@
-"""NF, S11, gain and stability of the whole circuit around its trim code."""
+"""NF, S11, gain and stability of the whole circuit around its trim code, in either gain mode."""
+import argparse
 import os
 import subprocess
 import sys
@@ -129,9 +130,10 @@ def check_source_noise(source, gain, source_temp):
         raise RuntimeError(f"source noise {source:.4g} V^2/Hz, expected {expected:.4g} at {source_temp:.2f} K")
 
 
-def small_signal(run_dir, header, netlist, code, source_temp, top=TOP):
-    """NF at 2.44 GHz, worst S11 in the band, gain at 2.44 GHz and noise shares, BH closed."""
-    body = circuit(header, netlist, code, 1, top=top)
+def small_signal(run_dir, header, netlist, code, source_temp, top=TOP, gain_low=False):
+    """NF at 2.44 GHz, worst S11 in the band, gain at 2.44 GHz and at the band edges, and noise
+    shares, BH closed."""
+    body = circuit(header, netlist, code, 1, top=top, gain_low=gain_low)
     sources = contributors(netlist)
     names = ["onoise_spectrum", "onoise_rs"] + [vector for vectors in sources.values() for vector in vectors]
     control = "\n".join([
@@ -160,13 +162,14 @@ def small_signal(run_dir, header, netlist, code, source_temp, top=TOP):
         "nf": measure.noise_figure_db(noise["onoise_spectrum"] ** 2, source, source_temp),
         "s11": measure.worst_s11_db(freqs, s11),
         "gain": gain_244,
+        "edges": 20 * np.log10(np.abs(tank[[np.argmin(np.abs(freqs - f)) for f in (2.40e9, 2.48e9)]])),
         "shares": shares,
     }
 
 
-def wideband(run_dir, header, netlist, code, source_temp):
+def wideband(run_dir, header, netlist, code, source_temp, gain_low=False):
     """Gain and NF from 2.0 to 2.9 GHz at a code with BH closed, written to curves.txt."""
-    body = circuit(header, netlist, code, 1)
+    body = circuit(header, netlist, code, 1, gain_low=gain_low)
     control = "\n".join([
         "ac lin 37 2.0e9 2.9e9",
         "wrdata wide_ac.txt v(tank)",
@@ -188,8 +191,8 @@ def wideband(run_dir, header, netlist, code, source_temp):
     (run_dir / "curves.txt").write_text("frequency_hz gain_db nf_db\n" + "\n".join(rows) + "\n")
 
 
-def two_port(run_dir, header, netlist, code):
-    body = circuit(header, netlist, code, 1, port2=True)
+def two_port(run_dir, header, netlist, code, gain_low=False):
+    body = circuit(header, netlist, code, 1, port2=True, gain_low=gain_low)
     control = f"sp lin 191 0.5e9 10e9\nwrdata sp{code}.txt s_1_1 s_2_1 s_1_2 s_2_2"
     run_deck(run_dir, f"sp{code}", f"rf two-port, code {code}", body, control)
     data = measure.read_wrdata(run_dir / f"sp{code}.txt", 12)
@@ -201,6 +204,9 @@ def two_port(run_dir, header, netlist, code):
 
 
 def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--gain-low", action="store_true", help="small-signal runs with GAIN_LOW high")
+    gain_low = parser.parse_args().gain_low
     run_dir, header, netlist = bench_inputs()
     source_temp = float(os.environ["SIGNOFF_TEMP"]) + 273.15
 
@@ -211,8 +217,8 @@ def main():
 
     worst = {"nf": -np.inf, "s11": -np.inf, "k": np.inf}
     for trial in [c for c in (code - 1, code, code + 1) if 0 <= c <= 15]:
-        figures = small_signal(run_dir, header, netlist, trial, source_temp)
-        freqs, s = two_port(run_dir, header, netlist, trial)
+        figures = small_signal(run_dir, header, netlist, trial, source_temp, gain_low=gain_low)
+        freqs, s = two_port(run_dir, header, netlist, trial, gain_low)
         k = measure.k_min(freqs, s, 0.5e9, 10e9)
         worst["nf"] = max(worst["nf"], figures["nf"])
         worst["s11"] = max(worst["s11"], figures["s11"])
@@ -221,13 +227,15 @@ def main():
             chosen = figures
             measure.write_s2p(run_dir / "bronc.s2p", freqs, s)
 
-    wideband(run_dir, header, netlist, code, source_temp)
+    wideband(run_dir, header, netlist, code, source_temp, gain_low)
 
     print(f"code = {code}")
     print(f"gain_db = {chosen['gain']:.3f}")
     print(f"nf_db = {worst['nf']:.3f}")
     print(f"s11_db = {worst['s11']:.3f}")
     print(f"k_min = {worst['k']:.4f}")
+    if gain_low:
+        print(f"band_edge_diff_db = {abs(chosen['edges'][0] - chosen['edges'][1]):.3f}")
     for key, value in chosen["shares"].items():
         print(f"nf_{key}_db = {value:.3f}")
     return 0
