@@ -166,8 +166,8 @@ def rising_edges(time, signal, threshold):
 
 # Inputs of each plot
 
-def load_rf(run):
-    folders = corner_folders(run, "rf")
+def load_rf(run, bench="rf"):
+    folders = corner_folders(run, bench)
     corners = {}
     for corner, folder in folders.items():
         printed = read_printed(folder / "command.log")
@@ -179,7 +179,7 @@ def load_rf(run):
             "two_port": read_two_port(folder / "bronc.s2p"),
             "search": read_search(folder),
         }
-    return {"source": source_line(run, "rf", folders), "corners": corners}
+    return {"source": source_line(run, bench, folders), "corners": corners}
 
 
 def load_calibration(run, corner="tt"):
@@ -283,21 +283,21 @@ def _frequency_panels(rf, key):
     return figure, axes
 
 
-def draw_gain_nf(rf, path):
+def draw_gain_nf(rf, path, mode=""):
     figure, (gain_axis, nf_axis) = _frequency_panels(rf, "curves")
     gain_axis.set_ylabel("Gain (dB)")
     nf_axis.set_ylabel("NF (dB)")
-    gain_axis.set_title("Gain and NF at the trim code, BH closed", fontsize=10)
+    gain_axis.set_title(f"Gain and NF at the trim code, BH closed{mode}", fontsize=10)
     _save(figure, rf["source"], path)
 
 
-def draw_s11_k(rf, path):
+def draw_s11_k(rf, path, mode=""):
     figure, (s11_axis, k_axis) = _frequency_panels(rf, "two_port")
     k_axis.axhline(1, color="k", linewidth=0.8, linestyle="--")
     k_axis.set_yscale("log")
     s11_axis.set_ylabel("S11 (dB)")
     k_axis.set_ylabel("Rollett K")
-    s11_axis.set_title("Input match and stability at the trim code, BH closed", fontsize=10)
+    s11_axis.set_title(f"Input match and stability at the trim code, BH closed{mode}", fontsize=10)
     _save(figure, rf["source"], path)
 
 
@@ -421,6 +421,7 @@ def main(argv=None):
     # Read every input before drawing, so a missing file leaves doc/plots as it was.
     try:
         rf = load_rf(args.run)
+        rf_low = load_rf(args.run, "rf_low")
         calibration = load_calibration(args.calibration_run or args.run)
         model_run = load_model(args.model_run or args.run)
     except (OSError, ValueError) as error:
@@ -431,6 +432,8 @@ def main(argv=None):
     draw_gain_nf(rf, out / "gain_nf.png")
     draw_s11_k(rf, out / "s11_k.png")
     draw_gain_code(rf, out / "gain_code.png")
+    draw_gain_nf(rf_low, out / "gain_nf_low.png", ", low gain")
+    draw_s11_k(rf_low, out / "s11_k_low.png", ", low gain")
     draw_calibration(calibration, out / "calibration.png")
     draw_model_edges(model_run, out / "model_edges.png")
     draw_model_statistics(model_run, out / "model_statistics.png")

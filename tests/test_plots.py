@@ -211,20 +211,22 @@ def test_plots_written_small(tmp_path):
     run = tmp_path / "run"
     for corner in ["tt", "ss_hot"]:
         rf_corner(run / "spec" / "rf" / corner)
+        rf_corner(run / "spec" / "rf_low" / corner)
     calibration_corner(run / "spec" / "calibration" / "tt")
     for corner in ["tt", "ss_hot"]:
         model_corner(run, corner)
     out = tmp_path / "plots"
     assert plots.main([str(run), "--out", str(out)]) == 0
     names = sorted(path.name for path in out.iterdir())
-    assert names == ["calibration.png", "gain_code.png", "gain_nf.png", "model_edges.png", "model_statistics.png",
-                     "offsets.png", "s11_k.png"]
+    assert names == ["calibration.png", "gain_code.png", "gain_nf.png", "gain_nf_low.png", "model_edges.png",
+                     "model_statistics.png", "offsets.png", "s11_k.png", "s11_k_low.png"]
     for path in out.iterdir():
         assert 0 < path.stat().st_size < 80_000
 
     from PIL import Image
     benches = {"calibration.png": "calibration bench at tt", "model_edges.png": "model bench at tt, ss_hot",
-               "model_statistics.png": "model bench at tt, ss_hot", "offsets.png": "model bench at tt, ss_hot"}
+               "model_statistics.png": "model bench at tt, ss_hot", "offsets.png": "model bench at tt, ss_hot",
+               "gain_nf_low.png": "rf_low bench at tt, ss_hot", "s11_k_low.png": "rf_low bench at tt, ss_hot"}
     for path in out.iterdir():
         bench = benches.get(path.name, "rf bench at tt, ss_hot")
         image = Image.open(path)
@@ -272,6 +274,7 @@ def test_run_name_given_on_the_command_line(tmp_path):
     run = tmp_path / "run"
     for corner in ["tt"]:
         rf_corner(run / "spec" / "rf" / corner)
+        rf_corner(run / "spec" / "rf_low" / corner)
     calibration_corner(run / "spec" / "calibration" / "tt")
     model_corner(run, "tt")
     out = tmp_path / "plots"
