@@ -288,3 +288,16 @@ Flow clock period
 The first flow constraints set the clock period through a Tcl variable. The flow reads the period
 from the create_clock line for synthesis, so ABC was given 0 ps. The period is now written out as
 50 ns. The routed result and its slacks did not change.
+
+High-gain match moved by the low-gain step
+------------------------------------------
+The low-gain step shorts IN through XRA and XSA. Off, the 80 um switch still puts about 80 fF
+from IN to ground, in series between Lg and the DC block, and that pulled the input resonance
+down. In a first AC run on the extracted core of the previous design with the step added, the
+worst S11 in the band went from -19.6 to -14.8 dB at tt and from -18.3 to -13.9 dB at ss_cold,
+with the worst point at 2.48 GHz, and the gain fell by about 0.1 dB. A smaller switch would need a
+larger series resistor and would leave more of the low gain to the switch's corner. The fix takes
+the capacitance into the match: Lg goes from 8.03 to 7.4 nH, which gave -20.6 dB at tt and
+-18.9 dB at ss_cold in the same run, with NF within 0.02 dB of the design without the step. A
+gate resistor on each switch (XRGA, XRGR) lets the off gate follow its drain, which was worth
+about 1.7 dB of S11 at tt.
