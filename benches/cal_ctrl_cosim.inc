@@ -15,14 +15,17 @@
 .model cal_ctrl_dac dac_bridge out_low=0 out_high={vdd} out_undef={0.5*vdd}
 + t_rise=1e-9 t_fall=1e-9
 
-* inputs, most significant first: din = {comp_out, rst_n, clk}
-acal_ctrl_in [comp_out rst_n clk] [cal_comp_out_d cal_rst_n_d cal_clk_d] cal_ctrl_adc
+* inputs, most significant first: din = {gain_low, comp_out, rst_n, clk}
+* The radio's gain request comes in on radio_gain_low, and core_gain_low drives gain_low, the
+* top level's GAIN_LOW pin.
+acal_ctrl_in [radio_gain_low comp_out rst_n clk]
++ [cal_gain_low_d cal_comp_out_d cal_rst_n_d cal_clk_d] cal_ctrl_adc
 
-acal_ctrl [cal_comp_out_d cal_rst_n_d cal_clk_d]
-+ [cal_b3_d cal_b2_d cal_b1_d cal_b0_d cal_bh_d cal_det_en_d cal_det_rst_d cal_smp_a_d
+acal_ctrl [cal_gain_low_d cal_comp_out_d cal_rst_n_d cal_clk_d]
++ [cal_core_gain_low_d cal_b3_d cal_b2_d cal_b1_d cal_b0_d cal_bh_d cal_det_en_d cal_det_rst_d cal_smp_a_d
 +  cal_smp_b_d cal_comp_clk_d cal_tone_req_d cal_tone_hi_d cal_done_d] cal_ctrl_logic
 
-* outputs, most significant first: dout = {bank[3:0], bank_half, det_en, det_rst, smp_a, smp_b, comp_clk, tone_req, tone_hi, cal_done}
-acal_ctrl_out [cal_b3_d cal_b2_d cal_b1_d cal_b0_d cal_bh_d cal_det_en_d cal_det_rst_d cal_smp_a_d
+* outputs, most significant first: dout = {core_gain_low, bank[3:0], bank_half, det_en, det_rst, smp_a, smp_b, comp_clk, tone_req, tone_hi, cal_done}
+acal_ctrl_out [cal_core_gain_low_d cal_b3_d cal_b2_d cal_b1_d cal_b0_d cal_bh_d cal_det_en_d cal_det_rst_d cal_smp_a_d
 +  cal_smp_b_d cal_comp_clk_d cal_tone_req_d cal_tone_hi_d cal_done_d]
-+ [b3 b2 b1 b0 bh det_en det_rst smp_a smp_b comp_clk tone_req tone_hi cal_done] cal_ctrl_dac
++ [gain_low b3 b2 b1 b0 bh det_en det_rst smp_a smp_b comp_clk tone_req tone_hi cal_done] cal_ctrl_dac

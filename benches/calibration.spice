@@ -20,7 +20,7 @@ BSRC src 0 V = 0.02*(v(tone_req)/{vdd})*((v(tone_hi)/{vdd})*sin(2*pi*2.48e9*time
 RS src rfin 50
 
 XLNA rfin tank iref b0 b1 b2 b3 bh det_en det_rst smp_a smp_b comp_clk comp_out gain_low vdd vddd 0 bronc
-VGAINLOW gain_low 0 0  ; high gain throughout
+VRADIOGAIN radio_gain_low 0 0  ; high gain after cal_done too, where the gain is measured
 XMIX tank vdd 0 ifp ifn 0 mixer_quad
 
 .control

@@ -1,9 +1,10 @@
-// Successive-approximation controller for the tank's capacitor bank. After reset it lets
-// the detector settle for a cycle and runs one trial of B3 without a decision, then tries each
-// bank bit from B3 to B0 in seven cycles, holding the 2.40 GHz level on CA and the 2.48 GHz level
-// on CB before it clocks the comparator. A comparator output of 1 (VA > VB) clears the trial bit.
-// The last cycle closes the half-LSB unit, raises cal_done and powers the detector down until
-// the next reset.
+// Successive-approximation controller for the tank's capacitor bank. After reset it lets the
+// detector settle for a cycle and runs one trial of B3 without a decision, then tries each bank
+// bit from B3 to B0 in seven cycles, sampling the 2.40 GHz level on CA and the 2.48 GHz level on
+// CB, and clears the trial bit when comp_out reads 1 (VA > VB). The last cycle closes the
+// half-LSB unit, raises cal_done and powers the detector down until the next reset. The core is
+// held in high gain from reset until cal_done, and after that core_gain_low follows the radio's
+// asynchronous gain_low through a two-flop synchroniser, within two clock cycles.
 
 `timescale 1ns / 1ps
 
@@ -11,6 +12,7 @@ module cal_ctrl (
     input  logic       clk,
     input  logic       rst_n,
     input  logic       comp_out,
+    input  logic       gain_low,
     output logic [3:0] bank,
     output logic       bank_half,
     output logic       det_en,
@@ -20,7 +22,8 @@ module cal_ctrl (
     output logic       comp_clk,
     output logic       tone_req,
     output logic       tone_hi,
-    output logic       cal_done
+    output logic       cal_done,
+    output logic       core_gain_low
 );
 
     // reset release synchroniser
@@ -121,6 +124,20 @@ module cal_ctrl (
             decide_step <= (next_step == 3'd7);
             bank_half   <= last;
             cal_done    <= last;
+        end
+
+    // gain step
+    // The second stage is cleared until cal_done, so calibration always runs in high gain. Both
+    // stages reset on ready, which rst_n clears at once, so core_gain_low falls with the reset.
+    logic gain_sync;
+
+    always_ff @(posedge clk or negedge ready)
+        if (!ready) begin
+            gain_sync     <= 1'b0;
+            core_gain_low <= 1'b0;
+        end else begin
+            gain_sync     <= gain_low;
+            core_gain_low <= gain_sync && cal_done;
         end
 
 endmodule

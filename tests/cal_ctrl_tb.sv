@@ -10,10 +10,13 @@ module cal_ctrl_tb;
     logic [3:0] bank;
     logic       bank_half, det_en, det_rst, smp_a, smp_b, comp_clk, tone_req, tone_hi, cal_done;
     logic       comp_out;
+    logic       gain_low = 1'b1;   // low gain asked for from the start
+    logic       core_gain_low;
 
     integer failures = 0;
     integer edges;
     logic [12:0] first_half;
+    logic        first_half_gain;
 
     cal_ctrl dut (.*);
 
@@ -35,6 +38,11 @@ module cal_ctrl_tb;
 
     function automatic logic [12:0] all_outputs();
         return {bank, bank_half, det_en, det_rst, smp_a, smp_b, comp_clk, tone_req, tone_hi, cal_done};
+    endfunction
+
+    // core_gain_low one cycle after cal_done, and two after gain_low falls in cycle 44
+    function automatic logic gain_expected(input integer cycle);
+        return cycle >= 37 && cycle <= 45;
     endfunction
 
     function automatic logic step_seven(input integer cycle);
@@ -70,6 +78,8 @@ module cal_ctrl_tb;
             if (outputs[8:0] !== 9'b1_0000_0001)
                 fail($sformatf("final outputs %b", outputs[8:0]));
         end
+        if (core_gain_low !== gain_expected(cycle))
+            fail($sformatf("core_gain_low %b in cycle %0d", core_gain_low, cycle));
     endtask
 
     initial begin
@@ -78,8 +88,10 @@ module cal_ctrl_tb;
             rst_n = 1'b0;
             repeat (3) @(posedge clk);
             #1;
-            if ({bank, bank_half, det_en, det_rst, smp_a, smp_b, comp_clk, tone_req, tone_hi, cal_done} !== 13'b0)
+            if ({bank, bank_half, det_en, det_rst, smp_a, smp_b, comp_clk, tone_req, tone_hi, cal_done,
+                 core_gain_low} !== 14'b0)
                 fail("outputs not 0 in reset");
+            gain_low = 1'b1;
 
             // reset release and synchroniser
             #9 rst_n = 1'b1;
@@ -94,11 +106,16 @@ module cal_ctrl_tb;
             for (integer cycle = 1; cycle <= 36 + 20; cycle = cycle + 1) begin
                 @(posedge clk);
                 edges = edges + 1;
-                #1 check_cycle(cycle > 36 ? 36 : cycle);
+                #1 check_cycle(cycle);
                 first_half = all_outputs();
+                first_half_gain = core_gain_low;
                 @(negedge clk);
                 #1 if (all_outputs() !== (first_half | {9'b0, step_seven(cycle), 3'b0}))
                     fail($sformatf("cycle %0d second half %b after %b", cycle, all_outputs(), first_half));
+                if (core_gain_low !== first_half_gain)
+                    fail($sformatf("core_gain_low moved at the falling edge of cycle %0d", cycle));
+                if (cycle == 44)
+                    gain_low = 1'b0;
             end
         end
 

@@ -12,9 +12,12 @@ VVP = ROOT / "build" / "rtl" / "cal_ctrl_cosim.vvp"
 VDD = 1.2
 RELEASE = 100e-9
 OUTPUTS = ["b3", "b2", "b1", "b0", "bh", "det_en", "det_rst", "smp_a", "smp_b",
-           "comp_clk", "tone_req", "tone_hi", "cal_done"]
+           "comp_clk", "tone_req", "tone_hi", "cal_done", "gain_low"]
 SYNC_EDGES = 2
 SEQUENCE_CYCLES = 36
+PERIOD = 50e-9
+GAIN_LOW_FALL = 2.20e-6
+GAIN_LOW_RISE = 2.35e-6
 
 DECK = """cal_ctrl d_cosim check
 .param vdd={vdd}
@@ -23,6 +26,9 @@ DECK = """cal_ctrl d_cosim check
 * 20 MHz clock, rising edges at 10 ns + k 50 ns
 vclk clk 0 pulse(0 {{vdd}} 10n 1n 1n 24n 50n)
 vrst rst_n 0 pwl(0 0 {release} 0 {release_end} {{vdd}})
+
+* the radio asks for low gain from the start, then drops the request for 150 ns
+vgain radio_gain_low 0 pwl(0 {{vdd}} {gain_fall} {{vdd}} {gain_fall_end} 0 {gain_rise} 0 {gain_rise_end} {{vdd}})
 
 * ideal comparator: VA > VB while the bank code is above the balance
 bcomp comp_out 0 v = {{vdd}} * u(8*v(b3) + 4*v(b2) + 2*v(b1) + v(b0) - {threshold}*{{vdd}})
@@ -68,6 +74,8 @@ def run_cosim(folder, balance):
     (folder / ".spiceinit").write_text("set num_threads=1\n")
     vectors = " ".join(f"v({name})" for name in ["clk", "rst_n"] + OUTPUTS)
     deck = DECK.format(vdd=VDD, release=RELEASE, release_end=RELEASE + 1e-9,
+                       gain_fall=GAIN_LOW_FALL, gain_fall_end=GAIN_LOW_FALL + 1e-9,
+                       gain_rise=GAIN_LOW_RISE, gain_rise_end=GAIN_LOW_RISE + 1e-9,
                        threshold=balance + 0.5, vectors=vectors)
     (folder / "deck.sp").write_text(deck)
 
@@ -111,11 +119,22 @@ def test_cosim_calibration(tmp_path, balance):
     assert high["bh"] and high["cal_done"]
     assert not (high["det_en"] or high["tone_req"] or high["comp_clk"] or high["smp_a"] or high["smp_b"])
 
-    # quiet after cal_done
+    # quiet after cal_done, but for the gain step
     after = t > t_done + 2e-9
     assert t[-1] - t_done > 10 * 50e-9
     for name in OUTPUTS:
-        assert np.ptp(v[name][after]) < 0.01 * VDD, name
+        if name != "gain_low":
+            assert np.ptp(v[name][after]) < 0.01 * VDD, name
+
+    # gain step: high gain until cal_done although the radio asks for low gain, then one clock
+    # later low gain, and each change of the request within two clocks
+    assert np.max(v["gain_low"][t < t_done + 2e-9]) < 0.05 * VDD
+    gain_rises = rising_edges(t, v["gain_low"])
+    gain_falls = falling_edges(t, v["gain_low"])
+    assert len(gain_rises) == 2 and len(gain_falls) == 1
+    assert gain_rises[0] - t_done == pytest.approx(PERIOD, abs=1e-9)
+    assert 0 < gain_falls[0] - GAIN_LOW_FALL < 2 * PERIOD + 2e-9
+    assert 0 < gain_rises[1] - GAIN_LOW_RISE < 2 * PERIOD + 2e-9
 
 
 def test_icarus_bench(tmp_path):
