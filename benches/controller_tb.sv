@@ -1,8 +1,9 @@
 // Self-checking bench of cal_ctrl around a behavioural model of the calibration loop. A tone
 // generator, a peak detector with its two hold capacitors and a comparator with an offset close
 // the loop, with band-edge gains read from a table for each scenario. Every scenario is
-// calibrated at several comparator offsets, and three calibrations are cut short by a reset. Each
-// run is checked for its final code, its timing and a quiet controller afterwards.
+// calibrated at several comparator offsets while the radio's gain request toggles, and four runs
+// are reset midway, three in the calibration and one after it. Each run is checked for its final
+// code, its timing, a quiet controller afterwards and core_gain_low against the request.
 
 `timescale 1ns / 1ps
 
@@ -17,6 +18,8 @@ module controller_tb;
     localparam real CAL_TIME_MAX = 2000.0;
     localparam integer MAX_SCENARIOS = 32;
     localparam integer QUIET_CYCLES = 400;
+    localparam integer CAL_GAIN_CHANGES = 5;     // least toggles of gain_low in a calibration
+    localparam integer QUIET_GAIN_CHANGES = 50;  // and after cal_done
 
     // rising clock edges from reset release to cal_done: two in the synchroniser, one that
     // enables the detector, one that starts the trial, six of the trial without a decision and
@@ -28,6 +31,8 @@ module controller_tb;
     logic       comp_out;
     logic [3:0] bank;
     logic       bank_half, det_en, det_rst, smp_a, smp_b, comp_clk, tone_req, tone_hi, cal_done;
+    logic       gain_low = 1'b0;
+    logic       core_gain_low;
 
     cal_ctrl dut (.*);
 
@@ -174,11 +179,103 @@ module controller_tb;
     always @(posedge cal_done)
         done_time = $realtime;
 
+    // radio's gain request
+    // While gain_toggling is set, gain_low toggles after two to six rising clock edges, at a
+    // phase that moves through the period. It never moves within 3 ns of a rising edge, so every
+    // change is sampled at a known edge and its pulses last at least two edges.
+    bit     gain_toggling = 1'b0;
+    integer gain_changes = 0;
+
+    function automatic integer gain_interval(input integer index);
+        case (index % 8)
+            0:       return 2;
+            1:       return 3;
+            2:       return 5;
+            3:       return 2;
+            4:       return 4;
+            5:       return 3;
+            6:       return 2;
+            default: return 6;
+        endcase
+    endfunction
+
+    function automatic real gain_phase(input integer index);
+        case (index % 7)
+            0:       return 7.0;
+            1:       return 31.0;
+            2:       return 18.0;
+            3:       return 44.0;
+            4:       return 3.5;
+            5:       return 26.0;
+            default: return 46.5;
+        endcase
+    endfunction
+
+    always begin
+        wait (gain_toggling);
+        repeat (gain_interval(gain_changes)) @(posedge clk);
+        #(gain_phase(gain_changes));
+        if (gain_toggling) begin
+            gain_low = ~gain_low;
+            gain_changes = gain_changes + 1;
+        end
+    end
+
+    // gain step watch
+    // After each rising edge core_gain_low must equal gain_low as sampled at that edge or at the
+    // one before, so every change shows within two cycles and nothing else moves it. For the
+    // first two edges of cal_done it may still be 0, and without cal_done it must be 0. It may
+    // move only at a rising edge, or fall with the reset.
+    bit      gain_watch = 1'b0;
+    logic    gain_before = 1'b0;       // gain_low at the previous rising edge
+    integer  done_edges = 0;           // rising edges since cal_done rose
+    realtime rise_time = -1.0;
+    realtime gain_move_time = -1.0;
+
+    always @(posedge clk) begin
+        rise_time = $realtime;
+        #1;
+        if (gain_watch) begin
+            if (cal_done !== 1'b1) begin
+                done_edges = 0;
+                if (core_gain_low !== 1'b0)
+                    fail($sformatf("core_gain_low %b before cal_done", core_gain_low));
+            end else begin
+                if (core_gain_low !== gain_low && core_gain_low !== gain_before &&
+                    !(done_edges < 2 && core_gain_low === 1'b0))
+                    fail($sformatf({"core_gain_low %b, %0d edges after cal_done, with gain_low %b ",
+                                    "at this edge and %b at the one before"},
+                                   core_gain_low, done_edges, gain_low, gain_before));
+                done_edges = done_edges + 1;
+            end
+        end
+        gain_before = gain_low;
+    end
+
+    always @(core_gain_low)
+        if (gain_watch) begin
+            // A reset asserted at a clock edge may move it twice in one time step, so moves in
+            // reset are left to the check below.
+            if (rst_n === 1'b1 && $realtime != rise_time)
+                fail($sformatf("core_gain_low moved to %b between clock edges", core_gain_low));
+            if (rst_n === 1'b1 && $realtime == gain_move_time)
+                fail($sformatf("core_gain_low moved twice at %0.3f ns", $realtime));
+            gain_move_time = $realtime;
+        end
+
+    always @(negedge rst_n)
+        if (gain_watch) begin
+            #0.1;
+            if (core_gain_low !== 1'b0)
+                fail($sformatf("core_gain_low %b 0.1 ns after rst_n fell", core_gain_low));
+        end
+
     // reset
     task automatic hold_reset(input real phase);
         running = 1'b0;
         rst_n = 1'b0;
         #1;
+        gain_watch = 1'b1;
         if (outputs() !== 13'b0)
             fail($sformatf("outputs %b with rst_n asserted", outputs()));
         repeat (3) @(posedge clk);
@@ -189,20 +286,30 @@ module controller_tb;
     endtask
 
     // one calibration
-    task automatic calibrate(input real phase, input integer cut_edge);
+    // gain_low toggles throughout, or is held high where held_high is set.
+    task automatic calibrate(input real phase, input integer cut_edge, input bit held_high);
         integer edges;
         integer expected;
         bit     done;
+        integer changes_at_release;
+        integer changes_at_done;
 
         expected = expected_code();
+        gain_toggling = !held_high;
+        if (held_high)
+            gain_low = 1'b1;
         hold_reset(phase);
 
-        // reset in mid-calibration, then a whole calibration
+        // reset in mid-calibration or after cal_done, then a whole calibration
         if (cut_edge > 0) begin
             repeat (cut_edge) @(posedge clk);
             #(phase);
+            if (cut_edge > DONE_EDGE + 2 && core_gain_low !== gain_low)
+                fail($sformatf("core_gain_low %b with gain_low %b before the reset", core_gain_low,
+                               gain_low));
             hold_reset(phase);
         end
+        changes_at_release = gain_changes;
 
         edges = 0;
         done = 1'b0;
@@ -226,6 +333,10 @@ module controller_tb;
             fail($sformatf("cal_done rose at edge %0d after release, not %0d", edges, DONE_EDGE));
         if (done_time - release_time > CAL_TIME_MAX)
             fail($sformatf("calibration took %0.1f ns", done_time - release_time));
+        changes_at_done = gain_changes;
+        if (!held_high && changes_at_done - changes_at_release < CAL_GAIN_CHANGES)
+            fail($sformatf("gain_low toggled %0d times in the calibration",
+                           changes_at_done - changes_at_release));
 
         $display("%s, offset %0.1f mV: code %0d in %0.1f ns", names[scenario], offset_mv, bank,
                  done_time - release_time);
@@ -241,6 +352,11 @@ module controller_tb;
         repeat (QUIET_CYCLES) @(posedge clk);
         watching = 1'b0;
         running = 1'b0;
+
+        if (!held_high && gain_changes - changes_at_done < QUIET_GAIN_CHANGES)
+            fail($sformatf("gain_low toggled %0d times after cal_done", gain_changes - changes_at_done));
+        if (held_high && core_gain_low !== 1'b1)
+            fail($sformatf("core_gain_low %b at the end with gain_low held high", core_gain_low));
     endtask
 
     // table file, as written by benches/controller.py
@@ -340,19 +456,22 @@ module controller_tb;
                     fail("the band-edge difference crosses the offset more than once");
                     continue;
                 end
-                calibrate(release_phase(run), 0);
+                calibrate(release_phase(run), 0, 1'b0);
                 run = run + 1;
             end
         end
 
         // Resets cut the trial without a decision, a tone at 2.40 GHz in bit 2 and the
-        // decision of bit 1. Each calibration after them must end as a whole one does.
+        // decision of bit 1, and a fourth comes six edges after cal_done, in low gain. Each
+        // calibration after them must end as a whole one does. gain_low is held high, so
+        // core_gain_low must fall with each reset and rise only after the next cal_done.
         scenario = names.size() / 2;
         offset_mv = 0.0;
         if (crosses_once()) begin
-            calibrate(release_phase(0), 6);
-            calibrate(release_phase(1), 19);
-            calibrate(release_phase(2), 30);
+            calibrate(release_phase(0), 6, 1'b1);
+            calibrate(release_phase(1), 19, 1'b1);
+            calibrate(release_phase(2), 30, 1'b1);
+            calibrate(release_phase(3), DONE_EDGE + 6, 1'b1);
         end else
             fail("the band-edge difference crosses the offset more than once");
 

@@ -155,6 +155,56 @@ def test_resonant_tank_code(monkeypatch, tmp_path, capsys):
     assert codes and all(int(code) == expected for code in codes)
 
 
+def planted(tmp_path, old, new):
+    """A copy of the controller with one change, for the bench to catch."""
+    text = (ROOT / "rtl" / "cal_ctrl.sv").read_text()
+    assert text.count(old) == 1
+    path = tmp_path / "cal_ctrl_planted.sv"
+    path.write_text(text.replace(old, new))
+    return path
+
+
+def figures(out):
+    return {name: int(value) for name, value in re.findall(r"^(\w+) = (\d+)$", out, re.MULTILINE)}
+
+
+def test_gain_step_without_cal_done_fails(monkeypatch, tmp_path, capsys):
+    # low gain during calibration, and the unknown request at power-up reaches the core
+    rtl = planted(tmp_path, "core_gain_low <= gain_sync && cal_done;", "core_gain_low <= gain_sync;")
+    monkeypatch.setattr(controller, "RTL", rtl)
+    status, out = run_main(monkeypatch, tmp_path, capsys, "--tables", str(CASES / "band_edges.txt"))
+    assert status == 0
+    found = figures(out.out)
+    assert found["failures"] > 0 and found["unknown_outputs"] > 0
+    assert "core_gain_low 1 before cal_done" in out.out
+
+
+def test_gain_step_cleared_by_clock_fails(monkeypatch, tmp_path, capsys):
+    # a reset that waits for the next clock edge leaves low gain on for up to a cycle
+    rtl = planted(tmp_path, """    always_ff @(posedge clk or negedge ready)
+        if (!ready) begin
+            gain_sync     <= 1'b0;""", """    always_ff @(posedge clk)
+        if (!ready) begin
+            gain_sync     <= 1'b0;""")
+    monkeypatch.setattr(controller, "RTL", rtl)
+    status, out = run_main(monkeypatch, tmp_path, capsys, "--tables", str(CASES / "band_edges.txt"))
+    assert status == 0
+    assert figures(out.out)["failures"] > 0
+    assert "0.1 ns after rst_n fell" in out.out
+
+
+def test_gain_step_three_stages_fails(monkeypatch, tmp_path, capsys):
+    # a third stage takes up to three cycles to follow gain_low
+    rtl = planted(tmp_path, "core_gain_low <= gain_sync && cal_done;",
+                  "gain_late <= gain_sync;\n            core_gain_low <= gain_late && cal_done;")
+    rtl.write_text(rtl.read_text().replace("logic gain_sync;", "logic gain_sync, gain_late;"))
+    monkeypatch.setattr(controller, "RTL", rtl)
+    status, out = run_main(monkeypatch, tmp_path, capsys, "--tables", str(CASES / "band_edges.txt"))
+    assert status == 0
+    assert figures(out.out)["failures"] > 0
+    assert "edges after cal_done" in out.out
+
+
 def test_missing_tables_fail(monkeypatch, tmp_path, capsys):
     status, out = run_main(monkeypatch, tmp_path, capsys, "--tables", str(tmp_path / "absent.txt"))
     assert status != 0
