@@ -19,7 +19,7 @@ export HOLD_SLACK_MARGIN = 0.2
 export SETUP_SLACK_MARGIN = 0.5
 
 # floorplan
-# 22 flops and about 90 gates. The platform's 17.5 um core margin holds the power ring.
+# 24 flops and about 90 gates. The platform's 17.5 um core margin holds the power ring.
 export CORE_UTILIZATION = 35
 export PLACE_DENSITY = 0.6
 

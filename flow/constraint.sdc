@@ -10,7 +10,7 @@ set_clock_uncertainty -hold 0.05 [get_clocks clk]
 # Every output drives a kit buffer (sg13g2_buf_1, or buf_2 for comp_clk) at the analog block, about
 # 2.3 fF, and 10 fF leaves room for the wire to it.
 set_driving_cell -lib_cell sg13g2_buf_4 -pin X [get_ports clk]
-set_driving_cell -lib_cell sg13g2_buf_1 -pin X [get_ports {rst_n comp_out}]
+set_driving_cell -lib_cell sg13g2_buf_1 -pin X [get_ports {rst_n comp_out gain_low}]
 set_load 0.01 [all_outputs]
 
 # comparator decision
@@ -21,12 +21,13 @@ set_load 0.01 [all_outputs]
 set_input_delay -clock clk -clock_fall -max 10.0 [get_ports comp_out]
 set_input_delay -clock clk -clock_fall -min 1.0 [get_ports comp_out]
 
-# asynchronous reset
-# rst_n clears the two-flop synchroniser only, so its release gets a loose bound and no hold check.
-# The input delay only ties the port to clk, and the bound below replaces it.
-set_input_delay -clock clk 0.0 [get_ports rst_n]
-set_max_delay 10.0 -ignore_clock_latency -from [get_ports rst_n]
-set_false_path -hold -from [get_ports rst_n]
+# asynchronous inputs
+# rst_n clears the two-flop reset synchroniser only, and gain_low from the radio's gain control
+# enters a two-flop synchroniser of its own, so both get a loose bound and no hold check. The
+# input delay only ties each port to clk, and the bound below replaces it.
+set_input_delay -clock clk 0.0 [get_ports {rst_n gain_low}]
+set_max_delay 10.0 -ignore_clock_latency -from [get_ports {rst_n gain_low}]
+set_false_path -hold -from [get_ports {rst_n gain_low}]
 
 # outputs to the analog blocks
 # A fifth of the period is left for the kit buffers at the blocks and the wire to them.
