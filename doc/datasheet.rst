@@ -58,8 +58,16 @@ Pins
    * - cal_done
      - out
      - High from the end of calibration until the next reset
+   * - gain_low
+     - in
+     - Low gain asked for by the radio's gain control. It is asynchronous and synchronised
+       inside, and takes effect only after cal_done.
+   * - core_gain_low
+     - out
+     - Drives the analog block's GAIN_LOW, high in low gain. It is 0 from reset until cal_done
+       and then follows gain_low within two clock cycles. Asserting rst_n clears it at once.
 
-The controller (rtl/cal_ctrl.sv) drives the analog block's B0 to B3, BH, DET_EN, DET_RST,
+The controller (rtl/cal_ctrl.sv) also drives the analog block's B0 to B3, BH, DET_EN, DET_RST,
 SMP_A, SMP_B and COMP_CLK, and reads COMP_OUT. These lines stay inside the IP.
 
 Operation
@@ -112,8 +120,9 @@ release, and the controller then runs 36 cycles.
 
 Calibration takes 1.88 us from reset release in the calibration bench (CI run, schematic with the
 extracted core), and at most 38 clock periods (1.90 us) when the release falls just after a clock
-edge. The outputs then hold until the next reset. The amplifier needs no other control while it
-receives.
+edge. The calibration outputs then hold until the next reset. While it receives, the amplifier
+needs no control other than the gain mode, which the controller passes on only after cal_done,
+so calibration always runs in high gain.
 
 Characteristics
 ---------------
@@ -368,10 +377,18 @@ gains are the model's at tt, with the balance moved from beyond the bank's low e
 top. It calibrates each table at comparator offsets of -3 to +3 mV and at four release phases,
 resets three calibrations midway and runs them again, and checks the final code, BH, cal_done's
 cycle, the detector's power-down and that no output moves for 400 cycles after cal_done. A second
-bench starts with every input and register unknown and counts unknown output bits after reset.
+bench starts with every input and register unknown and counts unknown output bits after reset,
+core_gain_low among them.
+
+gain_low toggles through every run of the first bench, and core_gain_low must stay 0 without
+cal_done, follow each change within two clock edges, pulses of two edges included, and move only
+at a rising edge or with the reset. A fourth reset comes after cal_done, and in the four reset
+runs gain_low is held high, so core_gain_low must fall at once and stay 0 until the next cal_done.
 
 The stock OpenROAD flow places and routes the controller on the kit's standard cells at 20 MHz
-(``make flow``). In the CI run it has 22 flops on a 110 x 110 um die. Slack is taken from the routed layout
+(``make flow``). In the CI run it had 22 flops on a 110 x 110 um die, and with the gain step it
+has 24 flops on a 112 x 112 um die (``signoff sim signoff/bronc.toml controller_flow --out
+build/flow``). Slack is taken from the routed layout
 one Liberty corner at a time with a 5% derate, after an RC extraction scaled by an assumed 11% up
 at slow and down at fast, because the platform has no max or min RC rules.
 

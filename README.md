@@ -52,11 +52,11 @@ circuit with the controller in Icarus through d_cosim.
 | Model against transistors, worst code at 2.44 GHz (dB) | at most 0.7 | 0.098 | 0.130 | 0.125 | 0.150 | model | 0.150, 0.55 |
 | Model band-edge difference, worst of 16 samples (dB) | at most 1.5 | 0.204 | 0.300 | 0.141 | 0.123 | model | 0.300, 1.20 |
 | Model calibration time (us) | at most 2 | 1.90 | 1.90 | 1.90 | 1.90 | model | 1.90, 0.10 |
-| Failed checks of the controller bench | 0 | 0 | | | | controller | 0, met |
-| Unknown outputs after reset | 0 | 0 | | | | controller | 0, met |
-| Setup and hold slack, slow Liberty corner (ns) | at least 0 | 9.62, 0.568 | | | | controller_flow | 0.568, 0.568 |
-| Setup and hold slack, fast Liberty corner (ns) | at least 0 | 9.85, 0.195 | | | | controller_flow | 0.195, 0.195 |
-| Violations after detailed routing | 0 | 0 | | | | controller_flow | 0, met |
+| Failed checks of the controller bench | 0 | 0 | | | | controller, run `ctl` | 0, met |
+| Unknown outputs after reset | 0 | 0 | | | | controller, run `ctl` | 0, met |
+| Setup and hold slack, slow Liberty corner (ns) | at least 0 | 9.62, 0.566 | | | | controller_flow, run `flow` | 0.566, 0.566 |
+| Setup and hold slack, fast Liberty corner (ns) | at least 0 | 9.85, 0.198 | | | | controller_flow, run `flow` | 0.198, 0.198 |
+| Violations after detailed routing | 0 | 0 | | | | controller_flow, run `flow` | 0, met |
 
 The last column gives the worst corner's figure and its distance from the binding limit, for the
 gain with the LO running from the 21 dB of the margin rows. Against the stretch rows, NF at tt
@@ -66,7 +66,10 @@ beside the specification's rows that signoff/bronc.limits.toml locks. The rated 
 linearity bench's, not a row.
 signoff labels these rows "met on the schematic" because the other blocks are schematics, while
 its notes show that lna_core was simulated from its extracted layout. The controller's rows have
-no analog corner and stand under tt. doc/datasheet.rst holds every row with its margin. The rf bench's NF, S11 and
+no analog corner and stand under tt. They are not from that CI run but from the controller with
+the gain step (`signoff sim signoff/bronc.toml controller --schematic --out build/ctl`, whose gain
+tables come from the model fitted on the schematic core, and `signoff sim signoff/bronc.toml
+controller_flow --out build/flow`). doc/datasheet.rst holds every row with its margin. The rf bench's NF, S11 and
 K are the worst of the trim code and its two neighbours. NF follows
 the standard definition: the 50 Ohm source sits at the corner temperature, and its share of the
 output noise is scaled to 290 K.
@@ -202,12 +205,25 @@ the 38th edge, the detector's power-down and that no output moves for 400 cycles
 The second starts with every input and register unknown and counts unknown output bits after
 reset.
 
+The first bench also drives the radio's gain request. In every run gain_low toggles after two to
+six clock edges at phases spread over the period, during the calibration and for the 400 cycles
+after it. After each rising edge core_gain_low must equal gain_low as sampled at that edge or
+the one before, and 0 without cal_done, and it may move only at a rising edge or with the reset.
+A fourth reset comes six edges after cal_done, and in all four reset runs gain_low is held high,
+so core_gain_low must fall within 0.1 ns of rst_n and stay 0 until the next cal_done. The
+second bench leaves gain_low unknown until the middle of the calibration and counts
+core_gain_low among the outputs. tests/test_controller_bench.py runs the bench on three broken
+copies of the gain step (no cal_done gate, a reset that waits for the clock, a third stage) and
+checks that it counts failures in each.
+
 `make flow` (and the controller_flow bench) takes rtl/cal_ctrl.sv through the stock OpenROAD
 flow in `$FLOW_HOME` on ihp-sg13g2 at 20 MHz, repairing at the slow and fast Liberty corners.
 flow/run_flow.py then times the routed layout one corner at a time with a 5% derate, after an RC
 extraction scaled by an assumed 11% up at slow and down at fast, because the platform has one
 extraction corner. In the last CI run the block had 22 flops on a 110 x 110 um die, and the flow
-took 59 s.
+took 59 s. With the gain step it has 24 flops on a 112 x 112 um die, and the flow took 72 s
+(run `flow`). The hold repair put a delay cell between the two stages of each synchroniser, which
+takes under 1 ns of the 50 ns period from their settling time.
 The flow's `make lvs` is not run, because it fails as installed.
 
 ### Faults
@@ -295,7 +311,7 @@ where the gain needs it.
 | Comparator | spice/comparator.spice | INP INN CLK EN OUT VDD VSS |
 | Bank bias | spice/bank_bias.spice | B0N to B3N BHN MID0 to MID3 MIDH VSS |
 | Top level | spice/bronc.spice | RFIN TANK IREF B0 to B3 BH DET_EN DET_RST SMP_A SMP_B COMP_CLK COMP_OUT VDD VDD_DET VSS |
-| Controller | rtl/cal_ctrl.sv | clk rst_n comp_out bank[3:0] bank_half det_en det_rst smp_a smp_b comp_clk tone_req tone_hi cal_done |
+| Controller | rtl/cal_ctrl.sv | clk rst_n comp_out gain_low bank[3:0] bank_half det_en det_rst smp_a smp_b comp_clk tone_req tone_hi cal_done core_gain_low |
 | Model | bronc/model.py, benches/model.py | |
 | Controller benches | benches/controller_tb.sv, benches/controller_reset_tb.sv, benches/controller.py | |
 | Controller flow | flow/run_flow.py, flow/config.mk, flow/constraint.sdc, flow/timing.tcl | |
