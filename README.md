@@ -6,18 +6,21 @@ capacitor Cex, on sg13_lv devices from a 1.08 to 1.32 V supply. At every start-u
 centres itself on the 2.40 to 2.48 GHz band. A SystemVerilog controller steps a 4-bit capacitor
 bank on the tank, compares the held detector levels of a loopback tone at 2.40 GHz and at
 2.48 GHz, keeps the code at which the two band-edge gains balance, closes a half-LSB rounding unit
-and powers the detector down.
+and powers the detector down. After calibration the radio's gain_low switches the amplifier into a
+low-gain mode of about 0 dB for strong blockers, which shunts IN past M1's gate and takes over
+the match at the pad.
 
 ```
                  Lg           Cblock                                  VDD
  src 50 Ohm --RFIN--LLL--IN--||--+-- G ---+                           Ld
-                                 |        |  lna_core                 |
-   IREF 20 uA --> bias --rppd----+        +-- M1, M2, Cex --------- TANK --+--> mixer quad (bench load)
-                  bias --VG2--------------+   bank B[3:0], BH on TANK      |
-                                          S                                +-- tap --> detector --VA,VB--> comparator --> comp_out
-                                          Ls                                             ^                   ^
-                                          VSS                        cal_ctrl (20 MHz): det_en det_rst smp_a smp_b, comp_clk
-                                                                     bank[3:0] bank_half tone_req tone_hi cal_done
+               |         |       |        |  lna_core                 |
+               XRR,XSR   XRA,XSA |        +-- M1, M2, Cex --------- TANK --+--> mixer quad (bench load)
+               (low gain, on GL) |        |   bank B[3:0], BH on TANK      |
+   IREF 20 uA --> bias --rppd----+        |                                +-- tap --> detector --VA,VB--> comparator --> comp_out
+                  bias --VG2--------------+                                              ^                   ^
+                                          S, Ls, VSS         cal_ctrl (20 MHz): det_en det_rst smp_a smp_b, comp_clk
+                                                             bank[3:0] bank_half tone_req tone_hi cal_done
+                                                             gain_low --> core_gain_low --> GAIN_LOW --> GL
 ```
 
 ## Results
@@ -305,12 +308,12 @@ where the gain needs it.
 
 | Block | File | Ports |
 |---|---|---|
-| Core | spice/lna_core.spice, layout/lna_core.py | G S TANK VG2 B0 to B3 BH MID0 to MID3 MIDH VSS |
+| Core | spice/lna_core.spice, layout/lna_core.py | G S TANK VG2 B0 to B3 BH MID0 to MID3 MIDH RFIN IN GL VSS |
 | Bias | spice/bias.spice | IREF IN G VG2 VDD VSS |
 | Detector | spice/detector.spice | TANK DET_EN DET_RST SMP_A SMP_B VA VB VDD VSS |
 | Comparator | spice/comparator.spice | INP INN CLK EN OUT VDD VSS |
 | Bank bias | spice/bank_bias.spice | B0N to B3N BHN MID0 to MID3 MIDH VSS |
-| Top level | spice/bronc.spice | RFIN TANK IREF B0 to B3 BH DET_EN DET_RST SMP_A SMP_B COMP_CLK COMP_OUT VDD VDD_DET VSS |
+| Top level | spice/bronc.spice | RFIN TANK IREF B0 to B3 BH DET_EN DET_RST SMP_A SMP_B COMP_CLK COMP_OUT GAIN_LOW VDD VDD_DET VSS |
 | Controller | rtl/cal_ctrl.sv | clk rst_n comp_out gain_low bank[3:0] bank_half det_en det_rst smp_a smp_b comp_clk tone_req tone_hi cal_done core_gain_low |
 | Model | bronc/model.py, benches/model.py | |
 | Controller benches | benches/controller_tb.sv, benches/controller_reset_tb.sv, benches/controller.py | |
@@ -319,8 +322,9 @@ where the gain needs it.
 The core was first sized with the look-up-table explorer (`make explore`), which then chose
 W1 = 232 um at VGS1 = 0.5 V. The circuit uses M1 as 48 fingers of 5 um (240 um) and M2 as
 8 fingers of 5 um, with Cex of 81 fF. With the input network as drawn, the explorer keeps this
-drawn core (see Sizing). Lg and Ls are 8.03 nH and 0.91 nH, which the explorer gave for the core
-with a 20 um M2, and Ld is 6.89 nH. A replica of three M1 fingers under a sixteenth of M2 sets
+drawn core (see Sizing). Ls is 0.91 nH, which the explorer gave for the core with a 20 um M2,
+Lg is 7.4 nH, 0.63 nH under the explorer's 8.03 nH to take in the low-gain step's switch at IN
+(doc/failures.rst), and Ld is 6.89 nH. A replica of three M1 fingers under a sixteenth of M2 sets
 about 2.2 mA at tt. It takes two copies of IREF and four copies of a beta multiplier's loop,
 whose NMOS pair runs in weak inversion, so that share rises about 1.6 times from -40 C to 105 C
 and the gain with the LO running stays within 0.8 dB over the corners and crossings. A start-up
