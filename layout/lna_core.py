@@ -23,6 +23,13 @@ DEVICES = {
     "amp_tie": ("ptap1", {"w": "25.5u", "l": "0.78u"}),
     "m2_tie": ("ptap1", {"w": "0.78u", "l": "5u"}),
     "bank_tie": ("ptap1", {"w": "0.78u", "l": "6.4u"}),
+    "shunt_switch": ("nmos", {"w": "80u", "l": "0.13u", "ng": "16"}),
+    "shunt_resistor": ("rppd", {"w": "20u", "l": "0.5u", "b": "0"}),
+    "shunt_tie": ("ptap1", {"w": "8.46u", "l": "0.78u"}),
+    "pad_switch": ("nmos", {"w": "30u", "l": "0.13u", "ng": "6"}),
+    "pad_resistor": ("rppd", {"w": "6u", "l": "1u", "b": "0"}),
+    "pad_tie": ("ptap1", {"w": "3.36u", "l": "0.78u"}),
+    "step_gate": ("rppd", {"w": "0.5u", "l": "15u", "b": "0"}),
 }
 
 # bank positions from left to right, a binary bit or the half unit
@@ -41,6 +48,11 @@ BANK_PITCH = 5.0
 TANK_BAR = (10.6, 12.6)
 VSS_RAIL = (-1.5, -1.0)
 BUS_TOP, BUS_PITCH, BUS_WIDTH = -37.5, 0.9, 0.4
+AMP_TIE = (11.0, -8.8)
+STEP_X = 2.0  # left end of the step's resistors and switches
+STEP_TOP = -11.0
+STEP_RISER = (22.6, 24.6)
+STEP_GATE_X = 26.0
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 top = gdstk.Cell("lna_core")
@@ -161,6 +173,81 @@ def strip(xo, yo, k, height, upper, low, dense=False):
             square(VIA[level], x, y0 + 0.5 + i, 0.19)
 
 
+def shunt(cells, kind, pin, top_edge):
+    """One shunt of the low-gain step, from the top down: the pin plate, the resistor, the node
+    plate, the switch and its VSS plate with a tie. Returns the plate's bottom and the gate row."""
+    resistor, switch = cells[f"{kind}_resistor"], cells[f"{kind}_switch"]
+    width = float(DEVICES[f"{kind}_resistor"][1]["w"].rstrip("u"))
+    ng = int(DEVICES[f"{kind}_switch"][1]["ng"])
+    (_, low_y0), (_, low_y1) = boxes(resistor, METAL[1])[0]
+    (_, high_y0), (_, high_y1) = boxes(resistor, METAL[1])[-1]
+
+    # pin plate over the resistor's upper head
+    resistor_y = top_edge - 2.0 - high_y1
+    place(resistor, STEP_X, resistor_y)
+    plate(0.5, resistor_y + high_y0, STEP_X + width, top_edge, 1, 4)
+    label(pin, 1, 0.5, top_edge - 1.0, 1.5, top_edge)
+
+    # switch, drains up into the node plate under the lower head
+    # Sources take a via column along the whole strip and fall on Metal2, drains rise on Metal1
+    # alone into the plate. Metal2 on both would add about 17 fF at NA, and fewer vias would add
+    # tenths of an Ohm to the IN path, which move the step.
+    switch_y = resistor_y - 6.8
+    place(switch, STEP_X, switch_y)
+    plate(STEP_X, switch_y + 5.3, STEP_X + width, resistor_y + low_y1, 1, 3)
+    for k in range(ng + 1):
+        x = strip_x(STEP_X, k)
+        if k % 2:
+            rect(METAL[1], x - 0.125, switch_y, x + 0.125, switch_y + 5.3)
+        else:
+            rect(METAL[1], x - 0.125, switch_y, x + 0.125, switch_y + 5.0)
+            vias(1, x - 0.145, switch_y, x + 0.145, switch_y + 5.0)
+            rect(METAL[2], x - 0.145, switch_y - 0.3, x + 0.145, switch_y + 5.0)
+
+    # gate strap out to the gate resistor
+    gate_bar(STEP_X, switch_y, ng)
+    rect(METAL[1], STEP_X + 0.255, switch_y - 0.55, STEP_GATE_X - 0.13, switch_y - 0.21)
+
+    # VSS plate and tie
+    bottom = switch_y - 2.9
+    plate(0.5, bottom, STEP_RISER[0], switch_y - 0.3, 2, 4)
+    tie = cells[f"{kind}_tie"]
+    tie_y = switch_y - 2.2
+    place(tie, STEP_X, tie_y)
+    (tie_x0, tie_y0), (tie_x1, tie_y1) = boxes(tie, METAL[1])[0]
+    vias(1, STEP_X + tie_x0, tie_y + tie_y0, STEP_X + tie_x1, tie_y + tie_y1)
+    label("VSS", 2, 0.5, bottom, 1.5, switch_y - 0.3)
+    return bottom, switch_y - 0.38
+
+
+def step(cells):
+    """Low-gain step at the input corner: the IN shunt (XRA, XSA) under Cex, the pad shunt (XRR,
+    XSR) under it, and their gate resistors side by side to the right on one GL bus."""
+    in_bottom, in_gate = shunt(cells, "shunt", "IN", STEP_TOP)
+    pad_bottom, pad_gate = shunt(cells, "pad", "RFIN", in_bottom - 0.8)
+
+    # VSS riser up to M1's tie
+    (_, tie_y0), (_, tie_y1) = boxes(cells["amp_tie"], METAL[1])[0]
+    tie_y0, tie_y1 = AMP_TIE[1] + tie_y0, AMP_TIE[1] + tie_y1
+    plate(STEP_RISER[0], pad_bottom, STEP_RISER[1], tie_y1, 2, 4)
+    vias(1, STEP_RISER[0], tie_y0, STEP_RISER[1], tie_y1)
+
+    # gate resistors, turned to run along the gate rows
+    # Each switch has a resistor of its own, so RFIN and IN do not couple through one gate node.
+    gate = cells["step_gate"]
+    (_, head_y0), (_, head_y1) = boxes(gate, METAL[1])[-1]
+    far = (head_y0 + head_y1) / 2
+    gl_x = STEP_GATE_X + far
+    for row in (in_gate, pad_gate):
+        top.add(gdstk.Reference(gate, (STEP_GATE_X, row + 0.25), rotation=-3.141592653589793 / 2))
+        square(VIA[1], gl_x, row, 0.19)
+
+    # GL bus down to the lower edge
+    edge = BUS_TOP - BUS_PITCH * (len(BUSES) - 1) - BUS_WIDTH
+    rect(METAL[2], gl_x - 0.25, edge, gl_x + 0.25, in_gate + 0.2)
+    label("GL", 2, gl_x - 0.25, edge, gl_x + 0.25, edge + 1.0)
+
+
 def build(out):
     cells = pcells(ROOT / "build/gds/pcells")
 
@@ -237,7 +324,7 @@ def build(out):
     rect(METAL[1], m1_x + 0.255, m1_y - 2.1, m1_x + 0.555 + FINGER * (m1_ng - 1), m1_y - 0.21)
 
     # substrate ties and VSS strap
-    place(cells["amp_tie"], 11.0, -8.8)
+    place(cells["amp_tie"], *AMP_TIE)
     place(cells["m2_tie"], m2_x + FINGER * m2_ng + 1.3, m2_y)
     strap = m1_right + 0.7
     rect(METAL[1], strap - 1.5, -8.71, strap + 0.5, -8.11)
@@ -364,6 +451,8 @@ def build(out):
     rect(METAL[6], m2_x - 0.5, TANK_BAR[0], bank_x + BANK_PITCH * last_unit + finger_right,
          TANK_BAR[1])
     label("TANK", 6, m2_x - 0.5, TANK_BAR[0], m2_x + 1.5, TANK_BAR[1])
+
+    step(cells)
 
     library = gdstk.Library("lna_core", unit=1e-6, precision=5e-9)
     library.add(top, *top.dependencies(True))
