@@ -2,7 +2,8 @@ Core layout
 ===========
 
 The drawn core holds the devices whose sizes and ratios set the tank and the input match: M1, M2,
-Cex, the fixed tank capacitor XCF and the bank with its switches and isolators. The bank's
+Cex, the fixed tank capacitor XCF, the bank with its switches and isolators, and the six devices
+of the low-gain step, which shunt IN and the pad RFIN to VSS while GL is high. The bank's
 dividers (spice/bank_bias.spice) have no matching need and stay outside, so the core has no PMOS,
 no NWell and no VDD. Every device is a kit PCell generated one at a time in KLayout
 (build/gds/pcells/), and layout/lna_core.py places and wires them with gdstk. ``make`` writes
@@ -15,7 +16,9 @@ Floorplan
 
 The core is 149 um wide and 65 um tall. The amplifier sits at the top left, XCF to its right, and
 the bank fills the rest as one row of 18 positions. A TopMetal1 bar 2 um wide carries TANK along
-the top, from M2's drain over XCF's top plate to the last bank unit.
+the top, from M2's drain over XCF's top plate to the last bank unit. The low-gain step fills the
+space under the amplifier at the input corner, below Cex: the IN shunt first, the pad shunt under
+it, and the two gate resistors to their right. It adds nothing to the core's outline.
 
 .. list-table::
    :header-rows: 1
@@ -44,6 +47,22 @@ the top, from M2's drain over XCF's top plate to the last bank unit.
        down on Metal5 over its full width to a plate of via arrays on the VSS rail and the strap.
        Its side is ``XCF_SIDE`` in layout/lna_core.py and equals the XCF line of
        spice/lna_core.spice.
+   * - XRA, XSA
+     - The IN shunt. XRA (rppd, 20 um wide and 0.5 um long) lies with its heads across, 1.1 um
+       under Cex. Its upper head is part of the IN plate, Metal1 to Metal4 over 21.5 x 2.3 um with
+       176 vias on each level, which runs to the left edge. XSA (16 fingers of 5 um) sits under
+       the left end of XRA, and a Metal1 to Metal3 plate 1.37 um tall joins XRA's lower head to
+       XSA's drains (NA). The drains rise on Metal1 alone, widened to 0.25 um, into that plate.
+       The sources take a column of ten Via1 each and fall on Metal2 into the VSS plate under the
+       switch, Metal2 to Metal4 and 2.6 um tall, which also lies over the switch's own ptap.
+   * - XRR, XSR
+     - The pad shunt, drawn as the IN shunt 0.8 um under its VSS plate: XRR (6 um wide, 1 um
+       long) under the RFIN plate of 7.5 x 2.3 um, XSR (6 fingers of 5 um) under XRR on the NR
+       plate, and a VSS plate and ptap of its own.
+   * - XRGA, XRGR
+     - The two 15 um rppd stripes are turned to lie along the gate rows, about 1 um right of the
+       VSS riser. Each switch's gate strap runs on Metal1 from its poly bar to the near head, and a
+       Metal2 bus joins both far heads (GL) and runs down to the lower edge.
    * - Bank
      - 18 columns on a 5 um pitch (below). Each unit column holds the cap_cmim on top, the switch
        below it with a 2.5 x 1.6 um plate of via arrays from its drain up to the bottom plate, a
@@ -55,7 +74,8 @@ the top, from M2's drain over XCF's top plate to the last bank unit.
    * - VSS
      - A Metal1 rail through the bank joins the column ties and a strap down to the long ptap
        under M1, which also takes a tie beside M2. XCF's via plate lies over the rail and the
-       strap where they meet.
+       strap where they meet. A riser of Metal2 to Metal4, 2 um wide, joins both shunts' VSS
+       plates to the long ptap under M1.
 
 The bank row from left to right is::
 
@@ -68,7 +88,7 @@ every bit, and the TANK bar reaches each top plate through a TopMetal1 finger of
 The dummies hold a unit cap, a switch and the unit's via plate, with every terminal on VSS. The
 switch's drain is shorted to its source, so the bottom plate is on VSS, and the top plate leaves
 sideways through a TopVia1 onto a Metal5 extension of the bottom plate. Their TopMetal1 is 1.87 um
-from the TANK bar and 2.48 um from the next finger. LVS drops them as shorted devices (52 devices
+from the TANK bar and 2.48 um from the next finger. LVS drops them as shorted devices (58 devices
 match with them in the layout).
 
 The half unit (BH) has the 2.37 um cap centred in a unit column, a 2.5 um switch with the same top
@@ -78,8 +98,9 @@ column. The TANK finger covers its 1.26 um TopMetal1 pad completely, so the pad 
 1.64 um minimum width of TopMetal1.
 
 Every switch has its tie in its own column, and the long ptap runs the full width of M1 8 um
-below its fingers. The farthest point of any N+ area from a tie is 8.0 um (M1's upper right
-corner), against the 20 um of LU.b.
+below its fingers. XSA and XSR each have a ptap of their own width 1.42 um below their fingers,
+so their farthest N+ is 6.4 um from a tie. The farthest point of any N+ area from a tie is 8.0 um
+(M1's upper right corner), against the 20 um of LU.b.
 
 Ports
 -----
@@ -94,6 +115,9 @@ Ports
    * - G, VG2
      - Metal1
      - left edge
+   * - IN, RFIN
+     - Metal1
+     - left edge, upper end of each pin plate
    * - S
      - Metal2
      - S bus, left end
@@ -103,9 +127,15 @@ Ports
    * - B0 to B3, BH, MID0 to MID3, MIDH
      - Metal3
      - right ends of the buses
+   * - GL
+     - Metal2
+     - lower edge, end of the GL bus
    * - VSS
-     - Metal1
-     - bank rail, right end
+     - Metal1, Metal2
+     - bank rail, right end, and the left end of each shunt's VSS plate
+
+VSS carries three labels on one connected net. The top level must bring its ground to the shunts'
+plates as well as to the bank rail, because the shunts' current returns there (see below).
 
 Every unit's drain also carries a Metal2 text label with its schematic name (D0, D1A to D1B,
 D2A to D2D, D3A to D3H and DH), so the extracted netlist keeps these names and benches can probe
@@ -123,7 +153,7 @@ G and D1 never cross, because any overlap adds to M1's gate-drain capacitance, w
 the gain. The S bus is wide and short, because its resistance adds to the loss of Ls.
 
 The extraction (``signoff extract signoff/core.toml lna_core``) gives about 29 fF of wiring on
-TANK, 27 fF on G and 43 fF on S, of which 30 fF is to D1 between M1's strips. The G side is drawn
+TANK, 27 fF on G and 44 fF on S, of which 30 fF is to D1 between M1's strips. The G side is drawn
 wide because its resistance is in series with the input. Its estimate, and the resistor that
 carries it into the rows, are in doc/gate_resistance.rst. The tank's connections use via arrays
 on every level because their resistance loads the tank, XCF's most of all. Their estimates are in
@@ -132,6 +162,128 @@ every corner, so XCF was made smaller (14.55 um instead of 15 um) to bring it ba
 R13). The 40 um M2 and the tank feed moved it again, and XCF is now 14.2 um, with the loop's codes
 from 3 to 12 over the corners and crossings.
 
+Drawing the low-gain step left the rf bench's code at tt at 7 on the extracted core. Its balance,
+where the band-edge difference crosses zero, moved from 7.70 to 7.93 codes (rf bench at tt on the
+extracted core of commit 9666814 and of this drawing, build/rf_tt), so XCF stays at 14.2 um. The
+move comes from the new input network (Lg of 7.4 nH and XSA's capacitance at IN), since the wiring
+on TANK is unchanged at 28.6 fF. The other corners trim to 4 at ss_hot and ss_cold and to 13 at
+ff_cold, where ff_cold gave 12 before (build/rf_ss_hot, build/rf_ss_cold and build/rf_ff_cold, on
+the extracted core).
+
 Note that Magic extracts M1 as 48 transistors of one finger each. The kit's model gives these
 more capacitance than one transistor of 48 fingers, and at ss_hot that costs about 0.7 dB of the
 core's gain, beside about 0.4 dB for the wiring.
+
+Low-gain step
+-------------
+
+The step holds no ratio, so its devices need no dummies and no common centroid. What matters is
+where its current flows and what it couples to. The IN shunt lies at the IN port and the corner
+where the top level brings IN from the DC block, so the IN wire stays short. It is 21 um below the
+TANK bar and 32 um left of the bank's buses, and nothing of TANK, D1 or the bank runs near it. The
+extraction finds no coupling from IN or RFIN to TANK, and 0.02 fF from IN to D1. The pad shunt lies
+under the IN shunt, so that the IN shunt's VSS plate sits between the two pin plates, and the
+extraction finds no coupling between IN and RFIN. Each switch has a gate resistor and a gate node
+of its own, so that IN and RFIN do not couple through one gate in high gain either.
+
+XRA and XSA are about 17.8 Ohm together at tt (10.0 and 7.8 Ohm, from an operating point of the
+two devices with 1.2 V on the gate), and the low gain follows that figure closely. So the IN path
+is short and wide. The extraction holds capacitance only, so we estimated the wiring's resistance
+by hand, with the kit's typical values listed in doc/gate_resistance.rst and 17 Ohm for each
+diffusion contact (the kit's Magic rules). The rppd model already holds its heads' contact
+resistance. Each plate term comes from a ladder of the plate's metals along its length, joined by
+its vias, from the labelled end of the pin to the resistor's head. Each strip term comes from a
+ladder along one strip, with the current entering it evenly. Neither script is kept.
+
+.. list-table:: IN to VSS (Ohm)
+   :header-rows: 1
+   :widths: 76 24
+
+   * - Term
+     - Ohm
+   * - IN plate, from the Metal1 pin along XRA's upper head (176 vias on each level)
+     - 0.04
+   * - NA plate, from XRA's lower head to XSA's drains (82 vias on each level)
+     - 0.08
+   * - XSA's 8 drain strips, Metal1 0.25 um wide into the plate
+     - 0.11
+   * - XSA's diffusion contacts, 14 on each strip, drains and sources
+     - 0.29
+   * - XSA's 9 source strips, ten Via1 each and Metal2 down to the VSS plate
+     - 0.17
+   * - VSS plate to the VSS pin at its left end
+     - 0.09
+   * - Total
+     - 0.78
+
+.. list-table:: RFIN to VSS (Ohm)
+   :header-rows: 1
+   :widths: 76 24
+
+   * - Term
+     - Ohm
+   * - RFIN plate, from the Metal1 pin along XRR's upper head (60 vias on each level)
+     - 0.04
+   * - NR plate, from XRR's lower head to XSR's drains (24 vias on each level)
+     - 0.02
+   * - XSR's 3 drain strips
+     - 0.29
+   * - XSR's diffusion contacts
+     - 0.74
+   * - XSR's 4 source strips
+     - 0.40
+   * - VSS plate to the VSS pin
+     - 0.05
+   * - Total
+     - 1.55
+
+The IN path adds 0.78 Ohm to the 17.8 Ohm of the shunt (4.4%), and nearly three quarters of it is
+in XSA's contacts and strips, whose number and pitch the PCell sets. The RFIN path adds 1.55 Ohm to about 76 Ohm
+(2%). A top-level wire that lands on the IN plate's Metal3 at the pin instead of on its Metal1
+adds about 0.18 Ohm, because the current then has to go down through the few vias near the pin.
+The wire should therefore reach the plate along its length, or on Metal1.
+
+We put both estimates in series with XRA and XRR on a scratch copy of the extracted core of the
+rf runs below and ran the rf bench's circuit in low gain, at the trim code with BH closed, in an
+ngspice deck of its own, which is not kept.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 15 15 15 15
+
+   * - Extracted core, low gain
+     - tt
+     - tt
+     - ff_cold
+     - ff_cold
+   * - Figure
+     - Gain (dB)
+     - S11 (dB)
+     - Gain (dB)
+     - S11 (dB)
+   * - No wiring resistance
+     - -0.78
+     - -11.28
+     - -1.24
+     - -12.13
+   * - IN path, 0.78 Ohm
+     - -0.44
+     - -11.32
+     - -0.85
+     - -12.17
+   * - Both paths
+     - -0.38
+     - -11.15
+     - -0.78
+     - -11.99
+
+Gain is at 2.44 GHz from the source's open-circuit voltage to TANK, and S11 is the worst in the
+band (codes 7 and 13, runs build/rf_tt and build/rf_ff_cold). The high-gain figures move by at most
+0.001 dB. The wiring therefore raises the low gain by about 0.4 dB, nine tenths of it from the IN
+path, and no row sees this, because the extraction holds capacitance only.
+
+The wiring adds 12.1 fF on IN (7.1 fF to VSS, 3.5 fF to NA across XRA, 0.7 fF to S), 22.6 fF
+on NA (17.2 fF to VSS, mostly between XSA's strips), 4.6 fF on RFIN and 7.7 fF on NR. In high
+gain NA lies behind XRA's 10 Ohm, so IN carries about 25 fF of wiring beside XSA's own 80 fF,
+which Lg takes in. XSA's drains stay on Metal1 because Metal2 drains beside the source strips
+would add 17 fF at NA and save nothing, since the drains' Metal1 joins the plate directly.

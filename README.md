@@ -73,20 +73,27 @@ output noise is scaled to 290 K.
 
 ### Core layout
 
-signoff/core.toml (kind analog) ends in SIGNOFF PASS: the kit's DRC deck finds no violation,
-LVS matches 52 devices and 15 ports, and in the last CI run the core bench on the extracted core
-gave core_gain of 22.95, 22.11, 22.39 and 23.68 dB at tt, ss_hot, ss_cold and ff_cold. The
-core is 149 x 65 um (doc/layout.rst), with M2 now in 8 fingers of 5 um. Its wiring adds 28.6 fF on
-TANK, 26.7 fF on G and 43.4 fF on S (signoff extract). The fixed capacitor XCF went from 15 to
-14.55 um for the first drawing, and to 14.2 um with the wider M2 and the tank feed, which moved
-the balance by about one code.
+signoff/core.toml (kind analog) ends in SIGNOFF PASS with the low-gain step drawn (`signoff run
+signoff/core.toml`, run folder build/signoff/core): the kit's DRC deck finds no violation, LVS
+matches 58 devices and 18 ports, the layout fault is caught, and the core bench on the extracted
+core gives core_gain of 22.72, 21.88, 22.16 and 23.49 dB at tt, ss_hot, ss_cold and ff_cold. The
+last CI run, before the step, gave 22.95, 22.11, 22.39 and 23.68 dB. The core is still 149 x
+65 um (doc/layout.rst), with M2 in 8 fingers of 5 um and the step's six devices under the
+amplifier at the input corner. Its wiring adds 28.6 fF on TANK, 26.8 fF on G, 43.9 fF on S,
+12.1 fF on IN and 4.6 fF on RFIN (same run). The fixed capacitor XCF went from 15 to 14.55 um for
+the first drawing, and to 14.2 um with the wider M2 and the tank feed, which moved the balance by
+about one code. With the step drawn, the rf bench's code at tt stays 7 on the extracted core, its
+balance moving from 7.70 to 7.93 codes (`signoff sim signoff/bronc.toml rf --corner tt --out
+build/rf_tt`), so XCF stays at 14.2 um.
 
 Extraction is of capacitance only, so the wiring's resistance is estimated by hand from the
 layout and the kit's sheet and via resistances. The gate side and the tank side now use via
 arrays and wide straps, where the first drawing had one via a level. On the tank side that
 single via in series with XCF alone had cost 3.5 dB of gain in a schematic run at tt, which no
 row could see (doc/tank_connections.rst). What is left on the gate side is carried into every
-row, as the next section describes.
+row, as the next section describes. The step's path from IN to VSS has about 0.78 Ohm of wiring
+beside its 17.8 Ohm, which raises the low gain by about 0.4 dB in a scratch run on the extracted
+core, and no row carries it (doc/layout.rst).
 
 ### Input network and M1's gate
 
@@ -289,7 +296,7 @@ where the gain needs it.
 
 | Block | File | Ports |
 |---|---|---|
-| Core | spice/lna_core.spice, layout/lna_core.py | G S TANK VG2 B0 to B3 BH MID0 to MID3 MIDH VSS |
+| Core | spice/lna_core.spice, layout/lna_core.py | G S TANK VG2 B0 to B3 BH MID0 to MID3 MIDH RFIN IN GL VSS |
 | Bias | spice/bias.spice | IREF IN G VG2 VDD VSS |
 | Detector | spice/detector.spice | TANK DET_EN DET_RST SMP_A SMP_B VA VB VDD VSS |
 | Comparator | spice/comparator.spice | INP INN CLK EN OUT VDD VSS |
