@@ -293,11 +293,23 @@ High-gain match moved by the low-gain step
 ------------------------------------------
 The low-gain step shorts IN through XRA and XSA. Off, the 80 um switch still puts about 80 fF
 from IN to ground, in series between Lg and the DC block, and that pulled the input resonance
-down. In a first AC run on the extracted core of the previous design with the step added, the
-worst S11 in the band went from -19.6 to -14.8 dB at tt and from -18.3 to -13.9 dB at ss_cold,
-with the worst point at 2.48 GHz, and the gain fell by about 0.1 dB. A smaller switch would need a
-larger series resistor and would leave more of the low gain to the switch's corner. The fix takes
-the capacitance into the match: Lg goes from 8.03 to 7.4 nH, which gave -20.6 dB at tt and
--18.9 dB at ss_cold in the same run, with NF within 0.02 dB of the design without the step. A
-gate resistor on each switch (XRGA, XRGR) lets the off gate follow its drain, which was worth
-about 1.7 dB of S11 at tt.
+down. In a first AC run on the extracted core of the previous design with the step added as a
+schematic, the worst S11 in the band went from -19.6 to -14.8 dB at tt and from -18.3 to
+-13.9 dB at ss_cold, worst at 2.48 GHz. A smaller switch would need a larger series resistor and
+would leave more of the low gain to the switch's corner, so the capacitance is taken into the
+match instead. A gate resistor on each switch (XRGA, XRGR) lets the off gate follow its drain,
+which was worth about 1.7 dB of S11 at tt. With the step drawn, its wiring adds 12 fF on IN and
+23 fF on NA, and the rf bench on the extracted core (signoff sim, worst of the trim code and its
+neighbours) gave these worst S11 figures:
+
+=========  ========  ========  ========
+Lg (nH)    tt        ss_hot    ss_cold
+=========  ========  ========  ========
+7.4        -16.6     -15.4     -15.3
+7.2        -17.2     -17.1     -16.5
+7.0        -16.5     -16.8     -16.4
+=========  ========  ========  ========
+
+Lg is now 7.2 nH. The match stays about 2.5 dB short of the -18.7 to -19.9 dB of the design
+without the step, because the off switch and its wiring also add loss at IN. NF at tt is 1.74 dB
+in both, and the gain at tt 22.77 against 22.95 dB.

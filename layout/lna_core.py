@@ -8,7 +8,7 @@ import subprocess
 import gdstk
 
 # device sizes as in spice/lna_core.spice
-XCF_SIDE = 14.2  # um, re-centres the bank on the extracted netlist (spice/lna_core.spice XCF)
+XCF_SIDE = 14.3  # um, re-centres the bank on the extracted netlist (spice/lna_core.spice XCF)
 DEVICES = {
     "m1": ("nmos", {"w": "240u", "l": "0.13u", "ng": "48"}),
     "m2": ("nmos", {"w": "40u", "l": "0.13u", "ng": "8"}),

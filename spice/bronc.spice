@@ -1,6 +1,6 @@
 * Bronc top level: lumped inductors, control buffers and the five leaf blocks
 .subckt bronc RFIN TANK IREF B0 B1 B2 B3 BH DET_EN DET_RST SMP_A SMP_B COMP_CLK COMP_OUT GAIN_LOW VDD VDD_DET VSS
-.param lg=7.4n ls=0.91n ld=6.89n  ; Ls as the explorer matched it to the drawn core; Lg 0.63 nH under its 8.03 nH, which takes in the low-gain step's 80 fF at IN
+.param lg=7.2n ls=0.91n ld=6.89n  ; Ls as the explorer matched it to the drawn core; Lg 0.83 nH under its 8.03 nH, which takes in the low-gain step's switch at IN
 .param rgate=2.3  ; drawn gate and Cex connection resistance as the port sees it past Cex and the G wiring, at tt
 * w0 = 2 pi 2.44 GHz = 15.331e9 rad/s
 * inductors, series R for Q 15 (Lg) and 10 (Ls, Ld) at 2.44 GHz
@@ -21,7 +21,9 @@ XCFD2 VDDL VSS cap_cmim w=80u l=80u
 * leaf blocks
 XBIAS IREF IN GF VG2 VDD VSS bias
 XRGATE GF G Rparasitic r={rgate}
-XCORE G S TANK VG2 B0I B1I B2I B3I BHI MID0 MID1 MID2 MID3 MIDH RFIN IN GLI VSS lna_core
+XRWIN IN INS Rparasitic r=0.78  ; drawn IN shunt path to VSS, mostly XSA's contacts and strips, at tt
+XRWRF RFIN RFINS Rparasitic r=1.55  ; drawn pad shunt path to VSS, at tt
+XCORE G S TANK VG2 B0I B1I B2I B3I BHI MID0 MID1 MID2 MID3 MIDH RFINS INS GLI VSS lna_core
 XBANK B0N B1N B2N B3N BHN MID0 MID1 MID2 MID3 MIDH VSS bank_bias
 XDET TANK DET_ENI DET_RSTI SMP_AI SMP_BI VA VB VDD_DET VSS detector
 XCMP VA VB COMP_CLKI DET_ENI CMP_OUT VDD VSS comparator  ; preamplifier enabled with the detector

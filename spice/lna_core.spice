@@ -6,7 +6,7 @@ XM2 TANK VG2 D1 VSS sg13_lv_nmos w=40u l=0.13u ng=8  ; at 20 um its VGS left M1 
 XCEX G S cap_cmim w=7.3u l=7.3u  ; 81 fF, Qs 2.6 with M1's gate-source capacitance
 
 * fixed tank capacitance
-XCF TANK VSS cap_cmim w=14.2u l=14.2u  ; 0.31 pF, rest of the tank, centred on the extracted core (layout/lna_core.py XCF_SIDE)
+XCF TANK VSS cap_cmim w=14.3u l=14.3u  ; 0.31 pF, rest of the tank, centred on the extracted core (layout/lna_core.py XCF_SIDE)
 
 * bank bit 0
 XC0 TANK D0 cap_cmim w=3.35u l=3.35u  ; unit cap, about 12 fF switched step at tt
@@ -71,10 +71,10 @@ XIH DH MIDH VSS rppd w=0.5u l=26.67u b=2  ; twice the unit's isolation (three 26
 * source, and less than a tenth of the input current reaches M1's gate: the gate's swing and
 * the gain fall about 23 dB together. IN then looks like Lg alone from the pad, so XSR and XRR
 * take over the match at RFIN.
-XSA NA GA VSS VSS sg13_lv_nmos w=80u l=0.13u ng=16  ; 5 um fingers as M1, a few Ohm on, its 80 fF off at IN is taken into Lg
+XSA NA GA VSS VSS sg13_lv_nmos w=80u l=0.13u ng=16  ; 5 um fingers as M1, 7.8 Ohm on at tt, its 80 fF off at IN is taken into Lg
 XRA IN NA VSS rppd w=20u l=0.5u  ; about 10 Ohm, with XSA sets the step, and less of it moves with the switch's corner
 XRGA GL GA VSS rppd w=0.5u l=15u  ; about 10 kOhm, the off gate follows IN so its overlap loads IN less
-XSR NR GR VSS VSS sg13_lv_nmos w=30u l=0.13u ng=6  ; about 15 Ohm on, off it is 30 fF at the 50 Ohm pad
+XSR NR GR VSS VSS sg13_lv_nmos w=30u l=0.13u ng=6  ; 21 Ohm on at tt, off it is 30 fF at the 50 Ohm pad
 XRR RFIN NR VSS rppd w=6u l=1u  ; about 55 Ohm, with XSR matches the pad beside Lg and the shorted IN
 XRGR GL GR VSS rppd w=0.5u l=15u  ; as XRGA, a gate of its own so RFIN and IN do not couple through the gates
 .ends lna_core

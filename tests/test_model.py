@@ -22,7 +22,7 @@ def example_lna():
 def test_inductors_from_the_top_level():
     coils = model.inductors()
     assert coils["ld"] == pytest.approx(6.89e-9)
-    assert coils["lg"] == pytest.approx(7.4e-9)
+    assert coils["lg"] == pytest.approx(7.2e-9)
     assert coils["ls"] == pytest.approx(0.91e-9)
     assert coils["rd"] == pytest.approx(15.331e9 * 6.89e-9 / 10)
 

@@ -330,7 +330,7 @@ The core was first sized with the look-up-table explorer (`make explore`), which
 W1 = 232 um at VGS1 = 0.5 V. The circuit uses M1 as 48 fingers of 5 um (240 um) and M2 as
 8 fingers of 5 um, with Cex of 81 fF. With the input network as drawn, the explorer keeps this
 drawn core (see Sizing). Ls is 0.91 nH, which the explorer gave for the core with a 20 um M2,
-Lg is 7.4 nH, 0.63 nH under the explorer's 8.03 nH to take in the low-gain step's switch at IN
+Lg is 7.2 nH, 0.83 nH under the explorer's 8.03 nH to take in the low-gain step's switch at IN
 (doc/failures.rst), and Ld is 6.89 nH. A replica of three M1 fingers under a sixteenth of M2 sets
 about 2.2 mA at tt. It takes two copies of IREF and four copies of a beta multiplier's loop,
 whose NMOS pair runs in weak inversion, so that share rises about 1.6 times from -40 C to 105 C
