@@ -56,9 +56,9 @@ it, and the two gate resistors to their right. It adds nothing to the core's out
        The sources take a column of ten Via1 each and fall on Metal2 into the VSS plate under the
        switch, Metal2 to Metal4 and 2.6 um tall, which also lies over the switch's own ptap.
    * - XRR, XSR
-     - The pad shunt, drawn as the IN shunt 0.8 um under its VSS plate: XRR (6 um wide, 1 um
-       long) under the RFIN plate of 7.5 x 2.3 um, XSR (6 fingers of 5 um) under XRR on the NR
-       plate, and a VSS plate and ptap of its own.
+     - The pad shunt, drawn as the IN shunt 0.8 um under its VSS plate: XRR (10 um wide, 1 um
+       long) under the RFIN plate, XSR (8 fingers of 5 um) under XRR on the NR plate, and a VSS
+       plate and ptap of its own.
    * - XRGA, XRGR
      - The two 15 um rppd stripes are turned to lie along the gate rows, about 1 um right of the
        VSS riser. Each switch's gate strap runs on Metal1 from its poly bar to the near head, and a
@@ -159,16 +159,16 @@ carries it into the rows, are in doc/gate_resistance.rst. The tank's connections
 on every level because their resistance loads the tank, XCF's most of all. Their estimates are in
 doc/tank_connections.rst. On the first drawn core the balance moved down by about three codes at
 every corner, so XCF was made smaller (14.55 um instead of 15 um) to bring it back (design review
-R13). The 40 um M2 and the tank feed moved it again, and XCF is now 14.2 um, with the loop's codes
+R13). The 40 um M2 and the tank feed moved it again, and XCF went to 14.2 um, with the loop's codes
 from 3 to 12 over the corners and crossings.
 
-Drawing the low-gain step left the rf bench's code at tt at 7 on the extracted core. Its balance,
-where the band-edge difference crosses zero, moved from 7.70 to 7.93 codes (rf bench at tt on the
-extracted core of commit 9666814 and of this drawing, build/rf_tt), so XCF stays at 14.2 um. The
-move comes from the new input network (Lg of 7.4 nH and XSA's capacitance at IN), since the wiring
-on TANK is unchanged at 28.6 fF. The other corners trim to 4 at ss_hot and ss_cold and to 13 at
-ff_cold, where ff_cold gave 12 before (build/rf_ss_hot, build/rf_ss_cold and build/rf_ff_cold, on
-the extracted core).
+Drawing the low-gain step left the rf bench's code at tt at 7 on the extracted core, but its
+balance, where the band-edge difference crosses zero, moved from 7.70 to 7.93 codes with Lg at
+7.4 nH (rf bench at tt on the extracted core before and after the step). The move comes from the
+new input network, since the wiring on TANK is unchanged at 28.6 fF. ff_cold then trimmed to 13,
+two codes from the top. XCF is now 14.3 um, and with Lg at 7.2 nH the balance at tt sits at 7.5
+codes and the corners trim to 7, 4, 4 and 12 at tt, ss_hot, ss_cold and ff_cold (signoff sim of
+the rf bench at each corner on the extracted core).
 
 Note that Magic extracts M1 as 48 transistors of one finger each. The kit's model gives these
 more capacitance than one transistor of 48 fingers, and at ss_hot that costs about 0.7 dB of the
@@ -226,61 +226,32 @@ ladder along one strip, with the current entering it evenly. Neither script is k
      - 0.04
    * - NR plate, from XRR's lower head to XSR's drains (24 vias on each level)
      - 0.02
-   * - XSR's 3 drain strips
-     - 0.29
+   * - XSR's 4 drain strips
+     - 0.22
    * - XSR's diffusion contacts
-     - 0.74
-   * - XSR's 4 source strips
-     - 0.40
+     - 0.56
+   * - XSR's 5 source strips
+     - 0.32
    * - VSS plate to the VSS pin
      - 0.05
    * - Total
-     - 1.55
+     - 1.21
 
 The IN path adds 0.78 Ohm to the 17.8 Ohm of the shunt (4.4%), and nearly three quarters of it is
-in XSA's contacts and strips, whose number and pitch the PCell sets. The RFIN path adds 1.55 Ohm to about 76 Ohm
-(2%). A top-level wire that lands on the IN plate's Metal3 at the pin instead of on its Metal1
+in XSA's contacts and strips, whose number and pitch the PCell sets. The RFIN table was worked out
+for a first pad shunt of 6 um and 6 fingers (1.55 Ohm). XSR now has 8 fingers, so its strip and
+contact terms are scaled by the strip count, and the RFIN path adds about 1.2 Ohm to about 49 Ohm
+(2.5%). A top-level wire that lands on the IN plate's Metal3 at the pin instead of on its Metal1
 adds about 0.18 Ohm, because the current then has to go down through the few vias near the pin.
 The wire should therefore reach the plate along its length, or on Metal1.
 
-We put both estimates in series with XRA and XRR on a scratch copy of the extracted core of the
-rf runs below and ran the rf bench's circuit in low gain, at the trim code with BH closed, in an
-ngspice deck of its own, which is not kept.
-
-.. list-table::
-   :header-rows: 1
-   :widths: 40 15 15 15 15
-
-   * - Extracted core, low gain
-     - tt
-     - tt
-     - ff_cold
-     - ff_cold
-   * - Figure
-     - Gain (dB)
-     - S11 (dB)
-     - Gain (dB)
-     - S11 (dB)
-   * - No wiring resistance
-     - -0.78
-     - -11.28
-     - -1.24
-     - -12.13
-   * - IN path, 0.78 Ohm
-     - -0.44
-     - -11.32
-     - -0.85
-     - -12.17
-   * - Both paths
-     - -0.38
-     - -11.15
-     - -0.78
-     - -11.99
-
-Gain is at 2.44 GHz from the source's open-circuit voltage to TANK, and S11 is the worst in the
-band (codes 7 and 13, runs build/rf_tt and build/rf_ff_cold). The high-gain figures move by at most
-0.001 dB. The wiring therefore raises the low gain by about 0.4 dB, nine tenths of it from the IN
-path, and no row sees this, because the extraction holds capacitance only.
+We put both estimates in series with XRA and XRR on a scratch copy of the extracted core with
+the first pad shunt, and ran the rf bench's circuit in low gain at the trim code with BH closed,
+in an ngspice deck of its own, which is not kept. The wiring raised the low gain by 0.40 dB at
+tt and 0.46 dB at ff_cold, nine tenths of it from the IN path, and moved S11 by under 0.2 dB
+and the high gain by at most 0.001 dB. The extraction holds capacitance only, so spice/bronc.spice
+carries both estimates as the kit's Rparasitic between the top level's IN and RFIN and the core's
+pins (XRWIN, 0.78 Ohm, and XRWRF, 1.2 Ohm), as XRGATE carries the gate's. Every row sees them.
 
 The wiring adds 12.1 fF on IN (7.1 fF to VSS, 3.5 fF to NA across XRA, 0.7 fF to S), 22.6 fF
 on NA (17.2 fF to VSS, mostly between XSA's strips), 4.6 fF on RFIN and 7.7 fF on NR. In high

@@ -26,9 +26,9 @@ DEVICES = {
     "shunt_switch": ("nmos", {"w": "80u", "l": "0.13u", "ng": "16"}),
     "shunt_resistor": ("rppd", {"w": "20u", "l": "0.5u", "b": "0"}),
     "shunt_tie": ("ptap1", {"w": "8.46u", "l": "0.78u"}),
-    "pad_switch": ("nmos", {"w": "30u", "l": "0.13u", "ng": "6"}),
-    "pad_resistor": ("rppd", {"w": "6u", "l": "1u", "b": "0"}),
-    "pad_tie": ("ptap1", {"w": "3.36u", "l": "0.78u"}),
+    "pad_switch": ("nmos", {"w": "40u", "l": "0.13u", "ng": "8"}),
+    "pad_resistor": ("rppd", {"w": "10u", "l": "1u", "b": "0"}),
+    "pad_tie": ("ptap1", {"w": "4.38u", "l": "0.78u"}),
     "step_gate": ("rppd", {"w": "0.5u", "l": "15u", "b": "0"}),
 }
 

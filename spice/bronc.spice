@@ -22,7 +22,7 @@ XCFD2 VDDL VSS cap_cmim w=80u l=80u
 XBIAS IREF IN GF VG2 VDD VSS bias
 XRGATE GF G Rparasitic r={rgate}
 XRWIN IN INS Rparasitic r=0.78  ; drawn IN shunt path to VSS, mostly XSA's contacts and strips, at tt
-XRWRF RFIN RFINS Rparasitic r=1.55  ; drawn pad shunt path to VSS, at tt
+XRWRF RFIN RFINS Rparasitic r=1.2  ; drawn pad shunt path to VSS, at tt
 XCORE G S TANK VG2 B0I B1I B2I B3I BHI MID0 MID1 MID2 MID3 MIDH RFINS INS GLI VSS lna_core
 XBANK B0N B1N B2N B3N BHN MID0 MID1 MID2 MID3 MIDH VSS bank_bias
 XDET TANK DET_ENI DET_RSTI SMP_AI SMP_BI VA VB VDD_DET VSS detector

@@ -74,7 +74,7 @@ XIH DH MIDH VSS rppd w=0.5u l=26.67u b=2  ; twice the unit's isolation (three 26
 XSA NA GA VSS VSS sg13_lv_nmos w=80u l=0.13u ng=16  ; 5 um fingers as M1, 7.8 Ohm on at tt, its 80 fF off at IN is taken into Lg
 XRA IN NA VSS rppd w=20u l=0.5u  ; about 10 Ohm, with XSA sets the step, and less of it moves with the switch's corner
 XRGA GL GA VSS rppd w=0.5u l=15u  ; about 10 kOhm, the off gate follows IN so its overlap loads IN less
-XSR NR GR VSS VSS sg13_lv_nmos w=30u l=0.13u ng=6  ; 21 Ohm on at tt, off it is 30 fF at the 50 Ohm pad
-XRR RFIN NR VSS rppd w=6u l=1u  ; about 55 Ohm, with XSR matches the pad beside Lg and the shorted IN
+XSR NR GR VSS VSS sg13_lv_nmos w=40u l=0.13u ng=8  ; about 16 Ohm on at tt, off it is 40 fF at the 50 Ohm pad
+XRR RFIN NR VSS rppd w=10u l=1u  ; about 33 Ohm, with XSR about 50 Ohm beside Lg and the shorted IN, whose reactance keeps S11 near -10 dB at 90 Ohm
 XRGR GL GR VSS rppd w=0.5u l=15u  ; as XRGA, a gate of its own so RFIN and IN do not couple through the gates
 .ends lna_core
