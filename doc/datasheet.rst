@@ -25,7 +25,8 @@ Pins
      - Function
    * - RFIN
      - in
-     - RF input from a 50 Ohm source, through Lg (8.03 nH) and the on-chip DC block
+     - RF input from a 50 Ohm source, through Lg (7.2 nH) and the on-chip DC block. In low gain it
+       is also shunted to VSS through about 50 Ohm.
    * - TANK
      - out
      - Output tank, about 0.1 V below VDD at DC, to the mixer's switching quad through its

@@ -109,8 +109,8 @@ tt, from the runs named in the README's results table.
    * - R13
      - Wiring on TANK could pin the bank at code 0 at the slow corners.
      - medium
-     - XCF re-centred on the extracted core (15 to 14.55 um, and 14.2 um with the 40 um M2 and
-       the tank feed).
+     - XCF re-centred on the extracted core (15 to 14.55 um, 14.2 um with the 40 um M2 and
+       the tank feed, and 14.3 um with the low-gain step).
      - rf trim codes on the extracted core 7, 4, 4 and 12 at tt, ss_hot, ss_cold and ff_cold
        (CI run), and 4, 12, 6, 4, 7 and 3 at the six crossings (make crossings). The loop chose
        7, 3, 4 and 12 at the corners and 3, 12, 6, 3, 6 and 3 at the crossings, three codes
@@ -232,7 +232,8 @@ tt, from the runs named in the README's results table.
        -16.7 to -19.9 dB (signoff sim at the four corners and two crossings). The compare
        deck agrees with the explorer at 8.53 and 0.85 nH (-18.8 to -25.7 dB), so the
        difference comes from what the whole extracted circuit adds beyond that deck, which is
-       not traced yet. The netlist keeps 8.03 and 0.91 nH. The drawn
+       not traced yet. The netlist kept 8.03 and 0.91 nH until the low-gain step's switch
+       at IN moved Lg to 7.2 nH (doc/failures.rst). The drawn
        gate's resistance, 2.3 Ohm at tt as the
        port sees it (doc/gate_resistance.rst), sits above
        the core as XRGATE in every row. The kit's RF mode is shown as a sensitivity only.

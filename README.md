@@ -87,10 +87,11 @@ last CI run, before the step, gave 22.95, 22.11, 22.39 and 23.68 dB. The core is
 65 um (doc/layout.rst), with M2 in 8 fingers of 5 um and the step's six devices under the
 amplifier at the input corner. Its wiring adds 28.6 fF on TANK, 26.8 fF on G, 43.9 fF on S,
 12.1 fF on IN and 4.6 fF on RFIN (same run). The fixed capacitor XCF went from 15 to 14.55 um for
-the first drawing, and to 14.2 um with the wider M2 and the tank feed, which moved the balance by
-about one code. With the step drawn, the rf bench's code at tt stays 7 on the extracted core, its
-balance moving from 7.70 to 7.93 codes (`signoff sim signoff/bronc.toml rf --corner tt --out
-build/rf_tt`), so XCF stays at 14.2 um.
+the first drawing, to 14.2 um with the wider M2 and the tank feed, and to 14.3 um with the
+low-gain step, whose input network moved the balance at tt from 7.70 to 7.93 codes. It now sits
+at 7.5 codes at tt, and the rf bench trims to 7, 4, 4 and 12 at tt, ss_hot, ss_cold and ff_cold
+(`signoff sim signoff/bronc.toml rf` at each corner on the extracted core). These core_gain
+figures are from before the pad shunt was widened and XCF moved; the CI run below repeats them.
 
 Extraction is of capacitance only, so the wiring's resistance is estimated by hand from the
 layout and the kit's sheet and via resistances. The gate side and the tank side now use via
@@ -149,7 +150,8 @@ those put the worst S11 in the band at -12.9 to -15.1 dB, against -16.7 to -19.9
 the four corners and the ff_cold_wcs and ff_hot_low crossings). The compare deck below
 agrees with the explorer at 8.53 and 0.85 nH (worst S11 -18.8 to -25.7 dB in ngspice), so the
 difference lies in what the whole extracted circuit adds beyond that deck, which we have not
-traced. The netlist keeps 8.03 and 0.91 nH, the better match on the circuit that the rows judge.
+traced. The netlist kept 8.03 and 0.91 nH, the better match on the circuit that the rows judge,
+until the low-gain step's switch at IN moved Lg to 7.2 nH (doc/failures.rst).
 
 `make compare-explore` runs the drawn core at each corner in the explorer and in an ngspice deck
 with the same input network, both biased at the circuit's own ID1 (from an operating point of the
