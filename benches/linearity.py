@@ -19,7 +19,7 @@ MODELS = ["sg13_lv_nmos", "sg13_lv_pmos"]
 # Single-tone levels. Compression bends sharply near 1 dB, so the P1dB is run again at its
 # estimate until the bracket is narrow. A line across 3 dB read it 0.06 dB low at tt.
 REFERENCE_DBM = -40
-FIRST_STEP_DBM = {False: -31, True: -19}
+FIRST_STEP_DBM = {False: -31, True: -13}
 STEP_DB = 3
 HIGHEST_DBM = {False: 5, True: 17}
 BLOCKER_DBM = -10
