@@ -54,10 +54,12 @@ def comparator(run_dir, header, netlist, common_mode):
     return figures["offset_low_mv"]
 
 
-def lna_runs(run_dir, header, netlist, vdd):
-    """AC at the fit's codes, every code with BH closed at the band edges, and one noise point."""
+def lna_runs(run_dir, header, netlist, vdd, low=False):
+    """AC at the fit's codes, every code with BH closed at the band edges, and one noise point,
+    in one gain mode."""
     code, half = NOISE_SETTING
-    lines = rf.lna_at_code(header, netlist, code, half, "XMIX tank vdd 0 ifp ifn 0 mixer_quad")
+    mode, prefix = ("low", "low_") if low else ("high", "")
+    lines = rf.lna_at_code(header, netlist, code, half, "XMIX tank vdd 0 ifp ifn 0 mixer_quad", gain_low=low)
     lines += ["VS src 0 dc 0 ac 1", "RS src rfin 50"]
     sources = rf.contributors(netlist)
     names = ["onoise_spectrum", "onoise_rs"] + [vector for vectors in sources.values() for vector in vectors]
@@ -71,11 +73,12 @@ def lna_runs(run_dir, header, netlist, vdd):
     for code, half in FIT_SETTINGS:
         control += setting(code, half) + [
             f"ac {FIT_SWEEP}", "let zin = v(rfin)/(-i(VS))",
-            f"wrdata fit_{code}_{half}.txt v(tank) zin", "destroy all"]
+            f"wrdata fit_{prefix}{code}_{half}.txt v(tank) zin", "destroy all"]
     for code in range(model.CODES):
         control += setting(code, 1) + [
-            f"ac lin 3 {model.F_LOW} {model.F_HIGH}", f"wrdata check_{code}.txt v(tank)", "destroy all"]
-    out = rf.run_deck(run_dir, "lna", "model fit: AC at the fit's codes, every code with BH, one noise point",
+            f"ac lin 3 {model.F_LOW} {model.F_HIGH}", f"wrdata check_{prefix}{code}.txt v(tank)", "destroy all"]
+    out = rf.run_deck(run_dir, f"lna_{mode}" if low else "lna",
+                      f"model fit in {mode} gain: AC at the fit's codes, every code with BH, one noise point",
                       "\n".join(lines), "\n".join(control))
 
     noise = rf.printed(out, names)
@@ -86,10 +89,10 @@ def lna_runs(run_dir, header, netlist, vdd):
     fits = []
     zin = []
     for code, half in FIT_SETTINGS:
-        data = measure.read_wrdata(run_dir / f"fit_{code}_{half}.txt", 6)
+        data = measure.read_wrdata(run_dir / f"fit_{prefix}{code}_{half}.txt", 6)
         fits.append((code, half, data[:, 0], data[:, 1] + 1j * data[:, 2]))
         zin.append((data[:, 0], data[:, 4] + 1j * data[:, 5]))
-    checks = np.array([measure.read_wrdata(run_dir / f"check_{code}.txt", 3) for code in range(model.CODES)])
+    checks = np.array([measure.read_wrdata(run_dir / f"check_{prefix}{code}.txt", 3) for code in range(model.CODES)])
     check_db = 20 * np.log10(np.abs(checks[:, :, 1] + 1j * checks[:, :, 2]))
     return fits, zin, outputs, check_db
 
@@ -105,6 +108,16 @@ def fitted_lna(run_dir, header, netlist, vdd, temp):
     params["match_c_ff"] = match.c * 1e15
     params["residual_db"] = fit_residual_db
     return lna, params, check_db
+
+
+def fitted_step(run_dir, header, netlist, vdd, temp, lna):
+    """The low-gain step fitted onto lna, with its residual and parameters, the transistors' gains
+    in low gain at every code with BH closed and their NF at the noise point."""
+    fits, zin, outputs, check_db = lna_runs(run_dir, header, netlist, vdd, low=True)
+    _, residual_db, params = model.fit_step(lna, model.inductors(), fits, zin)
+    params["residual_db"] = residual_db
+    nf_db = measure.noise_figure_db(outputs["total"], outputs["source"], temp)
+    return params, check_db, nf_db
 
 
 def environment():
@@ -124,15 +137,19 @@ def main():
     loop = model.Loop(held["slope_b_mv_per_db"], held["offset_before_clock_mv"], comparator_mv, held["coupling"])
 
     lna, params, check_db = fitted_lna(run_dir, header, netlist, vdd, temp)
+    low_params, check_low_db, transistor_nf_low_db = fitted_step(run_dir, header, netlist, vdd, temp, lna)
 
     # calibration, and the transistors at its code and at every code
     code, trials = model.calibrate(lna, loop)
     model_db = lna.gain_db(model.F_CENTRE, code, 1)
     transistor_db = check_db[code, 1]
     model_all = np.array([lna.gain_db(model.F_CENTRE, c, 1) for c in range(model.CODES)])
+    model_low = np.array([lna.gain_db(model.F_CENTRE, c, 1, low=True) for c in range(model.CODES)])
 
     # model sweeps, and both views with BH closed
     np.savetxt(run_dir / "sweep.txt", model.sweep(lna, SWEEP_FREQS), fmt="%.6g",
+               header="code bh freq_hz gain_db nf_db", comments="")
+    np.savetxt(run_dir / "sweep_low.txt", model.sweep(lna, SWEEP_FREQS, low=True), fmt="%.6g",
                header="code bh freq_hz gain_db nf_db", comments="")
     np.savetxt(run_dir / "edges.txt",
                np.column_stack([np.arange(model.CODES), model.band_edge_table(lna)[:, 1, :], check_db[:, [0, 2]]]),
@@ -140,6 +157,8 @@ def main():
 
     for name, value in params.items():
         print(f"fit_{name} = {value:.5g}")
+    for name, value in low_params.items():
+        print(f"fit_low_{name} = {value:.5g}")
     for trial, difference, above in trials:
         print(f"trial_{trial}_va_minus_vb_mv = {difference:.3f}")
     print(f"comparator_offset_mv = {comparator_mv:.4f}")
@@ -155,6 +174,15 @@ def main():
     print(f"band_edge_diff_db = {model.band_edge_diff_db(lna, code):.3f}")
     print(f"transistor_band_edge_diff_db = {abs(check_db[code, 0] - check_db[code, 2]):.3f}")
     print(f"cal_time_us = {model.cal_time_us():.3f}")
+
+    # low gain at the code that high gain calibrated to
+    print(f"low_gain_db = {model_low[code]:.3f}")
+    print(f"transistor_low_gain_db = {check_low_db[code, 1]:.3f}")
+    print(f"model_gain_low_db = {np.max(np.abs(model_low - check_low_db[:, 1])):.3f}")
+    print(f"band_edge_diff_low_db = {model.band_edge_diff_db(lna, code, low=True):.3f}")
+    print(f"transistor_band_edge_diff_low_db = {abs(check_low_db[code, 0] - check_low_db[code, 2]):.3f}")
+    print(f"nf_low_db = {lna.nf_db(model.F_CENTRE, *NOISE_SETTING, low=True):.3f}")
+    print(f"transistor_nf_low_db = {transistor_nf_low_db:.3f}")
     return 0
 
 

@@ -9,6 +9,7 @@ from scipy.constants import k as BOLTZMANN
 from scipy.optimize import least_squares
 
 T0 = 290.0
+DB_PER_NEPER = 20 / np.log(10)
 RS = 50.0
 F_LOW = 2.40e9
 F_CENTRE = 2.44e9
@@ -34,7 +35,8 @@ def bits_of(code):
 # Inductors of the top level
 
 def inductors(path=TOP_LEVEL):
-    """Lg, Ls, Ld and the series resistance of Ld, from the top level's .param line and RLD."""
+    """Lg, Ls, Ld and the series resistances of Ld and Lg, from the top level's .param line, RLD
+    and RLG."""
     text = Path(path).read_text()
     params = {}
     for match in re.finditer(r"^\.param\s+(.*?)(?:;.*)?$", text, re.MULTILINE | re.IGNORECASE):
@@ -44,11 +46,13 @@ def inductors(path=TOP_LEVEL):
         if name not in params:
             raise ValueError(f"{path}: no .param {name}")
 
-    # RLD is written as {w0*ld/Q}
-    rld = re.search(r"^RLD\s+\S+\s+\S+\s+\{([0-9.eE+]+)\*ld/([0-9.]+)\}", text, re.MULTILINE | re.IGNORECASE)
-    if not rld:
-        raise ValueError(f"{path}: RLD is not of the form {{w0*ld/Q}}")
-    params["rd"] = float(rld.group(1)) * params["ld"] / float(rld.group(2))
+    # RLD and RLG are written as {w0*ld/Q} and {w0*lg/Q}
+    for resistor, coil, key in (("RLD", "ld", "rd"), ("RLG", "lg", "rlg")):
+        series = re.search(rf"^{resistor}\s+\S+\s+\S+\s+\{{([0-9.eE+]+)\*{coil}/([0-9.]+)\}}", text,
+                           re.MULTILINE | re.IGNORECASE)
+        if not series:
+            raise ValueError(f"{path}: {resistor} is not of the form {{w0*{coil}/Q}}")
+        params[key] = float(series.group(1)) * params[coil] / float(series.group(2))
     return params
 
 
@@ -82,6 +86,54 @@ def fit_match(freqs, zin):
     if x_l <= 0 or x_c <= 0:
         raise ValueError("the input impedance is not a series RLC loop")
     return InputMatch(float(np.mean(zin.real)), float(x_l / w0), float(1 / (x_c * w0)))
+
+
+# Low-gain step
+
+@dataclass
+class Shunt:
+    """A switched path to ground, a resistor with its on switch. Its reactance is fitted as an
+    inductance, which comes out negative where the path's capacitance wins."""
+    r: float
+    l: float
+
+    def impedance(self, freq):
+        return self.r + 1j * omega(freq) * self.l
+
+
+@dataclass
+class Step:
+    """The low-gain step: XRR with XSR shunting the pad, then Lg with its loss, then XRA with XSA
+    shunting IN. The fitted input loop holds Lg, so the gate loop seen from IN is the rest of it.
+
+    In high gain M1's gate-drain capacitance returns some of the tank's signal through the gate
+    loop, and the fitted tank holds that as admittance. The shunt at IN stops it, so in low gain
+    the tank takes the conductance tank_g and the capacitance tank_c on top.
+    """
+    lg: float
+    r_lg: float
+    pad: Shunt
+    at_in: Shunt
+    tank_g: float = 0.0
+    tank_c: float = 0.0
+
+    def tank_admittance(self, freq):
+        return self.tank_g + 1j * omega(freq) * self.tank_c
+
+    def coil(self, freq):
+        return self.r_lg + 1j * omega(freq) * self.lg
+
+    def pad_source(self, freq):
+        """Open-circuit voltage per volt of source and impedance at the pad, with its shunt."""
+        shunt = self.pad.impedance(freq)
+        return shunt / (RS + shunt), RS * shunt / (RS + shunt)
+
+    def in_source(self, freq):
+        """Open-circuit voltage per volt of source and impedance at IN, which drive the gate loop."""
+        voltage, impedance = self.pad_source(freq)
+        series = impedance + self.coil(freq)
+        shunt = self.at_in.impedance(freq)
+        return voltage * shunt / (series + shunt), series * shunt / (series + shunt)
 
 
 # Tank
@@ -143,36 +195,92 @@ class Lna:
     ls: float
     tank: Tank
     noise: Noise = None
+    step: Step = None
 
-    def gain(self, freq, code, half):
+    def _step(self):
+        if self.step is None:
+            raise ValueError("the model has no low-gain fit")
+        return self.step
+
+    def loop(self, freq, low=False):
+        """The source's impedance and the gate loop's, in series around the loop."""
+        if not low:
+            return RS + self.match.impedance(freq)
+        step = self._step()
+        _, source = step.in_source(freq)
+        return source + self.match.impedance(freq) - step.coil(freq)
+
+    def gate_voltage(self, freq, low=False):
+        """v_gs per volt of open-circuit source."""
+        if not low:
+            return self.match.gate_voltage(freq)
+        drive, _ = self._step().in_source(freq)
+        return drive / self.loop(freq, True) / (1j * omega(freq) * self.match.c)
+
+    def tank_impedance(self, freq, code, half, low=False):
+        if not low:
+            return self.tank.impedance(freq, code, half)
+        return 1 / (self.tank.admittance(freq, code, half) + self._step().tank_admittance(freq))
+
+    def gain(self, freq, code, half, low=False):
         """Voltage gain from the source's open-circuit voltage to TANK."""
-        return self.gm * self.match.gate_voltage(freq) * self.tank.impedance(freq, code, half)
+        return self.gm * self.gate_voltage(freq, low) * self.tank_impedance(freq, code, half, low)
 
-    def gain_db(self, freq, code, half):
-        return 20 * np.log10(np.abs(self.gain(freq, code, half)))
+    def gain_db(self, freq, code, half, low=False):
+        return 20 * np.log10(np.abs(self.gain(freq, code, half, low)))
 
-    def drain_transfer(self, freq):
+    def input_impedance(self, freq, low=False):
+        if not low:
+            return self.match.impedance(freq)
+        step = self._step()
+        pad = step.pad.impedance(freq)
+        shunt = step.at_in.impedance(freq)
+        rest = self.match.impedance(freq) - step.coil(freq)
+        inner = step.coil(freq) + shunt * rest / (shunt + rest)
+        return pad * inner / (pad + inner)
+
+    def drain_transfer(self, freq, low=False):
         """Share of M1's drain noise current that leaves its drain."""
-        loop = RS + self.match.impedance(freq)
+        loop = self.loop(freq, low)
         return (loop - self.gm * self.ls / self.match.c) / loop
 
-    def noise_parts(self, freq, code, half):
+    def noise_parts(self, freq, code, half, low=False):
         """Output noise densities in V^2/Hz of the source at T0 and of each contributor."""
         if self.noise is None:
             raise ValueError("the model has no noise fit")
         n = self.noise
-        gain2 = np.abs(self.gain(freq, code, half)) ** 2
-        tank2 = np.abs(self.tank.impedance(freq, code, half)) ** 2
+        gain2 = np.abs(self.gain(freq, code, half, low)) ** 2
+        tank2 = np.abs(self.tank_impedance(freq, code, half, low)) ** 2
+        drain = n.i_m1 * tank2 * np.abs(self.drain_transfer(freq, low)) ** 2
+        if not low:
+            return {
+                "source": 4 * BOLTZMANN * T0 * RS * gain2,
+                "lg": 4 * BOLTZMANN * n.temp * n.r_lg * gain2,
+                "bias": 4 * BOLTZMANN * n.temp * n.r_bias * gain2,
+                "m1": drain,
+                "rest": n.i_rest * tank2,
+            }
+
+        # Each noise voltage is held against the signal where both enter the network: Lg's loss
+        # against the pad's voltage, each shunt's against the signal on its node and the bias
+        # resistor's against the drive at IN.
+        step = self._step()
+        pad_voltage, pad_source = step.pad_source(freq)
+        in_voltage, _ = step.in_source(freq)
+        pad = step.pad.impedance(freq)
+        to_in = (pad_source + step.coil(freq)) / (pad_voltage * step.at_in.impedance(freq))
         return {
             "source": 4 * BOLTZMANN * T0 * RS * gain2,
-            "lg": 4 * BOLTZMANN * n.temp * n.r_lg * gain2,
-            "bias": 4 * BOLTZMANN * n.temp * n.r_bias * gain2,
-            "m1": n.i_m1 * tank2 * np.abs(self.drain_transfer(freq)) ** 2,
+            "pad_shunt": 4 * BOLTZMANN * n.temp * step.pad.r * gain2 * np.abs(RS / pad) ** 2,
+            "lg": 4 * BOLTZMANN * n.temp * n.r_lg * gain2 / np.abs(pad_voltage) ** 2,
+            "in_shunt": 4 * BOLTZMANN * n.temp * step.at_in.r * gain2 * np.abs(to_in) ** 2,
+            "bias": 4 * BOLTZMANN * n.temp * n.r_bias * gain2 / np.abs(in_voltage) ** 2,
+            "m1": drain,
             "rest": n.i_rest * tank2,
         }
 
-    def nf_db(self, freq, code, half):
-        parts = self.noise_parts(freq, code, half)
+    def nf_db(self, freq, code, half, low=False):
+        parts = self.noise_parts(freq, code, half, low)
         added = sum(value for key, value in parts.items() if key != "source")
         return 10 * np.log10(1 + added / parts["source"])
 
@@ -231,6 +339,39 @@ def fit_noise(lna, freq, code, half, temp, outputs):
         i_rest=rest / tank2,
     )
     return lna.noise
+
+
+def fit_step(lna, coils, data, zin):
+    """The low-gain step's two shunts and its change to the tank, from gains at several codes and
+    the input impedance in low gain, with the rest of lna as high gain fitted it.
+
+    data is as for fit_lna and zin a list of (freqs, impedance). The residuals are in dB, the
+    impedance's as the complex logarithm of its ratio in dB, so a radian of phase weighs 8.7 dB.
+    """
+    names = ["pad_r_ohm", "pad_l_nh", "in_r_ohm", "in_l_nh", "tank_g_ms", "tank_c_ff"]
+
+    def build(p):
+        return Step(coils["lg"], coils["rlg"], Shunt(p[0], p[1] * 1e-9), Shunt(p[2], p[3] * 1e-9),
+                    p[4] * 1e-3, p[5] * 1e-15)
+
+    def gain_residuals(low):
+        return np.concatenate([low.gain_db(freqs, code, half, True) - 20 * np.log10(np.abs(gain))
+                               for code, half, freqs, gain in data])
+
+    def residuals(p):
+        low = replace(lna, step=build(p))
+        impedance = np.concatenate([np.log(low.input_impedance(freqs, True) / z) for freqs, z in zin])
+        return np.concatenate([gain_residuals(low), DB_PER_NEPER * impedance.real, DB_PER_NEPER * impedance.imag])
+
+    # XRR with XSR and XRA with XSA as drawn, about 70 and 13 Ohm
+    start = [70.0, 0.0, 13.0, 0.0, 0.0, 0.0]
+    lower = [0, -20, 0, -20, -10, -200]
+    upper = [1000, 20, 1000, 20, 10, 200]
+    result = least_squares(residuals, start, bounds=(lower, upper), x_scale="jac")
+    if not result.success:
+        raise RuntimeError(f"the low-gain fit did not converge: {result.message}")
+    lna.step = build(result.x)
+    return lna.step, float(np.max(np.abs(gain_residuals(lna)))), dict(zip(names, result.x))
 
 
 # Calibration
@@ -292,8 +433,8 @@ def calibrate(lna, loop):
     return code, trials
 
 
-def band_edge_diff_db(lna, code, half=1):
-    return float(abs(lna.gain_db(F_LOW, code, half) - lna.gain_db(F_HIGH, code, half)))
+def band_edge_diff_db(lna, code, half=1, low=False):
+    return float(abs(lna.gain_db(F_LOW, code, half, low) - lna.gain_db(F_HIGH, code, half, low)))
 
 
 def shifted(lna, extra_capacitance):
@@ -310,12 +451,12 @@ def band_edge_table(lna):
     return table
 
 
-def sweep(lna, freqs):
+def sweep(lna, freqs, low=False):
     """Rows of code, BH, frequency, gain in dB and NF in dB, over every code with and without BH."""
     rows = []
     for code in range(CODES):
         for half in (0, 1):
-            gains = lna.gain_db(freqs, code, half)
-            nfs = lna.nf_db(freqs, code, half) if lna.noise else np.full(len(freqs), np.nan)
+            gains = lna.gain_db(freqs, code, half, low)
+            nfs = lna.nf_db(freqs, code, half, low) if lna.noise else np.full(len(freqs), np.nan)
             rows += [(code, half, f, g, n) for f, g, n in zip(freqs, gains, nfs)]
     return np.array(rows)

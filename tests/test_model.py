@@ -17,6 +17,16 @@ def example_lna():
     return model.Lna(match, 19e-3, 0.85e-9, tank)
 
 
+def example_step(tank_g=-0.2e-3, tank_c=-13e-15):
+    return model.Step(7.4e-9, 7.56, model.Shunt(73.0, 0.2e-9), model.Shunt(15.0, 0.5e-9), tank_g, tank_c)
+
+
+def low_gain_lna():
+    lna = example_lna()
+    lna.step = example_step()
+    return lna
+
+
 # Netlist values
 
 def test_inductors_from_the_top_level():
@@ -25,6 +35,14 @@ def test_inductors_from_the_top_level():
     assert coils["lg"] == pytest.approx(7.4e-9)
     assert coils["ls"] == pytest.approx(0.91e-9)
     assert coils["rd"] == pytest.approx(15.331e9 * 6.89e-9 / 10)
+    assert coils["rlg"] == pytest.approx(15.331e9 * 7.4e-9 / 15)
+
+
+def test_inductors_need_rlg(tmp_path):
+    top = tmp_path / "top.spice"
+    top.write_text(".param lg=8n ls=1n ld=7n\nRLD a b {15.331e9*ld/10}\nRLG c d 7.5\n")
+    with pytest.raises(ValueError, match="RLG"):
+        model.inductors(top)
 
 
 def test_inductors_need_every_param(tmp_path):
@@ -128,6 +146,93 @@ def test_drain_noise_halves_at_a_matched_loop():
     assert lna.drain_transfer(f0) == pytest.approx(0.5)
 
 
+# Low-gain step
+
+def test_high_gain_is_the_step_free_model():
+    plain = example_lna()
+    stepped = low_gain_lna()
+    freqs = np.linspace(2.0e9, 2.9e9, 7)
+    assert np.allclose(stepped.gain(freqs, 5, 1), plain.gain(freqs, 5, 1), rtol=1e-12)
+    assert np.allclose(stepped.gain(freqs, 5, 1, low=False), plain.gain(freqs, 5, 1), rtol=1e-12)
+
+
+def test_open_shunts_and_no_tank_change_give_high_gain():
+    lna = example_lna()
+    lna.step = model.Step(7.4e-9, 7.56, model.Shunt(1e15, 0.0), model.Shunt(1e15, 0.0))
+    freqs = np.linspace(2.0e9, 2.9e9, 7)
+    assert np.allclose(lna.gain(freqs, 9, 0, low=True), lna.gain(freqs, 9, 0), rtol=1e-9)
+    assert np.allclose(lna.input_impedance(freqs, low=True), lna.input_impedance(freqs), rtol=1e-9)
+    assert np.allclose(lna.drain_transfer(freqs, low=True), lna.drain_transfer(freqs), rtol=1e-9)
+
+
+def test_low_gain_follows_the_divider_by_hand():
+    lna = low_gain_lna()
+    step = lna.step
+    freq = model.F_CENTRE
+    w = 2 * np.pi * freq
+    pad = 73.0 + 1j * w * 0.2e-9
+    at_in = 15.0 + 1j * w * 0.5e-9
+    coil = 7.56 + 1j * w * 7.4e-9
+    rest = lna.match.impedance(freq) - coil
+
+    # source and pad shunt, then Lg, then the IN shunt beside the rest of the gate loop
+    pad_node = pad / (50 + pad)
+    series = 50 * pad / (50 + pad) + coil
+    beside = at_in * rest / (at_in + rest)
+    v_in = pad_node * beside / (series + beside)
+    v_gs = v_in / rest / (1j * w * lna.match.c)
+    tank = 1 / (lna.tank.admittance(freq, 6, 1) + step.tank_g + 1j * w * step.tank_c)
+    assert lna.gain(freq, 6, 1, low=True) == pytest.approx(lna.gm * v_gs * tank, rel=1e-9)
+    assert lna.input_impedance(freq, low=True) == pytest.approx(pad * (coil + beside) / (pad + coil + beside), rel=1e-9)
+
+
+def test_low_gain_needs_its_fit():
+    with pytest.raises(ValueError, match="low-gain"):
+        example_lna().gain(model.F_CENTRE, 0, 0, low=True)
+
+
+def test_fit_step_recovers_the_shunts():
+    truth = low_gain_lna()
+    freqs = np.linspace(2.1e9, 2.8e9, 8)
+    settings = [(0, 0), (1, 0), (2, 0), (4, 0), (8, 0), (15, 0), (0, 1)]
+    data = [(code, half, freqs, truth.gain(freqs, code, half, low=True)) for code, half in settings]
+    zin = [(freqs, truth.input_impedance(freqs, low=True)) for _ in settings]
+    coils = {"lg": 7.4e-9, "rlg": 7.56}
+    fitted = example_lna()
+    step, residual, params = model.fit_step(fitted, coils, data, zin)
+    assert fitted.step is step
+    assert residual < 1e-3
+    assert params["pad_r_ohm"] == pytest.approx(73.0, rel=1e-3)
+    assert params["in_r_ohm"] == pytest.approx(15.0, rel=1e-3)
+    assert params["tank_c_ff"] == pytest.approx(-13.0, abs=0.05)
+    for code in range(model.CODES):
+        assert fitted.gain_db(model.F_CENTRE, code, 1, low=True) == pytest.approx(
+            truth.gain_db(model.F_CENTRE, code, 1, low=True), abs=0.01)
+
+
+def test_low_gain_nf_of_a_resistive_network():
+    # With the gate loop open and noiseless, IN sees the source through 100 Ohm at the pad,
+    # Lg's 20 Ohm and 30 Ohm at IN, all at T0. The noise at IN is that of the resistance
+    # looking back from it, and the source's share follows the divider.
+    lna = example_lna()
+    lna.match = model.InputMatch(1e12, 0.0, 1.0)
+    lna.step = model.Step(0.0, 20.0, model.Shunt(100.0, 0.0), model.Shunt(30.0, 0.0))
+    lna.noise = model.Noise(model.T0, 20.0, 0.0, 0.0, 0.0)
+
+    back = 1 / (1 / (50 * 100 / 150 + 20) + 1 / 30)
+    divider = 100 / 150 * 30 / (50 * 100 / 150 + 20 + 30)
+    expected = 10 * np.log10(back / (50 * divider ** 2))
+    assert lna.nf_db(model.F_CENTRE, 3, 1, low=True) == pytest.approx(expected, rel=1e-6)
+
+
+def test_low_gain_noise_adds_both_shunts():
+    lna = low_gain_lna()
+    lna.noise = model.Noise(300.0, 7.6, 0.5, 2.9e-22, 1.1e-22)
+    parts = lna.noise_parts(model.F_CENTRE, 7, 1, low=True)
+    assert set(parts) == {"source", "pad_shunt", "lg", "in_shunt", "bias", "m1", "rest"}
+    assert lna.nf_db(model.F_CENTRE, 7, 1, low=True) > lna.nf_db(model.F_CENTRE, 7, 1) + 15
+
+
 # Calibration
 
 class LinearEdges:
@@ -178,3 +283,12 @@ def test_sweep_covers_every_code_and_both_halves():
     assert rows.shape == (model.CODES * 2 * 5, 5)
     assert np.all(np.isnan(rows[:, 4]))
     assert model.band_edge_table(lna).shape == (model.CODES, 2, 2)
+
+
+def test_sweep_in_low_gain():
+    lna = low_gain_lna()
+    freqs = np.linspace(2.0e9, 2.9e9, 5)
+    rows = model.sweep(lna, freqs, low=True)
+    assert rows.shape == (model.CODES * 2 * 5, 5)
+    assert rows[7, 3] == pytest.approx(lna.gain_db(freqs[2], 0, 1, low=True))
+    assert model.band_edge_diff_db(lna, 7, low=True) != pytest.approx(model.band_edge_diff_db(lna, 7))
