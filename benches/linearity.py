@@ -44,14 +44,16 @@ TWO_TONE_SETTLE = 20e-9
 STEP = 5e-12
 
 
-def rated_pairs(header, netlist):
-    """Node pairs that some sg13_lv device of the IP spans, with a device for each.
+def rated_pairs(header, netlist, instance=None):
+    """Node pairs that some sg13_lv device of the IP spans, with a device for each, under the
+    bench's instance line of the IP (by default rf.lna_at_code's).
 
     The mixer quad is the bench's load and stays out.
     """
     files = netlists.included_files(header) + [Path(netlist), rf.TOP]
-    lines = rf.lna_at_code(header, netlist, 0, 0, "")
-    instance = next(line for line in lines if line.upper().startswith("XLNA "))
+    if instance is None:
+        lines = rf.lna_at_code(header, netlist, 0, 0, "")
+        instance = next(line for line in lines if line.upper().startswith("XLNA "))
     return linearity.terminal_pairs(netlists.flat_devices(files, instance, MODELS))
 
 
