@@ -66,8 +66,8 @@ def transient(run_dir, header, netlist, code, name, dbm, tone_start, edges, stop
         ".options method=gear",
     ]
 
-    # The device peaks and their envelope are taken inside ngspice, so that only five
-    # waveforms leave it and not the hundred-odd nodes of the device pairs.
+    # The device peaks and their envelope are taken inside ngspice, so that eight waveforms
+    # leave it in place of the hundred-odd nodes of the device pairs.
     nodes = sorted({node for pair in pairs for node in pair if node != "0"} | {"tank", "gain_low"} | set(BANK))
     envelope, peaks = mode_change.envelope_expression(list(pairs))
     names = ["gain_low", "tank", "worst"] + BANK
