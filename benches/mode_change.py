@@ -22,7 +22,7 @@ TOLERANCE_DB = 0.5
 
 # step high and back, at the high-gain rated input
 FIRST_EDGE = 100e-9
-HOLD = 300e-9
+HOLD = 200e-9
 FINAL_WINDOW = 50e-9
 REFERENCE_WINDOW = 20e-9
 
@@ -30,7 +30,7 @@ REFERENCE_WINDOW = 20e-9
 BLOCKER_DBM = -10
 BLOCKER_START = 10e-9
 BLOCKER_TO_EDGE = 100e-9
-BLOCKER_AFTER = 300e-9
+BLOCKER_AFTER = 150e-9
 
 
 def instance_line(lines):
@@ -88,12 +88,12 @@ def transient(run_dir, header, netlist, code, name, dbm, tone_start, edges, stop
 def rated_input_high(run_dir, header, netlist, code):
     """The linearity bench's rated input in high gain, stepped until a device reaches the rating
     and refined once."""
-    tones = linearity_bench.SingleTone(run_dir, header, netlist, code)
+    tones = linearity_bench.SingleTone(run_dir, header, netlist, code, False)
     tones.run(linearity_bench.REFERENCE_DBM)
-    level = linearity_bench.FIRST_STEP_DBM
+    level = linearity_bench.FIRST_STEP_DBM[False]
     while True:
-        if level > linearity_bench.HIGHEST_DBM:
-            raise RuntimeError(f"no device at {linearity.RATING_V} V up to {linearity_bench.HIGHEST_DBM} dBm")
+        if level > linearity_bench.HIGHEST_DBM[False]:
+            raise RuntimeError(f"no device at {linearity.RATING_V} V up to {linearity_bench.HIGHEST_DBM[False]} dBm")
         tones.run(level)
         if tones.rated(level):
             break

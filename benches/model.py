@@ -137,19 +137,20 @@ def main():
     loop = model.Loop(held["slope_b_mv_per_db"], held["offset_before_clock_mv"], comparator_mv, held["coupling"])
 
     lna, params, check_db = fitted_lna(run_dir, header, netlist, vdd, temp)
-    low_params, check_low_db, transistor_nf_low_db = fitted_step(run_dir, header, netlist, vdd, temp, lna)
+
+    # Mismatch samples feed only the band-edge row of high gain, so they skip the low-gain runs.
+    nominal = not os.environ.get("SIGNOFF_SEED")
+    if nominal:
+        low_params, check_low_db, transistor_nf_low_db = fitted_step(run_dir, header, netlist, vdd, temp, lna)
 
     # calibration, and the transistors at its code and at every code
     code, trials = model.calibrate(lna, loop)
     model_db = lna.gain_db(model.F_CENTRE, code, 1)
     transistor_db = check_db[code, 1]
     model_all = np.array([lna.gain_db(model.F_CENTRE, c, 1) for c in range(model.CODES)])
-    model_low = np.array([lna.gain_db(model.F_CENTRE, c, 1, low=True) for c in range(model.CODES)])
 
     # model sweeps, and both views with BH closed
     np.savetxt(run_dir / "sweep.txt", model.sweep(lna, SWEEP_FREQS), fmt="%.6g",
-               header="code bh freq_hz gain_db nf_db", comments="")
-    np.savetxt(run_dir / "sweep_low.txt", model.sweep(lna, SWEEP_FREQS, low=True), fmt="%.6g",
                header="code bh freq_hz gain_db nf_db", comments="")
     np.savetxt(run_dir / "edges.txt",
                np.column_stack([np.arange(model.CODES), model.band_edge_table(lna)[:, 1, :], check_db[:, [0, 2]]]),
@@ -157,8 +158,6 @@ def main():
 
     for name, value in params.items():
         print(f"fit_{name} = {value:.5g}")
-    for name, value in low_params.items():
-        print(f"fit_low_{name} = {value:.5g}")
     for trial, difference, above in trials:
         print(f"trial_{trial}_va_minus_vb_mv = {difference:.3f}")
     print(f"comparator_offset_mv = {comparator_mv:.4f}")
@@ -175,7 +174,15 @@ def main():
     print(f"transistor_band_edge_diff_db = {abs(check_db[code, 0] - check_db[code, 2]):.3f}")
     print(f"cal_time_us = {model.cal_time_us():.3f}")
 
+    if not nominal:
+        return 0
+
     # low gain at the code that high gain calibrated to
+    model_low = np.array([lna.gain_db(model.F_CENTRE, c, 1, low=True) for c in range(model.CODES)])
+    np.savetxt(run_dir / "sweep_low.txt", model.sweep(lna, SWEEP_FREQS, low=True), fmt="%.6g",
+               header="code bh freq_hz gain_db nf_db", comments="")
+    for name, value in low_params.items():
+        print(f"fit_low_{name} = {value:.5g}")
     print(f"low_gain_db = {model_low[code]:.3f}")
     print(f"transistor_low_gain_db = {check_low_db[code, 1]:.3f}")
     print(f"model_gain_low_db = {np.max(np.abs(model_low - check_low_db[:, 1])):.3f}")

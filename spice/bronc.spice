@@ -23,7 +23,7 @@ XBIAS IREF IN GF VG2 VDD VSS bias
 XRGATE GF G Rparasitic r={rgate}
 XRWIN IN INS Rparasitic r=0.78  ; drawn IN shunt path to VSS, mostly XSA's contacts and strips, at tt
 XRWRF RFIN RFINS Rparasitic r=1.2  ; drawn pad shunt path to VSS, at tt
-XCORE G S TANK VG2 B0I B1I B2I B3I BHI MID0 MID1 MID2 MID3 MIDH RFINS INS GLI VSS lna_core
+XCORE G S TANK VG2 B0I B1I B2I B3I BHI MID0 MID1 MID2 MID3 MIDH RFINS INS GLS VSS lna_core
 XBANK B0N B1N B2N B3N BHN MID0 MID1 MID2 MID3 MIDH VSS bank_bias
 XDET TANK DET_ENI DET_RSTI SMP_AI SMP_BI VA VB VDD_DET VSS detector
 XCMP VA VB COMP_CLKI DET_ENI CMP_OUT VDD VSS comparator  ; preamplifier enabled with the detector
@@ -49,7 +49,11 @@ XBCK COMP_CLKI COMP_CLK VDD VSS sg13g2_buf_2
 XBCO COMP_OUT CMP_OUT VDD VSS sg13g2_buf_1
 
 * gain step
+* A step in 100 ps at the switches' gates kicked IN and the gate, and TANK overshot by 8 mV
+* at the high-to-low change. The RC turns the switches on and off over tens of ns instead.
 XBGL GLI GAIN_LOW VDD VSS sg13g2_buf_1  ; the core's step switches, high in low gain
+XRGL GLI GLS VSS rppd w=0.5u l=40u  ; about 26 kOhm, with XCGL about 16 ns
+XCGL GLS VSS cap_cmim w=20u l=20u  ; 0.6 pF
 
 * wire loads outside the core
 XWT TANK VSS cparasitic c=20f  ; TANK bus from the core to the detector tap and the mixer
