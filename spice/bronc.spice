@@ -49,8 +49,9 @@ XBCK COMP_CLKI COMP_CLK VDD VSS sg13g2_buf_2
 XBCO COMP_OUT CMP_OUT VDD VSS sg13g2_buf_1
 
 * gain step
-* A step in 100 ps at the switches' gates kicked IN and the gate, and TANK overshot by 8 mV
-* at the high-to-low change. The RC turns the switches on and off over tens of ns instead.
+* With a 100 ps step on the switches' gates, the high-to-low change kicked IN and the gate, and
+* at the high-gain rated input the detector's follower overshot 1.6 V by 7 mV. The RC turns the
+* switches over tens of ns instead.
 XBGL GLI GAIN_LOW VDD VSS sg13g2_buf_1  ; the core's step switches, high in low gain
 XRGL GLI GLS VSS rppd w=0.5u l=40u  ; about 26 kOhm, with XCGL about 16 ns
 XCGL GLS VSS cap_cmim w=20u l=20u  ; 0.6 pF
