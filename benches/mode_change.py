@@ -21,16 +21,21 @@ EDGE = 100e-12
 TOLERANCE_DB = 0.5
 
 # step high and back, at the high-gain rated input
-FIRST_EDGE = 100e-9
+FIRST_EDGE = 50e-9
 HOLD = 200e-9
 FINAL_WINDOW = 50e-9
 REFERENCE_WINDOW = 20e-9
+
+# The step run keeps the linearity bench's 5 ps, because its device peak is read against the
+# rated input that the same step found. At 10 ps the peak read 3.7 mV low at tt. The blocker's
+# time over 1.6 V moved by 0.4 ns at 10 ps, so its run takes the longer step.
+BLOCKER_STEP = 10e-12
 
 # blocker arriving in high gain
 BLOCKER_DBM = -10
 BLOCKER_START = 10e-9
 BLOCKER_TO_EDGE = 100e-9
-BLOCKER_AFTER = 150e-9
+BLOCKER_AFTER = 100e-9
 
 
 def instance_line(lines):
@@ -54,7 +59,7 @@ def gain_low_source(edges, vdd):
     return f"VGL gain_low 0 PWL({' '.join(points)})"
 
 
-def transient(run_dir, header, netlist, code, name, dbm, tone_start, edges, stop, vdd, pairs):
+def transient(run_dir, header, netlist, code, name, dbm, tone_start, edges, stop, vdd, pairs, step):
     """Waveforms of GAIN_LOW, TANK, the largest device voltage and the bank lines, with each
     pair's peak over the run."""
     lines = rf.lna_at_code(header, netlist, code, 1, MIXER)
@@ -74,7 +79,7 @@ def transient(run_dir, header, netlist, code, name, dbm, tone_start, edges, stop
     vectors = " ".join(name if name == "worst" else f"v({name})" for name in names)
     control = [
         "save " + " ".join(f"v({node})" for node in nodes),
-        f"tran {linearity_bench.STEP} {stop} 0 {linearity_bench.STEP}",
+        f"tran {step} {stop} 0 {step}",
         *envelope,
         *("print " + " ".join(peaks[start:start + 20]) for start in range(0, len(peaks), 20)),
         f"wrdata {name}.txt {vectors}",
@@ -119,7 +124,8 @@ def main():
     # GAIN_LOW high and back at the rated input
     edges = [FIRST_EDGE, FIRST_EDGE + HOLD]
     stop = FIRST_EDGE + 2 * HOLD
-    time, v, peaks = transient(run_dir, header, netlist, code, "step", rated_dbm, 0, edges, stop, vdd, pairs)
+    time, v, peaks = transient(run_dir, header, netlist, code, "step", rated_dbm, 0, edges, stop, vdd, pairs,
+                               linearity_bench.STEP)
     source = linearity.source_amplitude(rated_dbm)
     rise = mode_change.edge(time, v["gain_low"], vdd / 2, 0, rising=True)
     fall = mode_change.edge(time, v["gain_low"], vdd / 2, rise, rising=False)
@@ -133,7 +139,7 @@ def main():
     # blocker in high gain, GAIN_LOW after it
     blocker_edge = BLOCKER_START + BLOCKER_TO_EDGE
     time_b, v_b, peaks_b = transient(run_dir, header, netlist, code, "blocker", BLOCKER_DBM, BLOCKER_START,
-                                     [blocker_edge], blocker_edge + BLOCKER_AFTER, vdd, pairs)
+                                     [blocker_edge], blocker_edge + BLOCKER_AFTER, vdd, pairs, BLOCKER_STEP)
     tank_over = mode_change.time_over(time_b, v_b["tank"], linearity.RATING_V)
     device_over = mode_change.time_over(time_b, v_b["worst"], linearity.RATING_V)
     low_b, high_b = max(peaks_b, key=peaks_b.get)

@@ -35,7 +35,7 @@ def test_inductors_from_the_top_level():
     assert coils["lg"] == pytest.approx(7.2e-9)
     assert coils["ls"] == pytest.approx(0.91e-9)
     assert coils["rd"] == pytest.approx(15.331e9 * 6.89e-9 / 10)
-    assert coils["rlg"] == pytest.approx(15.331e9 * 7.4e-9 / 15)
+    assert coils["rlg"] == pytest.approx(15.331e9 * 7.2e-9 / 15)
 
 
 def test_inductors_need_rlg(tmp_path):
