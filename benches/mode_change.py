@@ -23,6 +23,8 @@ TOLERANCE_DB = 0.5
 # step high and back, at the high-gain rated input
 FIRST_EDGE = 50e-9
 HOLD = 200e-9
+# The way back to high gain settled in 22 to 25 ns at tt and ss_hot, so its hold is shorter.
+HOLD_HIGH = 100e-9
 FINAL_WINDOW = 50e-9
 REFERENCE_WINDOW = 20e-9
 
@@ -123,7 +125,7 @@ def main():
 
     # GAIN_LOW high and back at the rated input
     edges = [FIRST_EDGE, FIRST_EDGE + HOLD]
-    stop = FIRST_EDGE + 2 * HOLD
+    stop = FIRST_EDGE + HOLD + HOLD_HIGH
     time, v, peaks = transient(run_dir, header, netlist, code, "step", rated_dbm, 0, edges, stop, vdd, pairs,
                                linearity_bench.STEP)
     source = linearity.source_amplitude(rated_dbm)

@@ -61,15 +61,13 @@ Pins
      - High from the end of calibration until the next reset
    * - gain_low
      - in
-     - Low gain asked for by the radio's gain control. It is asynchronous and synchronised
-       inside, and takes effect only after cal_done.
-   * - core_gain_low
-     - out
-     - Drives the analog block's GAIN_LOW, high in low gain. It is 0 from reset until cal_done
-       and then follows gain_low within two clock cycles. Asserting rst_n clears it at once.
+     - Low gain asked for by the radio's gain control, high for low gain. It is asynchronous and
+       synchronised inside, and takes effect only after cal_done (see Gain modes).
 
-The controller (rtl/cal_ctrl.sv) also drives the analog block's B0 to B3, BH, DET_EN, DET_RST,
-SMP_A, SMP_B and COMP_CLK, and reads COMP_OUT. These lines stay inside the IP.
+The controller (rtl/cal_ctrl.sv) drives the analog block's B0 to B3, BH, DET_EN, DET_RST, SMP_A,
+SMP_B and COMP_CLK, reads COMP_OUT, and drives GAIN_LOW from its output core_gain_low. These lines
+stay inside the IP. core_gain_low is 0 from reset until cal_done and then follows gain_low within
+two clock cycles, and a reset clears it at once.
 
 Operation
 ---------
@@ -396,8 +394,11 @@ at slow and down at fast, because the platform has no max or min RC rules.
 Not run or not met
 ------------------
 
-- The switchable low-gain step for strong blockers is not built, so in high gain the detector's
-  follower reaches the kit's 1.6 V at -30.35 dBm of input at ff_cold (see Linearity).
+- A blocker over the high-gain rated input that arrives in high gain takes the detector's
+  follower and TANK over the kit's 1.6 V until low gain settles (Gain modes, Mode change). The
+  time over the rating is measured and no row judges it.
+- The low-gain rows are judged at the rf bench's trim code. The calibration deck runs in high
+  gain only, so low gain is not run at the code that each mismatch sample's loop chose.
 - The stretch rows for linearity are missed: the input P1dB is under -15 dBm at every corner,
   and the IIP3 is under -5 dBm at tt, ss_hot and ff_cold. Blocking, a strong tone beside a
   wanted one, was not simulated.
