@@ -21,9 +21,9 @@ EDGE = 100e-12
 TOLERANCE_DB = 0.5
 
 # step high and back, at the high-gain rated input
-FIRST_EDGE = 50e-9
-HOLD = 200e-9
-# The way back to high gain settled in 22 to 25 ns at tt and ss_hot, so its hold is shorter.
+FIRST_EDGE = 30e-9
+HOLD = 150e-9
+# The change to low gain settled in 35 to 66 ns and the way back in 19 to 25 ns over the corners.
 HOLD_HIGH = 100e-9
 FINAL_WINDOW = 50e-9
 REFERENCE_WINDOW = 20e-9
@@ -37,7 +37,7 @@ BLOCKER_STEP = 10e-12
 BLOCKER_DBM = -10
 BLOCKER_START = 10e-9
 BLOCKER_TO_EDGE = 100e-9
-BLOCKER_AFTER = 100e-9
+BLOCKER_AFTER = 60e-9
 
 
 def instance_line(lines):
@@ -70,7 +70,10 @@ def transient(run_dir, header, netlist, code, name, dbm, tone_start, edges, stop
         f"VS src 0 SIN(0 {linearity.source_amplitude(dbm)} {F_TONE} {tone_start})",
         "RS src rfin 50",
         gain_low_source(edges, vdd),
-        ".options method=gear",
+        # Against the configuration's reltol of 1e-4 at ss_cold, the settling and over-rating times
+        # were equal and the gains and peaks within 1 mV and 0.01 dB, but for the blocker's peak
+        # (5 mV), in three quarters of the time.
+        ".options method=gear reltol=1e-3",
     ]
 
     # The device peaks and their envelope are taken inside ngspice, so that eight waveforms
@@ -96,7 +99,6 @@ def rated_input_high(run_dir, header, netlist, code):
     """The linearity bench's rated input in high gain, stepped until a device reaches the rating
     and refined once."""
     tones = linearity_bench.SingleTone(run_dir, header, netlist, code, False)
-    tones.run(linearity_bench.REFERENCE_DBM)
     level = linearity_bench.FIRST_STEP_DBM[False]
     while True:
         if level > linearity_bench.HIGHEST_DBM[False]:
@@ -145,7 +147,6 @@ def main():
     tank_over = mode_change.time_over(time_b, v_b["tank"], linearity.RATING_V)
     device_over = mode_change.time_over(time_b, v_b["worst"], linearity.RATING_V)
     low_b, high_b = max(peaks_b, key=peaks_b.get)
-    settled = time_b > time_b[-1] - FINAL_WINDOW
 
     print(f"code = {code}")
     print(f"rated_input_high_dbm = {rated_dbm:.2f}")
@@ -164,8 +165,6 @@ def main():
     print(f"device_over_rating_ns = {device_over * 1e9:.2f}")
     print(f"blocker_peak_device_v = {peaks_b[(low_b, high_b)]:.4f}")
     print(f"Largest device voltage under the blocker across {low_b} and {high_b}, {pairs[(low_b, high_b)]}.")
-    print(f"blocker_low_gain_tank_peak_v = {np.max(v_b['tank'][settled]):.4f}")
-    print(f"blocker_low_gain_device_peak_v = {np.max(v_b['worst'][settled]):.4f}")
     return 0
 
 

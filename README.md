@@ -385,9 +385,9 @@ CI run before it (commit e487ab1, 1288 s), whose values.csv is identical.
 
 ## Open items
 
-`signoff/pending` holds one row of our own, which signoff does not judge. The switchable
-low-gain step for strong blockers, which the specification leaves to later work, is not built
-(low_gain_step). Until it is, the detector's powered-down follower reaches the kit's 1.6 V at
--26.44 dBm of input at tt and -30.35 dBm at ff_cold in high gain (linearity bench), and the
-stretch rows for P1dB and IIP3 are missed at most corners. See doc/design_review.rst for the
-review findings and doc/failures.rst for the design failures met so far.
+`signoff/pending` is empty. A blocker above the high-gain rated input that arrives in high gain
+still takes the detector's powered-down follower and TANK over the kit's 1.6 V until the radio's
+gain control asks for low gain and the step settles. The mode_change bench measures that time
+with GAIN_LOW 100 ns after a -10 dBm blocker (datasheet, Gain modes), and no row judges it. The
+stretch rows for P1dB and IIP3 in high gain are missed at most corners. See doc/design_review.rst
+for the review findings and doc/failures.rst for the design failures met so far.
