@@ -31,7 +31,9 @@ RATED_REFINEMENTS = 1
 # The two-tone levels sit this far under the P1dB, where the IM3 slope is still close to 3.
 # At tt it was 3.08 there, and 3.27 from -40 to -35 dBm a tone, where fifth-order terms
 # already lower the intercept by half a dB.
-TWO_TONE_BACKOFF_DB = (25, 20)
+# In low gain the fifth-order terms reach further down: at ss_cold the slope read 3.33 at 25 and
+# 20 dB under the P1dB and 3.05 at 30 and 25 dB, and at tt 3.13 against 3.02.
+TWO_TONE_BACKOFF_DB = {False: (25, 20), True: (30, 25)}
 SLOPE_TOLERANCE = 0.3
 
 # At tt the gain at -19 dBm read 0.02 dB lower from 10 ns than from 190 ns.
@@ -194,7 +196,7 @@ def main():
         blocker = [tones.results[BLOCKER_DBM]] + [tones.tone(BLOCKER_DBM, freq) for freq in BAND_EDGES]
 
     # two tones
-    two_tone_levels = [p1db - backoff for backoff in TWO_TONE_BACKOFF_DB]
+    two_tone_levels = [p1db - backoff for backoff in TWO_TONE_BACKOFF_DB[gain_low]]
     fundamentals, products, two_tone_peaks = [], [], []
     for label, dbm in zip(["low", "high"], two_tone_levels):
         name = f"two_tone_{label}"

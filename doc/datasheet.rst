@@ -368,6 +368,157 @@ Against the rf bench's gain with the LO held, the running LO costs 0.56 dB at ss
 hardly moves with the core current, so the bias's share that rises with temperature is what keeps
 the hot corners over 21 dB.
 
+Gain modes
+----------
+
+Bronc has two gain modes. High gain is the amplifier described above, and every row of the
+specification holds in it. Low gain, about -1 dB, is for strong blockers and strong wanted
+signals. In high gain the kit's 1.6 V rating is reached at -22.8 to -30.2 dBm of input (see
+Linearity), while the receiver must take a -10 dBm tone, so the radio's gain control asks for low
+gain through gain_low. The controller holds high gain until cal_done, so calibration always runs
+in high gain, and one calibration serves both modes.
+
+The step sits in front of M1. XSA and XRA short IN to VSS through about 19 Ohm with their wiring,
+so the DC block and the gate see a few Ohm in place of the source, and less than a tenth of the
+input current reaches M1's gate. The gate's swing and the gain fall by about 24 dB together, so
+M1 stays linear well above -10 dBm and the tank swings about as much as the source. From the
+pad, IN then looks like Lg to ground, and XSR and XRR, about 50 Ohm together, take over the
+match at RFIN. The switches are driven through an RC of about 16 ns (XRGL and XCGL in
+spice/bronc.spice), because a 100 ps edge on their gates kicked the gate and took the detector's
+follower 7 mV over 1.6 V at the high-gain rated input. The bias, the cascode and the tank keep
+their operating points, so the bank lines do not move and the calibrated code still centres the
+tank. Off, the step costs about 0.2 dB of high gain and 2.5 dB of S11 (doc/failures.rst).
+
+The low-gain rows are rows of our own, so the table under Characteristics leaves them out. They
+run in their own benches at the rf bench's trim code with BH closed (rf_low, linearity_low and
+mode_change) and never in the calibration deck. Gain is from the source's open-circuit voltage to
+TANK, as in high gain. From the CI run, schematic with the extracted core:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 12 12 12 12 12
+
+   * - Low gain
+     - Limit
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_cold
+   * - Gain at 2.44 GHz (dB)
+     - at most 3
+     - @low_gain_db@
+   * - Worst S11, 2.40 to 2.48 GHz (dB)
+     - at most -8
+     - @low_gain_s11@
+   * - Least Rollett K, 0.5 to 10 GHz
+     - at least 1
+     - @low_gain_k@
+   * - Band-edge difference at the trim code (dB)
+     - at most 1.5
+     - @low_gain_band_edge@
+   * - NF at 2.44 GHz (dB)
+     -
+     - @nf_low@
+   * - Input P1dB (dBm)
+     - at least -10
+     - @low_gain_ip1db@
+   * - IIP3 (dBm), IM3 slope
+     -
+     - @iip3_low@
+   * - Largest peak of TANK and any device at -10 dBm (V)
+     - at most 1.6
+     - @low_gain_peak@
+   * - Peak of TANK at -10 dBm and 2.44 GHz (V)
+     -
+     - @tank_low@
+   * - Peak of the detector's follower at -10 dBm and 2.44 GHz (V)
+     -
+     - @follower_low@
+   * - Rated input, any device (dBm)
+     -
+     - @rated_low@
+   * - Model against transistors, worst code (dB)
+     - at most 0.7
+     - @model_gain_low@
+
+The same run gives these high-gain figures beside them:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 15 15 15 15
+
+   * - High gain
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_cold
+   * - Gain at 2.44 GHz, rf bench (dB)
+     - @gain_high@
+   * - NF at 2.44 GHz (dB)
+     - @nf_high@
+   * - Worst S11 (dB)
+     - @s11_high@
+   * - Input P1dB (dBm)
+     - @ip1db_high@
+   * - Rated input, any device (dBm)
+     - @rated_high@
+
+The rated input is the input at which the first device of the IP reaches 1.6 V. In both modes
+that is the detector's powered-down follower, whose gate sees the tap's swing below its drain at
+VDD_DET. In low gain it lies between @rated_low_range@ dBm, above -10 dBm at every corner, so the
+IP takes a -10 dBm tone anywhere in the band in low gain, with the peaks of the table read at
+2.40, 2.44 and 2.48 GHz. NF in low gain is about the step's loss on top of the amplifier's and
+has no limit. The model's NF in low gain, from the high-gain noise fit and the shunts' thermal
+noise, reads 0.1 to 0.9 dB above the transistors, and no row judges it.
+
+Mode change
+~~~~~~~~~~~
+
+The mode_change bench holds the IP at the trim code with BH closed and a 2.44 GHz tone at the
+high-gain rated input, which it finds with the linearity bench's own runs. It raises GAIN_LOW at
+30 ns and lowers it 150 ns later, and reads the gain over each RF cycle. The settling time runs
+from the edge at the pin until the gain stays within 0.5 dB of its final value, the mean of the
+state's last 50 ns (row mode_change_settle, at most 200 ns). The RC on the switches' gates sets
+most of it. The bank lines are read after their drivers, averaged over each RF cycle, against
+their level over the 20 ns before the first edge. From the CI run:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 15 15 15 15
+
+   * - Mode change
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_cold
+   * - High to low, settling (ns)
+     - @settle_hl@
+   * - Low to high, settling (ns)
+     - @settle_lh@
+   * - Largest device voltage during the run (V)
+     - @peak_mc@
+   * - Largest move of a bank line (mV)
+     - @bank_mc@
+   * - -10 dBm blocker: time TANK stays over 1.6 V (ns)
+     - @tank_over@
+   * - -10 dBm blocker: time the follower stays over 1.6 V (ns)
+     - @device_over@
+   * - -10 dBm blocker: largest device voltage (V)
+     - @blocker_peak@
+
+The largest device voltage during the change is the follower's steady level at the rated input,
+within the rated input's interpolation, so neither edge adds to it. The bank lines carry tens of
+millivolts of 2.44 GHz ripple from the tone on an off line, and their level moves by at most
+@bank_max@ mV.
+
+Open item. A blocker above the high-gain rated input that arrives in high gain drives TANK and
+the follower over 1.6 V until the radio's gain control sets gain_low and the step settles. In the
+bench a -10 dBm blocker arrives in high gain at 10 ns and GAIN_LOW rises 100 ns later. The
+follower then reaches up to @blocker_max@ V and stays over 1.6 V for the times in the table, of
+which 100 ns is the bench's delay before the step. The controller adds up to two clock cycles
+(100 ns) to the radio's own delay. The kit's rating is not met for that time, and no row judges
+it.
+
 Controller
 ----------
 

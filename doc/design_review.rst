@@ -155,34 +155,41 @@ tt, from the runs named in the README's results table.
      - In high gain the kit's 1.6 V rating, not compression, limits the input: TANK reaches
        1.62 V at -25 dBm of input at tt, where the input P1dB is -18.8 dBm.
      - high
-     - The datasheet gives the input P1dB, the IIP3 and the rated input at every corner. The
-       low-gain step, the protection, is not built yet (signoff/pending, low_gain_step).
-     - linearity bench in CI with the stretch rows ip1db and iip3: P1dB -21.81, -20.56, -19.15
-       and -23.20 dBm, rated input -26.44, -22.99, -23.76 and -30.35 dBm at tt, ss_hot, ss_cold
-       and ff_cold, set by the detector's powered-down follower (CI run).
+     - The datasheet gives the input P1dB, the IIP3 and the rated input at every corner in both
+       modes. The low-gain step is the protection: XSA and XRA short IN past M1's gate, so the
+       gate's swing falls with the gain, and XSR and XRR take over the match at the pad.
+     - linearity bench in CI in high gain (stretch rows ip1db and iip3) and linearity_low in low
+       gain (row low_gain_ip1db). In the CI run the low-gain P1dB is @LP1@ dBm and the
+       high-gain one @HP1@ dBm at tt, ss_hot, ss_cold and ff_cold.
    * - R19
      - A low-gain step of 18 dB leaves TANK at 1.64 V under a -10 dBm tone at ff_cold, and the
        detector's powered-down follower at 1.63 V gate to drain.
      - high
-     - Not built yet. The low-gain step (signoff/pending, low_gain_step) will build it, with
-       at most 3 dB of gain at every corner.
-     - Not built yet. The linearity bench already names the detector's follower as the first
-       device to reach 1.6 V in high gain at every corner.
+     - The step takes about 24 dB, and the low gain is @LG@ dB at tt, ss_hot, ss_cold and
+       ff_cold against the 3 dB limit. The follower is among the devices checked.
+     - rows low_gain_db (rf_low) and low_gain_peak (linearity_low, -10 dBm at 2.40, 2.44 and
+       2.48 GHz, every sg13_lv device of the IP with the follower): the largest peak is
+       @LPK@ V, at ff_cold the follower's @FF@ V and TANK's @FT@ V (CI run).
    * - R20
      - A blocker that arrives in high gain drives TANK over the rating until the gain changes.
      - medium
-     - The datasheet gives the high-gain rated input at every corner. The low-gain mode, its
-       rated input and the time over 1.6 V are not built yet (signoff/pending, low_gain_step).
-     - linearity bench in CI for the high-gain rated input. The mode-change bench is not built
-       yet.
+     - The datasheet gives each mode's rated input. The step's switches are driven through an
+       RC of about 16 ns, so that the change itself adds nothing at the high-gain rated input.
+       The time over 1.6 V for a -10 dBm blocker with the step 100 ns later is stated as an
+       open item.
+     - mode_change bench in CI (row mode_change_settle): settling in @MCS@ ns, the largest
+       device voltage at the high-gain rated input @MCP@ V, and TANK over 1.6 V for @MCT@ ns
+       under the blocker at tt, ss_hot, ss_cold and ff_cold. Rated inputs from linearity and
+       linearity_low.
    * - R21
      - Each calibration deck takes about 15 minutes against its 20 minute time-out, so a
        slowdown of a third fails every calibration row while CI still reads about 23 minutes.
      - medium
-     - No block has been added to the calibration deck, and the gain_lo, linearity and startup
-       benches run beside it. The README gives the slowest deck's wall time from each CI run on
-       a clean clone.
-     - The slowest calibration deck's wall time in the README: 901 s (ss_cold) in the last CI run.
+     - No block has been added to the calibration deck, which stays in high gain, and the
+       low-gain benches (rf_low, linearity_low, mode_change) run beside it. signoff starts the
+       longest of our own benches first. The README gives the slowest deck's wall time from
+       each CI run on a clean clone.
+     - The slowest calibration deck's wall time in the README: @CAL@ in the last CI run.
    * - R22
      - Keeping R16's 1 dB margin needs about 22.9 dB with the LO held, while TANK's rating
        allows about 23.4 dB at 1.32 V, a window of about half a dB.
