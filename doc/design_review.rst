@@ -147,10 +147,12 @@ tt, from the runs named in the README's results table.
        1.6 times from -40 C to 105 C, beside two copies of IREF, and nothing is taken away at
        the top supply. M2 is 40 um wide, so M1 keeps its headroom at 1.08 V, and the tank feed
        of R15 keeps TANK under 1.6 V with the higher gain.
-     - gain_lo at the worst phase on the extracted core: 21.85, 21.37, 21.79 and 21.82 dB at tt,
-       ss_hot, ss_cold and ff_cold, 21.37, 21.37 and 21.25 dB at 1.32 V and 105 C with tt, ss
-       and ff devices (CI run), and 21.14 to 21.91 dB at the six crossings (ff_hot_low the
-       least, make crossings). Every figure holds R16's 1 dB margin.
+     - gain_lo at the worst phase on the extracted core with the low-gain step: @GLO@ dB at tt,
+       ss_hot, ss_cold and ff_cold, @GLOH@ dB at 1.32 V and 105 C with tt, ss and ff devices
+       (CI run), and 20.95 to 21.71 dB at the six crossings (make crossings). Every corner holds
+       R16's 1 dB margin, but ff_hot_low misses it by 0.05 dB at 20.95 dB, after the 0.2 dB
+       that the step costs off (doc/failures.rst). Before the step the crossings gave 21.14 to
+       21.91 dB.
    * - R18
      - In high gain the kit's 1.6 V rating, not compression, limits the input: TANK reaches
        1.62 V at -25 dBm of input at tt, where the input P1dB is -18.8 dBm.
@@ -196,8 +198,9 @@ tt, from the runs named in the README's results table.
      - medium
      - The tank feed of R15 moves TANK's DC level down by about 0.1 V, which widens the window
        at 1.32 V by about 2.5 dB, and the beta multiplier's share narrows the gain's spread over
-       temperature. The calibrated gain now runs from 22.06 to 23.58 dB over the corners and
-       crossings, and TANK peaks at most at 1.50 V.
+       temperature. The calibrated gain now runs from @CALG@ dB over the corners and
+       crossings, and TANK peaks at most at @TPK@ V. The low-gain step's 0.2 dB, off, leaves
+       ff_hot_low 0.05 dB under the 21 dB (R17).
      - gain_lo and peak_tank_v at every corner in CI and at every crossing in make crossings
        (R17 and R4).
    * - R23

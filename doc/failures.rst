@@ -313,3 +313,15 @@ Lg (nH)    tt        ss_hot    ss_cold
 Lg is now 7.2 nH. The match stays about 2.5 dB short of the -18.7 to -19.9 dB of the design
 without the step, because the off switch and its wiring also add loss at IN. NF at tt is 1.74 dB
 in both, and the gain at tt 22.77 against 22.95 dB.
+
+Margin with the LO running lost at one crossing
+-----------------------------------------------
+With the low-gain step drawn and Lg at 7.2 nH, the gain with the LO held fell by about 0.2 dB at
+every corner (rf bench on the extracted core, 22.76 against 22.95 dB at tt), from the off
+switch's loss at IN and the match that it moved. gain_lo followed: the worst-phase gain at the
+ff_hot_low crossing went from 21.14 to 20.95 dB and at ff_cold_wcs from 21.18 to 21.00 dB (make
+crossings before and after the step). The specification's 20 dB still holds everywhere, and
+every corner of CI holds 21 dB, the least being 21.08 dB with ff devices at 1.32 V and 105 C.
+No fix is in yet. More bias current at hot would win the 0.05 dB back but moves TANK's peak at
+1.32 V, which R22 leaves about 0.1 V of room, so it needs the calibration and the crossings
+again, which were not run for this change.

@@ -291,27 +291,30 @@ off the LO frequency sees the phase average (gain_off_lo_db), in the table above
 
 `make crossings` runs the rf, calibration, gain_lo and short benches at six crossing corners
 (crossings/crossings.toml), outside CI. The figures below are from its last run on the extracted
-core with the present bias, M2 and tank feed (`make crossings CROSSING_JOBS=5`, 26 minutes of
-wall time beside other runs, run folder build/crossings).
+core with the low-gain step, in high gain (`make crossings CROSSING_JOBS=5`, 26 minutes of wall
+time beside other runs, run folder build/crossings).
 
 | Figure | ff_cold_wcs | ss_hot_bcs | ff_hot_low | ss_cold_high | tt_hot_high | ss_hot_high |
 |---|---|---|---|---|---|---|
 | Process, supply, temperature, passives | ff, 1.32 V, -40 C, wcs | ss, 1.08 V, 105 C, bcs | ff, 1.08 V, 105 C, typical | ss, 1.32 V, -40 C, wcs | tt, 1.32 V, 105 C, typical | ss, 1.32 V, 105 C, wcs |
-| rf code, NF (dB), S11 (dB), K | 4, 1.40, -16.7, 6.39 | 12, 2.23, -22.5, 6.10 | 6, 2.17, -17.8, 5.08 | 4, 1.45, -18.5, 7.70 | 7, 2.15, -18.0, 5.14 | 3, 2.22, -17.8, 6.12 |
-| Calibration code, gain (dB), band-edge difference (dB) | 3, 22.92, 0.097 | 12, 22.57, 0.024 | 6, 22.41, 0.017 | 3, 22.77, 0.193 | 6, 22.98, 0.040 | 3, 22.66, 0.034 |
-| TANK peak (V) | 1.488 | 1.225 | 1.202 | 1.498 | 1.449 | 1.449 |
+| rf code, NF (dB), S11 (dB), K | 4, 1.38, -16.2, 6.61 | 12, 2.17, -17.4, 6.35 | 6, 2.13, -16.4, 5.26 | 4, 1.43, -17.2, 7.98 | 7, 2.09, -18.1, 5.33 | 3, 2.16, -17.2, 6.34 |
+| Calibration code, gain (dB), band-edge difference (dB) | 3, 22.76, 0.086 | 12, 22.37, 0.024 | 6, 22.23, 0.031 | 3, 22.60, 0.167 | 6, 22.81, 0.050 | 3, 22.49, 0.024 |
+| TANK peak (V) | 1.482 | 1.219 | 1.196 | 1.492 | 1.444 | 1.444 |
 | Core current (mA), receive power (mW) | 1.95, 2.82 | 2.53, 3.01 | 2.61, 3.08 | 1.71, 2.49 | 2.84, 4.10 | 2.47, 3.57 |
-| Largest move of VA - VB at a comparator clock (mV) | 0.087 | 0.004 | 0.006 | 0.012 | 0.011 | 0.007 |
+| Largest move of VA - VB at a comparator clock (mV) | 0.085 | 0.004 | 0.006 | 0.012 | 0.012 | 0.007 |
 | Detector offset, nominal (mV) | 0.020 | -0.023 | -0.293 | -0.016 | -0.067 | -0.015 |
 | Comparator preamplifier gain (V/V), wrong decisions | 46.8, 0 | 10.9, 0 | 14.0, 0 | 40.8, 0 | 20.2, 0 | 19.7, 0 |
-| Gain with the LO running, worst phase and off the LO frequency (dB) | 21.18, 22.09 | 21.91, 22.22 | 21.14, 21.78 | 21.86, 22.32 | 21.37, 22.23 | 21.37, 22.01 |
+| Gain with the LO running, worst phase and off the LO frequency (dB) | 21.00, 21.91 | 21.71, 22.02 | 20.95, 21.59 | 21.68, 22.14 | 21.20, 22.05 | 21.20, 21.84 |
 
-Every crossing calibrated in 1.88 us, and every one holds 21 dB with the LO running at its
-worst phase, ff_hot_low with the least margin (0.14 dB). The loop chose one code below the rf bench's at ff_cold_wcs,
-ss_cold_high and tt_hot_high and the rf bench's code elsewhere. Its codes run from 3 to 12, which
-leaves three codes of room at each end. TANK peaks at 1.50 V at most. The receive power limit of the specification applies at tt only. Hot at the top
-supply draws the most, 4.10 mW at tt_hot_high, because the bias's rising share adds current
-where the gain needs it.
+Every crossing calibrated in 1.88 us and holds the specification's 20 dB with the LO running at
+its worst phase. R16's 1 dB margin is no longer held everywhere: ff_hot_low gives 20.95 dB and
+ff_cold_wcs 21.00 dB. The run before the low-gain step gave 21.14 and 21.18 dB there, and the
+step, off, costs about 0.2 dB of gain (doc/failures.rst). The loop chose one code below the rf
+bench's at ff_cold_wcs, ss_cold_high and tt_hot_high and the rf bench's code elsewhere. Its codes
+run from 3 to 12, which leaves three codes of room at each end. TANK peaks at 1.49 V at most.
+The receive power limit of the specification applies at tt only. Hot at the top supply draws the
+most, 4.10 mW at tt_hot_high, because the bias's rising share adds current where the gain needs
+it.
 
 ## Design
 
