@@ -9,7 +9,8 @@ while the radio sends a -30 dBm loopback tone at each band edge, compares the tw
 levels, keeps the code at which the band-edge gains balance and closes a half-LSB unit. It then
 powers the detector down, so the amplifier receives with the detector and comparator off.
 
-The core (M1, M2, Cex, the fixed tank capacitor and the bank) is drawn and extracted. The bias,
+The core (M1, M2, Cex, the fixed tank capacitor, the bank and the low-gain step) is drawn and
+extracted. The bias,
 bank bias, detector and comparator are schematics. The inductors are lumped with the Q of the
 plan (15 for Lg, 10 for Ls and Ld).
 
@@ -260,12 +261,12 @@ corner, with each sample's own comparator and detector offsets.
 Comparator and detector offsets of the mismatch samples, measured on transistors before
 calibration.
 
-In the same CI run the comparator offset ranged over -1.6 to +1.8 mV (sigma 0.68 to 0.84 mV at
-the four corners) and the detector offset over -0.21 to +0.19 mV (sigma 0.05 to 0.07 mV). The
+In the same CI run the comparator offset ranged over -1.6 to +1.8 mV (sigma 0.70 to 0.87 mV at
+the four corners) and the detector offset over -0.21 to +0.19 mV (sigma 0.05 to 0.08 mV). The
 input coupling was 0.054 at ss_hot to 0.11 at ff_cold. The balance lies close to a code boundary
 at every corner, so 19 of the 64 samples ended one code from their corner's nominal model code
-(8 instead of 7 at tt, 3 instead of 4 at ss_hot, 5 instead of 4 at ss_cold, 13 instead of 12 at
-ff_cold). The worst band-edge difference was 0.30 dB at ss_hot, against the 1.5 dB limit.
+(8 instead of 7 at tt, 4 instead of 3 at ss_hot, 5 instead of 4 at ss_cold, 13 instead of 12 at
+ff_cold). The worst band-edge difference was 0.28 dB at ss_hot, against the 1.5 dB limit.
 
 Linearity
 ---------
@@ -289,35 +290,35 @@ The figures are from the CI run, schematic with the extracted core.
      - ss_cold
      - ff_cold
    * - Small-signal gain at the trim code (dB)
-     - 22.93
-     - 22.08
-     - 22.35
-     - 23.59
+     - 22.74
+     - 21.88
+     - 22.15
+     - 23.41
    * - Input P1dB (dBm)
-     - -21.81
-     - -20.56
-     - -19.15
-     - -23.20
+     - -21.60
+     - -20.34
+     - -18.93
+     - -23.00
    * - IIP3 (dBm)
-     - -8.76
-     - -8.20
-     - -2.66
-     - -9.49
+     - -8.25
+     - -7.75
+     - -2.18
+     - -8.99
    * - IM3 slope
      - 3.07
      - 3.07
      - 2.95
      - 3.07
    * - Rated input, any device (dBm)
-     - -26.44
-     - -22.99
-     - -23.76
-     - -30.35
+     - -26.25
+     - -22.79
+     - -23.57
+     - -30.18
    * - Input at which TANK reaches 1.6 V (dBm)
-     - -24.3
-     - -21.2
-     - -22.6
-     - -27.7
+     - -24.1
+     - -21.0
+     - -22.4
+     - -27.5
 
 In high gain the rating, not compression, sets the largest input. At every corner the first
 device to reach 1.6 V is the detector's follower, which is powered down after calibration with its
@@ -326,7 +327,8 @@ reaches 1.6 V 2 to 3 dB later (read between the bench's 3 dB steps). The stretch
 P1dB of at least -15 dBm and an IIP3 of at least -5 dBm, and both are missed. The tank feed that
 keeps the loopback tone under the rating at 1.32 V also lowers TANK's DC level by about 0.1 V,
 and the gain at tt is 1.3 dB higher than with the previous bias. Together they cost 3.6 dB of
-P1dB at tt against the previous design (-18.21 dBm, signoff sim on its extracted core).
+P1dB at tt against the design before the new bias (-18.21 dBm, signoff sim on its extracted
+core). Low gain is the protection for larger inputs (Gain modes).
 
 Gain with the mixer running
 ---------------------------
@@ -350,18 +352,21 @@ run, schematic with the extracted core:
      - ss_cold
      - ff_cold
    * - At the corner's supply and temperature
-     - 21.85
-     - 21.37
-     - 21.79
-     - 21.82
+     - 21.66
+     - 21.16
+     - 21.60
+     - 21.64
    * - At 1.32 V and 105 C
-     - 21.37
-     - 21.37
-     - 21.37
-     - 21.25
+     - 21.20
+     - 21.20
+     - 21.20
+     - 21.08
 
-Both ss corners become the same point at 1.32 V and 105 C. At the six crossings of ``make crossings`` the worst phase gives 21.14
-to 21.91 dB, ff_hot_low the least, and the phase average 21.78 to 22.32 dB (README, Crossings).
+Both ss corners become the same point at 1.32 V and 105 C, so the rows run it once, under
+ss_hot. At the six crossings of ``make crossings`` the worst phase gives 20.95 to 21.71 dB and the
+phase average 21.59 to 22.14 dB (README, Crossings). ff_hot_low, at 20.95 dB, misses the 1 dB
+margin of our own rows by 0.05 dB, since the low-gain step costs about 0.2 dB of high gain
+(doc/failures.rst), and no row runs at that crossing.
 
 Against the rf bench's gain with the LO held, the running LO costs 0.56 dB at ss_cold and up to
 2.17 dB with ff devices at 1.32 V and 105 C (signoff sim, extracted core). The cost
@@ -385,7 +390,8 @@ M1 stays linear well above -10 dBm and the tank swings about as much as the sour
 pad, IN then looks like Lg to ground, and XSR and XRR, about 50 Ohm together, take over the
 match at RFIN. The switches are driven through an RC of about 16 ns (XRGL and XCGL in
 spice/bronc.spice), because a 100 ps edge on their gates kicked the gate and took the detector's
-follower 7 mV over 1.6 V at the high-gain rated input. The bias, the cascode and the tank keep
+follower 7 mV over 1.6 V at the high-gain rated input (mode_change bench at tt, schematic core).
+The bias, the cascode and the tank keep
 their operating points, so the bank lines do not move and the calibrated code still centres the
 tank. Off, the step costs about 0.2 dB of high gain and 2.5 dB of S11 (doc/failures.rst).
 
@@ -406,40 +412,76 @@ TANK, as in high gain. From the CI run, schematic with the extracted core:
      - ff_cold
    * - Gain at 2.44 GHz (dB)
      - at most 3
-     - @low_gain_db@
+     - -1.67
+     - -0.18
+     - -1.13
+     - -2.48
    * - Worst S11, 2.40 to 2.48 GHz (dB)
      - at most -8
-     - @low_gain_s11@
+     - -13.6
+     - -13.3
+     - -13.5
+     - -13.2
    * - Least Rollett K, 0.5 to 10 GHz
      - at least 1
-     - @low_gain_k@
+     - 1800
+     - 1155
+     - 1883
+     - 2385
    * - Band-edge difference at the trim code (dB)
      - at most 1.5
-     - @low_gain_band_edge@
+     - 0.398
+     - 0.214
+     - 0.289
+     - 0.460
    * - NF at 2.44 GHz (dB)
      -
-     - @nf_low@
+     - 23.0
+     - 22.2
+     - 21.1
+     - 23.1
    * - Input P1dB (dBm)
      - at least -10
-     - @low_gain_ip1db@
+     - 5.19
+     - 2.88
+     - 5.23
+     - 4.60
    * - IIP3 (dBm), IM3 slope
      -
-     - @iip3_low@
+     - 19.6, 3.02
+     - 18.7, 3.03
+     - 23.2, 3.05
+     - 19.9, 3.00
    * - Largest peak of TANK and any device at -10 dBm (V)
      - at most 1.6
-     - @low_gain_peak@
+     - 1.362
+     - 1.271
+     - 1.252
+     - 1.468
    * - Peak of TANK at -10 dBm and 2.44 GHz (V)
      -
-     - @tank_low@
+     - 1.250
+     - 1.151
+     - 1.167
+     - 1.362
    * - Peak of the detector's follower at -10 dBm and 2.44 GHz (V)
      -
-     - @follower_low@
+     - 1.361
+     - 1.271
+     - 1.252
+     - 1.466
    * - Rated input, any device (dBm)
      -
-     - @rated_low@
+     - -1.91
+     - -0.90
+     - -0.39
+     - -4.31
    * - Model against transistors, worst code (dB)
      - at most 0.7
-     - @model_gain_low@
+     - 0.151
+     - 0.165
+     - 0.149
+     - 0.126
 
 The same run gives these high-gain figures beside them:
 
@@ -453,19 +495,43 @@ The same run gives these high-gain figures beside them:
      - ss_cold
      - ff_cold
    * - Gain at 2.44 GHz, rf bench (dB)
-     - @gain_high@
+     - 22.76
+     - 21.91
+     - 22.17
+     - 23.43
    * - NF at 2.44 GHz (dB)
-     - @nf_high@
+     - 1.75
+     - 2.23
+     - 1.46
+     - 1.35
    * - Worst S11 (dB)
-     - @s11_high@
+     - -17.2
+     - -17.2
+     - -16.6
+     - -17.8
    * - Input P1dB (dBm)
-     - @ip1db_high@
+     - -21.60
+     - -20.34
+     - -18.93
+     - -23.00
    * - Rated input, any device (dBm)
-     - @rated_high@
+     - -26.25
+     - -22.79
+     - -23.57
+     - -30.18
+
+.. image:: plots/gain_nf_low.png
+
+Gain and NF in low gain against frequency at the trim code with BH closed. The tank still shapes
+the gain, so the band-edge difference stays small at the high-gain code.
+
+.. image:: plots/s11_k_low.png
+
+S11 and Rollett K in low gain from 0.5 to 10 GHz at the trim code.
 
 The rated input is the input at which the first device of the IP reaches 1.6 V. In both modes
 that is the detector's powered-down follower, whose gate sees the tap's swing below its drain at
-VDD_DET. In low gain it lies between @rated_low_range@ dBm, above -10 dBm at every corner, so the
+VDD_DET. In low gain it lies between -4.31 and -0.39 dBm, above -10 dBm at every corner, so the
 IP takes a -10 dBm tone anywhere in the band in low gain, with the peaks of the table read at
 2.40, 2.44 and 2.48 GHz. NF in low gain is about the step's loss on top of the amplifier's and
 has no limit. The model's NF in low gain, from the high-gain noise fit and the shunts' thermal
@@ -492,29 +558,50 @@ their level over the 20 ns before the first edge. From the CI run:
      - ss_cold
      - ff_cold
    * - High to low, settling (ns)
-     - @settle_hl@
+     - 47.5
+     - 63.5
+     - 64.8
+     - 34.8
    * - Low to high, settling (ns)
-     - @settle_lh@
+     - 22.1
+     - 24.6
+     - 19.3
+     - 20.5
    * - Largest device voltage during the run (V)
-     - @peak_mc@
+     - 1.6004
+     - 1.6002
+     - 1.6001
+     - 1.6004
    * - Largest move of a bank line (mV)
-     - @bank_mc@
+     - 0.81
+     - 2.47
+     - 2.97
+     - 0.04
    * - -10 dBm blocker: time TANK stays over 1.6 V (ns)
-     - @tank_over@
+     - 113.6
+     - 118.1
+     - 121.0
+     - 110.8
    * - -10 dBm blocker: time the follower stays over 1.6 V (ns)
-     - @device_over@
+     - 115.6
+     - 119.9
+     - 122.0
+     - 112.8
    * - -10 dBm blocker: largest device voltage (V)
-     - @blocker_peak@
+     - 2.37
+     - 2.10
+     - 2.15
+     - 2.61
 
 The largest device voltage during the change is the follower's steady level at the rated input,
 within the rated input's interpolation, so neither edge adds to it. The bank lines carry tens of
 millivolts of 2.44 GHz ripple from the tone on an off line, and their level moves by at most
-@bank_max@ mV.
+3.0 mV.
 
 Open item. A blocker above the high-gain rated input that arrives in high gain drives TANK and
 the follower over 1.6 V until the radio's gain control sets gain_low and the step settles. In the
 bench a -10 dBm blocker arrives in high gain at 10 ns and GAIN_LOW rises 100 ns later. The
-follower then reaches up to @blocker_max@ V and stays over 1.6 V for the times in the table, of
+follower then reaches up to 2.61 V and stays over 1.6 V for the times in the table, of
 which 100 ns is the bench's delay before the step. The controller adds up to two clock cycles
 (100 ns) to the radio's own delay. The kit's rating is not met for that time, and no row judges
 it.
@@ -536,9 +623,8 @@ at a rising edge or with the reset. A fourth reset comes after cal_done, and in 
 runs gain_low is held high, so core_gain_low must fall at once and stay 0 until the next cal_done.
 
 The stock OpenROAD flow places and routes the controller on the kit's standard cells at 20 MHz
-(``make flow``). In the CI run it had 22 flops on a 110 x 110 um die, and with the gain step it
-has 24 flops on a 112 x 112 um die (``signoff sim signoff/bronc.toml controller_flow --out
-build/flow``). Slack is taken from the routed layout
+(``make flow``). Before the gain step it had 22 flops on a 110 x 110 um die, and with the gain
+step it has 24 flops on a 112 x 112 um die, routed in the CI run with no violation. Slack is taken from the routed layout
 one Liberty corner at a time with a 5% derate, after an RC extraction scaled by an assumed 11% up
 at slow and down at fast, because the platform has no max or min RC rules.
 
@@ -548,6 +634,8 @@ Not run or not met
 - A blocker over the high-gain rated input that arrives in high gain takes the detector's
   follower and TANK over the kit's 1.6 V until low gain settles (Gain modes, Mode change). The
   time over the rating is measured and no row judges it.
+- With the LO running, the ff_hot_low crossing gives 20.95 dB at the worst phase, 0.05 dB under
+  the 1 dB margin of our own rows (20 dB is the specification's limit). No row runs there.
 - The low-gain rows are judged at the rf bench's trim code. The calibration deck runs in high
   gain only, so low gain is not run at the code that each mismatch sample's loop chose.
 - The stretch rows for linearity are missed: the input P1dB is under -15 dBm at every corner,

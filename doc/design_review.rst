@@ -147,8 +147,8 @@ tt, from the runs named in the README's results table.
        1.6 times from -40 C to 105 C, beside two copies of IREF, and nothing is taken away at
        the top supply. M2 is 40 um wide, so M1 keeps its headroom at 1.08 V, and the tank feed
        of R15 keeps TANK under 1.6 V with the higher gain.
-     - gain_lo at the worst phase on the extracted core with the low-gain step: @GLO@ dB at tt,
-       ss_hot, ss_cold and ff_cold, @GLOH@ dB at 1.32 V and 105 C with tt, ss and ff devices
+     - gain_lo at the worst phase on the extracted core with the low-gain step: 21.66, 21.16, 21.60 and 21.64 dB at tt,
+       ss_hot, ss_cold and ff_cold, 21.20, 21.20 and 21.08 dB at 1.32 V and 105 C with tt, ss and ff devices
        (CI run), and 20.95 to 21.71 dB at the six crossings (make crossings). Every corner holds
        R16's 1 dB margin, but ff_hot_low misses it by 0.05 dB at 20.95 dB, after the 0.2 dB
        that the step costs off (doc/failures.rst). Before the step the crossings gave 21.14 to
@@ -161,17 +161,17 @@ tt, from the runs named in the README's results table.
        modes. The low-gain step is the protection: XSA and XRA short IN past M1's gate, so the
        gate's swing falls with the gain, and XSR and XRR take over the match at the pad.
      - linearity bench in CI in high gain (stretch rows ip1db and iip3) and linearity_low in low
-       gain (row low_gain_ip1db). In the CI run the low-gain P1dB is @LP1@ dBm and the
-       high-gain one @HP1@ dBm at tt, ss_hot, ss_cold and ff_cold.
+       gain (row low_gain_ip1db). In the CI run the low-gain P1dB is 5.19, 2.88, 5.23 and 4.60 dBm and the
+       high-gain one -21.60, -20.34, -18.93 and -23.00 dBm at tt, ss_hot, ss_cold and ff_cold.
    * - R19
      - A low-gain step of 18 dB leaves TANK at 1.64 V under a -10 dBm tone at ff_cold, and the
        detector's powered-down follower at 1.63 V gate to drain.
      - high
-     - The step takes about 24 dB, and the low gain is @LG@ dB at tt, ss_hot, ss_cold and
+     - The step takes about 24 dB, and the low gain is -1.67, -0.18, -1.13 and -2.48 dB at tt, ss_hot, ss_cold and
        ff_cold against the 3 dB limit. The follower is among the devices checked.
      - rows low_gain_db (rf_low) and low_gain_peak (linearity_low, -10 dBm at 2.40, 2.44 and
        2.48 GHz, every sg13_lv device of the IP with the follower): the largest peak is
-       @LPK@ V, at ff_cold the follower's @FF@ V and TANK's @FT@ V (CI run).
+       1.468 V, at ff_cold the follower's 1.466 V and TANK's 1.362 V (CI run).
    * - R20
      - A blocker that arrives in high gain drives TANK over the rating until the gain changes.
      - medium
@@ -179,8 +179,8 @@ tt, from the runs named in the README's results table.
        RC of about 16 ns, so that the change itself adds nothing at the high-gain rated input.
        The time over 1.6 V for a -10 dBm blocker with the step 100 ns later is stated as an
        open item.
-     - mode_change bench in CI (row mode_change_settle): settling in @MCS@ ns, the largest
-       device voltage at the high-gain rated input @MCP@ V, and TANK over 1.6 V for @MCT@ ns
+     - mode_change bench in CI (row mode_change_settle): settling in 47.5, 63.5, 64.8 and 34.8 ns, the largest
+       device voltage at the high-gain rated input 1.6004, 1.6002, 1.6001 and 1.6004 V, and TANK over 1.6 V for 113.6, 118.1, 121.0 and 110.8 ns
        under the blocker at tt, ss_hot, ss_cold and ff_cold. Rated inputs from linearity and
        linearity_low.
    * - R21
@@ -191,15 +191,15 @@ tt, from the runs named in the README's results table.
        low-gain benches (rf_low, linearity_low, mode_change) run beside it. signoff starts the
        longest of our own benches first. The README gives the slowest deck's wall time from
        each CI run on a clean clone.
-     - The slowest calibration deck's wall time in the README: @CAL@ in the last CI run.
+     - The slowest calibration deck's wall time in the README: 725 s (tt) in the last CI run.
    * - R22
      - Keeping R16's 1 dB margin needs about 22.9 dB with the LO held, while TANK's rating
        allows about 23.4 dB at 1.32 V, a window of about half a dB.
      - medium
      - The tank feed of R15 moves TANK's DC level down by about 0.1 V, which widens the window
        at 1.32 V by about 2.5 dB, and the beta multiplier's share narrows the gain's spread over
-       temperature. The calibrated gain now runs from @CALG@ dB over the corners and
-       crossings, and TANK peaks at most at @TPK@ V. The low-gain step's 0.2 dB, off, leaves
+       temperature. The calibrated gain now runs from 21.87 to 23.40 dB over the corners and
+       crossings, and TANK peaks at most at 1.51 V. The low-gain step's 0.2 dB, off, leaves
        ff_hot_low 0.05 dB under the 21 dB (R17).
      - gain_lo and peak_tank_v at every corner in CI and at every crossing in make crossings
        (R17 and R4).

@@ -7,7 +7,7 @@ centres itself on the 2.40 to 2.48 GHz band. A SystemVerilog controller steps a 
 bank on the tank, compares the held detector levels of a loopback tone at 2.40 GHz and at
 2.48 GHz, keeps the code at which the two band-edge gains balance, closes a half-LSB rounding unit
 and powers the detector down. After calibration the radio's gain_low switches the amplifier into a
-low-gain mode of about 0 dB for strong blockers, which shunts IN past M1's gate and takes over
+low-gain mode of about -1 dB for strong blockers, which shunts IN past M1's gate and takes over
 the match at the pad.
 
 ```
@@ -32,66 +32,75 @@ circuit with the controller in Icarus through d_cosim.
 
 | Row | Limit | tt | ss_hot | ss_cold | ff_cold | Bench | Worst, margin |
 |---|---|---|---|---|---|---|---|
-| NF at 2.44 GHz (dB) | at most 4.5 (3.0 stretch at tt) | 1.78 | 2.28 | 1.47 | 1.37 | rf | 2.28, 2.22 |
-| Worst S11, 2.40 to 2.48 GHz (dB) | at most -8 (-10 stretch) | -19.9 | -18.9 | -18.7 | -19.7 | rf | -18.7, 10.7 |
-| Least Rollett K, 0.5 to 10 GHz | at least 1 | 6.06 | 6.64 | 8.28 | 5.73 | rf | 5.73, 4.73 |
-| Trim code from AC gains | | 7 | 4 | 4 | 12 | rf |  |
-| Gain at 2.44 GHz after calibration (dB) | at least 20 | 22.92 | 22.06 | 22.34 | 23.58 | calibration | 22.06, 2.06 |
-| Band-edge difference (dB) | at most 1.5 | 0.050 | 0.085 | 0.049 | 0.026 | calibration | 0.085, 1.42 |
+| NF at 2.44 GHz (dB) | at most 4.5 (3.0 stretch at tt) | 1.75 | 2.23 | 1.46 | 1.35 | rf | 2.23, 2.27 |
+| Worst S11, 2.40 to 2.48 GHz (dB) | at most -8 (-10 stretch) | -17.2 | -17.2 | -16.6 | -17.8 | rf | -16.6, 8.6 |
+| Least Rollett K, 0.5 to 10 GHz | at least 1 | 6.28 | 6.89 | 8.58 | 5.93 | rf | 5.93, 4.93 |
+| Trim code from AC gains |  | 7 | 4 | 4 | 12 | rf |  |
+| Gain at 2.44 GHz after calibration (dB) | at least 20 | 22.73 | 21.87 | 22.09 | 23.40 | calibration | 21.87, 1.87 |
+| Band-edge difference (dB) | at most 1.5 | 0.055 | 0.070 | 0.195 | 0.021 | calibration | 0.195, 1.305 |
 | Calibration time (us) | at most 2 | 1.88 | 1.88 | 1.88 | 1.88 | calibration | 1.88, 0.12 |
 | Calibration done, detector off | 1 | 1 | 1 | 1 | 1 | calibration | 1, met |
-| Receive power (mW) | at most 8 at tt (3 aimed) | 2.85 | | | | calibration | 2.85, 5.15 |
-| Code chosen by the loop | | 7 | 3 | 4 | 12 | calibration |  |
-| Peak of TANK under the loopback tone (V) | 1.6 (kit rating, R4) | 1.36 | 1.21 | 1.26 | 1.52 | calibration | 1.52, 0.08 |
-| Peak of the off bank switches (V) | 1.6 (kit rating, R4) | 0.78 | 0.71 | 0.72 | 0.85 | calibration | 0.85, 0.75 |
-| Largest move of VA - VB at a comparator clock (mV) | 1 (R14) | 0.009 | 0.002 | 0.002 | 0.016 | calibration | 0.016, 0.98 |
-| Gain with the LO running, worst tone phase (dB) | at least 20 (21 with margin), own rows | 21.85 | 21.37 | 21.79 | 21.82 | gain_lo | 21.37, 0.37 |
-| Same at 1.32 V and 105 C (dB) | at least 20 (21 with margin), own rows | 21.37 | 21.37 | 21.37 | 21.25 | gain_lo | 21.25, 0.25 |
+| Receive power (mW) | at most 8 at tt (3 aimed) | 2.85 |  |  |  | calibration | 2.85, 5.15 |
+| Code chosen by the loop |  | 7 | 3 | 3 | 12 | calibration |  |
+| Peak of TANK under the loopback tone (V) | 1.6 (kit rating, R4) | 1.36 | 1.20 | 1.25 | 1.51 | calibration | 1.51, 0.09 |
+| Peak of the off bank switches (V) | 1.6 (kit rating, R4) | 0.78 | 0.70 | 0.71 | 0.85 | calibration | 0.85, 0.75 |
+| Largest move of VA - VB at a comparator clock (mV) | 1 (R14) | 0.009 | 0.002 | 0.006 | 0.016 | calibration | 0.016, 0.984 |
+| Gain with the LO running, worst tone phase (dB) | at least 20 (21 with margin), own rows | 21.66 | 21.16 | 21.60 | 21.64 | gain_lo | 21.16, 0.16 |
+| Same at 1.32 V and 105 C (dB) | at least 20 (21 with margin), own rows, ss_hot for both ss corners | 21.20 | 21.20 |  | 21.08 | gain_lo | 21.08, 0.08 |
 | Start-up to within 5% of the core current (us) | at most 1, own row | 0.53 | 0.63 | 0.64 | 0.44 | startup | 0.64, 0.36 |
-| Input P1dB at 2.44 GHz (dBm) | at least -15, own stretch row | -21.81 | -20.56 | -19.15 | -23.20 | linearity | -23.20, missed |
-| Two-tone IIP3 (dBm) | at least -5, own stretch row | -8.76 | -8.20 | -2.66 | -9.49 | linearity | -9.49, missed |
-| Rated input, first device at 1.6 V (dBm) | | -26.44 | -22.99 | -23.76 | -30.35 | linearity |  |
-| Gain of the extracted core alone at its best code (dB) | at least 20 | 22.95 | 22.11 | 22.39 | 23.68 | core (signoff/core.toml) | 22.11, 2.11 |
-| Model against transistors, worst code at 2.44 GHz (dB) | at most 0.7 | 0.098 | 0.130 | 0.125 | 0.150 | model | 0.150, 0.55 |
-| Model band-edge difference, worst of 16 samples (dB) | at most 1.5 | 0.204 | 0.300 | 0.141 | 0.123 | model | 0.300, 1.20 |
+| Input P1dB at 2.44 GHz (dBm) | at least -15, own stretch row | -21.60 | -20.34 | -18.93 | -23.00 | linearity | -23.00, missed |
+| Two-tone IIP3 (dBm) | at least -5, own stretch row | -8.25 | -7.75 | -2.18 | -8.99 | linearity | -8.99, missed |
+| Rated input, first device at 1.6 V (dBm) |  | -26.25 | -22.79 | -23.57 | -30.18 | linearity |  |
+| Low gain at 2.44 GHz (dB) | at most 3, own row | -1.67 | -0.18 | -1.13 | -2.48 | rf_low | -0.18, 3.18 |
+| Low gain, worst S11 (dB) | at most -8, own row | -13.6 | -13.3 | -13.5 | -13.2 | rf_low | -13.2, 5.2 |
+| Low gain, least Rollett K | at least 1, own row | 1800 | 1155 | 1883 | 2385 | rf_low | 1155, 1154 |
+| Low gain, band-edge difference at the trim code (dB) | at most 1.5, own row | 0.398 | 0.214 | 0.289 | 0.460 | rf_low | 0.460, 1.040 |
+| Low gain, NF at 2.44 GHz (dB) |  | 23.0 | 22.2 | 21.1 | 23.1 | rf_low |  |
+| Low gain, input P1dB (dBm) | at least -10, own row | 5.19 | 2.88 | 5.23 | 4.60 | linearity_low | 2.88, 12.88 |
+| Low gain, largest peak at -10 dBm (V) | at most 1.6, own row | 1.362 | 1.271 | 1.252 | 1.468 | linearity_low | 1.468, 0.132 |
+| Low gain, rated input (dBm) |  | -1.91 | -0.90 | -0.39 | -4.31 | linearity_low |  |
+| Mode change, settling within 0.5 dB (ns) | at most 200, own row | 47.5 | 63.5 | 64.8 | 34.8 | mode_change | 64.8, 135.2 |
+| Gain of the extracted core alone at its best code (dB) | at least 20 | 22.76 | 21.91 | 22.18 | 23.50 | core (signoff/core.toml) | 21.91, 1.91 |
+| Model against transistors, worst code at 2.44 GHz (dB) | at most 0.7 | 0.096 | 0.135 | 0.126 | 0.148 | model | 0.148, 0.552 |
+| Same in low gain (dB) | at most 0.7, own row | 0.151 | 0.165 | 0.149 | 0.126 | model | 0.165, 0.535 |
+| Model band-edge difference, worst of 16 samples (dB) | at most 1.5 | 0.193 | 0.280 | 0.148 | 0.124 | model | 0.280, 1.220 |
 | Model calibration time (us) | at most 2 | 1.90 | 1.90 | 1.90 | 1.90 | model | 1.90, 0.10 |
-| Failed checks of the controller bench | 0 | 0 | | | | controller, run `ctl` | 0, met |
-| Unknown outputs after reset | 0 | 0 | | | | controller, run `ctl` | 0, met |
-| Setup and hold slack, slow Liberty corner (ns) | at least 0 | 9.62, 0.566 | | | | controller_flow, run `flow` | 0.566, 0.566 |
-| Setup and hold slack, fast Liberty corner (ns) | at least 0 | 9.85, 0.198 | | | | controller_flow, run `flow` | 0.198, 0.198 |
-| Violations after detailed routing | 0 | 0 | | | | controller_flow, run `flow` | 0, met |
+| Failed checks of the controller bench | 0 | 0 |  |  |  | controller | 0, met |
+| Unknown outputs after reset | 0 | 0 |  |  |  | controller | 0, met |
+| Setup and hold slack, slow Liberty corner (ns) | at least 0 | 9.62, 0.566 |  |  |  | controller_flow | 0.566, 0.566 |
+| Setup and hold slack, fast Liberty corner (ns) | at least 0 | 9.85, 0.198 |  |  |  | controller_flow | 0.198, 0.198 |
+| Violations after detailed routing | 0 | 0 |  |  |  | controller_flow | 0, met |
 
 The last column gives the worst corner's figure and its distance from the binding limit, for the
 gain with the LO running from the 21 dB of the margin rows. Against the stretch rows, NF at tt
-has 1.22 dB of margin and S11 8.7 dB at its worst corner (ss_cold). Rows of our own (gain_lo,
-gain_lo_margin, their hot top-supply twins, startup, ip1db and iip3) are in signoff/bronc.toml,
-beside the specification's rows that signoff/bronc.limits.toml locks. The rated input is the
-linearity bench's, not a row.
+has 1.25 dB of margin and S11 6.6 dB at its worst corner (ss_cold). Rows of our own (gain_lo,
+gain_lo_margin, their hot top-supply twins, startup, ip1db, iip3, the low-gain rows,
+mode_change_settle and model_gain_low) are in signoff/bronc.toml, beside the specification's
+rows that signoff/bronc.limits.toml locks. At 1.32 V and 105 C the two ss corners are one point,
+so the hot top-supply rows run it once, under ss_hot. The rated inputs are the linearity
+benches' figures, not rows. The low-gain rows run at the rf bench's trim code in benches of their
+own, outside the calibration deck (datasheet, Gain modes).
 signoff labels these rows "met on the schematic" because the other blocks are schematics, while
 its notes show that lna_core was simulated from its extracted layout. The controller's rows have
-no analog corner and stand under tt. They are not from that CI run but from the controller with
-the gain step (`signoff sim signoff/bronc.toml controller --schematic --out build/ctl`, whose gain
-tables come from the model fitted on the schematic core, and `signoff sim signoff/bronc.toml
-controller_flow --out build/flow`). doc/datasheet.rst holds every row with its margin. The rf bench's NF, S11 and
-K are the worst of the trim code and its two neighbours. NF follows
-the standard definition: the 50 Ohm source sits at the corner temperature, and its share of the
+no analog corner and stand under tt. doc/datasheet.rst holds every row with its margin. The rf
+bench's NF, S11 and K are the worst of the trim code and its two neighbours. NF follows the
+standard definition: the 50 Ohm source sits at the corner temperature, and its share of the
 output noise is scaled to 290 K.
 
 ### Core layout
 
-signoff/core.toml (kind analog) ends in SIGNOFF PASS with the low-gain step drawn (`signoff run
-signoff/core.toml`, run folder build/signoff/core): the kit's DRC deck finds no violation, LVS
-matches 58 devices and 18 ports, the layout fault is caught, and the core bench on the extracted
-core gives core_gain of 22.72, 21.88, 22.16 and 23.49 dB at tt, ss_hot, ss_cold and ff_cold. The
-last CI run, before the step, gave 22.95, 22.11, 22.39 and 23.68 dB. The core is still 149 x
+signoff/core.toml (kind analog) ends in SIGNOFF PASS with the low-gain step drawn: in the last
+CI run the kit's DRC deck finds no violation, LVS matches 58 devices and 18 ports, the layout
+fault is caught, and the core bench on the extracted core gives core_gain of 22.76, 21.91, 22.18
+and 23.50 dB at tt, ss_hot, ss_cold and ff_cold. The CI run before the step gave 22.95, 22.11,
+22.39 and 23.68 dB. The core is still 149 x
 65 um (doc/layout.rst), with M2 in 8 fingers of 5 um and the step's six devices under the
 amplifier at the input corner. Its wiring adds 28.6 fF on TANK, 26.8 fF on G, 43.9 fF on S,
 12.1 fF on IN and 4.6 fF on RFIN (same run). The fixed capacitor XCF went from 15 to 14.55 um for
 the first drawing, to 14.2 um with the wider M2 and the tank feed, and to 14.3 um with the
 low-gain step, whose input network moved the balance at tt from 7.70 to 7.93 codes. It now sits
 at 7.5 codes at tt, and the rf bench trims to 7, 4, 4 and 12 at tt, ss_hot, ss_cold and ff_cold
-(`signoff sim signoff/bronc.toml rf` at each corner on the extracted core). These core_gain
-figures are from before the pad shunt was widened and XCF moved; the CI run below repeats them.
+(`signoff sim signoff/bronc.toml rf` at each corner on the extracted core).
 
 Extraction is of capacitance only, so the wiring's resistance is estimated by hand from the
 layout and the kit's sheet and via resistances. The gate side and the tank side now use via
@@ -234,7 +243,8 @@ flow/run_flow.py then times the routed layout one corner at a time with a 5% der
 extraction scaled by an assumed 11% up at slow and down at fast, because the platform has one
 extraction corner. In the last CI run the block had 22 flops on a 110 x 110 um die, and the flow
 took 59 s. With the gain step it has 24 flops on a 112 x 112 um die, and the flow took 72 s
-(run `flow`). The hold repair put a delay cell between the two stages of each synchroniser, which
+in a run of its own (`signoff sim signoff/bronc.toml controller_flow`). The last CI run routed
+it again, with the slacks of the results table. The hold repair put a delay cell between the two stages of each synchroniser, which
 takes under 1 ns of the 50 ns period from their settling time.
 The flow's `make lvs` is not run, because it fails as installed.
 
@@ -242,9 +252,10 @@ The flow's `make lvs` is not run, because it fails as installed.
 
 | Fault | Kind | Caught by |
 |---|---|---|
-| ls_takes_lg: Ls takes Lg's value | circuit | s11 (-3.57 to -3.20 dB, last CI run) |
-| bank_driver_inverted: bank bit 3's driver typed as an inverter | circuit, model | model_gain (1.54 to 2.41 dB at the four corners, last CI run) |
-| comparator_sense_inverted: the bit decision takes comp_out uninverted | logic | controller_bench (43 failed checks, last CI run) |
+| ls_takes_lg: Ls takes Lg's value | circuit | s11 (-5.01 to -4.47 dB, last CI run) |
+| bank_driver_inverted: bank bit 3's driver typed as an inverter | circuit, model | model_gain (1.55 to 2.41 dB at the four corners, last CI run) |
+| comparator_sense_inverted: the bit decision takes comp_out uninverted | logic | controller_bench (44 failed checks, last CI run) |
+| gain_step_driver_inverted: the gain step's driver typed as an inverter | circuit, low gain | low_gain_db (21.87 to 23.50 dB, last CI run) |
 | bank_bit3_short: the last bit 3 position of the bank row drawn as bit 2 | layout | lvs (signoff/core.toml) |
 
 A fault that drew CA's sampling switch ten times wide was caught by model_band_edge, but its 64
@@ -261,7 +272,8 @@ corners, run and the core's view. The committed table and plots come from the la
 ### Blocks and mismatch
 
 These figures are from single benches run with `signoff sim ... --corner CORNER --out FOLDER`
-on the present design. The detector and comparator are schematics, and the rows say where
+before the low-gain step, which changes none of the detector, comparator or bias, and the gain
+with the LO off its frequency from the last CI run. The detector and comparator are schematics, and the rows say where
 lna_core was extracted.
 
 | Figure | tt | ss_hot | ss_cold | ff_cold | Bench and run |
@@ -272,8 +284,8 @@ lna_core was extracted.
 | Detector offset, mean and sigma of 16 seeds (mV) | 0.010, 0.080 | -0.063, 0.058 | -0.144, 0.087 | 0.052, 0.076 | detector_offset, `deto16` |
 | Detector offset, worst of 16 seeds (mV) | 0.207 | -0.207 | -0.345 | 0.193 | detector_offset, `deto16` |
 | Detector slope, mean of 16 seeds (mV/dB) | 16.8 | 15.9 | 17.5 | 16.7 | detector_offset, `deto16` |
-| Gain with the LO running, tone off the LO frequency (dB) | 22.38 | 21.70 | 22.02 | 22.71 | gain_lo (gain_off_lo_db), `glo`, extracted core |
-| Same at 1.32 V and 105 C (dB) | 22.23 | 22.01 | 22.01 | 22.37 | gain_lo (gain_off_lo_db), `glo`, extracted core |
+| Gain with the LO running, tone off the LO frequency (dB) | 22.18 | 21.50 | 21.82 | 22.53 | gain_lo (gain_off_lo_db), last CI run, extracted core |
+| Same at 1.32 V and 105 C (dB) | 22.05 | 21.84 | 21.84 | 22.20 | gain_lo (gain_off_lo_db), last CI run (ss_hot for both ss), extracted core |
 
 The comparator's offset limit is 2 mV sigma, and the detector's offset must average below 1 mV.
 The detector_offset runs above are of the detector and comparator schematics, with the trial
@@ -379,18 +391,23 @@ CI (`.ci/run`) checks that these tools are on PATH, installs the Python packages
 requirements.txt, builds with `make`, and runs `make check`. Every package named in the
 specification (numpy, scipy, scikit-rf, pytest) was served by PyPI, and so were gdstk for the
 layout and matplotlib with pillow for the plots. The last CI run on a clean clone with an empty
-HOME took 1260 s of wall time on 8 cores (21 min). The spec check of signoff/bronc.toml took
-1101 s, bound by the four calibration decks, of which the slowest (ss_cold) took 901 s (15 min
-1 s) against its 20 minute time-out, and its faults 89 s. It ended in SIGNOFF PASS for both
-signoff/bronc.toml, with the two circuit faults and the logic fault caught, and
-signoff/core.toml, with the layout fault caught. The datasheet's table and plots come from the
-CI run before it (commit e487ab1, 1288 s), whose values.csv is identical.
+HOME took 1463 s of wall time on 8 cores (24 min 23 s). The spec check of signoff/bronc.toml took
+1302 s, and its four calibration decks 715 to 725 s, the slowest (tt) 12 min 5 s against its
+20 minute time-out. Its faults took 95 s. It ended in SIGNOFF PASS for both signoff/bronc.toml,
+with the three circuit faults and the logic fault caught, and signoff/core.toml, with the layout
+fault caught. The README's results, the datasheet's tables and its plots come from that run.
+The CI run before it took 1829 s, over the 30 minute budget: its mode_change runs were 350 and
+210 ns long at reltol 1e-4 and started after the model's samples, and gain_lo ran the ss point at
+1.32 V and 105 C twice. Against that run the settling times moved by at most 1.3 ns and the
+blocker's device peaks by at most 13 mV.
 
 ## Open items
 
 `signoff/pending` is empty. A blocker above the high-gain rated input that arrives in high gain
 still takes the detector's powered-down follower and TANK over the kit's 1.6 V until the radio's
 gain control asks for low gain and the step settles. The mode_change bench measures that time
-with GAIN_LOW 100 ns after a -10 dBm blocker (datasheet, Gain modes), and no row judges it. The
+with GAIN_LOW 100 ns after a -10 dBm blocker (datasheet, Gain modes), and no row judges it. At
+the ff_hot_low crossing the gain with the LO running is 20.95 dB, 0.05 dB under the 1 dB margin
+of our own rows, since the step costs about 0.2 dB of high gain (doc/failures.rst). The
 stretch rows for P1dB and IIP3 in high gain are missed at most corners. See doc/design_review.rst
 for the review findings and doc/failures.rst for the design failures met so far.
