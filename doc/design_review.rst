@@ -70,10 +70,10 @@ tt, from the runs named in the README's results table.
        sample simulates only what mismatch changes: the detector's A/B transient at a 50 ps
        step, one trip-point search, 104 AC points and one noise point, 49 s of CPU at tt (run
        ``model_trap``).
-     - One calibration run took 704 to 901 s in the last CI run, with four corners at once,
+     - One calibration run took 715 to 725 s in the last CI run, with four corners at once,
        under a 20 minute time-out. CI's wall time is in the README. The circuit fault
-       ls_takes_lg reruns only the rf bench (32 s), and bank_driver_inverted only the model
-       bench's four nominal runs.
+       ls_takes_lg reruns only the rf bench (32 s), gain_step_driver_inverted only rf_low,
+       and bank_driver_inverted only the model bench's four nominal runs.
    * - R8
      - The exploration grid and its time were misstated.
      - medium
