@@ -391,12 +391,14 @@ CI (`.ci/run`) checks that these tools are on PATH, installs the Python packages
 requirements.txt, builds with `make`, and runs `make check`. Every package named in the
 specification (numpy, scipy, scikit-rf, pytest) was served by PyPI, and so were gdstk for the
 layout and matplotlib with pillow for the plots. The last CI run on a clean clone with an empty
-HOME took 1463 s of wall time on 8 cores (24 min 23 s). The spec check of signoff/bronc.toml took
-1302 s, and its four calibration decks 715 to 725 s, the slowest (tt) 12 min 5 s against its
-20 minute time-out. Its faults took 95 s. It ended in SIGNOFF PASS for both signoff/bronc.toml,
-with the three circuit faults and the logic fault caught, and signoff/core.toml, with the layout
-fault caught. The README's results, the datasheet's tables and its plots come from that run.
-The CI run before it took 1829 s, over the 30 minute budget: its mode_change runs were 350 and
+HOME (commit 904b564) took 1502 s of wall time on 8 cores (25 min 2 s). The spec check of
+signoff/bronc.toml took 1334 s, and its four calibration decks 755 to 776 s, the slowest
+(ff_cold) 12 min 56 s against its 20 minute time-out. Its faults took 101 s. It ended in SIGNOFF
+PASS for both signoff/bronc.toml, with the three circuit faults and the logic fault caught, and
+signoff/core.toml, with the layout fault caught. The README's results, the datasheet's tables and
+its plots come from the CI run before it (commit 6b768a3, 1463 s, the same verdicts), whose
+values.csv is identical; only documents changed between the two.
+An earlier CI run took 1829 s, over the 30 minute budget: its mode_change runs were 350 and
 210 ns long at reltol 1e-4 and started after the model's samples, and gain_lo ran the ss point at
 1.32 V and 105 C twice. Against that run the settling times moved by at most 1.3 ns and the
 blocker's device peaks by at most 13 mV.
