@@ -388,7 +388,7 @@ so the DC block and the gate see a few Ohm in place of the source, and less than
 input current reaches M1's gate. The gate's swing and the gain fall by about 24 dB together, so
 M1 stays linear well above -10 dBm and the tank swings about as much as the source. From the
 pad, IN then looks like Lg to ground, and XSR and XRR, about 50 Ohm together, take over the
-match at RFIN. The switches are driven through an RC of about 16 ns (XRGL and XCGL in
+match at RFIN. The switches are driven through an RC of about 12 ns (XRGL and XCGL in
 spice/bronc.spice), because a 100 ps edge on their gates kicked the gate and took the detector's
 follower 7 mV over 1.6 V at the high-gain rated input (mode_change bench at tt, schematic core).
 The bias, the cascode and the tank keep

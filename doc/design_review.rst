@@ -176,7 +176,7 @@ tt, from the runs named in the README's results table.
      - A blocker that arrives in high gain drives TANK over the rating until the gain changes.
      - medium
      - The datasheet gives each mode's rated input. The step's switches are driven through an
-       RC of about 16 ns, so that the change itself adds nothing at the high-gain rated input.
+       RC of about 12 ns, so that the change itself adds nothing at the high-gain rated input.
        The time over 1.6 V for a -10 dBm blocker with the step 100 ns later is stated as an
        open item.
      - mode_change bench in CI (row mode_change_settle): settling in 47.5, 63.5, 64.8 and 34.8 ns, the largest

@@ -9,7 +9,7 @@ Bank steps uneven between bits
 The first bank biased each bit's off drains through one rppd divider tied straight to the switch
 drains. The divider's own capacitance (about 18 fF at its middle node) sat on the drains of one bit
 only, so the 7 to 8 step measured 29 fF against 11 fF for the others, and the SAR could not land
-within one LSB. The fix gives every unit cell its own isolating rppd (about 26 kOhm) between its
+within one LSB. The fix gives every unit cell its own isolating rppd (about 20 kOhm at tt) between its
 drain and the bit's divider node. Every unit now sees the same off load, and the weights measured
 at tt are 12.2, 24.1, 47.9 and 96.1 fF.
 

@@ -53,7 +53,7 @@ XBCO COMP_OUT CMP_OUT VDD VSS sg13g2_buf_1
 * at the high-gain rated input the detector's follower overshot 1.6 V by 7 mV. The RC turns the
 * switches over tens of ns instead.
 XBGL GLI GAIN_LOW VDD VSS sg13g2_buf_1  ; the core's step switches, high in low gain
-XRGL GLI GLS VSS rppd w=0.5u l=40u  ; about 26 kOhm, with XCGL about 16 ns
+XRGL GLI GLS VSS rppd w=0.5u l=40u  ; about 20 kOhm at tt, with XCGL about 12 ns
 XCGL GLS VSS cap_cmim w=20u l=20u  ; 0.6 pF
 
 * wire loads outside the core

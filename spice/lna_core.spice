@@ -11,7 +11,7 @@ XCF TANK VSS cap_cmim w=14.3u l=14.3u  ; 0.31 pF, rest of the tank, centred on t
 * bank bit 0
 XC0 TANK D0 cap_cmim w=3.35u l=3.35u  ; unit cap, about 12 fF switched step at tt
 XS0 D0 B0 VSS VSS sg13_lv_nmos w=5u l=0.13u ng=1  ; 124 Ohm on, unit Q near 38
-XI0 D0 MID0 VSS rppd w=0.5u l=40u  ; 26 kOhm hides the divider's 18 fF, equal off load on every unit
+XI0 D0 MID0 VSS rppd w=0.5u l=40u  ; 20 kOhm at tt hides the divider's 18 fF, equal off load on every unit
 
 * bank bit 1, two units
 XC1A TANK D1A cap_cmim w=3.35u l=3.35u
@@ -69,12 +69,12 @@ XIH DH MIDH VSS rppd w=0.5u l=26.67u b=2  ; twice the unit's isolation (three 26
 * low-gain step, on while GL is high
 * XSA and XRA short IN, so the DC block and the gate see a few Ohm in place of the 50 Ohm
 * source, and less than a tenth of the input current reaches M1's gate: the gate's swing and
-* the gain fall about 23 dB together. IN then looks like Lg alone from the pad, so XSR and XRR
+* the gain fall about 24 dB together. IN then looks like Lg alone from the pad, so XSR and XRR
 * take over the match at RFIN.
 XSA NA GA VSS VSS sg13_lv_nmos w=80u l=0.13u ng=16  ; 5 um fingers as M1, 7.8 Ohm on at tt, its 80 fF off at IN is taken into Lg
-XRA IN NA VSS rppd w=20u l=0.5u  ; about 10 Ohm, with XSA sets the step, and less of it moves with the switch's corner
-XRGA GL GA VSS rppd w=0.5u l=15u  ; about 10 kOhm, the off gate follows IN so its overlap loads IN less
+XRA IN NA VSS rppd w=20u l=0.5u  ; 10 Ohm, with XSA sets the step, and less of it moves with the switch's corner
+XRGA GL GA VSS rppd w=0.5u l=15u  ; about 7.8 kOhm, the off gate follows IN so its overlap loads IN less
 XSR NR GR VSS VSS sg13_lv_nmos w=40u l=0.13u ng=8  ; about 16 Ohm on at tt, off it is 40 fF at the 50 Ohm pad
-XRR RFIN NR VSS rppd w=10u l=1u  ; about 33 Ohm, with XSR about 50 Ohm beside Lg and the shorted IN, whose reactance keeps S11 near -10 dB at 90 Ohm
+XRR RFIN NR VSS rppd w=10u l=1u  ; 33 Ohm, with XSR about 50 Ohm at the pad; 90 Ohm beside Lg's reactance left S11 at -10 dB at ss_hot
 XRGR GL GR VSS rppd w=0.5u l=15u  ; as XRGA, a gate of its own so RFIN and IN do not couple through the gates
 .ends lna_core
