@@ -325,3 +325,31 @@ every corner of CI holds 21 dB, the least being 21.08 dB with ff devices at 1.32
 No fix is in yet. More bias current at hot would win the 0.05 dB back but moves TANK's peak at
 1.32 V, which R22 leaves about 0.1 V of room, so it needs the calibration and the crossings
 again, which were not run for this change.
+
+Mode change overshot the rating
+-------------------------------
+The first step drove its switches' gates straight from the buffer, with a 100 ps edge. At the
+change to low gain the edge kicked IN and, through the DC block, M1's gate, and with a tone at the
+high-gain rated input the detector's follower reached 1.607 V at tt and 1.614 V at ff_cold
+(mode_change bench, schematic core), where it holds 1.600 V in steady state. The fix drives the
+gates through XRGL and XCGL, about 12 ns, so the switches turn over tens of ns. The follower then
+stayed at its steady level, 1.6001 to 1.6004 V over the corners, and the gain settled in 35 to
+65 ns against the 200 ns limit (CI run).
+
+Low-gain match at ss_hot
+------------------------
+The first pad shunt was 55 Ohm of rppd and a 30 um switch, about 76 Ohm at tt. Beside Lg's
+reactance to the shorted IN that is too high, and at ss_hot, with wcs rppd and the switch's hot
+resistance, S11 in low gain came to -9.95 dB against the -8 dB limit (rf_low on the extracted
+core). The pad shunt is now 33 Ohm of rppd and a 40 um switch, about 50 Ohm, which gave -13.2 dB
+or better at every corner, and the low gain fell by about 1.3 dB, further from the 3 dB limit.
+
+CI over its time budget
+-----------------------
+The first CI run with the low-gain benches took 1829 s against the 30 minute budget. The
+mode_change bench took 500 to 620 s a corner, and signoff started it only after the model's 64
+samples, because it submits runs in the order of the rows. The bench now runs 280 ns and 170 ns
+in its two transients with reltol 1e-3 (at ss_cold equal settling times, gains and peaks within
+1 mV and 0.01 dB, the blocker's peak within 5 mV, in three quarters of the time), the long
+benches are listed first in signoff/bronc.toml, and the rows at 1.32 V and 105 C no longer run
+the ss point twice. The next CI run took 1463 s.
