@@ -118,6 +118,20 @@ class SingleTone:
             "pairs": linearity.pair_peaks(time, v, self.pairs, SETTLE, stop),
         }
 
+    def step_up(self, done, what):
+        """Runs the grid of the mode from its first level in STEP_DB steps until done(grid) holds,
+        and returns the grid."""
+        grid = []
+        level = FIRST_STEP_DBM[self.gain_low]
+        while True:
+            if level > HIGHEST_DBM[self.gain_low]:
+                raise RuntimeError(f"no {what} up to {HIGHEST_DBM[self.gain_low]} dBm")
+            self.run(level)
+            grid.append(level)
+            if done(grid):
+                return grid
+            level += STEP_DB
+
     def levels(self):
         return sorted(self.results)
 
@@ -172,17 +186,8 @@ def main():
     # single tone, stepped until it compresses by 1 dB and some device reaches the rating
     tones = SingleTone(run_dir, header, netlist, code, gain_low)
     tones.run(REFERENCE_DBM)
-    grid = []
-    level = FIRST_STEP_DBM[gain_low]
-    while True:
-        if level > HIGHEST_DBM[gain_low]:
-            raise RuntimeError(f"no 1 dB compression or no device at {linearity.RATING_V} V "
-                               f"up to {HIGHEST_DBM[gain_low]} dBm")
-        tones.run(level)
-        grid.append(level)
-        if any(tones.compressed(step) for step in grid) and any(tones.rated(step) for step in grid):
-            break
-        level += STEP_DB
+    grid = tones.step_up(lambda grid: any(map(tones.compressed, grid)) and any(map(tones.rated, grid)),
+                         f"1 dB compression or no device at {linearity.RATING_V} V")
     refine(tones, tones.p1db, P1DB_REFINEMENTS)
     refine(tones, tones.rated_input, RATED_REFINEMENTS)
     p1db = tones.p1db()

@@ -99,14 +99,7 @@ def rated_input_high(run_dir, header, netlist, code):
     """The linearity bench's rated input in high gain, stepped until a device reaches the rating
     and refined once."""
     tones = linearity_bench.SingleTone(run_dir, header, netlist, code, False)
-    level = linearity_bench.FIRST_STEP_DBM[False]
-    while True:
-        if level > linearity_bench.HIGHEST_DBM[False]:
-            raise RuntimeError(f"no device at {linearity.RATING_V} V up to {linearity_bench.HIGHEST_DBM[False]} dBm")
-        tones.run(level)
-        if tones.rated(level):
-            break
-        level += linearity_bench.STEP_DB
+    tones.step_up(lambda grid: tones.rated(grid[-1]), f"device at {linearity.RATING_V} V")
     linearity_bench.refine(tones, tones.rated_input, linearity_bench.RATED_REFINEMENTS)
     return tones.rated_input()
 
