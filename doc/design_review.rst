@@ -47,8 +47,8 @@ tt, from the runs named in the README's results table.
        near 23 dB.
      - The calibration bench prints peak_tank_v and peak_sw0_v to peak_swh_v at every corner
        in CI and at every crossing in make crossings. With the tank feed of R15, TANK peaks at
-       1.52 V at ff_cold (CI run) and at most 1.50 V at the six crossings (ss_cold_high, make
-       crossings). No row judges the peak.
+       1.51 V at ff_cold (CI run) and at most 1.49 V at the six crossings (ss_cold_high, make
+       crossings), with the low-gain step. No row judges the peak.
    * - R5
      - The gain row came from a code the loop does not hold.
      - medium
@@ -130,8 +130,8 @@ tt, from the runs named in the README's results table.
      - Ld is fed through about 40 Ohm with 19 pF of decoupling, which lowers TANK's DC level by
        about 0.1 V at 2.2 mA. This replaced a bias whose share fell with the supply, which cost
        gain at hot and the top supply (R17).
-     - peak_tank_v of the calibration bench: 1.52 V at ff_cold with the extracted core (CI
-       run), 1.488 and 1.498 V at the ff_cold_wcs and ss_cold_high crossings (make crossings).
+     - peak_tank_v of the calibration bench: 1.51 V at ff_cold with the extracted core (CI
+       run), 1.482 and 1.492 V at the ff_cold_wcs and ss_cold_high crossings (make crossings).
    * - R16
      - The gain row holds the mixer's LO, which runs in a receiver.
      - medium
@@ -208,11 +208,12 @@ tt, from the runs named in the README's results table.
        reaches CI.
      - medium
      - The rows gain_lo_hot_high and gain_lo_margin_hot_high run the bench with
-       ``at = {vdd = 1.32, temp = 105}`` at every corner, beside gain_lo and gain_lo_margin
+       ``at = {vdd = 1.32, temp = 105}`` at tt, ss_hot and ff_cold, beside gain_lo and gain_lo_margin
        at the corners' own supply and temperature. A row with ``at`` runs only there.
-     - Those rows in CI: 21.37, 21.37, 21.37 and 21.25 dB at tt, ss_hot, ss_cold and ff_cold
-       (CI run), against 19.14, 19.47, 19.47 and 18.76 dB with the previous bias. Both ss
-       corners become the same point at 1.32 V and 105 C.
+     - Those rows in CI: 21.20, 21.20 and 21.08 dB with tt, ss and ff devices (CI run, with the
+       low-gain step), against 19.14, 19.47 and 18.76 dB with the previous bias. Both ss
+       corners become the same point at 1.32 V and 105 C, so the rows run it once, under
+       ss_hot.
    * - R24
      - The explorer put rg = 1/(5 gd0), 8.3 to 9.7 Ohm, in series with the whole gate node. The
        channel's resistance sits behind M1's intrinsic gate capacitance alone (66 of the 345 fF
@@ -258,8 +259,8 @@ tt, from the runs named in the README's results table.
      - medium
      - The rows carry only what the layout and the kit's standard card show, and R22's window
        is worked again on the new figures.
-     - peak_tank_v of the calibration bench at every corner and crossing: 1.36, 1.21, 1.26
-       and 1.52 V at tt, ss_hot, ss_cold and ff_cold (CI run) and at most 1.50 V at the six
+     - peak_tank_v of the calibration bench at every corner and crossing: 1.36, 1.20, 1.25
+       and 1.51 V at tt, ss_hot, ss_cold and ff_cold (CI run) and at most 1.49 V at the six
        crossings (ss_cold_high, make crossings), with XRGATE in the rows and the tank feed of
        R15.
    * - R27

@@ -166,7 +166,8 @@ until the low-gain step's switch at IN moved Lg to 7.2 nH (doc/failures.rst).
 with the same input network, both biased at the circuit's own ID1 (from an operating point of the
 whole circuit), with each corner's MOS models and temperature and typical passives. The table
 gives model (explorer) against schematic (ngspice) from its last run (build/explore/compare) on
-the present core and bias, with the explorer's Lg and Ls for the 40 um M2 (8.53 and 0.85 nH):
+the core and bias before the low-gain step, whose switch at IN neither the explorer nor its
+compare deck holds, with the explorer's Lg and Ls for the 40 um M2 (8.53 and 0.85 nH):
 
 | Figure | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|
