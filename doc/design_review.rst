@@ -70,7 +70,7 @@ tt, from the runs named in the README's results table.
        sample simulates only what mismatch changes: the detector's A/B transient at a 50 ps
        step, one trip-point search, 104 AC points and one noise point, 49 s of CPU at tt (run
        ``model_trap``).
-     - One calibration run took 755 to 776 s in the last CI run, with four corners at once,
+     - One calibration run took 755 to 977 s in the last two CI runs, with four corners at once,
        under a 20 minute time-out. CI's wall time is in the README. The circuit fault
        ls_takes_lg reruns only the rf bench (32 s), gain_step_driver_inverted only rf_low,
        and bank_driver_inverted only the model bench's four nominal runs.
@@ -191,7 +191,7 @@ tt, from the runs named in the README's results table.
        low-gain benches (rf_low, linearity_low, mode_change) run beside it. signoff starts the
        longest of our own benches first. The README gives the slowest deck's wall time from
        each CI run on a clean clone.
-     - The slowest calibration deck's wall time in the README: 776 s (ff_cold) in the last CI run.
+     - The slowest calibration deck's wall time in the README: 977 s (ff_cold) in the last CI run, on a slower machine, and 776 s in the run before.
    * - R22
      - Keeping R16's 1 dB margin needs about 22.9 dB with the LO held, while TANK's rating
        allows about 23.4 dB at 1.32 V, a window of about half a dB.

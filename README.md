@@ -392,13 +392,15 @@ CI (`.ci/run`) checks that these tools are on PATH, installs the Python packages
 requirements.txt, builds with `make`, and runs `make check`. Every package named in the
 specification (numpy, scipy, scikit-rf, pytest) was served by PyPI, and so were gdstk for the
 layout and matplotlib with pillow for the plots. The last CI run on a clean clone with an empty
-HOME (commit 904b564) took 1502 s of wall time on 8 cores (25 min 2 s). The spec check of
-signoff/bronc.toml took 1334 s, and its four calibration decks 755 to 776 s, the slowest
-(ff_cold) 12 min 56 s against its 20 minute time-out. Its faults took 101 s. It ended in SIGNOFF
-PASS for both signoff/bronc.toml, with the three circuit faults and the logic fault caught, and
-signoff/core.toml, with the layout fault caught. The README's results, the datasheet's tables and
-its plots come from the CI run before it (commit 6b768a3, 1463 s, the same verdicts), whose
-values.csv is identical; only documents changed between the two.
+HOME (commit ae84523) ended in SIGNOFF PASS for both signoff/bronc.toml, with the three circuit
+faults and the logic fault caught, and signoff/core.toml, with the layout fault caught, but took
+1953 s of wall time on 8 cores, over the 30 minute budget. Its values.csv is identical to the run
+before it, and every bench ran 25 to 45% longer, the unchanged calibration decks included (938 to
+977 s, the slowest ff_cold at 16 min 17 s against its 20 minute time-out), so the machine ran
+slower during it. The run before (commit 904b564, the same figures and verdicts) took 1502 s, with
+a spec check of 1334 s and calibration decks of 755 to 776 s. The README's results, the
+datasheet's tables and its plots come from the run at commit 6b768a3 (1463 s), whose values.csv
+is identical too; only documents and the benches' shared single-tone stepping changed since.
 An earlier CI run took 1829 s, over the 30 minute budget: its mode_change runs were 350 and
 210 ns long at reltol 1e-4 and started after the model's samples, and gain_lo ran the ss point at
 1.32 V and 105 C twice. Against that run the settling times moved by at most 1.3 ns and the
@@ -411,6 +413,8 @@ still takes the detector's powered-down follower and TANK over the kit's 1.6 V u
 gain control asks for low gain and the step settles. The mode_change bench measures that time
 with GAIN_LOW 100 ns after a -10 dBm blocker (datasheet, Gain modes), and no row judges it. At
 the ff_hot_low crossing the gain with the LO running is 20.95 dB, 0.05 dB under the 1 dB margin
-of our own rows, since the step costs about 0.2 dB of high gain (doc/failures.rst). The
+of our own rows, since the step costs about 0.2 dB of high gain (doc/failures.rst). CI's wall
+time was 1463 to 1502 s in two runs and 1953 s in a third on a slower machine, so its margin to
+30 minutes is about 5 minutes at best. The
 stretch rows for P1dB and IIP3 in high gain are missed at most corners. See doc/design_review.rst
 for the review findings and doc/failures.rst for the design failures met so far.
