@@ -400,7 +400,8 @@ before it, and every bench ran 25 to 45% longer, the unchanged calibration decks
 slower during it. The run before (commit 904b564, the same figures and verdicts) took 1502 s, with
 a spec check of 1334 s and calibration decks of 755 to 776 s. The README's results, the
 datasheet's tables and its plots come from the run at commit 6b768a3 (1463 s), whose values.csv
-is identical too; only documents and the benches' shared single-tone stepping changed since.
+is identical too; only documents, netlist comments and the benches' shared single-tone stepping
+changed since.
 An earlier CI run took 1829 s, over the 30 minute budget: its mode_change runs were 350 and
 210 ns long at reltol 1e-4 and started after the model's samples, and gain_lo ran the ss point at
 1.32 V and 105 C twice. Against that run the settling times moved by at most 1.3 ns and the
