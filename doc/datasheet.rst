@@ -33,8 +33,11 @@ Pins
      - Output tank, about 0.1 V below VDD at DC, to the mixer's switching quad through its
        coupling capacitor
    * - IREF
-     - in
-     - 20 uA reference current into the bias block, constant over temperature
+     - in (sink)
+     - Bias reference. It takes a 20 uA current sink to VSS, constant over temperature: the
+       current is drawn out of the pin, from VDD through the bias block's diode-connected PMOS.
+       A current pushed into the pin leaves that PMOS off, and no row of this datasheet holds
+       for it.
    * - VDD
      - supply
      - 1.08 to 1.32 V
@@ -53,10 +56,15 @@ Pins
      - Active-low reset. Its release starts a calibration. It is synchronised inside.
    * - tone_req
      - out
-     - Asks the radio for the loopback tone
+     - Asks the radio for the loopback tone. It is high for two clock cycles (100 ns) for each
+       sample, and the radio must deliver the -30 dBm tone at the frequency that tone_hi selects
+       for as long as tone_req is high: the detector's peak node H is emptied before tone_req
+       rises, and the sample switch opens as tone_req falls. The calibration figures are for a
+       tone that follows tone_req within 1 ns, as the calibration bench applies it.
    * - tone_hi
      - out
-     - Selects the tone: 0 for 2.40 GHz, 1 for 2.48 GHz. It moves only while tone_req is low.
+     - Selects the tone: 0 for 2.40 GHz, 1 for 2.48 GHz. It moves only while tone_req is low,
+       one clock cycle (50 ns) before tone_req rises, which is the radio's time to retune.
    * - cal_done
      - out
      - High from the end of calibration until the next reset

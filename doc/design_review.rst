@@ -372,10 +372,16 @@ tt, from the runs named in the README's results table.
      - low
      - Left as it is. The registers hold their values, so no output moves.
      - The controller bench checks that no output changes for 400 cycles after cal_done.
+   * - D1
+     - Datasheet: IREF read as a current into the pin, and the loopback tone had no timing.
+     - medium
+     - Pins table: IREF is a 20 uA sink to VSS; tone_req's 100 ns window and 50 ns retune.
+     - None; documents only.
 
 R11 to R16 came from a review of the first whole circuit, R17 to R23 from a review of the
 signed-off design and its plan for the next work, R24 to R28 from a review of the input
 device's model that compared the explorer with ngspice term by term, S1 and S2 from a second reading
 of the plan, F1 to F5 from a review of the core's floorplan before it was drawn, C1 and C2 from a
 review of the redesigned comparator, and P1 to P5 from a review of the controller's sequence. Each
-review was made by a reader with no part in the design.
+review was made by a reader with no part in the design. D1 came from a reading of the datasheet
+against the benches.

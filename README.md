@@ -16,8 +16,8 @@ the match at the pad.
                |         |       |        |  lna_core                 |
                XRR,XSR   XRA,XSA |        +-- M1, M2, Cex --------- TANK --+--> mixer quad (bench load)
                (low gain, on GL) |        |   bank B[3:0], BH on TANK      |
-   IREF 20 uA --> bias --rppd----+        |                                +-- tap --> detector --VA,VB--> comparator --> comp_out
-                  bias --VG2--------------+                                              ^                   ^
+   IREF 20 uA <-- bias --rppd----+        |                                +-- tap --> detector --VA,VB--> comparator --> comp_out
+   (sink to VSS)  bias --VG2--------------+                                              ^                   ^
                                           S, Ls, VSS         cal_ctrl (20 MHz): det_en det_rst smp_a smp_b, comp_clk
                                                              bank[3:0] bank_half tone_req tone_hi cal_done
                                                              gain_low --> core_gain_low --> GAIN_LOW --> GL
@@ -350,10 +350,11 @@ W1 = 232 um at VGS1 = 0.5 V. The circuit uses M1 as 48 fingers of 5 um (240 um) 
 drawn core (see Sizing). Ls is 0.91 nH, which the explorer gave for the core with a 20 um M2,
 Lg is 7.2 nH, 0.83 nH under the explorer's 8.03 nH to take in the low-gain step's switch at IN
 (doc/failures.rst), and Ld is 6.89 nH. A replica of three M1 fingers under a sixteenth of M2 sets
-about 2.2 mA at tt. It takes two copies of IREF and four copies of a beta multiplier's loop,
-whose NMOS pair runs in weak inversion, so that share rises about 1.6 times from -40 C to 105 C
-and the gain with the LO running stays within 0.8 dB over the corners and crossings. A start-up
-circuit pulls the multiplier out of its zero-current state. Ld is fed through about 40 Ohm with
+about 2.2 mA at tt. IREF is a 20 uA current sink to VSS, drawn out of the pin from VDD through
+a diode-connected PMOS, and the replica takes two copies of it and four copies of a beta
+multiplier's loop, whose NMOS pair runs in weak inversion, so that share rises about 1.6 times
+from -40 C to 105 C and the gain with the LO running stays within 0.8 dB over the corners and
+crossings. A start-up circuit pulls the multiplier out of its zero-current state. Ld is fed through about 40 Ohm with
 19 pF of decoupling, which lowers TANK's DC level by about 0.1 V and keeps the loopback tone's
 peak under the kit's 1.6 V at 1.32 V. The tank's fixed capacitor is centred on the extracted
 core, with its balance at code 7 at tt. XRGATE in spice/bronc.spice carries the drawn gate's resistance
