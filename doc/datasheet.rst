@@ -63,8 +63,10 @@ Pins
        tone that follows tone_req within 1 ns, as the calibration bench applies it.
    * - tone_hi
      - out
-     - Selects the tone: 0 for 2.40 GHz, 1 for 2.48 GHz. It moves only while tone_req is low,
-       one clock cycle (50 ns) before tone_req rises, which is the radio's time to retune.
+     - Selects the tone: 0 for 2.40 GHz, 1 for 2.48 GHz. It moves on the clock edge at which
+       tone_req falls or one cycle later, never while tone_req is high, and always one clock
+       cycle (50 ns) before tone_req next rises, which is the radio's time to retune. After the
+       last sample it returns to 0 with cal_done.
    * - cal_done
      - out
      - High from the end of calibration until the next reset

@@ -354,9 +354,9 @@ about 2.2 mA at tt. IREF is a 20 uA current sink to VSS, drawn out of the pin fr
 a diode-connected PMOS, and the replica takes two copies of it and four copies of a beta
 multiplier's loop, whose NMOS pair runs in weak inversion, so that share rises about 1.6 times
 from -40 C to 105 C and the gain with the LO running stays within 0.8 dB over the corners and
-crossings. A start-up circuit pulls the multiplier out of its zero-current state. Ld is fed through about 40 Ohm with
-19 pF of decoupling, which lowers TANK's DC level by about 0.1 V and keeps the loopback tone's
-peak under the kit's 1.6 V at 1.32 V. The tank's fixed capacitor is centred on the extracted
+crossings. A start-up circuit pulls the multiplier out of its zero-current state. Ld is fed
+through about 40 Ohm with 19 pF of decoupling, which lowers TANK's DC level by about 0.1 V and
+keeps the loopback tone's peak under the kit's 1.6 V at 1.32 V. The tank's fixed capacitor is centred on the extracted
 core, with its balance at code 7 at tt. XRGATE in spice/bronc.spice carries the drawn gate's resistance
 into every row.
 
